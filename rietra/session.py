@@ -1,0 +1,119 @@
+"""One ngspice session of the macro, driven from the signoff environment."""
+
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .touchstone import Grid, read_s2p, write_s2p
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND = Grid(2.4e9, 2.5e9, 11)
+CENTRE_HZ = 2.45e9
+PORTS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped, or left out a result that the bench needs."""
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SimulationError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def run_folder() -> Path:
+    return Path(environment("DIR"))
+
+
+def corner_supply() -> float:
+    return float(environment("VDD"))
+
+
+def corner_temperature() -> float:
+    return float(environment("TEMP"))
+
+
+def macro_header(title: str) -> str:
+    """Models, cells and the macro top, with a supply and pins set by parameters."""
+    return f"""* {title}
+.include {environment("HEADER")}
+.include {environment("NETLIST")}
+.include {ROOT}/spice/rietra.spice
+"""
+
+
+def pin_parameters(code: int, t4: int | None = None, t8: int | None = None) -> list[str]:
+    """alterparam lines for the D pins and, where given, the trim pins."""
+    lines = [f"alterparam d{bit}={(code >> bit) & 1}" for bit in range(5)]
+    for name, trim in (("t4", t4), ("t8", t8)):
+        if trim is not None:
+            lines += [f"alterparam {name}{bit}={(trim >> bit) & 1}" for bit in range(3)]
+    return lines
+
+
+def pin_sources(supply: str = "vsup") -> str:
+    """Static control pins from the supply, and their parameters at code 0, trim 4."""
+    names = [f"d{bit}" for bit in range(5)] + [f"{section}{bit}" for section in ("t4", "t8") for bit in range(3)]
+    params = " ".join(f"{name}={1 if name in ('t42', 't82') else 0}" for name in names)
+    sources = "\n".join(f"v{name} {name} 0 {{{supply}*{name}}}" for name in names)
+    return f".param {params}\n{sources}\n"
+
+
+def sweep(folder: str, name: str) -> list[str]:
+    """An S-parameter sweep over the band, written for read_sweep."""
+    return [f"sp lin {BAND.points} {BAND.start_hz:g} {BAND.stop_hz:g}", f"wrdata {folder}/{name}.txt {' '.join(PORTS)}"]
+
+
+def state(folder: str, name: str, code: int, temperature: float, t4=None, t8=None) -> list[str]:
+    # reset puts back the header's .temp, so the temperature is set after it
+    return [*pin_parameters(code, t4, t8), "reset", f"option temp={temperature:g}", *sweep(folder, name)]
+
+
+def run(deck: str, log: Path, cwd: Path, minutes: float = 8) -> str:
+    path = cwd / "session.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=cwd, env=env, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice had not finished after {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or "too small" in line]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed (exit {done.returncode}): {bad[:2] or text[-400:]}; see {log}")
+    return text
+
+
+def read_sweep(path: Path) -> np.ndarray:
+    """S (n, 2, 2) from a wrdata file of the four ports, on the band's grid."""
+    if not path.is_file():
+        raise SimulationError(f"{path}: ngspice wrote no sweep")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (BAND.points, 3 * len(PORTS)):
+        raise SimulationError(f"{path}: {data.shape} numbers, expected ({BAND.points}, {3 * len(PORTS)})")
+    freq = data[:, 0]
+    if not np.allclose(freq, BAND.frequencies_hz(), rtol=1e-9, atol=1.0):
+        raise SimulationError(f"{path}: frequencies are not the band's grid")
+    values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(len(PORTS))]
+    s11, s21, s12, s22 = values
+    return np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
+
+
+def to_touchstone(sweep_path: Path, s2p_path: Path) -> np.ndarray:
+    """Write the sweep as a Touchstone file and read it back through the checked reader."""
+    write_s2p(s2p_path, BAND.frequencies_hz(), read_sweep(sweep_path))
+    return read_s2p(s2p_path, *BAND)[1]
+
+
+def fail(message: str) -> None:
+    print(f"{Path(sys.argv[0]).name}: error: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,108 @@
+"""Accuracy bench: trim at the corner's process, then S-parameters of all 32 states."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import session
+from .measure import CODES, db, phase_error_deg, state_errors, worst
+from .trim import SECTIONS, TRIM_CODES, file_stem, read_trim_set, trim
+from .touchstone import TouchstoneError
+
+TRIM_SUPPLY = 1.2
+TRIM_TEMPERATURE = 25.0
+MID_SCALE = 4
+
+
+def deck(supply: float, temperature: float) -> str:
+    lines = [session.macro_header("rietra sparams"),
+             ".param vsup=1.2",
+             "vdd vdd 0 {vsup}",
+             session.pin_sources(),
+             "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50",
+             "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
+             "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra",
+             ".control"]
+
+    # trim point: corner process at 25 C and 1.2 V
+    lines += session.state("trim", "ref", 0, TRIM_TEMPERATURE, MID_SCALE, MID_SCALE)
+    for code in TRIM_CODES:
+        lines += session.state("trim", file_stem(SECTIONS[0], code), 8, TRIM_TEMPERATURE, t4=code)
+    for code in TRIM_CODES:
+        lines += session.state("trim", file_stem(SECTIONS[1], code), 16, TRIM_TEMPERATURE, t8=code)
+    lines += ["shell python3 -m rietra.sparams trim", "source trim.cmd"]
+
+    # every state at the corner, trimmed and at mid scale
+    lines.append(f"alterparam vsup={supply:g}")
+    for code in CODES:
+        lines += session.state("trimmed", f"c{code:02d}", code, temperature)
+    for code in CODES:
+        lines += session.state("untrimmed", f"c{code:02d}", code, temperature, MID_SCALE, MID_SCALE)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def choose_trim(folder: Path) -> None:
+    """Run inside the session: convert the trim sweeps, pick the codes, hand them back to ngspice."""
+    trim_folder = folder / "trim"
+    names = ["ref"] + [file_stem(section, code) for section in SECTIONS for code in TRIM_CODES]
+    for name in names:
+        session.to_touchstone(trim_folder / f"{name}.txt", trim_folder / f"{name}.s2p")
+    chosen = trim(*read_trim_set(trim_folder))
+    script = ["*ng_script"] + [f"alterparam {section.trim}{bit}={(chosen[section.trim].code >> bit) & 1}"
+                               for section in SECTIONS for bit in range(3)]
+    (folder / "trim.cmd").write_text("\n".join(script) + "\n")
+    (folder / "trim.txt").write_text("".join(f"{section.trim} = {chosen[section.trim].code}\n" for section in SECTIONS))
+
+
+def read_states(folder: Path) -> dict[int, np.ndarray]:
+    return {code: session.to_touchstone(folder / f"c{code:02d}.txt", folder / f"c{code:02d}.s2p") for code in CODES}
+
+
+def figures(trimmed: dict[int, np.ndarray], untrimmed: dict[int, np.ndarray]) -> dict[str, float]:
+    s21 = {code: s[:, 1, 0] for code, s in trimmed.items()}
+    errors = state_errors(s21[0], s21)
+    error, signed = worst(errors)
+    bits, bits_signed = worst(errors[[8, 16]])
+    loose, loose_signed = worst(state_errors(untrimmed[0][:, 1, 0], {code: s[:, 1, 0] for code, s in untrimmed.items()}))
+    centre = int(np.argmin(np.abs(session.BAND.frequencies_hz() - session.CENTRE_HZ)))
+    phases = [phase_error_deg(s21[0][centre], s21[code][centre]) for code in CODES]
+    phase, phase_signed = worst(phases)
+    code_at = int(np.unravel_index(np.argmax(np.abs(errors)), errors.shape)[0])
+    return {
+        "error_db": error, "error_signed_db": signed, "error_code": code_at,
+        "error_untrimmed_db": loose, "error_untrimmed_signed_db": loose_signed,
+        "bit_error_db": bits, "bit_error_signed_db": bits_signed,
+        "il_ref_db": float(np.max(-db(s21[0]))),
+        "il_max_db": float(max(np.max(-db(s)) for s in s21.values())),
+        "rl_in_db": float(min(np.min(-db(s[:, 0, 0])) for s in trimmed.values())),
+        "rl_out_db": float(min(np.min(-db(s[:, 1, 1])) for s in trimmed.values())),
+        "phase_error_deg": phase, "phase_signed_deg": phase_signed,
+    }
+
+
+def main(argv: list[str]) -> None:
+    folder = session.run_folder()
+    try:
+        if argv[1:] == ["trim"]:
+            choose_trim(folder)
+            return
+        for name in ("trim", "trimmed", "untrimmed"):
+            (folder / name).mkdir(exist_ok=True)
+        session.run(deck(session.corner_supply(), session.corner_temperature()), folder / "session.log", folder)
+        codes = (folder / "trim.txt")
+        if not codes.is_file():
+            raise session.SimulationError("the trim step in the session gave no codes; see session.log")
+        print(codes.read_text(), end="")
+        values = figures(read_states(folder / "trimmed"), read_states(folder / "untrimmed"))
+    except (session.SimulationError, TouchstoneError, ValueError) as error:
+        session.fail(str(error))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
