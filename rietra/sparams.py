@@ -35,6 +35,10 @@ def deck(supply: float, temperature: float) -> str:
         lines += session.state("trim", file_stem(SECTIONS[1], code), 16, TRIM_TEMPERATURE, t8=code)
     lines += ["shell python3 -m rietra.sparams trim", "source trim.cmd"]
 
+    # every state at the trim point with the chosen codes, for the trim residue
+    for code in CODES:
+        lines += session.state("residue", f"c{code:02d}", code, TRIM_TEMPERATURE)
+
     # every state at the corner, trimmed and at mid scale
     lines.append(f"alterparam vsup={supply:g}")
     for code in CODES:
@@ -62,12 +66,19 @@ def read_states(folder: Path) -> dict[int, np.ndarray]:
     return {code: session.to_touchstone(folder / f"c{code:02d}.txt", folder / f"c{code:02d}.s2p") for code in CODES}
 
 
-def figures(trimmed: dict[int, np.ndarray], untrimmed: dict[int, np.ndarray]) -> dict[str, float]:
+def errors_of(states: dict[int, np.ndarray]) -> np.ndarray:
+    return state_errors(states[0][:, 1, 0], {code: s[:, 1, 0] for code, s in states.items()})
+
+
+def figures(trimmed, untrimmed, residue) -> dict[str, float]:
     s21 = {code: s[:, 1, 0] for code, s in trimmed.items()}
-    errors = state_errors(s21[0], s21)
+    errors = errors_of(trimmed)
+    at_trim = errors_of(residue)
     error, signed = worst(errors)
     bits, bits_signed = worst(errors[[8, 16]])
-    loose, loose_signed = worst(state_errors(untrimmed[0][:, 1, 0], {code: s[:, 1, 0] for code, s in untrimmed.items()}))
+    loose, loose_signed = worst(errors_of(untrimmed))
+    left, left_signed = worst(at_trim)
+    drift, drift_signed = worst(errors - at_trim)
     centre = int(np.argmin(np.abs(session.BAND.frequencies_hz() - session.CENTRE_HZ)))
     phases = [phase_error_deg(s21[0][centre], s21[code][centre]) for code in CODES]
     phase, phase_signed = worst(phases)
@@ -76,6 +87,7 @@ def figures(trimmed: dict[int, np.ndarray], untrimmed: dict[int, np.ndarray]) ->
         "error_db": error, "error_signed_db": signed, "error_code": code_at,
         "error_untrimmed_db": loose, "error_untrimmed_signed_db": loose_signed,
         "bit_error_db": bits, "bit_error_signed_db": bits_signed,
+        "residue_db": left, "residue_signed_db": left_signed, "drift_db": drift, "drift_signed_db": drift_signed,
         "il_ref_db": float(np.max(-db(s21[0]))),
         "il_max_db": float(max(np.max(-db(s)) for s in s21.values())),
         "rl_in_db": float(min(np.min(-db(s[:, 0, 0])) for s in trimmed.values())),
@@ -84,20 +96,38 @@ def figures(trimmed: dict[int, np.ndarray], untrimmed: dict[int, np.ndarray]) ->
     }
 
 
+def table(trimmed: dict[int, np.ndarray], codes: str) -> str:
+    """The 32 states at band centre, with each state's worst error over the band."""
+    centre = int(np.argmin(np.abs(session.BAND.frequencies_hz() - session.CENTRE_HZ)))
+    errors = errors_of(trimmed)
+    s21_ref = trimmed[0][:, 1, 0]
+    rows = [f"Trim codes: {codes.strip().replace(chr(10), ', ')}.", "",
+            "| code | nominal dB | attenuation dB | worst error dB | phase deg | RL in dB | RL out dB |",
+            "|---:|---:|---:|---:|---:|---:|---:|"]
+    for code, s in trimmed.items():
+        attenuation = db(s21_ref[centre]) - db(s[centre, 1, 0])
+        rows.append(f"| {code} | {0.5 * code:.1f} | {attenuation:.3f} | {worst(errors[code])[1]:+.3f} | "
+                    f"{phase_error_deg(s21_ref[centre], s[centre, 1, 0]):+.2f} | "
+                    f"{np.min(-db(s[:, 0, 0])):.1f} | {np.min(-db(s[:, 1, 1])):.1f} |")
+    return "\n".join(rows) + "\n"
+
+
 def main(argv: list[str]) -> None:
     folder = session.run_folder()
     try:
         if argv[1:] == ["trim"]:
             choose_trim(folder)
             return
-        for name in ("trim", "trimmed", "untrimmed"):
+        for name in ("trim", "residue", "trimmed", "untrimmed"):
             (folder / name).mkdir(exist_ok=True)
         session.run(deck(session.corner_supply(), session.corner_temperature()), folder / "session.log", folder)
         codes = (folder / "trim.txt")
         if not codes.is_file():
             raise session.SimulationError("the trim step in the session gave no codes; see session.log")
         print(codes.read_text(), end="")
-        values = figures(read_states(folder / "trimmed"), read_states(folder / "untrimmed"))
+        states = {name: read_states(folder / name) for name in ("trimmed", "untrimmed", "residue")}
+        values = figures(*states.values())
+        (folder / "table.md").write_text(table(states["trimmed"], codes.read_text()))
     except (session.SimulationError, TouchstoneError, ValueError) as error:
         session.fail(str(error))
     for name, value in values.items():
