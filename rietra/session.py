@@ -66,6 +66,30 @@ def pin_sources(supply: str = "vsup") -> str:
     return f".param {params}\n{sources}\n"
 
 
+PIN_NAMES = [f"d{bit}" for bit in range(5)] + [f"{section}{bit}" for section in ("t4", "t8") for bit in range(3)]
+
+
+def static_pins() -> str:
+    """Static control pins as plain DC sources, at code 0 and trim 4 on 1.2 V, changed later by alter."""
+    return "\n".join(f"v{name} {name} 0 dc {1.2 if name in ('t42', 't82') else 0}" for name in PIN_NAMES) + "\n"
+
+
+def alter_pins(supply: float, code: int | None = None, t4: int | None = None, t8: int | None = None) -> list[str]:
+    """alter lines for the pins given; a pin left out keeps its level."""
+    levels = {}
+    if code is not None:
+        levels |= {f"d{bit}": (code >> bit) & 1 for bit in range(5)}
+    for name, trim in (("t4", t4), ("t8", t8)):
+        if trim is not None:
+            levels |= {f"{name}{bit}": (trim >> bit) & 1 for bit in range(3)}
+    return [f"alter v{name} dc={supply * high:g}" for name, high in levels.items()]
+
+
+def state_alter(folder: str, name: str, code: int, temperature: float, supply: float, t4=None, t8=None) -> list[str]:
+    """One state without a reset, so ngspice does not read the netlist again: sources are altered in place."""
+    return [*alter_pins(supply, code, t4, t8), f"option temp={temperature:g}", *sweep(folder, name)]
+
+
 def sweep(folder: str, name: str) -> list[str]:
     """An S-parameter sweep over the band, written for read_sweep."""
     return [f"sp lin {BAND.points} {BAND.start_hz:g} {BAND.stop_hz:g}", f"wrdata {folder}/{name}.txt {' '.join(PORTS)}"]

@@ -19,32 +19,31 @@ MID_SCALE = 4
 
 def deck(supply: float, temperature: float) -> str:
     lines = [session.macro_header("rietra sparams"),
-             ".param vsup=1.2",
-             "vdd vdd 0 {vsup}",
-             session.pin_sources(),
+             "vdd vdd 0 dc 1.2",
+             session.static_pins(),
              "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50",
              "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
              "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra",
              ".control"]
 
     # trim point: corner process at 25 C and 1.2 V
-    lines += session.state("trim", "ref", 0, TRIM_TEMPERATURE, MID_SCALE, MID_SCALE)
+    lines += session.state_alter("trim", "ref", 0, TRIM_TEMPERATURE, TRIM_SUPPLY, MID_SCALE, MID_SCALE)
     for code in TRIM_CODES:
-        lines += session.state("trim", file_stem(SECTIONS[0], code), 8, TRIM_TEMPERATURE, t4=code)
+        lines += session.state_alter("trim", file_stem(SECTIONS[0], code), 8, TRIM_TEMPERATURE, TRIM_SUPPLY, t4=code)
     for code in TRIM_CODES:
-        lines += session.state("trim", file_stem(SECTIONS[1], code), 16, TRIM_TEMPERATURE, t8=code)
-    lines += ["shell python3 -m rietra.sparams trim", "source trim.cmd"]
+        lines += session.state_alter("trim", file_stem(SECTIONS[1], code), 16, TRIM_TEMPERATURE, TRIM_SUPPLY, t8=code)
+    lines += ["shell python3 -m rietra.sparams trim", "source trim_point.cmd"]
 
     # every state at the trim point with the chosen codes, for the trim residue
     for code in CODES:
-        lines += session.state("residue", f"c{code:02d}", code, TRIM_TEMPERATURE)
+        lines += session.state_alter("residue", f"c{code:02d}", code, TRIM_TEMPERATURE, TRIM_SUPPLY)
 
     # every state at the corner, trimmed and at mid scale
-    lines.append(f"alterparam vsup={supply:g}")
+    lines += [f"alter vdd dc={supply:g}", "source trim_corner.cmd"]
     for code in CODES:
-        lines += session.state("trimmed", f"c{code:02d}", code, temperature)
+        lines += session.state_alter("trimmed", f"c{code:02d}", code, temperature, supply)
     for code in CODES:
-        lines += session.state("untrimmed", f"c{code:02d}", code, temperature, MID_SCALE, MID_SCALE)
+        lines += session.state_alter("untrimmed", f"c{code:02d}", code, temperature, supply, MID_SCALE, MID_SCALE)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -59,6 +58,10 @@ def choose_trim(folder: Path) -> None:
     script = ["*ng_script"] + [f"alterparam {section.trim}{bit}={(chosen[section.trim].code >> bit) & 1}"
                                for section in SECTIONS for bit in range(3)]
     (folder / "trim.cmd").write_text("\n".join(script) + "\n")
+    codes = {section.trim: chosen[section.trim].code for section in SECTIONS}
+    for name, supply in (("trim_point", TRIM_SUPPLY), ("trim_corner", session.corner_supply())):
+        lines = ["*ng_script", *session.alter_pins(supply, t4=codes["t4"], t8=codes["t8"])]
+        (folder / f"{name}.cmd").write_text("\n".join(lines) + "\n")
     (folder / "trim.txt").write_text("".join(f"{section.trim} = {chosen[section.trim].code}\n" for section in SECTIONS))
 
 

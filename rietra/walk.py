@@ -94,6 +94,8 @@ def read_waveform(path: Path, stop_s: float) -> tuple[np.ndarray, np.ndarray]:
     """Time and voltage from a wrdata file of one node, checked to run to stop_s."""
     if not path.is_file():
         raise session.SimulationError(f"{path}: ngspice wrote no waveform")
+    if path.stat().st_size == 0:
+        raise session.SimulationError(f"{path}: is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
