@@ -15,17 +15,19 @@ xdut rfi rfo 0 0 0 0 0 0 0 vdd 0 0 vdd vdd 0 rietra
 
 .control
 set fcarrier = 2.45e9
-set periods = 12
-let tstep = 1/($fcarrier*200)
-let tstop = 12n
+set points = 50
+set periods = 8
+let tstep = 1/($fcarrier*$points)
+let tstop = 48n
 save v(src) v(rfo)
 
-* amplitude at the carrier between samples i0 and i1 of a uniform grid
+* carrier amplitude between samples i0 and i1 of a uniform grid
 define dftamp(x, tt, f, i0, i1) 2*sqrt(mean(x[i0,i1]*cos(2*pi*f*tt[i0,i1]))^2 + mean(x[i0,i1]*sin(2*pi*f*tt[i0,i1]))^2)
 
-* The gain is taken over the last 12 periods of a 12 ns run, after the
-* floating gates and wells have followed the swing. The step is a 200th of
-* a period, so the window holds whole periods.
+* Gain is taken over the last 8 periods of a 48 ns run. At high level the
+* floating gates and wells pump down with a time constant near 15 ns, and a
+* 12 ns run reads half the compression. The grid step is a 50th of a period,
+* so the window holds whole periods.
 
 * small signal
 alterparam pin_dbm = -20
@@ -33,30 +35,33 @@ reset
 tran $&tstep $&tstop
 linearize v(src) v(rfo)
 let i1 = length(time) - 2
-let i0 = i1 - 200*$periods + 1
-let g = db(dftamp(v(rfo), time, $fcarrier, i0, i1)/dftamp(v(src), time, $fcarrier, i0, i1))
-set gain_small = "$&g"
+let i0 = i1 - $points*$periods + 1
+let gain = db(dftamp(v(rfo), time, $fcarrier, i0, i1)/dftamp(v(src), time, $fcarrier, i0, i1))
+set gain_small = "$&gain"
 destroy all
 
 * top of the bracket
+* Above about +18.5 dBm at typ (2.7 V peak at RFI) the kit's models stop
+* with 'timestep too small' at the first negative peak, so the bracket ends at +18 dBm.
 set low = -10
-set high = 20
+set high = 18
 set low_shown = 0
 alterparam pin_dbm = $high
 reset
 tran $&tstep $&tstop
 linearize v(src) v(rfo)
 let i1 = length(time) - 2
-let i0 = i1 - 200*$periods + 1
+let i0 = i1 - $points*$periods + 1
 let drop = $gain_small - db(dftamp(v(rfo), time, $fcarrier, i0, i1)/dftamp(v(src), time, $fcarrier, i0, i1))
 set drop_high = "$&drop"
+echo "level $high dBm: compression $drop_high dB"
 destroy all
 
 if $drop_high < 1
   echo "ip1db_dbm = $high"
   echo "ip1db_bracketed = 0"
 else
-  * bisection, 8 steps of the 30 dB bracket
+  * bisection, 8 steps of the 28 dB bracket
   repeat 8
     let middle = ($low + $high)/2
     set middle = "$&middle"
@@ -65,9 +70,9 @@ else
     tran $&tstep $&tstop
     linearize v(src) v(rfo)
     let i1 = length(time) - 2
-    let i0 = i1 - 200*$periods + 1
+    let i0 = i1 - $points*$periods + 1
     let drop = $gain_small - db(dftamp(v(rfo), time, $fcarrier, i0, i1)/dftamp(v(src), time, $fcarrier, i0, i1))
-    echo "step at $middle dBm: compression $&drop dB"
+    echo "level $middle dBm: compression $&drop dB"
     if drop < 1
       set low = $middle
       set low_shown = 1
@@ -77,12 +82,12 @@ else
     destroy all
   end
 
-  * A bracket whose bottom was never shown to be below compression is not one.
+  * A bottom that no run showed below compression is no bracket.
   let result = ($low + $high)/2
   echo "ip1db_dbm = $&result"
   echo "ip1db_bracketed = $low_shown"
 end
 echo "gain_small_db = $gain_small"
-rusage
+rusage totaltime
 .endc
 .end

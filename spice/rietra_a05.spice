@@ -9,7 +9,7 @@ xr1b x out vss rppd w=200u l=0.5u
 xrep c x vdd vdd vss rietra_sw w=189u ng=38
 * bypass, 6.3 ohm across the arm in the reference state
 xbyp in out gs vdd vss rietra_sw w=99u ng=20
-* shunt arm, 649 ohm above a small stack for little off capacitance
-xr2 c m vss rppd w=0.9u l=1.99u
+* shunt arm, 605 ohm above a small stack for little off capacitance
+xr2 c m vss rppd w=1u l=2.07u
 xst m vss gp vdd vss rietra_stack w=20u ng=4 rds_w=0.5u rds_l=38u
 .ends rietra_a05

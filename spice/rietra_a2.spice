@@ -8,7 +8,7 @@ xr1b x out vss rppd w=63u l=0.5u
 xrep c x vdd vdd vss rietra_sw w=126u ng=25
 * bypass, 2.3 ohm
 xbyp in out gs vdd vss rietra_sw w=271u ng=54
-* shunt arm, 147 ohm
-xr2 c m vss rppd w=4u l=1.99u
+* shunt arm, 139 ohm
+xr2 c m vss rppd w=4.3u l=2.03u
 xst m vss gp vdd vss rietra_stack w=40u ng=8 rds_w=0.5u rds_l=38u
 .ends rietra_a2

@@ -4,13 +4,13 @@
 * 50 ohm arms of the bridged tee
 xr3a in c vss rppd w=11.8u l=2u
 xr3b c out vss rppd w=11.8u l=2u
-* bridge, 43.5 ohm plus a 29 ohm always-on replica that tracks the bypass and the stack
-xr1 in b vss rppd w=13.5u l=1.99u
+* bridge, 45.4 ohm plus a 29 ohm always-on replica that tracks the bypass and the stack
+xr1 in b vss rppd w=13u l=2u
 xrep b out vdd vdd vss rietra_sw w=21u ng=4
 * bypass, 4.1 ohm, shorts the bridge in the reference state
 xbyp in out gs vdd vss rietra_sw w=150u ng=30
-* shunt, 22.3 ohm plus the 8 ohm stack, so R1 R2 = Z0^2 in the attenuation state
-xr2 c m vss rppd w=26.5u l=2u
+* shunt, 21.7 ohm plus the 8 ohm stack, so R1 R2 = Z0^2 in the attenuation state
+xr2 c m vss rppd w=27.2u l=2u
 * phase correction, 50 fF across the shunt resistor
 xcph c m cap_cmim w=5.79u l=5.79u
 * trim leg, binary 400/200/100 ohm, about 0.07 dB a code, code 4 typical
