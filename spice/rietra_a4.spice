@@ -4,13 +4,13 @@
 * 50 ohm arms of the bridged tee
 xr3a in c vss rppd w=11.8u l=2u
 xr3b c out vss rppd w=11.8u l=2u
-* bridge, 19.3 ohm plus a 7.3 ohm always-on replica
-xr1 in b vss rppd w=30.6u l=2u
+* bridge, 19.0 ohm plus a 7.3 ohm always-on replica
+xr1 in b vss rppd w=31u l=2u
 xrep b out vdd vdd vss rietra_sw w=85u ng=17
 * bypass, 4.1 ohm
 xbyp in out gs vdd vss rietra_sw w=150u ng=30
-* shunt, 61.0 ohm plus the 8 ohm stack
-xr2 c m vss rppd w=9.7u l=2.01u
+* shunt, 61.6 ohm plus the 8 ohm stack
+xr2 c m vss rppd w=9.6u l=2.01u
 * phase correction, 30 fF across the shunt resistor
 xcph c m cap_cmim w=4.5u l=4.5u
 * trim leg, binary 1000/500/250 ohm, at most 0.08 dB a code, code 4 typical

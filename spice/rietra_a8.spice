@@ -4,8 +4,8 @@
 * 50 ohm arms of the bridged tee
 xr3a in c vss rppd w=11.8u l=2u
 xr3b c out vss rppd w=11.8u l=2u
-* bridge, 45.4 ohm plus a 29 ohm always-on replica that tracks the bypass and the stack
-xr1 in b vss rppd w=13u l=2u
+* bridge, 45.1 ohm plus a 29 ohm always-on replica that tracks the bypass and the stack
+xr1 in b vss rppd w=13.1u l=2u
 xrep b out vdd vdd vss rietra_sw w=21u ng=4
 * bypass, 4.1 ohm, shorts the bridge in the reference state
 xbyp in out gs vdd vss rietra_sw w=150u ng=30
