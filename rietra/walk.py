@@ -54,9 +54,9 @@ def windows(codes: Sequence[int] = WALK, slot_s: float = SLOT_S, periods: int = 
 
 def deck(supply: float, temperature: float) -> str:
     stop_s = len(WALK) * SLOT_S
-    trim_pins = [f"{section.trim}{bit}" for section in SECTIONS for bit in range(3)]
+    trim_pins = {f"{section.trim}{bit}": (MID_SCALE >> bit) & 1 for section in SECTIONS for bit in range(3)}
     start = " ".join(f"d{bit}=0" for bit in range(5))
-    trims = " ".join(f"{name}={(MID_SCALE >> int(name[-1])) & 1}" for name in trim_pins)
+    trims = " ".join(f"{name}={high}" for name, high in trim_pins.items())
     lines = [session.macro_header("rietra walk"),
              ".param vsup=1.2",
              f".param {start} {trims}",
@@ -86,6 +86,7 @@ def deck(supply: float, temperature: float) -> str:
               "save v(rfo)",
               f"tran {MAX_STEP_S:g} {stop_s:g} 0 {MAX_STEP_S:g}",
               f"wrdata {WAVEFORM} v(rfo)",
+              "rusage all",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -168,8 +169,7 @@ def main(argv: list[str]) -> None:
             (folder / name).mkdir(exist_ok=True)
         for name in ("trim.cmd", "trim.txt", WAVEFORM):
             (folder / name).unlink(missing_ok=True)
-        session.run(deck(session.corner_supply(), session.corner_temperature()), folder / "session.log", folder,
-                    minutes=20)
+        session.run(deck(session.corner_supply(), session.corner_temperature()), folder / "session.log", folder)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         codes = folder / "trim.txt"
         if not codes.is_file():

@@ -12,6 +12,8 @@ xiso bi nw vss isolbox w={w/ng+4u} l={ng*0.51u+4u}
 * N-well fed from VDD through 20k, so the well junctions float at RF and halve the switch's shunt capacitance
 xrnw nw vdd vss rppd w=0.5u l=38u
 * start the p-well at 0 V, because the kit's isolbox diodes also admit a false
-* operating point near -8.5 V where an edge diode sits in breakdown
-.nodeset v(bi)=0
+* operating point near -8.5 V where an edge diode sits in breakdown; start the
+* N-well near the supply, because from 0 V the solver overshoots it and the
+* resistor model warns of its voltage limit
+.nodeset v(bi)=0 v(nw)=1.2
 .ends rietra_sw
