@@ -34,6 +34,6 @@ tran 2p 60n
 wrdata iip3_high.txt v(src) v(rfo)
 destroy all
 
-rusage totaltime
+rusage
 .endc
 .end

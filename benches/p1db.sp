@@ -41,10 +41,11 @@ set gain_small = "$&gain"
 destroy all
 
 * top of the bracket
-* Above about +18.5 dBm at typ (2.7 V peak at RFI) the kit's models stop
-* with 'timestep too small' at the first negative peak, so the bracket ends at +18 dBm.
+* From about +16.3 dBm at slow and +18.5 dBm at typ (2.4 to 2.7 V peak at RFI),
+* the kit's isolbox diodes stop the run with 'timestep too small' at a negative
+* peak, so the bracket ends at +15 dBm.
 set low = -10
-set high = 18
+set high = 15
 set low_shown = 0
 alterparam pin_dbm = $high
 reset
@@ -55,13 +56,14 @@ let i0 = i1 - $points*$periods + 1
 let drop = $gain_small - db(dftamp(v(rfo), time, $fcarrier, i0, i1)/dftamp(v(src), time, $fcarrier, i0, i1))
 set drop_high = "$&drop"
 echo "level $high dBm: compression $drop_high dB"
+echo "compression_top_db = $drop_high"
 destroy all
 
 if $drop_high < 1
   echo "ip1db_dbm = $high"
   echo "ip1db_bracketed = 0"
 else
-  * bisection, 8 steps of the 28 dB bracket
+  * bisection, 8 steps of the 25 dB bracket
   repeat 8
     let middle = ($low + $high)/2
     set middle = "$&middle"
@@ -88,6 +90,6 @@ else
   echo "ip1db_bracketed = $low_shown"
 end
 echo "gain_small_db = $gain_small"
-rusage totaltime
+rusage
 .endc
 .end

@@ -27,8 +27,9 @@ set wr_singlescale
 set wr_vecnames
 save v(ctl) v(rfo)
 let tstep = 1/(2.45e9*50)
-tran $&tstep 420n
+* 300 ns after the edge, so the post can show that the last 40 ns hold still
+tran $&tstep 320n
 wrdata settle.txt v(ctl) v(rfo)
-rusage totaltime
+rusage
 .endc
 .end

@@ -95,7 +95,7 @@ def amplitude_per_period(time, values, frequency_hz: float, start: float, stop: 
                          points_per_period: int = 50) -> tuple[np.ndarray, np.ndarray]:
     """Peak amplitude at the carrier over each whole period from start, and the end of each period."""
     period = 1 / frequency_hz
-    count = int(math.floor((stop - start) / period * (1 + 1e-9)))
+    count = int(math.floor((stop - start) / period))
     if count < 1:
         raise WaveformError(f"{start:.4g} to {stop:.4g} s holds no whole period of {frequency_hz:g} Hz")
     samples = resample(time, values, start, start + count * period, count * points_per_period)
