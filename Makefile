@@ -26,6 +26,11 @@ test: $(BIN)/python
 signoff: $(BIN)/python
 	PATH=$(abspath $(BIN)):$$PATH signoff run $(CONFIG)
 
+# reference loss and A4, A8 steps at every trim code, typical
+trim-sweep: $(BIN)/python
+	PATH=$(abspath $(BIN)):$$PATH signoff sim $(CONFIG) trim_sweep --corner typ --samples 0
+	grep '^|' build/signoff/rietra.sim.trim_sweep/spec/trim_sweep/typ/command.log
+
 pending:
 	cat signoff/pending
 
