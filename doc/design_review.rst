@@ -112,7 +112,8 @@ A second reading of the plan found three more cases. Each was checked by the sho
        0.17 dB.
      - high
      - Always-on replica switches in series with the tees' series resistors, and rppd in place of rsil.
-     - sparams error_db and drift_db at every corner: code 7 within 0.06 dB
+     - the project's tee_error row (codes 1 to 7 after trim, at most 0.08 dB, every corner) and sparams
+       drift_db: codes 1 to 7 within 0.052 dB in the CI run; code 7 drifts 0.116 dB at slow (doc/design.md)
    * - R2.3
      - The control register had no rule for serial or parallel input or for bit order, so logic and firmware
        could disagree.

@@ -79,6 +79,7 @@ def figures(trimmed, untrimmed, residue) -> dict[str, float]:
     at_trim = errors_of(residue)
     error, signed = worst(errors)
     bits, bits_signed = worst(errors[[8, 16]])
+    tees, tees_signed = worst(errors[1:8])
     loose, loose_signed = worst(errors_of(untrimmed))
     left, left_signed = worst(at_trim)
     drift, drift_signed = worst(errors - at_trim)
@@ -90,6 +91,7 @@ def figures(trimmed, untrimmed, residue) -> dict[str, float]:
         "error_db": error, "error_signed_db": signed, "error_code": code_at,
         "error_untrimmed_db": loose, "error_untrimmed_signed_db": loose_signed,
         "bit_error_db": bits, "bit_error_signed_db": bits_signed,
+        "tee_error_db": tees, "tee_error_signed_db": tees_signed,
         "residue_db": left, "residue_signed_db": left_signed, "drift_db": drift, "drift_signed_db": drift_signed,
         "il_ref_db": float(np.max(-db(s21[0]))),
         "il_max_db": float(max(np.max(-db(s)) for s in s21.values())),

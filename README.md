@@ -24,7 +24,36 @@ steps hold after the trim. doc/design.md explains the design.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of 24 December 2026 (.ci/run in a fresh clone, signoff 1.6c), schematic view. Every figure is the worst over 2.4 to 2.5 GHz where the row says so; rows at
+typical only leave the other corners blank.
+
+| row | limit | typ | slow | fast | slow_cold | status |
+|---|---|---:|---:|---:|---:|---|
+| accuracy after trim, dB | at most 0.5 | 0.040 | 0.072 | 0.059 | 0.043 | met |
+| accuracy before trim (mid-scale codes), dB | stretch, no limit | 0.040 | 0.070 | 0.151 | 0.068 | printed |
+| accuracy, ten mismatch samples, dB | at most 0.5 | 0.028 to 0.054 | | | | met |
+| 4 and 8 dB states after trim, dB | at most 0.5 | 0.012 | 0.042 | 0.017 | 0.022 | met |
+| codes 1 to 7, the tees alone, dB (project row) | at most 0.08 | 0.012 | 0.035 | 0.052 | 0.031 | met |
+| reference insertion loss, dB | at most 4.5 | 2.01 | 2.41 | 1.86 | 2.13 | met |
+| input return loss, all states, dB | at least 10 | 12.68 | 12.43 | 12.72 | 12.76 | met |
+| output return loss, all states, dB | at least 10 | 12.51 | 12.26 | 12.57 | 12.59 | met |
+| phase against the reference state, deg | at most 8 | 5.96 | 5.94 | 6.10 | 5.71 | met |
+| input P1dB, reference state, dBm | at least 0 (stretch 4) | above 15 | above 15 | above 15 | above 15 | met |
+| two-tone IIP3, dBm | stretch, at least 10 | 37.97 | | | | met |
+| settling to 0.1 dB, code 0 to 31, ns | at most 200 | 13.27 | 16.53 | 10.82 | 16.53 | met |
+| static supply current, uA | at most 1 | 0.054 | | | | met |
+| whole-macro walk at typical (function_tt), dB | at most 0.5 | 0.022 | | | | met |
+| whole-macro walk at every corner, dB | at most 0.5 | 0.022 | 0.063 | 0.044 | 0.025 | met |
+| Verilog-A model against the extracted core | at most 0.3 dB | | | | | open: not built |
+| control logic bench, reset, setup, hold, route | 0 failures, slack 0 | | | | | open: not built |
+
+The p1db bench brackets the level between -10 and +15 dBm and prints +15 dBm when the top of the bracket has not
+reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.32 dB at
+typ, 0.62 dB at slow, 0.21 dB at fast and 0.35 dB at slow_cold (compression_top_db of the p1db bench, same run). Above about +16 dBm the kit's isolbox diodes stop ngspice with 'timestep too small', so
+the true compression point is not measured. The trim codes that the runs chose are 4 and 4 at typ, 5 and 4 at
+slow and slow_cold, and 3 and 3 at fast.
+
+No row is judged on an extracted layout yet: the core is not drawn. signoff/pending lists every open item.
 
 ## Ports
 
@@ -56,7 +85,21 @@ item with its reason.
 
 ## Benches
 
-BENCH_TABLE
+Times are ngspice's elapsed time of one run on one thread, from the logs of the CI run of 24 December 2026 (.ci/run in a fresh clone, signoff 1.6c);
+for the command benches they are taken from the run folder's time stamps. Each bench has a minutes limit in
+signoff/rietra.toml.
+
+| bench | kind | corners and samples | time of one run | runs in CI | minutes limit |
+|---|---|---|---:|---:|---:|
+| sparams | command (rietra.sparams), trim and 32 states in one session | four corners, ten mismatch samples at typ | 7 to 9 s | 14 | 10 |
+| walk | command (rietra.walk), trim and one transient of the macro | four corners | 157 to 182 s | 4, and 4 more for the fault | 8 |
+| p1db | deck, bisection of the input level | four corners | 18 s | 4 | 10 |
+| iip3 | deck and post script | typ | 84 s | 1 | 6 |
+| settle | deck and post script | four corners | 62 to 68 s | 4 | 6 |
+| idd | deck | typ | 7 s | 1 | 2 |
+| trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
+
+The benches took about 20 CPU-minutes in that run, the planted fault another 16 (five walk runs), against the plan's 50.
 
 ## Files
 

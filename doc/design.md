@@ -62,18 +62,62 @@ resistor and above the stack, so the off stack disconnects it in the reference s
 process, 25 C and 1.2 V, and picks for each section the code whose worst error over 2.4 to 2.5 GHz is least.
 It reads the Touchstone files through a reader that checks the frequency grid, so a cut file fails.
 
-The trim sweep below is the trim_sweep bench at typical on the schematic (`make trim-sweep`). The reference loss
+The trim sweep below is the trim_sweep bench at typical on the schematic (`make trim-sweep`, run on 24 December
+2026). The reference loss
 stays within 0.01 dB over all codes, and both steps rise with the code.
 
-TRIM_SWEEP_TABLE
+| T | reference loss dB | A4 step dB | A8 step dB |
+|---:|---:|---:|---:|
+| 0 | 1.9984 | 3.7006 | 7.6920 |
+| 1 | 2.0023 | 3.7776 | 7.7757 |
+| 2 | 2.0017 | 3.8548 | 7.8578 |
+| 3 | 2.0055 | 3.9254 | 7.9325 |
+| 4 | 2.0007 | 4.0002 | 8.0090 |
+| 5 | 2.0046 | 4.0652 | 8.0761 |
+| 6 | 2.0040 | 4.1311 | 8.1428 |
+| 7 | 2.0079 | 4.1912 | 8.2034 |
+
+The reference loss spreads by 0.0095 dB. The A4 trim step is 0.060 to 0.077 dB and the A8 step 0.061 to
+0.084 dB, so the worst trim residue is half of 0.084 dB, inside the 0.10 dB budget. Both ranges (0.49 and
+0.51 dB) cover the steps' spread over process.
 
 ## Accuracy, residue and drift
 
-ACCURACY_TABLE
+The figures below come from the sparams bench in the CI run of 24 December 2026 (.ci/run in a fresh clone),
+schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
+residue), then moves the same session to the corner's supply and temperature (the error after trim). Drift is
+the difference of the two, state by state. All figures are the largest magnitude over the 32 states and
+2.4 to 2.5 GHz, in dB.
+
+| corner | T4, T8 | error after trim | residue at the trim point | drift | codes 1 to 7 | 4 and 8 dB states | before trim |
+|---|---|---:|---:|---:|---:|---:|---:|
+| typ | 4, 4 | 0.040 | 0.040 | 0.000 | 0.012 | 0.012 | 0.040 |
+| slow | 5, 4 | 0.072 | 0.087 | 0.116 | 0.035 | 0.042 | 0.070 |
+| fast | 3, 3 | 0.059 | 0.098 | 0.061 | 0.052 | 0.017 | 0.151 |
+| slow_cold | 5, 4 | 0.043 | 0.087 | 0.060 | 0.031 | 0.022 | 0.068 |
+
+The residue is not the trim's alone. At the trim point the 4 and 8 dB states are within 0.025 dB at every corner;
+the larger residue is code 7, the three tees, which no trim reaches: -0.087 dB at ss and +0.098 dB at ff, with
+the resistors at their wcs and bcs values. Heating and the low supply then move code 7 back by +0.116 dB at slow
+and -0.050 dB at fast, so the tees end within 0.052 dB at every corner (the project's tee_error row, limit
+0.08 dB).
+
+Drift exceeds its 0.10 dB budget at slow, by 0.016 dB, in code 7. The tees' replica widths were chosen for the
+least error at the four corners, not for the least drift, so their temperature and supply movement offsets their
+process offset. Closing the drift term on its own would mean widening the tee replicas towards zero drift and
+then taking the tees' process offset out in some other way, for example a trim of the tees, which the plan does
+not have. This was not tried: the error after trim, which the specification limits, is 0.072 dB at slow. The
+crossings (slow and cold, fast and hot at low supply) are not run yet and stand in signoff/pending.
 
 ## Return loss and phase
 
-RL_TEXT
+Return loss is 12.26 to 12.76 dB, worst of all 32 states over the band at the four corners, and the worst phase
+of any state against the reference state at 2.45 GHz is 5.71 to 6.10 degrees (sparams bench, same CI run, schematic). Both meet
+the specification, but return loss is below the 15 dB that the plan budgets for the macro. The core is
+electrically short, so the five sections' reflections add in phase, and the path carries about 480 fF of shunt
+capacitance, estimated from the switch cell figures above and the wire loads of the schematic, against the
+plan's 300 fF. The phase capacitors of A4 and A8 (30 and 50 fF) hold it near 6 degrees. The drawn core will
+add its own wiring; the extracted rows are open (doc/design_review.rst, R2.1).
 
 ## Control register (not built yet)
 

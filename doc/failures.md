@@ -23,8 +23,8 @@ rose to 11.4 dB.
 
 With R1 and R2 of the small tees in rsil, as first planned, the fast corner (ff, 1.32 V, -40 C, rsil 30% low)
 moved the 0.5, 1 and 2 dB steps by +0.06, +0.13 and +0.21 dB (section runs of the tuning script, transistor
-level). Same-type resistors cancel a sheet-resistance shift only to first order, and rsil swings by about
-+/-30% over process and temperature (3100 ppm/K), so the second-order term, about 6% of each step, is left.
+level). Same-type resistors cancel a sheet-resistance shift only to first order, and rsil moves from
+31% low (bcs, -40 C) to 42% high (wcs, 105 C) with its 14% process spread and 3100 ppm/K, so the second-order term, about 6% of each step, is left.
 No trim acts on the tees. We draw both R1 and R2 of the tees in rppd, whose swing is +/-10% with 170 ppm/K, and
 add an always-on replica switch in series with R1 so the reference state's on-resistance drift is matched. The
 same corner then moved the three steps by at most 0.03 dB each.
@@ -52,3 +52,18 @@ sections' reflections add in phase, and about 480 fF of shunt capacitance (switc
 estimated wiring) dominates the reflection. Moving each tee to a single wide series resistor took out about
 100 fF and 1.2 dB. The rest needs less capacitance per switch or fewer, wider switches in the bridged tees, and
 stays open.
+
+## The p1db bracket cannot reach compression
+
+The p1db bench first bisected up to +20 dBm. From about +16.3 dBm at slow and +18.5 dBm at typical, 2.4 to 2.7 V
+peak at RFI, the isolbox diodes of the kit's model stop ngspice with 'timestep too small' at a negative peak, and
+the run is void. We end the bracket at +15 dBm, where every corner still runs, and print +15 dBm as a lower bound
+with ip1db_bracketed = 0 and the compression reached there (0.21 to 0.62 dB, p1db bench at the four corners,
+schematic). The true compression point stays unmeasured; it is above both the limit and the stretch target.
+
+## The planted fault stopped applying
+
+After the tees moved to one wide series resistor, the patch of the A1 fault no longer matched rietra_a1 and the
+faults check of signoff run ended in error (CI run in a fresh clone). The patch was written against the old
+lines. We regenerated it from the current file, and tests/test_faults.py now dry-runs every patch in tests/faults
+against the tree, so `make test` shows a stale fault before sign-off does.
