@@ -85,21 +85,22 @@ item with its reason.
 
 ## Benches
 
-Times are ngspice's elapsed time of one run on one thread, from the logs of the CI run of 24 December 2026 (.ci/run in a fresh clone, signoff 1.6c);
-for the command benches they are taken from the run folder's time stamps. Each bench has a minutes limit in
-signoff/rietra.toml.
+Times are ngspice's elapsed time of one run on one thread, from the logs of the CI run of 24 December 2026
+(.ci/run in a fresh clone, signoff 1.6c), with up to eight runs sharing the machine; for sparams they are taken
+from the run folder's time stamps. Each bench has a minutes limit in signoff/rietra.toml.
 
 | bench | kind | corners and samples | time of one run | runs in CI | minutes limit |
 |---|---|---|---:|---:|---:|
-| sparams | command (rietra.sparams), trim and 32 states in one session | four corners, ten mismatch samples at typ | 7 to 9 s | 14 | 10 |
-| walk | command (rietra.walk), trim and one transient of the macro | four corners | 157 to 182 s | 4, and 4 more for the fault | 8 |
-| p1db | deck, bisection of the input level | four corners | 18 s | 4 | 10 |
-| iip3 | deck and post script | typ | 84 s | 1 | 6 |
-| settle | deck and post script | four corners | 62 to 68 s | 4 | 6 |
-| idd | deck | typ | 7 s | 1 | 2 |
+| sparams | command (rietra.sparams), trim and 32 states in one session | four corners, ten mismatch samples at typ | 9 to 14 s | 14 | 10 |
+| walk | command (rietra.walk), trim and one transient of the macro | four corners | 161 to 185 s | 4, and 1 more for the fault | 8 |
+| p1db | deck, bisection of the input level | four corners | 23 to 30 s | 4 | 10 |
+| iip3 | deck and post script | typ | 116 s | 1 | 6 |
+| settle | deck and post script | four corners | 88 to 92 s | 4 | 6 |
+| idd | deck | typ | 12 s | 1 | 2 |
 | trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
 
-The benches took about 20 CPU-minutes in that run, the planted fault another 16 (five walk runs), against the plan's 50.
+The benches took about 24 minutes of run time in that run and the planted fault another 3, against the plan's
+50 CPU-minutes. The sign-off took 7.3 minutes of wall time (spec 274 s, faults 165 s).
 
 ## Files
 
