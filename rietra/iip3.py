@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .transient import WaveformError, bin_of, dbm, read_wrdata, spectrum
+from .transient import WaveformError, bin_of, dbm, read_wrdata, run_post, spectrum
 
 LOW_HZ = 2.425e9
 HIGH_HZ = 2.475e9
@@ -77,25 +76,15 @@ def measure_file(path) -> TwoTone:
     return two_tone(time, columns["v(src)"], columns["v(rfo)"], start, stop)
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("iip3: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        low, high = (measure_file(Path(folder) / f"iip3_{level}.txt") for level in LEVELS)
-    except (WaveformError, MeasurementError, ValueError) as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        return 1
-
+def figures(folder: Path) -> list[str]:
+    low, high = (measure_file(folder / f"iip3_{level}.txt") for level in LEVELS)
     slope = (high.im3_dbm - low.im3_dbm) / (high.pin_dbm - low.pin_dbm)
-    print(f"iip3_dbm = {low.iip3_dbm:.2f}")
-    print(f"pin_dbm = {low.pin_dbm:.2f}")
-    print(f"im3_dbc = {low.im3_dbm - low.fundamental_dbm:.2f}")
-    print(f"iip3_high_dbm = {high.iip3_dbm:.2f}")
-    print(f"im3_slope = {slope:.2f}")
-    return 0
+    return [f"iip3_dbm = {low.iip3_dbm:.2f}",
+            f"pin_dbm = {low.pin_dbm:.2f}",
+            f"im3_dbc = {low.im3_dbm - low.fundamental_dbm:.2f}",
+            f"iip3_high_dbm = {high.iip3_dbm:.2f}",
+            f"im3_slope = {slope:.2f}"]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("iip3", figures))

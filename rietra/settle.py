@@ -2,14 +2,13 @@
 
 from __future__ import annotations
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .transient import WaveformError, amplitude_per_period, read_wrdata
+from .transient import WaveformError, amplitude_per_period, read_wrdata, run_post
 
 CARRIER_HZ = 2.45e9
 TOLERANCE_DB = 0.1
@@ -74,23 +73,13 @@ def settling(time, control, output, carrier_hz: float = CARRIER_HZ) -> Settling:
     return Settling(edge, float(ends[outside[-1]] - edge), float(np.mean(before)) - final_db, drift_db)
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("settle: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        columns = read_wrdata(Path(folder) / WAVEFORM, ("v(ctl)", "v(rfo)"))
-        result = settling(columns["time"], columns["v(ctl)"], columns["v(rfo)"])
-    except (WaveformError, MeasurementError, ValueError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-
-    print(f"settle_ns = {result.settle_s * 1e9:.2f}")
-    print(f"step_db = {result.step_db:.3f}")
-    print(f"final_drift_db = {result.drift_db:.4f}")
-    return 0
+def figures(folder: Path) -> list[str]:
+    columns = read_wrdata(folder / WAVEFORM, ("v(ctl)", "v(rfo)"))
+    result = settling(columns["time"], columns["v(ctl)"], columns["v(rfo)"])
+    return [f"settle_ns = {result.settle_s * 1e9:.2f}",
+            f"step_db = {result.step_db:.3f}",
+            f"final_drift_db = {result.drift_db:.4f}"]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("settle", figures))

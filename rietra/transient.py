@@ -3,17 +3,36 @@
 from __future__ import annotations
 
 import math
+import sys
 from pathlib import Path
-from typing import Sequence
+from typing import Callable, Sequence
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+
+from . import session
 
 LOAD_OHM = 50.0
 
 
 class WaveformError(ValueError):
     """A waveform file that is missing, cut or garbled, or too short for its window."""
+
+
+def run_post(name: str, measure: Callable[[Path], Sequence[str]]) -> int:
+    """Run a bench's post script in its signoff run folder: print the figures, or the error and fail."""
+    try:
+        folder = session.run_folder()
+    except session.SimulationError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except ValueError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures))
+    return 0
 
 
 def read_wrdata(path, names: Sequence[str]) -> dict[str, np.ndarray]:
