@@ -49,29 +49,20 @@ def macro_header(title: str) -> str:
 """
 
 
-def pin_parameters(code: int, t4: int | None = None, t8: int | None = None) -> list[str]:
-    """alterparam lines for the D pins and, where given, the trim pins."""
-    lines = [f"alterparam d{bit}={(code >> bit) & 1}" for bit in range(5)]
-    for name, trim in (("t4", t4), ("t8", t8)):
-        if trim is not None:
-            lines += [f"alterparam {name}{bit}={(trim >> bit) & 1}" for bit in range(3)]
-    return lines
-
-
-def pin_sources(supply: str = "vsup") -> str:
-    """Static control pins from the supply, and their parameters at code 0, trim 4."""
-    names = [f"d{bit}" for bit in range(5)] + [f"{section}{bit}" for section in ("t4", "t8") for bit in range(3)]
-    params = " ".join(f"{name}={1 if name in ('t42', 't82') else 0}" for name in names)
-    sources = "\n".join(f"v{name} {name} 0 {{{supply}*{name}}}" for name in names)
-    return f".param {params}\n{sources}\n"
-
-
 PIN_NAMES = [f"d{bit}" for bit in range(5)] + [f"{section}{bit}" for section in ("t4", "t8") for bit in range(3)]
 
 
+def pin_source(name: str, node: str | None = None, waveform: str = "") -> str:
+    """One control pin as a DC source at code 0 and trim 4 on 1.2 V, which alter_pins changes in place."""
+    # A waveform after the DC level drives the pin in a transient only: the S-parameter sweeps' operating
+    # points take the DC level, and the transient's own operating point the waveform's first point.
+    level = 1.2 if name in ("t42", "t82") else 0
+    return f"v{name} {node or name} 0 dc {level} {waveform}".rstrip()
+
+
 def static_pins() -> str:
-    """Static control pins as plain DC sources, at code 0 and trim 4 on 1.2 V, changed later by alter."""
-    return "\n".join(f"v{name} {name} 0 dc {1.2 if name in ('t42', 't82') else 0}" for name in PIN_NAMES) + "\n"
+    """Every control pin as a plain DC source on its own node."""
+    return "\n".join(pin_source(name) for name in PIN_NAMES) + "\n"
 
 
 def alter_pins(supply: float, code: int | None = None, t4: int | None = None, t8: int | None = None) -> list[str]:
@@ -93,11 +84,6 @@ def state_alter(folder: str, name: str, code: int, temperature: float, supply: f
 def sweep(folder: str, name: str) -> list[str]:
     """An S-parameter sweep over the band, written for read_sweep."""
     return [f"sp lin {BAND.points} {BAND.start_hz:g} {BAND.stop_hz:g}", f"wrdata {folder}/{name}.txt {' '.join(PORTS)}"]
-
-
-def state(folder: str, name: str, code: int, temperature: float, t4=None, t8=None) -> list[str]:
-    # reset puts back the header's .temp, so the temperature is set after it
-    return [*pin_parameters(code, t4, t8), "reset", f"option temp={temperature:g}", *sweep(folder, name)]
 
 
 def run(deck: str, log: Path, cwd: Path, minutes: float = 8) -> str:

@@ -9,12 +9,9 @@ import numpy as np
 
 from . import session
 from .measure import CODES, db, phase_error_deg, state_errors, worst
-from .trim import SECTIONS, TRIM_CODES, file_stem, read_trim_set, trim
+from .trim import (MID_SCALE, SECTIONS, TRIM_STATES, TRIM_SUPPLY, TRIM_TEMPERATURE, read_trim_set,
+                   trim)
 from .touchstone import TouchstoneError
-
-TRIM_SUPPLY = 1.2
-TRIM_TEMPERATURE = 25.0
-MID_SCALE = 4
 
 
 def deck(supply: float, temperature: float) -> str:
@@ -27,11 +24,8 @@ def deck(supply: float, temperature: float) -> str:
              ".control"]
 
     # trim point: corner process at 25 C and 1.2 V
-    lines += session.state_alter("trim", "ref", 0, TRIM_TEMPERATURE, TRIM_SUPPLY, MID_SCALE, MID_SCALE)
-    for code in TRIM_CODES:
-        lines += session.state_alter("trim", file_stem(SECTIONS[0], code), 8, TRIM_TEMPERATURE, TRIM_SUPPLY, t4=code)
-    for code in TRIM_CODES:
-        lines += session.state_alter("trim", file_stem(SECTIONS[1], code), 16, TRIM_TEMPERATURE, TRIM_SUPPLY, t8=code)
+    for name, code, t4, t8 in TRIM_STATES:
+        lines += session.state_alter("trim", name, code, TRIM_TEMPERATURE, TRIM_SUPPLY, t4, t8)
     lines += ["shell python3 -m rietra.sparams trim", "source trim_point.cmd"]
 
     # every state at the trim point with the chosen codes, for the trim residue
@@ -51,13 +45,9 @@ def deck(supply: float, temperature: float) -> str:
 def choose_trim(folder: Path) -> None:
     """Run inside the session: convert the trim sweeps, pick the codes, hand them back to ngspice."""
     trim_folder = folder / "trim"
-    names = ["ref"] + [file_stem(section, code) for section in SECTIONS for code in TRIM_CODES]
-    for name in names:
+    for name, *_ in TRIM_STATES:
         session.to_touchstone(trim_folder / f"{name}.txt", trim_folder / f"{name}.s2p")
     chosen = trim(*read_trim_set(trim_folder))
-    script = ["*ng_script"] + [f"alterparam {section.trim}{bit}={(chosen[section.trim].code >> bit) & 1}"
-                               for section in SECTIONS for bit in range(3)]
-    (folder / "trim.cmd").write_text("\n".join(script) + "\n")
     codes = {section.trim: chosen[section.trim].code for section in SECTIONS}
     for name, supply in (("trim_point", TRIM_SUPPLY), ("trim_corner", session.corner_supply())):
         lines = ["*ng_script", *session.alter_pins(supply, t4=codes["t4"], t8=codes["t8"])]

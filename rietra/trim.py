@@ -8,10 +8,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import db, worst
+from .measure import LSB_DB, db, worst
 from .touchstone import Grid, read_set
 
 TRIM_CODES = range(8)
+MID_SCALE = 4
+TRIM_SUPPLY = 1.2
+TRIM_TEMPERATURE = 25.0
 BAND = Grid(2.4e9, 2.5e9, 11)
 REFERENCE = "ref"
 TIE_DB = 1e-9
@@ -22,6 +25,11 @@ class Section:
     name: str
     trim: str
     step_db: float
+
+    @property
+    def code(self) -> int:
+        """Attenuation code with this section's bit alone."""
+        return round(self.step_db / LSB_DB)
 
 
 SECTIONS = (Section("a4", "t4", 4.0), Section("a8", "t8", 8.0))
@@ -37,6 +45,13 @@ class SectionTrim:
 
 def file_stem(section: Section, code: int) -> str:
     return f"{section.name}_t{code}"
+
+
+# The states that the trim measures at the trim point, in order: name, attenuation code, T4 and T8.
+# A trim code left as None keeps the level of the state before, as a pin that is not set again does.
+TRIM_STATES = ((REFERENCE, 0, MID_SCALE, MID_SCALE),
+               *((file_stem(SECTIONS[0], code), SECTIONS[0].code, code, None) for code in TRIM_CODES),
+               *((file_stem(SECTIONS[1], code), SECTIONS[1].code, None, code) for code in TRIM_CODES))
 
 
 def section_errors(s21_ref, s21_by_trim, step_db: float) -> np.ndarray:
