@@ -8,6 +8,8 @@ SPARAMS := build/signoff/rietra.sim.sparams/spec/sparams/typ
 
 .PHONY: all table test signoff pending trim-sweep clean
 
+include layout/layout.mk
+
 all: table
 
 $(BIN)/python: requirements.txt

@@ -1,0 +1,1 @@
+# Layout targets of the drawn core
