@@ -111,9 +111,22 @@ def test_early_edge_rejected():
         settling(time, control(time + 15e-9), carrier(time))
 
 
-def test_post_prints_figures(tmp_path):
+def write_record(folder, output="v(rfo)"):
     time = simulator_time()
-    write_wrdata(tmp_path / "settle.txt", time, {"v(ctl)": control(time), "v(rfo)": carrier(time)})
+    path = folder / "settle.txt"
+    write_wrdata(path, time, {"v(ctl)": control(time), output: carrier(time)})
+    return path
+
+
+def garbled_record(folder):
+    path = write_record(folder)
+    lines = path.read_text().splitlines(keepends=True)
+    lines[1000] = " 8.0e-09 1.2 x\n"
+    path.write_text("".join(lines))
+
+
+def test_post_prints_figures(tmp_path):
+    write_record(tmp_path)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
@@ -121,29 +134,14 @@ def test_post_prints_figures(tmp_path):
     assert float(figures["step_db"]) == pytest.approx(STEP_DB, abs=0.01)
 
 
-def test_post_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("prepare, message", [
+    (lambda folder: None, "settle.txt: file not found"),
+    (garbled_record, "not a number"),
+    (lambda folder: write_record(folder, output="v(rfi)"), "no column v(rfo)"),
+], ids=["missing", "garbled", "wrong column"])
+def test_post_bad_record_fails(tmp_path, prepare, message):
+    prepare(tmp_path)
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "settle.txt: file not found" in done.stderr
+    assert message in done.stderr
     assert "settle_ns" not in done.stdout
-
-
-def test_post_garbled_file_fails(tmp_path):
-    time = simulator_time()
-    path = tmp_path / "settle.txt"
-    write_wrdata(path, time, {"v(ctl)": control(time), "v(rfo)": carrier(time)})
-    lines = path.read_text().splitlines(keepends=True)
-    lines[1000] = " 8.0e-09 1.2 x\n"
-    path.write_text("".join(lines))
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "not a number" in done.stderr
-    assert "settle_ns" not in done.stdout
-
-
-def test_post_wrong_column_fails(tmp_path):
-    time = simulator_time()
-    write_wrdata(tmp_path / "settle.txt", time, {"v(ctl)": control(time), "v(rfi)": carrier(time)})
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "no column v(rfo)" in done.stderr
