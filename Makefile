@@ -5,8 +5,12 @@ VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/rietra.toml
 SPARAMS := build/signoff/rietra.sim.sparams/spec/sparams/typ
+SIM := PATH=$(abspath $(BIN)):$$PATH signoff sim
+RECORD := $(BIN)/python -m rietra.record
+CROSSINGS := signoff/crossings/rietra_crossings.toml
+MISMATCH_SAMPLES := 50
 
-.PHONY: all table test signoff pending trim-sweep clean
+.PHONY: all table test signoff pending trim-sweep crossings mismatch clean
 
 include layout/layout.mk
 
@@ -32,6 +36,24 @@ signoff: $(BIN)/python
 trim-sweep: $(BIN)/python
 	PATH=$(abspath $(BIN)):$$PATH signoff sim $(CONFIG) trim_sweep --corner typ --samples 0
 	grep '^|' build/signoff/rietra.sim.trim_sweep/spec/trim_sweep/typ/command.log
+
+# Crossings outside CI, recorded in doc/design.md.
+# signoff sim exits 1 when a figure misses its row's limit, which the record must still show, so its status is
+# ignored here. A run that failed leaves no figures in the emptied folder, and the record then fails.
+crossings: $(BIN)/python
+	rm -rf build/crossings
+	-$(SIM) $(CROSSINGS) sparams --corner ff_low_hot,ff_wcs --samples 0 -j 2 --out build/crossings/sparams
+	-$(SIM) $(CROSSINGS) walk --corner ff_low_hot --samples 0 -j 1 --out build/crossings/walk
+	$(RECORD) --command "make crossings" crossings --config $(CROSSINGS) \
+		--sparams build/crossings/sparams --walk build/crossings/walk \
+		--sparams-corners ff_low_hot,ff_wcs --walk-corners ff_low_hot
+
+# sparams with fixed-seed mismatch samples at typ and slow, recorded in doc/design.md
+mismatch: $(BIN)/python
+	rm -rf build/mismatch
+	-$(SIM) $(CONFIG) sparams --corner typ,slow --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch
+	$(RECORD) --command "make mismatch" mismatch --config $(CONFIG) --sparams build/mismatch \
+		--corners typ,slow --samples $(MISMATCH_SAMPLES)
 
 pending:
 	cat signoff/pending

@@ -1,0 +1,272 @@
+"""Records of runs outside CI, written into marked blocks of the design notes.
+
+`make crossings` and `make mismatch` run signoff sim into their own folders, then call this module, which reads
+each run's printed figures and rewrites its block of doc/design.md.
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import math
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class RecordError(ValueError):
+    """A run folder, log or document from which no record can be written."""
+
+
+@dataclass(frozen=True)
+class Figure:
+    bench: str
+    name: str  # largest magnitude, or the figure itself
+    signed: str | None  # the signed worst value printed beside it
+    label: str
+    unit: str
+    budget: str  # from the architecture's budgets, where it sets one
+    limit: str  # the specification's
+    over: float | None = None  # worse above this
+    under: float | None = None  # worse below this
+
+
+CROSSING_FIGURES = (
+    Figure("sparams", "error_db", "error_signed_db", "error after trim, any state", "dB", "0.40", "0.5", over=0.40),
+    Figure("sparams", "tee_error_db", "tee_error_signed_db", "error of codes 1 to 7, untrimmed tees", "dB", "0.08",
+           "0.08", over=0.08),
+    Figure("sparams", "bit_error_db", "bit_error_signed_db", "error of the 4 dB and 8 dB states", "dB", "", "0.5",
+           over=0.5),
+    Figure("sparams", "il_ref_db", None, "reference insertion loss", "dB", "3.6", "4.5", over=3.6),
+    Figure("sparams", "rl_in_db", None, "input return loss, worst state", "dB", "15", "10", under=15),
+    Figure("sparams", "rl_out_db", None, "output return loss, worst state", "dB", "15", "10", under=15),
+    Figure("sparams", "phase_error_deg", "phase_signed_deg", "relative phase at 2.45 GHz", "deg", "4", "8", over=4),
+    Figure("walk", "error_db", "error_signed_db", "step error under a +10 dBm blocker", "dB", "0.15", "0.5",
+           over=0.15),
+)
+MISMATCH_FIGURES = CROSSING_FIGURES[:3]
+
+
+def read_figures(log: Path) -> dict[str, float]:
+    """Every 'name = number' line of a bench's command log; any other line with ' = ' is an error."""
+    if not log.is_file():
+        raise RecordError(f"{log}: not found; did the run fail?")
+    figures = {}
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
+        if " = " not in line:
+            continue
+        match = FIGURE.match(line.strip())
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise RecordError(f"{log}:{number}: not a figure: {line.strip()!r}")
+        figures[match[1]] = value
+    return figures
+
+
+def run_figures(folder: Path, bench: str, run: str, wanted: tuple[Figure, ...]) -> dict[str, float]:
+    log = folder / "spec" / bench / run / "command.log"
+    figures = read_figures(log)
+    missing = [name for figure in wanted if figure.bench == bench
+               for name in (figure.name, figure.signed) if name and name not in figures]
+    if missing:
+        raise RecordError(f"{log}: no {', '.join(missing)}; did the run fail?")
+    return figures
+
+
+def view(folder: Path) -> str:
+    """The netlist that signoff says every row of the run simulated."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise RecordError(f"{path}: not found; did signoff sim run?")
+    with path.open(newline="") as stream:
+        views = {row["netlist"] for row in csv.DictReader(stream)}
+    if len(views) != 1:
+        raise RecordError(f"{path}: the rows were simulated on {sorted(views) or 'nothing'}, expected one view")
+    return views.pop()
+
+
+def run_date(*folders: Path) -> str:
+    """Time of the last run log in the folders."""
+    logs = sorted((log for folder in folders for log in (folder / "spec").glob("*/*/command.log")),
+                  key=lambda path: path.stat().st_mtime)
+    if not logs:
+        raise RecordError(f"{', '.join(map(str, folders))}: no run logs")
+    stamp = datetime.datetime.fromtimestamp(logs[-1].stat().st_mtime, datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def load_corners(config: Path) -> dict[str, dict]:
+    """Corners of a configuration and of the files that it includes."""
+    path = config if config.is_absolute() else ROOT / config
+    if not path.is_file():
+        raise RecordError(f"{config}: not found")
+    settings = tomllib.loads(path.read_text())
+    corners = {corner["name"]: corner for corner in settings.get("corner", [])}
+    includes = settings.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners |= load_corners(Path(include))
+    return corners
+
+
+def paragraph(text: str) -> str:
+    return textwrap.fill(text, width=115, break_on_hyphens=False)
+
+
+def corner_words(corner: dict) -> str:
+    passives = f", passives {corner['res']}" if "res" in corner else ""
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C{passives}"
+
+
+def worse(figure: Figure, value: float) -> bool:
+    return (figure.over is not None and value > figure.over) or (figure.under is not None and value < figure.under)
+
+
+def cell(figure: Figure, figures: dict[str, float]) -> str:
+    value = figures[figure.name]
+    text = f"{value:.3f}"
+    if figure.signed:
+        text += f" ({figures[figure.signed]:+.3f})"
+    return f"**{text}**" if worse(figure, value) else text
+
+
+def crossings_block(folders: dict[str, Path], corners: dict[str, dict], sparams: list[str], walk: list[str],
+                    command: str) -> str:
+    views = {view(folder) for folder in folders.values()}
+    if len(views) != 1:
+        raise RecordError(f"the sparams and walk runs simulated different views: {sorted(views)}")
+    unknown = [name for name in sparams + walk if name not in corners]
+    if unknown:
+        raise RecordError(f"no corner {', '.join(unknown)} in the configuration")
+    runs = {}
+    for name in dict.fromkeys(sparams + walk):
+        runs[name] = {}
+        if name in sparams:
+            runs[name] |= {f"sparams.{key}": value for key, value in
+                           run_figures(folders["sparams"], "sparams", name, CROSSING_FIGURES).items()}
+        if name in walk:
+            runs[name] |= {f"walk.{key}": value for key, value in
+                           run_figures(folders["walk"], "walk", name, CROSSING_FIGURES).items()}
+
+    lines = ["## Crossings outside CI", "",
+             paragraph(f"This section is generated by rietra.record from `{command}`, run "
+                       f"{run_date(*folders.values())}, on the {views.pop()}. Edit the generator, not the text: the "
+                       "next run rewrites it."), "",
+             paragraph("The crossings are the conditions of Corners and trim in the architecture that no CI corner "
+                       "holds. Each figure is the largest magnitude over states and band, with the signed worst "
+                       "value in brackets; bold marks a figure outside its budget."), "",
+             "| figure | unit | budget | limit | " + " | ".join(corner_words(corners[name]) for name in runs) + " |",
+             "|---|---|---:|---:|" + "---:|" * len(runs)]
+    for figure in CROSSING_FIGURES:
+        key = f"{figure.bench}.{figure.name}"
+        values = [cell(figure, {name.split(".", 1)[1]: value for name, value in run.items()
+                                if name.startswith(figure.bench + ".")})
+                  if key in run else "not run" for run in runs.values()]
+        lines.append(f"| {figure.label} ({key}) | {figure.unit} | {figure.budget or '-'} | {figure.limit} | "
+                     + " | ".join(values) + " |")
+    trims = [f"t4 = {run['sparams.t4']:g}, t8 = {run['sparams.t8']:g}" if "sparams.t4" in run else "not run"
+             for run in runs.values()]
+    lines.append("| trim codes chosen (sparams) | | | | " + " | ".join(trims) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_block(folder: Path, corners: dict[str, dict], names: list[str], samples: int, command: str) -> str:
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise RecordError(f"no corner {', '.join(unknown)} in the configuration")
+    lines = ["## Mismatch", "",
+             paragraph(f"This section is generated by rietra.record from `{command}`, run {run_date(folder)}, on "
+                       f"the {view(folder)}, with {samples} fixed-seed mismatch samples a corner, each trimmed on "
+                       "its own. Edit the generator, not the text: the next run rewrites it."), "",
+             paragraph("Worst is the largest magnitude over the samples, with its signed value and its sample; mean "
+                       "and standard deviation are over the samples' magnitudes. Nominal is the run without "
+                       "mismatch."), "",
+             "| corner | figure | nominal | worst | sample | mean | standard deviation |",
+             "|---|---|---:|---:|---:|---:|---:|"]
+    for name in names:
+        nominal = run_figures(folder, "sparams", name, MISMATCH_FIGURES)
+        draws = [run_figures(folder, "sparams", f"{name}_sample_{sample}", MISMATCH_FIGURES)
+                 for sample in range(1, samples + 1)]
+        extra = sorted((folder / "spec" / "sparams").glob(f"{name}_sample_*"))
+        if len(extra) != samples:
+            raise RecordError(f"{folder}: {len(extra)} sample runs at {name}, expected {samples}")
+        for figure in MISMATCH_FIGURES:
+            values = np.array([draw[figure.name] for draw in draws])
+            at = int(np.argmax(values))
+            lines.append(f"| {corner_words(corners[name])} | {figure.label} ({figure.name}), {figure.unit} | "
+                         f"{nominal[figure.name]:.3f} | {values[at]:.3f} ({draws[at][figure.signed]:+.3f}) | "
+                         f"{at + 1} | {values.mean():.3f} | {values.std(ddof=1):.4f} |")
+    return "\n".join(lines) + "\n"
+
+
+def markers(name: str) -> tuple[str, str]:
+    return (f"<!-- begin {name}: generated by python3 -m rietra.record {name} -->",
+            f"<!-- end {name} -->")
+
+
+def write_block(document: Path, name: str, block: str) -> None:
+    """Replace the text between the block's markers, or add both markers and the block at the end."""
+    if not document.is_file():
+        raise RecordError(f"{document}: not found")
+    text = document.read_text()
+    begin, end = markers(name)
+    counts = text.count(begin), text.count(end)
+    if counts == (0, 0):
+        text = text.rstrip("\n") + f"\n\n{begin}\n{block}{end}\n"
+    elif counts == (1, 1) and text.index(begin) < text.index(end):
+        head, rest = text.split(begin)
+        text = f"{head}{begin}\n{block}{end}{rest.split(end, 1)[1]}"
+    else:
+        raise RecordError(f"{document}: the markers of {name} appear {counts[0]} and {counts[1]} times, "
+                          "or out of order; mend them by hand")
+    document.write_text(text)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m rietra.record")
+    parser.add_argument("--document", type=Path, default=ROOT / "doc" / "design.md")
+    parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
+    parts = parser.add_subparsers(dest="record", required=True)
+    crossings = parts.add_parser("crossings", help="sparams and walk at the crossings")
+    crossings.add_argument("--config", type=Path, required=True)
+    crossings.add_argument("--sparams", type=Path, required=True, help="signoff sim folder of the sparams runs")
+    crossings.add_argument("--walk", type=Path, required=True, help="signoff sim folder of the walk runs")
+    crossings.add_argument("--sparams-corners", required=True)
+    crossings.add_argument("--walk-corners", required=True)
+    mismatch = parts.add_parser("mismatch", help="sparams with mismatch samples")
+    mismatch.add_argument("--config", type=Path, required=True)
+    mismatch.add_argument("--sparams", type=Path, required=True, help="signoff sim folder of the sparams runs")
+    mismatch.add_argument("--corners", required=True)
+    mismatch.add_argument("--samples", type=int, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        corners = load_corners(args.config)
+        if args.record == "crossings":
+            block = crossings_block({"sparams": args.sparams, "walk": args.walk}, corners,
+                                    args.sparams_corners.split(","), args.walk_corners.split(","), args.command)
+        else:
+            if args.samples < 2:
+                raise RecordError("a spread needs two or more samples")
+            block = mismatch_block(args.sparams, corners, args.corners.split(","), args.samples, args.command)
+        write_block(args.document, args.record, block)
+    except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"rietra.record: error: {error}", file=sys.stderr)
+        return 1
+    print(block, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
