@@ -165,10 +165,25 @@ def um(value):
     return f"{round(value * 1e6, 4):g}u"
 
 
-# Switch
+# Device cells
+#
+# Each cell reports its RF terminals as TopMetal1 columns (x0, x1, y) that the core carries up to the channel
+# above the row, and its control terminals as Metal2 pads that the core carries down to the control tracks.
+
+STUB = 2.5       # TopMetal1 column, wide enough for one TopVia2 (0.9 um) in 0.5 um of both metals
+TM1_SPACE = 1.64  # TM1.b
+
+
+def columns(x0, x1):
+    """The first terminal's column over the device, at least STUB wide, and the second one's to its right."""
+    middle = (x0 + x1) / 2
+    a = (min(x0, middle - STUB / 2), max(x1, middle + STUB / 2))
+    b = (a[1] + TM1_SPACE, a[1] + TM1_SPACE + STUB)
+    return a, b
+
 
 def switch_cell(draw, netlist, w, ng):
-    """One rietra_sw: the device in its isolbox, with gate, p-well and N-well resistors below it."""
+    """One rietra_sw: the device in its isolbox, a substrate tie below it and the three resistors under that."""
     name = f"rietra_sw_{um(w)}_{ng}".replace(".", "p")
     if name in draw.cells:
         return draw.cells[name]
@@ -189,36 +204,19 @@ def switch_cell(draw, netlist, w, ng):
     cell = draw.layout.create_cell(name)
     device = draw.pcell("nmos", w=um(evaluate(mos["w"], values)), l=um(evaluate(mos["l"], values)),
                         ng=str(int(evaluate(mos["ng"], values))))
-    box_x = evaluate(iso["l"], values) * 1e6
-    box_y = evaluate(iso["w"], values) * 1e6
+    # both sides of the isolbox on the 5 nm grid, within 5 nm of the netlist's size
+    box_x = round(evaluate(iso["l"], values) * 1e6 / 0.01) * 0.01
+    box_y = round(evaluate(iso["w"], values) * 1e6 / 0.01) * 0.01
     isolbox = draw.pcell("isolbox", w=um(box_y * 1e-6), l=um(box_x * 1e-6), cont_ring="O")
     ring = 1.05
     hole_x, hole_y = box_x - 2 * ring, box_y - 2 * ring
     active = draw.shapes(device, ACTIV)[0]
-    finger = active.height()
 
-    # resistor rows, staggered so each row's lead passes the rows above clear of their pads
-    rows = [gate, body, well]
-    pitch = 1.5
-    pads = {}
-    for k, net in enumerate(rows):
-        _, rw, rl = resistors[net]
-        resistor = draw.pcell("rppd", w=um(rw), l=um(rl), b="0")
-        # lying along x: the device cell's l runs along its y
-        trans = draw.place(cell, resistor, 0.8 * k + rl * 1e6 + 0.61, 1.6 + pitch * (2 - k), rotation=1)
-        metal = draw.shapes(resistor, METAL[1], trans)
-        pads[net] = (metal[0], metal[-1])
-    lead_x = [pads[net][0].center().x for net in rows]
-
-    # isolbox above the resistors, clear of the leads
-    hole_x0 = lead_x[-1] + 0.15 + 0.8 + ring
-    hole_y0 = 1.6 + pitch * 2 + 0.7 + 1.2 + ring
-    draw.place(cell, isolbox, hole_x0, hole_y0)
-    dx = hole_x0 + (hole_x - active.width()) / 2 - active.left
+    # isolbox with its hole at the origin, device inside
+    draw.place(cell, isolbox, 0, 0)
     # 1.23 um below the fingers: the p-well tie keeps 1.24 um inside the nBuLay (nmosi.b) and 0.30 um of pSD
     # from the gates (pSD.j); the gate bar above needs the other 0.67 um of the isolbox's 1.9 um of room
-    dy = hole_y0 + 1.23 - active.bottom
-    trans = draw.place(cell, device, dx, dy)
+    trans = draw.place(cell, device, (hole_x - active.width()) / 2 - active.left, 1.23 - active.bottom)
     active = trans * active
     strips = draw.shapes(device, METAL[1], trans)
     polys = draw.shapes(device, GATPOLY, trans)
@@ -234,7 +232,7 @@ def switch_cell(draw, netlist, w, ng):
         draw.rect(cell, CONT, x, gate_y0, x + 0.16, gate_y1)
 
     # p-well tie under the fingers
-    tie_y0, tie_y1 = hole_y0 + 0.59, bottom - 0.33
+    tie_y0, tie_y1 = 0.59, bottom - 0.33
     draw.rect(cell, ACTIV, active.left, tie_y0, active.right, tie_y1)
     draw.rect(cell, PSD, active.left - 0.03, tie_y0 - 0.03, active.right + 0.03, tie_y1 + 0.03)
     draw.rect(cell, METAL[1], active.left, tie_y0 + 0.02, active.right, tie_y1 - 0.02)
@@ -244,68 +242,350 @@ def switch_cell(draw, netlist, w, ng):
         x += 0.36
 
     # drain and source: alternate strips, via1 in the upper half for d and the lower half for s
-    counts = {"d": {}, "s": {}}
-    halves = {"d": (middle + 0.15, top), "s": (bottom, middle - 0.15)}
+    counts = {d: {1: 0}, s: {1: 0}}
+    halves = {d: (middle + 0.15, top), s: (bottom, middle - 0.15)}
     for k, strip in enumerate(strips):
         cx = strip.center().x
+        net = d if k % 2 == 0 else s
         draw.rect(cell, METAL[1], cx - 0.13, bottom, cx + 0.13, top)
-        y0, y1 = halves["d" if k % 2 == 0 else "s"]
-        n = draw.vias(cell, 1, cx - 0.13, y0, cx + 0.13, y1, rim=(0.035, 0.05))
-        counts["d" if k % 2 == 0 else "s"][1] = counts["d" if k % 2 == 0 else "s"].get(1, 0) + n
+        counts[net][1] += draw.vias(cell, 1, cx - 0.13, halves[net][0], cx + 0.13, halves[net][1], rim=(0.035, 0.05))
     x0, x1 = strips[0].center().x - 0.13, strips[-1].center().x + 0.13
     for net, (y0, y1) in halves.items():
-        counts[net].update(draw.stack(cell, 2, 5, x0, y0, y1=y1, x1=x1))
-    # TopMetal1 landings, spaced 1.64 apart (TM1.b), over one row of TopVia1 each
-    land = {"d": (middle + 0.82, top + 0.5), "s": (bottom - 0.5, middle - 0.82)}
-    via_rows = {"d": (middle + 0.82, top), "s": (bottom, middle - 0.82)}
-    for net in ("d", "s"):
-        y0, y1 = via_rows[net]
-        counts[net][5] = draw.vias(cell, 5, x0, y0, x1, y1)
-        draw.rect(cell, METAL[6], x0, land[net][0], x1, land[net][1])
+        counts[net].update(draw.stack(cell, 2, 5, x0, y0, x1, y1))
 
-    # leads from the resistors' inner pads
-    lead_top = {gate: gate_y0 - 0.1, body: tie_y0 + 0.04, well: hole_y0 - 0.54 - 0.15}
+    # TopMetal1 landings 1.64 um apart (TM1.b), one row of TopVia1 each; the source's column stands to the right
+    (da, db), (sa, sb) = columns(x0, x1)
+    counts[d][5] = draw.vias(cell, 5, da, middle + 0.82, db, top)
+    counts[s][5] = draw.vias(cell, 5, da, bottom, db, middle - 0.82)
+    draw.rect(cell, METAL[6], da, middle + 0.82, db, top + 0.5)
+    draw.rect(cell, METAL[6], da, bottom - 0.5, sb, middle - 0.82)
+    fingers = (active.height() / 2, len(strips))
+
+    # substrate tie on VSS under the isolbox (LU.b), then the resistors standing below it
+    tie_top = -ring - 0.5
+    rows = [gate, body, well]
+    centres, x = [], 0.25
     for k, net in enumerate(rows):
-        pad = pads[net][0]
-        lx = lead_x[k]
-        draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
-        draw.rect(cell, METAL[2], lx - 0.15, pad.bottom, lx + 0.15, lead_top[net] + 0.3)
-    # gate: Metal2 to the bar's left end
-    draw.rect(cell, METAL[2], lead_x[0] - 0.15, gate_y0 - 0.1, polys[0].left + 0.35, gate_y0 + 0.2)
-    draw.vias(cell, 1, polys[0].left, gate_y0 - 0.05, polys[0].left + 0.35, gate_y1 + 0.05, rim=(0.05, 0.035))
-    # p-well: Metal2 to the tie
-    draw.rect(cell, METAL[2], lead_x[1] - 0.15, tie_y0 + 0.04, active.left + 0.4, tie_y0 + 0.34)
-    draw.vias(cell, 1, active.left, tie_y0 + 0.02, active.left + 0.4, tie_y1 - 0.02, rim=(0.05, 0.03))
-    # N-well: Metal2 to the contact ring's lower left corner
-    ring_c = ring / 2 + 0.015
-    draw.rect(cell, METAL[2], lead_x[2] - 0.15, hole_y0 - ring_c - 0.15, hole_x0 - ring_c + 0.15, hole_y0 - ring_c + 0.15)
-    draw.vias(cell, 1, hole_x0 - ring_c - 0.15, hole_y0 - ring_c - 0.15, hole_x0 - ring_c + 0.15, hole_y0 - ring_c + 0.15)
+        if k:
+            x += max(2.0, (resistors[rows[k - 1]][1] + resistors[net][1]) * 1e6 / 2 + 1.2)
+        centres.append(x)
+    pad_x = centres[-1] + 1.5
+    right = max(hole_x + ring, pad_x + 0.5, sb)
+    left = -ring
+    draw.rect(cell, ACTIV, left, tie_top - 1.0, right, tie_top)
+    draw.rect(cell, PSD, left - 0.03, tie_top - 1.03, right + 0.03, tie_top + 0.03)
+    draw.rect(cell, METAL[1], left, tie_top - 0.95, right, tie_top - 0.05)
+    x = left + 0.12
+    while x + 0.16 <= right - 0.12:
+        draw.rect(cell, CONT, x, tie_top - 0.58, x + 0.16, tie_top - 0.42)
+        x += 0.36
+    tie_pad = pya.DBox(pad_x - 0.25, tie_top - 0.95, pad_x + 0.25, tie_top - 0.05)
+    draw.vias(cell, 1, tie_pad.left, tie_pad.bottom, tie_pad.right, tie_pad.top)
 
-    # outer pads: g, vss and vdd on Metal2, and a substrate tie strip along the bottom on VSS
-    outer = {}
+    pads = {}
+    for net, cx in zip(rows, centres):
+        _, rw, rl = resistors[net]
+        resistor = draw.pcell("rppd", w=um(rw), l=um(rl), b="0")
+        body_box = draw.shapes(resistor, (128, 0))[0]
+        extent = resistor.dbbox()
+        trans = draw.place(cell, resistor, cx - body_box.center().x, tie_top - 1.5 - extent.top)
+        metal = draw.shapes(resistor, METAL[1], trans)
+        pads[net] = (metal[-1], metal[0])
+
+    # leads from the resistors' upper pads: gate along the hole's left side, p-well and N-well straight up
+    ring_c = ring / 2 + 0.015
+    for net, cx in zip(rows, centres):
+        pad = pads[net][0]
+        draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))
+        if net == gate:
+            lead_top, target = gate_y0 + 0.2, (polys[0].left - 0.12, polys[0].left + 0.23)
+            draw.vias(cell, 1, target[0], gate_y0 - 0.05, target[1], gate_y1 + 0.05, rim=(0.05, 0.035))
+            draw.rect(cell, METAL[2], cx - 0.15, gate_y0 - 0.1, target[1], gate_y0 + 0.2)
+        elif net == body:
+            lead_top = tie_y0 + 0.34
+            tx = min(max(cx, active.left + 0.2), active.right - 0.2)
+            draw.vias(cell, 1, tx - 0.2, tie_y0 + 0.02, tx + 0.2, tie_y1 - 0.02, rim=(0.05, 0.03))
+            draw.rect(cell, METAL[2], min(cx, tx) - 0.15, tie_y0 + 0.04, max(cx, tx) + 0.15, tie_y0 + 0.34)
+        else:
+            lead_top = -ring_c + 0.15
+            tx = min(cx, hole_x + ring_c)
+            draw.vias(cell, 1, tx - 0.15, -ring_c - 0.15, tx + 0.15, -ring_c + 0.15)
+            draw.rect(cell, METAL[2], tx - 0.15, -ring_c - 0.15, cx + 0.15, -ring_c + 0.15)
+        draw.rect(cell, METAL[2], cx - 0.15, pad.bottom, cx + 0.15, lead_top)
+
+    # control pads: the resistors' lower ends; the substrate tie joins the p-well resistor's VSS end below them
+    control = []
     for net in rows:
         pad = pads[net][1]
-        draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top)
+        draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))
         # M2.d: a pad of at least 0.144 um2
-        pad = draw.rect(cell, METAL[2], pad.left, pad.bottom, pad.left + 0.5, pad.top)
-        outer[resistors[net][0]] = pad
-    width = max(cell.dbbox().right, pads[well][1].right) + 0.5
-    draw.rect(cell, ACTIV, 0, 0, width, 1.0)
-    draw.rect(cell, PSD, -0.03, -0.03, width + 0.03, 1.03)
-    draw.rect(cell, METAL[1], 0, 0.05, width, 0.95)
-    x = 0.12
-    while x + 0.16 <= width - 0.12:
-        draw.rect(cell, CONT, x, 0.42, x + 0.16, 0.58)
-        x += 0.36
-    vss_pad = outer["vss"]
-    draw.rect(cell, METAL[2], vss_pad.left, 0.05, vss_pad.right, vss_pad.top)
-    draw.vias(cell, 1, vss_pad.left, 0.05, vss_pad.right, 0.95)
+        box = draw.rect(cell, METAL[2], pad.center().x - 0.25, pad.bottom, pad.center().x + 0.25, pad.top)
+        control.append((resistors[net][0], box))
+    low = min(pads[net][1].bottom for net in rows) - 0.9
+    vss_x = centres[rows.index(body)]
+    draw.rect(cell, METAL[2], vss_x - 0.15, low, vss_x + 0.15, pads[body][1].top)
+    draw.rect(cell, METAL[2], vss_x - 0.15, low, pad_x + 0.15, low + 0.3)
+    draw.rect(cell, METAL[2], pad_x - 0.15, low, pad_x + 0.15, tie_pad.top)
+    if resistors[body][0] != "vss":
+        raise RuntimeError("rietra_sw: the p-well resistor does not end on vss")
 
-    cell_info = {"cell": cell, "d": (x0, land["d"][0], x1, land["d"][1]), "s": (x0, land["s"][0], x1, land["s"][1]),
-                 "g": outer[ports[2]], "vdd": outer["vdd"], "vss": outer["vss"], "vias": counts,
-                 "strips": len(strips), "finger": finger}
-    draw.cells[name] = cell_info
-    return cell_info
+    info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, bottom - 0.5)}, "control": control,
+            "vias": counts, "fingers": fingers, "bus": (x1 - x0, (top - bottom) / 2 - 0.15)}
+    draw.cells[name] = info
+    return info
+
+
+def resistor_cell(draw, w, l):
+    """One rppd standing, with a via stack to TopMetal1 beyond each end."""
+    name = f"rppd_{um(w)}_{um(l)}".replace(".", "p")
+    if name in draw.cells:
+        return draw.cells[name]
+    cell = draw.layout.create_cell(name)
+    resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
+    draw.place(cell, resistor, 0, 0)
+    low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
+    (aa, ab), (ba, bb) = columns(low.left, low.right)
+    counts = {}
+    for key, pad, y0, y1 in (("a", high, high.top + 0.3, high.top + 2.0), ("b", low, low.bottom - 2.0, low.bottom - 0.3)):
+        counts[key] = {1: draw.vias(draw_cell := cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))}
+        draw.rect(cell, METAL[2], aa, min(pad.bottom, y0), ab, max(pad.top, y1))
+        counts[key].update(draw.stack(cell, 2, 6, aa, y0, ab, y1))
+    draw.rect(cell, METAL[6], aa, low.bottom - 2.0, bb, low.bottom - 0.3)
+    info = {"cell": cell, "rf": {"a": (aa, ab, high.top + 0.3), "b": (ba, bb, low.bottom - 2.0)}, "control": [],
+            "vias": counts}
+    draw.cells[name] = info
+    return info
+
+
+def cap_cell(draw, w, l):
+    """One cap_cmim: the top plate's TopMetal1 rises as it is, the Metal5 plate steps out to the right."""
+    name = f"cmim_{um(w)}_{um(l)}".replace(".", "p")
+    if name in draw.cells:
+        return draw.cells[name]
+    cell = draw.layout.create_cell(name)
+    cap = draw.pcell("cmim", w=um(w), l=um(l))
+    draw.place(cell, cap, 0, 0)
+    plate = draw.shapes(cap, METAL[6])[0]
+    bottom = draw.shapes(cap, METAL[5])[0]
+    b = (plate.right + TM1_SPACE, plate.right + TM1_SPACE + STUB)
+    draw.rect(cell, METAL[5], bottom.right - 0.1, bottom.bottom, b[1], bottom.top)
+    count = draw.vias(cell, 5, b[0], bottom.bottom, b[1], bottom.top)
+    info = {"cell": cell, "rf": {"a": (plate.left, plate.right, plate.bottom), "b": (b[0], b[1], bottom.bottom)},
+            "control": [], "vias": {"a": {}, "b": {5: count}}}
+    draw.cells[name] = info
+    return info
+
+
+# Core
+#
+# Each section is one row of device cells. Above the row runs a channel with one TopMetal2 track for each of the
+# section's RF nets, reached by TopMetal1 columns; below it, one Metal4 track for each control line and supply of
+# the core, reached by Metal3 drops. The sections' input and output tracks alternate between the two lowest rows,
+# so one section's output track runs on as the next one's input.
+
+LEAVES = ("rietra_sw", "rppd", "cap_cmim")
+ESTIMATES = ("cparasitic", "rparasitic")
+TRACK, TRACK_PITCH = 4.5, 7.0          # TopMetal2 under 5 um wide, so TM2.bR does not apply
+CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
+DEVICE_GAP, SECTION_GAP = 4.0, 9.0
+
+
+def flatten(netlist, name, nets, values, prefix, found):
+    """Leaf devices of one subcircuit: (instance path, model, sizes, nets)."""
+    ports, defaults, parts = netlist[name]
+    scope = {key: evaluate(text, {}) for key, text in defaults.items()}
+    scope.update(values)
+    bound = dict(zip(ports, nets))
+    for instance, inst_nets, model, params in parts:
+        mapped = [bound.get(net, prefix + net) for net in inst_nets]
+        sizes = {key: evaluate(text, scope) for key, text in params.items()}
+        if model in ESTIMATES:
+            continue
+        if model in LEAVES:
+            found.append((prefix + instance, model, sizes, mapped))
+        elif model in netlist:
+            flatten(netlist, model, mapped, sizes, prefix + instance + "/", found)
+        else:
+            raise RuntimeError(f"{prefix}{instance}: {model} is neither a drawn device nor a subcircuit")
+    return found
+
+
+def leaf_cell(draw, netlist, model, sizes, nets):
+    """The cell of one leaf device, with its RF and control terminals named by the core's nets."""
+    if model == "rietra_sw":
+        _, defaults, _ = netlist["rietra_sw"]
+        w = sizes.get("w", parse_value(defaults["w"]))
+        ng = int(round(sizes.get("ng", parse_value(defaults["ng"]))))
+        info = switch_cell(draw, netlist, w, ng)
+        ports = dict(zip(netlist["rietra_sw"][0], nets))
+        rf = [(ports[key], column) for key, column in info["rf"].items()]
+        control = [(ports[key], box) for key, box in info["control"]]
+        return info, rf, control
+    if model == "rppd":
+        if nets[2] != "vss":
+            raise RuntimeError(f"an rppd body on {nets[2]}: only the substrate, on vss, is drawn")
+        info = resistor_cell(draw, sizes["w"], sizes["l"])
+    else:
+        info = cap_cell(draw, sizes["w"], sizes["l"])
+    return info, [(nets[0], info["rf"]["a"]), (nets[1], info["rf"]["b"])], []
+
+
+def centroid_order(devices):
+    """Units of one size, placed so that each resistor they make up has its centre at the row's centre."""
+    groups = {}
+    for device in devices:
+        _, model, sizes, nets = device
+        key = (sizes.get("w"), sizes.get("l"))
+        groups.setdefault(key, []).append(device)
+    order = []
+    for key, units in groups.items():
+        if len(units) < 3 or units[0][1] != "rppd":
+            order.extend(units)
+            continue
+        # one resistor is the units that its inner nets join
+        named = {}
+        for unit in units:
+            named.setdefault(unit[0].rsplit("/", 1)[-1].rstrip("0123456789_abcdefghijklmnopqrstuvwxyz")
+                             or unit[0], []).append(unit)
+        pools = [list(group) for group in named.values()]
+        half, middle = [], []
+        while any(len(pool) >= 2 for pool in pools):
+            for pool in pools:
+                if len(pool) >= 2:
+                    half.append((pool.pop(0), pool.pop(0)))
+        middle = [unit for pool in pools for unit in pool]
+        order.extend([pair[0] for pair in half] + middle + [pair[1] for pair in reversed(half)])
+    return order
+
+
+def row_order(devices):
+    """Netlist order, with each set of three or more equal resistors as one common-centroid block."""
+    sizes = {}
+    for device in devices:
+        if device[1] == "rppd":
+            sizes.setdefault((device[2]["w"], device[2]["l"]), []).append(device)
+    blocks = {id(units[0]): centroid_order(units) for units in sizes.values() if len(units) >= 3}
+    inside = {id(unit) for units in sizes.values() if len(units) >= 3 for unit in units}
+    order = []
+    for device in devices:
+        if id(device) in blocks:
+            order.extend(blocks[id(device)])
+        elif id(device) not in inside:
+            order.append(device)
+    return order
+
+
+def draw_core(draw, netlist):
+    cell = draw.layout.create_cell("rietra_core")
+    ports, _, parts = netlist["rietra_core"]
+    rf_ports = ports[:2]
+    control_nets = [net for net in ports if net not in rf_ports]
+    sections, loose = [], []
+    for instance, nets, model, params in parts:
+        if model in ESTIMATES:
+            continue
+        if model in LEAVES:
+            loose.append((instance, model, {k: evaluate(v, {}) for k, v in params.items()}, nets))
+        else:
+            section_ports = netlist[model][0]
+            devices = flatten(netlist, model, nets, {}, instance + "/", [])
+            sections.append({"name": instance, "in": nets[0], "out": nets[1], "devices": devices,
+                             "ports": section_ports})
+    for device in loose:
+        home = next((sec for sec in sections if sec["in"] in device[3] or sec["out"] in device[3]), None)
+        if home is None:
+            raise RuntimeError(f"{device[0]} touches no section's input or output")
+        home["devices"].append(device)
+
+    # place every section's row, tops at y = 0, after the pin field of the control lines
+    x = len(control_nets) * 2.0 + 6.0
+    core_left = 0.0
+    placed, rf_terms, control_terms, bottoms = [], [], [], []
+    for k, section in enumerate(sections):
+        section["x0"] = x
+        section["rows"] = {section["in"]: k % 2, section["out"]: 1 - k % 2}
+        devices = row_order(section["devices"])
+        for name, model, sizes, nets in devices:
+            info, rf, control = leaf_cell(draw, netlist, model, sizes, nets)
+            box = info["cell"].dbbox()
+            trans = draw.place(cell, info["cell"], x - box.left, -box.top)
+            bottoms.append(trans * box)
+            for net, (c0, c1, y) in rf:
+                column = (c0 + x - box.left, c1 + x - box.left, y - box.top)
+                rf_terms.append((section, net, column, name, info))
+                if net not in section["rows"]:
+                    section["rows"][net] = len(section["rows"])
+            for net, pad in control:
+                if net not in control_nets:
+                    raise RuntimeError(f"{name}: control net {net} is no port of rietra_core")
+                control_terms.append((net, trans * pad))
+            placed.append((name, model, sizes, nets, trans, info))
+            x += box.width() + DEVICE_GAP
+        section["x1"] = x - DEVICE_GAP
+        x += SECTION_GAP - DEVICE_GAP
+    core_right = x - SECTION_GAP + 6.0
+
+    # RF channel: TopMetal1 columns up to TopMetal2 tracks
+    channel = 6.0
+    track_y = lambda section, net: channel + section["rows"][net] * TRACK_PITCH
+    spans = {}
+    for section, net, (c0, c1, y), name, info in rf_terms:
+        y0 = track_y(section, net)
+        draw.rect(cell, METAL[6], c0, y, c1, y0 + TRACK)
+        draw.vias(cell, 6, c0, y0, c1, y0 + TRACK)
+        key = (section["name"], net)
+        spans.setdefault(key, [c0, c1])
+        spans[key] = [min(spans[key][0], c0), max(spans[key][1], c1)]
+    for section in sections:
+        for net in section["rows"]:
+            span = spans.get((section["name"], net))
+            if span is None:
+                continue
+            if net == section["in"]:
+                span[0] = core_left if net in rf_ports else section["x0"] - SECTION_GAP / 2
+            if net == section["out"]:
+                span[1] = core_right if net in rf_ports else section["x1"] + SECTION_GAP / 2
+            y0 = track_y(section, net)
+            box = draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + TRACK)
+            if net in rf_ports:
+                end = span[0] if net == section["in"] else span[1] - TRACK
+                label_box(draw, cell, 7, net, (end, y0, end + TRACK, y0 + TRACK))
+
+    # control tracks under the rows, and the pin field at the left edge
+    low = min(b.bottom for b in bottoms) - 3.0
+    control_y = {net: low - CONTROL - r * CONTROL_PITCH for r, net in enumerate(control_nets)}
+    pin_y = low - len(control_nets) * CONTROL_PITCH - 2.0
+    for r, net in enumerate(control_nets):
+        y0 = control_y[net]
+        px = core_left + 1.0 + r * 2.0
+        draw.rect(cell, METAL[4], px - 0.5, y0, core_right, y0 + CONTROL)
+        draw.vias(cell, 3, px - 0.5, y0, px + 0.5, y0 + CONTROL)
+        draw.rect(cell, METAL[3], px - 0.5, pin_y, px + 0.5, y0 + CONTROL)
+        label_box(draw, cell, 3, net, (px - 0.5, pin_y, px + 0.5, pin_y + 1.0))
+    for net, pad in control_terms:
+        cx = pad.center().x
+        draw.vias(cell, 2, pad.left, pad.bottom, pad.right, pad.top)
+        y0 = control_y[net]
+        draw.rect(cell, METAL[3], cx - 0.25, y0, cx + 0.25, pad.top)
+        draw.vias(cell, 3, cx - 0.25, y0, cx + 0.25, y0 + CONTROL, rim=(0.03, 0.05))
+
+    # each section's VSS track down to the VSS control track, in the gap after the section
+    for section in sections:
+        if "vss" not in section["rows"] or ("vss" in control_y) is False:
+            continue
+        span = spans[(section["name"], "vss")]
+        x0 = section["x1"] + SECTION_GAP / 2 - STUB / 2
+        y_top = track_y(section, "vss")
+        draw.rect(cell, METAL[7], span[0], y_top, x0 + STUB, y_top + TRACK)
+        draw.vias(cell, 6, x0, y_top, x0 + STUB, y_top + TRACK)
+        y0 = control_y["vss"]
+        draw.rect(cell, METAL[6], x0, y0 - 0.5, x0 + STUB, y_top + TRACK)
+        draw.vias(cell, 5, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
+        draw.vias(cell, 4, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
+
+    draw.core = {"sections": sections, "placed": placed, "rf_terms": rf_terms, "spans": spans,
+                 "track_y": track_y}
+    return cell
 
 
 def label_box(draw, cell, metal, name, box):
@@ -319,10 +599,10 @@ def draw_switch(draw, netlist):
     info = switch_cell(draw, netlist, parse_value(defaults["w"]), int(parse_value(defaults["ng"])))
     top = draw.layout.create_cell("rietra_sw")
     draw.place(top, info["cell"], 0, 0)
-    label_box(draw, top, 6, "d", info["d"])
-    label_box(draw, top, 6, "s", info["s"])
-    for net in ("g", "vdd", "vss"):
-        label_box(draw, top, 2, net, info[net])
+    for net, (x0, x1, y) in info["rf"].items():
+        label_box(draw, top, 6, net, (x0, y, x1, y + 1.64))
+    for net, box in info["control"]:
+        label_box(draw, top, 2, net, box)
     return top
 
 
