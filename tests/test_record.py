@@ -16,12 +16,19 @@ SPARAMS = {"t4": 4, "t8": 3, "error_db": 0.21, "error_signed_db": -0.21, "tee_er
            "tee_error_signed_db": 0.05, "bit_error_db": 0.12, "bit_error_signed_db": -0.12, "il_ref_db": 2.5,
            "rl_in_db": 14.2, "rl_out_db": 16.0, "phase_error_deg": 3.5, "phase_signed_deg": 3.5}
 WALK = {"t4": 4, "t8": 3, "error_db": 0.11, "error_signed_db": -0.11, "cpu_s": 150.0}
+NETLIST = """* The cells of bench {bench}
+* rietra_core
+.subckt rietra_a8 in out vss
+xr1 in out vss rppd w=2u l=1.8u
+.ends rietra_a8
+"""
 
 
-def write_run(folder, bench, run, figures, view="schematic"):
+def write_run(folder, bench, run, figures, view="schematic", netlist=NETLIST):
     log = folder / "spec" / bench / run / "command.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
+    (log.parent / "cells.spice").write_text(netlist.format(bench=bench))
     values = folder / "spec" / "values.csv"
     if not values.exists():
         values.write_text("row,where,value,unit,netlist\n")
@@ -96,6 +103,32 @@ def test_missing_values_table_fails(tmp_path):
     (folders["sparams"] / "spec" / "values.csv").unlink()
     with pytest.raises(RecordError, match="values.csv: not found"):
         crossings(folders)
+
+
+def test_circuit_changed_between_runs_fails(tmp_path):
+    folders = crossings_folders(tmp_path)
+    write_run(folders["walk"], "walk", "cold", WALK, netlist=NETLIST.replace("l=1.8u", "l=1.9u"))
+    with pytest.raises(RecordError, match="rietra_a8 differs"):
+        crossings(folders)
+
+
+def test_run_without_its_netlist_fails(tmp_path):
+    folders = crossings_folders(tmp_path)
+    (folders["sparams"] / "spec" / "sparams" / "cold" / "cells.spice").unlink()
+    with pytest.raises(RecordError, match="without its netlist"):
+        crossings(folders)
+
+
+def test_subcircuits_ignore_spacing_case_and_comments(tmp_path):
+    one, other = tmp_path / "one.spice", tmp_path / "other.spice"
+    one.write_text(NETLIST.format(bench="walk"))
+    other.write_text(NETLIST.format(bench="sparams").upper().replace(" in ", "   in ").replace(".ends", "* note\n.ends"))
+    assert record.subcircuits(one) == record.subcircuits(other)
+    assert list(record.subcircuits(one)) == ["rietra_a8"]
+
+
+def test_record_names_the_commit():
+    assert record.provenance().startswith("commit ")
 
 
 def test_unknown_corner_fails(tmp_path):
@@ -190,5 +223,5 @@ def test_main_with_no_runs_fails(tmp_path, capsys):
                         "--config", str(CROSSINGS_CONFIG), "--sparams", str(tmp_path / "none"),
                         "--corners", "typ", "--samples", "50"])
     assert code == 1
-    assert "no run logs" in capsys.readouterr().err
+    assert "no run at all" in capsys.readouterr().err
     assert document.read_text() == "# Notes\n"
