@@ -29,6 +29,10 @@ WINDOW_S = 5 * BEAT_S
 SETTLE_S = 20e-9
 GUARD_S = 1e-9
 SLOT_S = SETTLE_S + WINDOW_S + GUARD_S
+# The first slot also holds the start of both tones and of the RF path's bias, which settle for some 60 ns at
+# ff, 1.08 V, 105 C, so every code change comes this much later.
+LEAD_S = 3 * BEAT_S
+STOP_S = LEAD_S + len(WALK) * SLOT_S
 EDGE_S = 100e-12
 MAX_STEP_S = 20e-12
 SAMPLE_S = 10e-12
@@ -50,14 +54,14 @@ def output_dbm(peak_v, load_ohm: float = LOAD_OHM):
 
 
 def code_levels(bit: int, supply: float, codes: Sequence[int] = WALK, slot_s: float = SLOT_S,
-                edge_s: float = EDGE_S) -> str:
+                edge_s: float = EDGE_S, lead_s: float = LEAD_S) -> str:
     """PWL of one D pin through the codes, one slot each."""
     level = supply * ((codes[0] >> bit) & 1)
     points = [(0.0, level)]
     for slot, code in enumerate(codes[1:], start=1):
-        points.append((slot * slot_s, level))
+        points.append((lead_s + slot * slot_s, level))
         level = supply * ((code >> bit) & 1)
-        points.append((slot * slot_s + edge_s, level))
+        points.append((lead_s + slot * slot_s + edge_s, level))
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
@@ -70,16 +74,17 @@ def whole_periods(length_s: float, frequencies_hz: Sequence[float] = TONES_HZ) -
 
 
 def windows(codes: Sequence[int] = WALK, slot_s: float = SLOT_S, settle_s: float = SETTLE_S,
-            window_s: float = WINDOW_S, guard_s: float = GUARD_S) -> list[tuple[float, float]]:
-    """Measurement window of each code's slot, from settle_s after its code change."""
+            window_s: float = WINDOW_S, guard_s: float = GUARD_S,
+            lead_s: float = LEAD_S) -> list[tuple[float, float]]:
+    """Measurement window of each code's slot, settle_s after its code change; the first code starts at lead_s."""
     if settle_s + window_s + guard_s > slot_s * (1 + 1e-9):
         raise ValueError(f"{settle_s:g} s of settling and a {window_s:g} s window do not fit in a {slot_s:g} s slot")
     whole_periods(window_s)
-    return [(slot * slot_s + settle_s, slot * slot_s + settle_s + window_s) for slot in range(len(codes))]
+    changes = [lead_s + slot * slot_s for slot in range(len(codes))]
+    return [(change + settle_s, change + settle_s + window_s) for change in changes]
 
 
 def deck(supply: float, temperature: float) -> str:
-    stop_s = len(WALK) * SLOT_S
     lines = [session.macro_header("rietra walk"), "vdd vdd 0 dc 1.2"]
     lines += [session.pin_source(name) for name in session.PIN_NAMES if name.startswith("t")]
 
@@ -106,7 +111,7 @@ def deck(supply: float, temperature: float) -> str:
     lines += [f"alter vdd dc={supply:g}", "source trim_corner.cmd", *session.alter_pins(supply, code=WALK[0]),
               f"option temp={temperature:g}",
               "save v(rfo)",
-              f"tran {MAX_STEP_S:g} {stop_s:.6g} 0 {MAX_STEP_S:g}",
+              f"tran {MAX_STEP_S:g} {STOP_S:.6g} 0 {MAX_STEP_S:g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVEFORM} v(rfo)",
               "rusage all",
@@ -228,7 +233,7 @@ def main(argv: list[str]) -> None:
         if not codes.is_file():
             raise session.SimulationError("the trim step in the session gave no codes; see session.log")
         print(codes.read_text(), end="")
-        time, voltage = read_waveform(folder / WAVEFORM, len(WALK) * SLOT_S)
+        time, voltage = read_waveform(folder / WAVEFORM, STOP_S)
         values = figures(*slot_fits(time, voltage))
     except (session.SimulationError, TouchstoneError, ValueError) as error:
         session.fail(str(error))

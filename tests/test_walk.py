@@ -4,7 +4,7 @@ import pytest
 from rietra import session, walk
 from rietra.transient import WaveformError
 
-STOP_S = len(walk.WALK) * walk.SLOT_S
+STOP_S = walk.STOP_S
 CARRIER_V = 0.08
 BLOCKER_V = 0.8
 LOW_PRODUCT_HZ, HIGH_PRODUCT_HZ = walk.PRODUCTS_HZ
@@ -33,9 +33,10 @@ def synthetic_output(time, carrier=None, blocker=None, drift_slot=None, drift_db
     blocker = peaks(BLOCKER_V, BLOCKER_DB) if blocker is None else blocker
     voltage = np.zeros_like(time)
     for slot in range(len(walk.WALK)):
-        inside = (time >= slot * walk.SLOT_S) & (time < (slot + 1) * walk.SLOT_S)
+        change = walk.LEAD_S + slot * walk.SLOT_S
+        inside = (time >= (change if slot else 0.0)) & (time < change + walk.SLOT_S)
         t = time[inside]
-        since = t - slot * walk.SLOT_S
+        since = t - change
         c, b = carrier[slot], blocker[slot]
         if slot == drift_slot:
             c = c * 10 ** (drift_db / 20 * (since - walk.SETTLE_S) / walk.WINDOW_S)
@@ -78,10 +79,12 @@ def test_window_holds_five_beats_of_every_tone():
 
 
 def test_windows_start_after_each_code_change():
+    assert walk.LEAD_S == pytest.approx(60e-9)
     for slot, (start, stop) in enumerate(walk.windows()):
-        assert start == pytest.approx(slot * walk.SLOT_S + 20e-9)
+        assert start == pytest.approx(walk.LEAD_S + slot * walk.SLOT_S + 20e-9)
         assert stop == pytest.approx(start + 100e-9)
-        assert stop < (slot + 1) * walk.SLOT_S
+        assert stop < walk.LEAD_S + (slot + 1) * walk.SLOT_S
+    assert stop < walk.STOP_S
 
 
 def test_window_must_fit_its_slot():
@@ -104,9 +107,11 @@ def test_code_levels_walk_the_codes(bit):
     time, level = numbers[0::2], numbers[1::2]
     assert time[0] == 0.0
     for slot, code in enumerate(walk.WALK):
-        middle = (slot + 0.5) * walk.SLOT_S
+        middle = walk.LEAD_S + (slot + 0.5) * walk.SLOT_S
         assert np.interp(middle, time, level) == pytest.approx(1.08 * ((code >> bit) & 1))
     assert np.max(np.diff(time)[np.diff(level) != 0]) == pytest.approx(walk.EDGE_S)
+    changes = walk.LEAD_S + walk.SLOT_S * np.arange(1, len(walk.WALK))
+    np.testing.assert_allclose(time[1:], np.stack([changes, changes + walk.EDGE_S], axis=1).ravel(), rtol=1e-5)
 
 
 def test_tones_of_every_slot_recovered(record):
