@@ -29,6 +29,9 @@ VIA_OHM = [None, 9.0, 9.0, 9.0, 9.0, 2.2, 1.1]
 
 GRID = 0.005
 
+# RF path metal that rietra_dcblk carries as series resistance (design review R2.8)
+PATH_LIMIT_OHM = 2.0
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -129,8 +132,9 @@ class Drawer:
         start = [(min(a, b) + max(a, b) - (n * pitch - space)) / 2 for (a, b), n in zip(((x0, x1), (y0, y1)), count)]
         for i in range(count[0]):
             for j in range(count[1]):
-                x = snap(start[0] + i * pitch)
-                y = snap(start[1] + j * pitch)
+                # snap the corner once: snapping each via alone can round neighbours apart by a grid step
+                x = snap(snap(start[0]) + i * pitch)
+                y = snap(snap(start[1]) + j * pitch)
                 self.rect(cell, VIA[level], x, y, x + side, y + side)
         self.rect(cell, METAL[level], x0, y0, x1, y1)
         self.rect(cell, METAL[level + 1], x0, y0, x1, y1)
@@ -529,10 +533,13 @@ def draw_core(draw, netlist):
     channel = 6.0
     track_y = lambda section, net: channel + section["rows"][net] * TRACK_PITCH
     spans = {}
+    columns_drawn = {}
     for section, net, (c0, c1, y), name, info in rf_terms:
         y0 = track_y(section, net)
         draw.rect(cell, METAL[6], c0, y, c1, y0 + TRACK)
-        draw.vias(cell, 6, c0, y0, c1, y0 + TRACK)
+        count = draw.vias(cell, 6, c0, y0, c1, y0 + TRACK)
+        columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": y0 + TRACK / 2 - y,
+                                      "tv2": count}
         key = (section["name"], net)
         spans.setdefault(key, [c0, c1])
         spans[key] = [min(spans[key][0], c0), max(spans[key][1], c1)]
@@ -583,9 +590,61 @@ def draw_core(draw, netlist):
         draw.vias(cell, 5, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
         draw.vias(cell, 4, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
 
-    draw.core = {"sections": sections, "placed": placed, "rf_terms": rf_terms, "spans": spans,
-                 "track_y": track_y}
+    draw.core = {"sections": sections, "placed": placed, "columns": columns_drawn, "left": core_left,
+                 "right": core_right}
     return cell
+
+
+# RF path resistance
+
+def terminal_ohms(info, key, width):
+    """Metal and vias from a device's TopMetal1 landing down to its fingers, for one terminal."""
+    vias = info["vias"][key]
+    ohms = sum(VIA_OHM[level] / count for level, count in vias.items() if count)
+    if "fingers" in info:
+        half, strips = info["fingers"]
+        span, height = info["bus"]
+        mine = (strips + 1) // 2 if key == min(info["vias"]) else strips // 2
+        # finger strips: current runs half a strip on average to the vias on their own half
+        ohms += SHEET[1] * (half / 0.26) / 2 / mine
+        # source landing: along the device to the column standing beside it
+        (x0, x1, _), (s0, s1, _) = info["rf"][min(info["rf"])], info["rf"][max(info["rf"])]
+        if key == max(info["rf"]):
+            ohms += SHEET[6] * (span / 3 + (s0 + s1) / 2 - x1) / height
+    return ohms
+
+
+def path_resistance(draw, netlist):
+    """Metal and via resistance of the reference state's path from rfa to rfb: tracks, columns, vias, fingers."""
+    core = draw.core
+    ports = dict(zip(netlist["rietra_sw"][0], range(5)))
+    parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
+    x_now = core["left"]
+    for section in core["sections"]:
+        # bypass switches, on in the reference state (their gates are the gs lines)
+        through = [p for p in core["placed"] if p[0].startswith(section["name"] + "/") and p[1] == "rietra_sw"
+                   and p[3][ports["g"]].startswith("gs")]
+        net, steps = section["in"], []
+        while net != section["out"]:
+            step = next((p for p in through if net in p[3][:2] and p not in steps), None)
+            if step is None:
+                raise RuntimeError(f"{section['name']}: no path of bypass switches from {section['in']} to {section['out']}")
+            steps.append(step)
+            net = step[3][1] if step[3][0] == net else step[3][0]
+        net = section["in"]
+        for name, model, sizes, nets, trans, info in steps:
+            keys = dict(zip(nets[:2], ("d", "s")))
+            for key_net, key in ((net, keys[net]), (nets[1] if nets[0] == net else nets[0], None)):
+                key = key or keys[key_net]
+                column = core["columns"][(name, key_net)]
+                parts["tracks"] += SHEET[7] * abs(column["x"] - x_now) / TRACK
+                parts["columns"] += SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"]
+                port = netlist["rietra_sw"][0][0 if key == "d" else 1]
+                parts["vias and device metal"] += terminal_ohms(info, port, column["width"])
+                x_now = column["x"]
+            net = nets[1] if nets[0] == net else nets[0]
+    parts["tracks"] += SHEET[7] * abs(core["right"] - x_now) / TRACK
+    return parts
 
 
 def label_box(draw, cell, metal, name, box):
@@ -615,6 +674,13 @@ def main():
         top = draw_switch(draw, netlist)
     else:
         top = draw_core(draw, netlist)
+        parts = path_resistance(draw, netlist)
+        print("RF path resistance, reference state, typical sheet and via resistances (Magic technology of "
+              "SG13G2, section extract):")
+        for part, ohms in parts.items():
+            print(f"  {part}: {ohms:.3f} ohm")
+        total = sum(parts.values())
+        print(f"path_ohm = {total:.3f} (limit {PATH_LIMIT_OHM:g}, the estimate carried in rietra_dcblk)")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     # keep only the top cell's tree, with the device cells' own names
     for other in list(draw.layout.top_cells()):
