@@ -174,15 +174,16 @@ def um(value):
 # Each cell reports its RF terminals as TopMetal1 columns (x0, x1, y) that the core carries up to the channel
 # above the row, and its control terminals as Metal2 pads that the core carries down to the control tracks.
 
-STUB = 2.5       # TopMetal1 column, wide enough for one TopVia2 (0.9 um) in 0.5 um of both metals
+STUB = 2.0       # TopMetal1 column, wide enough for one TopVia2 (0.9 um) in 0.5 um of both metals
 TM1_SPACE = 1.64  # TM1.b
 
 
-def columns(x0, x1):
-    """The first terminal's column over the device, at least STUB wide, and the second one's to its right."""
+def columns(x0, x1, wide=False):
+    """The first terminal's column over the device, at least STUB wide, and the second one's to its right,
+    as wide as the first where both carry the path's current."""
     middle = (x0 + x1) / 2
-    a = (min(x0, middle - STUB / 2), max(x1, middle + STUB / 2))
-    b = (a[1] + TM1_SPACE, a[1] + TM1_SPACE + STUB)
+    a = (snap(min(x0, middle - STUB / 2)), snap(max(x1, middle + STUB / 2)))
+    b = (snap(a[1] + TM1_SPACE), snap(a[1] + TM1_SPACE + (a[1] - a[0] if wide else STUB)))
     return a, b
 
 
@@ -258,11 +259,13 @@ def switch_cell(draw, netlist, w, ng):
         counts[net].update(draw.stack(cell, 2, 5, x0, y0, x1, y1))
 
     # TopMetal1 landings 1.64 um apart (TM1.b), one row of TopVia1 each; the source's column stands to the right
-    (da, db), (sa, sb) = columns(x0, x1)
-    counts[d][5] = draw.vias(cell, 5, da, middle + 0.82, db, top)
-    counts[s][5] = draw.vias(cell, 5, da, bottom, db, middle - 0.82)
-    draw.rect(cell, METAL[6], da, middle + 0.82, db, top + 0.5)
-    draw.rect(cell, METAL[6], da, bottom - 0.5, sb, middle - 0.82)
+    (da, db), (sa, sb) = columns(x0, x1, wide=True)
+    # Metal5 runs 0.5 um past the fingers under each landing, so that narrow fingers keep a row of TopVia1
+    reach = max(0.5, 1.7 - (top - middle - 0.82))
+    counts[d][5] = draw.vias(cell, 5, da, middle + 0.82, db, top + reach)
+    counts[s][5] = draw.vias(cell, 5, da, bottom - reach, db, middle - 0.82)
+    draw.rect(cell, METAL[6], da, middle + 0.82, db, top + reach)
+    draw.rect(cell, METAL[6], da, bottom - reach, sb, middle - 0.82)
     fingers = (active.height() / 2, len(strips))
 
     # substrate tie on VSS under the isolbox (LU.b), then the resistors standing below it
@@ -333,7 +336,7 @@ def switch_cell(draw, netlist, w, ng):
     if resistors[body][0] != "vss":
         raise RuntimeError("rietra_sw: the p-well resistor does not end on vss")
 
-    info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, bottom - 0.5)}, "control": control,
+    info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, bottom - reach)}, "control": control,
             "vias": counts, "fingers": fingers, "bus": (x1 - x0, (top - bottom) / 2 - 0.15)}
     draw.cells[name] = info
     return info
@@ -390,8 +393,9 @@ def cap_cell(draw, w, l):
 LEAVES = ("rietra_sw", "rppd", "cap_cmim")
 ESTIMATES = ("cparasitic", "rparasitic")
 TRACK, TRACK_PITCH = 4.5, 7.0          # TopMetal2 under 5 um wide, so TM2.bR does not apply
+PATH_TRACK, PATH_SPACE = 10.0, 5.0      # input and output rows: wider, 5 um apart (TM2.bR)
 CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
-DEVICE_GAP, SECTION_GAP = 4.0, 9.0
+DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 9.0
 
 
 def flatten(netlist, name, nets, values, prefix, found):
@@ -508,10 +512,18 @@ def draw_core(draw, netlist):
     for k, section in enumerate(sections):
         section["x0"] = x
         section["rows"] = {section["in"]: k % 2, section["out"]: 1 - k % 2}
-        devices = row_order(section["devices"])
+        # the bypass first, so that the path leaves the input track early
+        bypass = {d[0].rsplit("/", 1)[0] if d[0].count("/") > 1 else d[0] for d in section["devices"]
+                  if d[1] == "rietra_sw" and d[3][2].startswith("gs")}
+        first = [d for d in section["devices"] if any(d[0] == b or d[0].startswith(b + "/") for b in bypass)]
+        devices = first + row_order([d for d in section["devices"] if d not in first])
+        previous = None
         for name, model, sizes, nets in devices:
             info, rf, control = leaf_cell(draw, netlist, model, sizes, nets)
             box = info["cell"].dbbox()
+            # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
+            if previous is not None and "rietra_sw" not in (previous, model):
+                x -= DEVICE_GAP - PASSIVE_GAP
             trans = draw.place(cell, info["cell"], x - box.left, -box.top)
             bottoms.append(trans * box)
             for net, (c0, c1, y) in rf:
@@ -525,21 +537,31 @@ def draw_core(draw, netlist):
                 control_terms.append((net, trans * pad))
             placed.append((name, model, sizes, nets, trans, info))
             x += box.width() + DEVICE_GAP
+            previous = model
         section["x1"] = x - DEVICE_GAP
         x += SECTION_GAP - DEVICE_GAP
     core_right = x - SECTION_GAP + 6.0
 
     # RF channel: TopMetal1 columns up to TopMetal2 tracks
     channel = 6.0
-    track_y = lambda section, net: channel + section["rows"][net] * TRACK_PITCH
+
+    def track_y(section, net):
+        row = section["rows"][net]
+        if row < 2:
+            return channel + row * (PATH_TRACK + PATH_SPACE)
+        return channel + 2 * (PATH_TRACK + PATH_SPACE) + (row - 2) * TRACK_PITCH
+
+    def width(section, net):
+        return PATH_TRACK if section["rows"][net] < 2 else TRACK
     spans = {}
     columns_drawn = {}
     for section, net, (c0, c1, y), name, info in rf_terms:
         y0 = track_y(section, net)
-        draw.rect(cell, METAL[6], c0, y, c1, y0 + TRACK)
-        count = draw.vias(cell, 6, c0, y0, c1, y0 + TRACK)
-        columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": y0 + TRACK / 2 - y,
-                                      "tv2": count}
+        w = width(section, net)
+        draw.rect(cell, METAL[6], c0, y, c1, y0 + w)
+        count = draw.vias(cell, 6, c0, y0, c1, y0 + w)
+        columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": y0 + w / 2 - y,
+                                      "tv2": count, "track": w}
         key = (section["name"], net)
         spans.setdefault(key, [c0, c1])
         spans[key] = [min(spans[key][0], c0), max(spans[key][1], c1)]
@@ -553,10 +575,11 @@ def draw_core(draw, netlist):
             if net == section["out"]:
                 span[1] = core_right if net in rf_ports else section["x1"] + SECTION_GAP / 2
             y0 = track_y(section, net)
-            box = draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + TRACK)
+            w = width(section, net)
+            box = draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
             if net in rf_ports:
-                end = span[0] if net == section["in"] else span[1] - TRACK
-                label_box(draw, cell, 7, net, (end, y0, end + TRACK, y0 + TRACK))
+                end = span[0] if net == section["in"] else span[1] - w
+                label_box(draw, cell, 7, net, (end, y0, end + w, y0 + w))
 
     # control tracks under the rows, and the pin field at the left edge
     low = min(b.bottom for b in bottoms) - 3.0
@@ -637,13 +660,13 @@ def path_resistance(draw, netlist):
             for key_net, key in ((net, keys[net]), (nets[1] if nets[0] == net else nets[0], None)):
                 key = key or keys[key_net]
                 column = core["columns"][(name, key_net)]
-                parts["tracks"] += SHEET[7] * abs(column["x"] - x_now) / TRACK
+                parts["tracks"] += SHEET[7] * abs(column["x"] - x_now) / column["track"]
                 parts["columns"] += SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"]
                 port = netlist["rietra_sw"][0][0 if key == "d" else 1]
                 parts["vias and device metal"] += terminal_ohms(info, port, column["width"])
                 x_now = column["x"]
             net = nets[1] if nets[0] == net else nets[0]
-    parts["tracks"] += SHEET[7] * abs(core["right"] - x_now) / TRACK
+    parts["tracks"] += SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK
     return parts
 
 
