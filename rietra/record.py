@@ -20,6 +20,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import db
+from .session import BAND, CENTRE_HZ
+from .touchstone import TouchstoneError, read_set
+from .walk import WALK
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -189,6 +194,24 @@ def cell(figure: Figure, figures: dict[str, float]) -> str:
     return f"**{text}**" if worse(figure, value) else text
 
 
+def blocker_shifts(sparams_run: Path, walk_figures: dict[str, float]) -> dict[int, float]:
+    """Each walked step under the blocker less the same step in the small-signal sweep at 2.45 GHz, by code."""
+    codes = WALK[1:]
+    try:
+        states = read_set(sparams_run / "trimmed", ["c00", *(f"c{code:02d}" for code in codes)], BAND)
+    except TouchstoneError as error:
+        raise RecordError(str(error)) from None
+    centre = int(np.argmin(np.abs(BAND.frequencies_hz() - CENTRE_HZ)))
+    reference = db(states["c00"][centre, 1, 0])
+    shifts = {}
+    for code in codes:
+        name = f"step_c{code:02d}_db"
+        if name not in walk_figures:
+            raise RecordError(f"the walk printed no {name}")
+        shifts[code] = walk_figures[name] - (reference - db(states[f"c{code:02d}"][centre, 1, 0]))
+    return shifts
+
+
 def crossings_block(folders: dict[str, Path], corners: dict[str, dict], sparams: list[str], walk: list[str],
                     command: str) -> str:
     views = {view(folder) for folder in folders.values()}
@@ -224,6 +247,20 @@ def crossings_block(folders: dict[str, Path], corners: dict[str, dict], sparams:
                   if key in run else "not run" for run in runs.values()]
         lines.append(f"| {figure.label} ({key}) | {figure.unit} | {figure.budget or '-'} | {figure.limit} | "
                      + " | ".join(values) + " |")
+    shifts = []
+    for name, run in runs.items():
+        if "walk.error_db" not in run or "sparams.error_db" not in run:
+            shifts.append("not run")
+            continue
+        if (run["walk.t4"], run["walk.t8"]) != (run["sparams.t4"], run["sparams.t8"]):
+            raise RecordError(f"at {name} the walk trimmed to t4 = {run['walk.t4']:g}, t8 = {run['walk.t8']:g} and "
+                              f"sparams to t4 = {run['sparams.t4']:g}, t8 = {run['sparams.t8']:g}")
+        by_code = blocker_shifts(folders["sparams"] / "spec" / "sparams" / name,
+                                 {key.split(".", 1)[1]: value for key, value in run.items() if key.startswith("walk.")})
+        code = max(by_code, key=lambda code: abs(by_code[code]))
+        shifts.append(f"{abs(by_code[code]):.3f} ({by_code[code]:+.3f}, code {code})")
+    lines.append("| shift of a walked step by the blocker, against sparams at 2.45 GHz | dB | | | "
+                 + " | ".join(shifts) + " |")
     trims = [f"t4 = {run['sparams.t4']:g}, t8 = {run['sparams.t8']:g}" if "sparams.t4" in run else "not run"
              for run in runs.values()]
     lines.append("| trim codes chosen (sparams) | | | | " + " | ".join(trims) + " |")
