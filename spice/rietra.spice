@@ -2,9 +2,9 @@
 * Load rietra_core.spice, rietra_drv.spice and rietra_dcblk.spice (or their extracted views) first.
 
 .subckt rietra rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd vss
-xdcin rfi rfa rietra_dcblk
+xdcin rfi rfa vss rietra_dcblk
 xcore rfa rfb gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 tl40 tl41 tl42 tl80 tl81 tl82 vdd vss rietra_core
-xdcout rfb rfo rietra_dcblk
+xdcout rfo rfb vss rietra_dcblk
 xdrv d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82
 + gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 tl40 tl41 tl42 tl80 tl81 tl82 vdd vss rietra_drv
 .ends rietra

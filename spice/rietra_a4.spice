@@ -1,25 +1,58 @@
 * rietra_a4: 4 dB switched bridged tee with trim leg
+* Typed out by spice/units.py from the unit resistor and the counts there; edit that script, not this file.
 
 .subckt rietra_a4 in out gs gp t0 t1 t2 vdd vss
-* 50 ohm arms of the bridged tee
-xr3a in c vss rppd w=11.8u l=2u
-xr3b c out vss rppd w=11.8u l=2u
-* bridge, 19.0 ohm plus a 7.3 ohm always-on replica
-xr1 in b vss rppd w=31u l=2u
-xrep b out vdd vdd vss rietra_sw w=85u ng=17
-* bypass, 4.1 ohm
+* 50 ohm arms, 5 units each
+xr3a_0 in c vss rppd w=2u l=1.79u
+xr3a_1 in c vss rppd w=2u l=1.79u
+xr3a_2 in c vss rppd w=2u l=1.79u
+xr3a_3 in c vss rppd w=2u l=1.79u
+xr3a_4 in c vss rppd w=2u l=1.79u
+xr3b_0 c out vss rppd w=2u l=1.79u
+xr3b_1 c out vss rppd w=2u l=1.79u
+xr3b_2 c out vss rppd w=2u l=1.79u
+xr3b_3 c out vss rppd w=2u l=1.79u
+xr3b_4 c out vss rppd w=2u l=1.79u
+* bridge, 16 units (15.6 ohm) and an always-on replica that tracks the bypass
+xr1_0 in b vss rppd w=2u l=1.79u
+xr1_1 in b vss rppd w=2u l=1.79u
+xr1_2 in b vss rppd w=2u l=1.79u
+xr1_3 in b vss rppd w=2u l=1.79u
+xr1_4 in b vss rppd w=2u l=1.79u
+xr1_5 in b vss rppd w=2u l=1.79u
+xr1_6 in b vss rppd w=2u l=1.79u
+xr1_7 in b vss rppd w=2u l=1.79u
+xr1_8 in b vss rppd w=2u l=1.79u
+xr1_9 in b vss rppd w=2u l=1.79u
+xr1_10 in b vss rppd w=2u l=1.79u
+xr1_11 in b vss rppd w=2u l=1.79u
+xr1_12 in b vss rppd w=2u l=1.79u
+xr1_13 in b vss rppd w=2u l=1.79u
+xr1_14 in b vss rppd w=2u l=1.79u
+xr1_15 in b vss rppd w=2u l=1.79u
+xrep b out vdd vdd vss rietra_sw w=28.56u ng=6
+* bypass, 4.1 ohm, one device
 xbyp in out gs vdd vss rietra_sw w=150u ng=30
-* shunt, 61.6 ohm plus the 8 ohm stack
-xr2 c m vss rppd w=9.6u l=2.01u
-* phase correction, 30 fF across the shunt resistor
-xcph c m cap_cmim w=4.5u l=4.5u
-* trim leg, binary 1000/500/250 ohm, at most 0.08 dB a code, code 4 typical
-xrl0 c l0 vss rppd w=0.6u l=2.06u
+* shunt, 6 units (41.7 ohm) above the stack
+xr2_0 c m vss rppd w=2u l=1.79u
+xr2_1 c m vss rppd w=2u l=1.79u
+xr2_2 c m vss rppd w=2u l=1.79u
+xr2_3 c m vss rppd w=2u l=1.79u
+xr2_4 c m vss rppd w=2u l=1.79u
+xr2_5 c m vss rppd w=2u l=1.79u
+* phase correction across the shunt resistor
+xcph c m cap_cmim w=12u l=12u
+* trim leg, 1000/500/250 ohm from the same unit, code 4 typical
+xrl0_0 c rl0_1 vss rppd w=2u l=1.79u
+xrl0_1 rl0_1 rl0_2 vss rppd w=2u l=1.79u
+xrl0_2 rl0_2 rl0_3 vss rppd w=2u l=1.79u
+xrl0_3 rl0_3 l0 vss rppd w=2u l=1.79u
 xsl0 l0 m t0 vdd vss rietra_sw w=5u ng=1
-xrl1 c l1 vss rppd w=1.2u l=2.05u
+xrl1_0 c rl1_1 vss rppd w=2u l=1.79u
+xrl1_1 rl1_1 l1 vss rppd w=2u l=1.79u
 xsl1 l1 m t1 vdd vss rietra_sw w=10u ng=2
-xrl2 c l2 vss rppd w=2.4u l=2.04u
+xrl2_0 c l2 vss rppd w=2u l=1.79u
 xsl2 l2 m t2 vdd vss rietra_sw w=20u ng=4
-* stack, 2.1k drain-source resistors
-xst m vss gp vdd vss rietra_stack w=150u ng=30 rds_w=0.5u rds_l=3.8u
+* stack, its drain-source resistors close the reference-state shunt arm
+xst m vss gp vdd vss rietra_stack w=26u ng=5 rds_w=0.5u rds_l=3.8u
 .ends rietra_a4
