@@ -163,6 +163,12 @@ class Drawer:
         parent.insert(pya.DCellInstArray(child.cell_index(), trans))
         return trans
 
+    def place_mirrored(self, parent, child, x, y):
+        """Upside down: mirrored about the x axis, then moved."""
+        trans = pya.DTrans(pya.DTrans.M0, pya.DVector(snap(x), snap(y)))
+        parent.insert(pya.DCellInstArray(child.cell_index(), trans))
+        return trans
+
 
 def um(value):
     """A size in metres as the kit's device cells take it."""
@@ -394,6 +400,7 @@ LEAVES = ("rietra_sw", "rppd", "cap_cmim")
 ESTIMATES = ("cparasitic", "rparasitic")
 TRACK, TRACK_PITCH = 4.5, 7.0          # TopMetal2 under 5 um wide, so TM2.bR does not apply
 PATH_TRACK, PATH_SPACE = 10.0, 5.0      # input and output rows: wider, 5 um apart (TM2.bR)
+COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
 CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
 DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 9.0
 
@@ -505,111 +512,175 @@ def draw_core(draw, netlist):
             raise RuntimeError(f"{device[0]} touches no section's input or output")
         home["devices"].append(device)
 
-    # place every section's row, tops at y = 0, after the pin field of the control lines
+    # rows: the series devices above the channel, mirrored to face it, the rest below
+    for section in sections:
+        ends = (section["in"], section["out"])
+        series = [d for d in section["devices"] if any(net in ends for net in d[3][:2])]
+        shunt = [d for d in section["devices"] if d not in series]
+        # input side, then the devices across the section, then the output side
+        series.sort(key=lambda d: (section["out"] in d[3][:2]) - (section["in"] in d[3][:2]))
+        section["above"], section["below"] = row_order(series), row_order(shunt)
+
+    # nets of each row: a net that both rows reach gets a track in both channels, joined in the gap after
+    # the section; VSS always has a lower track, which goes down to the VSS control track there
+    for section in sections:
+        ends = (section["in"], section["out"])
+        for row in ("above", "below"):
+            section[row + "_nets"] = []
+            for device in section[row]:
+                for net in device[3][:2] if device[1] != "rietra_sw" else device[3][:2]:
+                    if net not in ends and net not in section[row + "_nets"]:
+                        section[row + "_nets"].append(net)
+        if "vss" in section["above_nets"] and "vss" not in section["below_nets"]:
+            section["below_nets"].append("vss")
+        section["joined"] = [net for net in section["above_nets"] if net in section["below_nets"]]
+        slots = len(section["joined"]) + ("vss" in section["below_nets"])
+        section["gap"] = max(SECTION_GAP, 4.0 + slots * (STUB + TM1_SPACE + 0.5))
+
     x = len(control_nets) * 2.0 + 6.0
     core_left = 0.0
-    placed, rf_terms, control_terms, bottoms = [], [], [], []
-    for k, section in enumerate(sections):
+    placed, rf_terms, control_terms, bottoms, tops = [], [], [], [], []
+    cells = {}
+    for section in sections:
         section["x0"] = x
-        section["rows"] = {section["in"]: k % 2, section["out"]: 1 - k % 2}
-        # the bypass first, so that the path leaves the input track early
-        bypass = {d[0].rsplit("/", 1)[0] if d[0].count("/") > 1 else d[0] for d in section["devices"]
-                  if d[1] == "rietra_sw" and d[3][2].startswith("gs")}
-        first = [d for d in section["devices"] if any(d[0] == b or d[0].startswith(b + "/") for b in bypass)]
-        devices = first + row_order([d for d in section["devices"] if d not in first])
-        previous = None
-        for name, model, sizes, nets in devices:
-            info, rf, control = leaf_cell(draw, netlist, model, sizes, nets)
-            box = info["cell"].dbbox()
-            # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
-            if previous is not None and "rietra_sw" not in (previous, model):
-                x -= DEVICE_GAP - PASSIVE_GAP
-            trans = draw.place(cell, info["cell"], x - box.left, -box.top)
-            bottoms.append(trans * box)
+        ends = []
+        for row in ("above", "below"):
+            cursor, previous = x, None
+            for name, model, sizes, nets in section[row]:
+                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets)
+                box = info["cell"].dbbox()
+                # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
+                if previous is not None and "rietra_sw" not in (previous, model):
+                    cursor -= DEVICE_GAP - PASSIVE_GAP
+                cells[name] = (info, rf, control, box, cursor, row == "above")
+                placed.append((name, model, sizes, nets, row, info))
+                cursor += box.width() + DEVICE_GAP
+                previous = model
+            ends.append(cursor - DEVICE_GAP)
+        section["x1"] = max(ends)
+        x = section["x1"] + section["gap"]
+
+    # lower channel, then the path's two rows, then the upper channel; every section's path rows at one height,
+    # alternating, so that one section's output track runs on as the next one's input
+    channel = 6.0
+    lower = max(len(section["below_nets"]) for section in sections)
+    spine = channel + lower * TRACK_PITCH + PATH_SPACE - (TRACK_PITCH - TRACK)
+    upper_channel = spine + 2 * PATH_TRACK + PATH_SPACE + PATH_SPACE
+    upper_count = max(len(section["above_nets"]) for section in sections)
+    upper = upper_channel + upper_count * TRACK_PITCH + 4.0
+
+    def track(section, net, row):
+        """Bottom and width of a net's track, for a column from that row."""
+        if net == section["in"] or net == section["out"]:
+            k = sections.index(section) % 2
+            return spine + ((net == section["out"]) ^ k) * (PATH_TRACK + PATH_SPACE), PATH_TRACK
+        if row == "above":
+            return upper_channel + section["above_nets"].index(net) * TRACK_PITCH, TRACK
+        return channel + section["below_nets"].index(net) * TRACK_PITCH, TRACK
+
+    core_right = x
+    for section in sections:
+        for name, model, sizes, nets in section["above"] + section["below"]:
+            info, rf, control, box, cursor, mirror = cells[name]
+            if mirror:
+                trans = draw.place_mirrored(cell, info["cell"], cursor - box.left, upper + box.top)
+            else:
+                trans = draw.place(cell, info["cell"], cursor - box.left, -box.top)
+            (tops if mirror else bottoms).append(trans * box)
             for net, (c0, c1, y) in rf:
-                column = (c0 + x - box.left, c1 + x - box.left, y - box.top)
-                rf_terms.append((section, net, column, name, info))
-                if net not in section["rows"]:
-                    section["rows"][net] = len(section["rows"])
+                start = trans * pya.DPoint(c0, y)
+                end = trans * pya.DPoint(c1, y)
+                rf_terms.append((section, net, (min(start.x, end.x), max(start.x, end.x), start.y), name,
+                                 "above" if mirror else "below"))
             for net, pad in control:
                 if net not in control_nets:
                     raise RuntimeError(f"{name}: control net {net} is no port of rietra_core")
-                control_terms.append((net, trans * pad))
-            placed.append((name, model, sizes, nets, trans, info))
-            x += box.width() + DEVICE_GAP
-            previous = model
-        section["x1"] = x - DEVICE_GAP
-        x += SECTION_GAP - DEVICE_GAP
-    core_right = x - SECTION_GAP + 6.0
+                control_terms.append((net, trans * pad, mirror))
 
-    # RF channel: TopMetal1 columns up to TopMetal2 tracks
-    channel = 6.0
+    # TopMetal1 columns to TopMetal2 tracks, in pieces under 30 um (Slt.c)
+    spans, columns_drawn = {}, {}
 
-    def track_y(section, net):
-        row = section["rows"][net]
-        if row < 2:
-            return channel + row * (PATH_TRACK + PATH_SPACE)
-        return channel + 2 * (PATH_TRACK + PATH_SPACE) + (row - 2) * TRACK_PITCH
-
-    def width(section, net):
-        return PATH_TRACK if section["rows"][net] < 2 else TRACK
-    spans = {}
-    columns_drawn = {}
-    for section, net, (c0, c1, y), name, info in rf_terms:
-        y0 = track_y(section, net)
-        w = width(section, net)
-        draw.rect(cell, METAL[6], c0, y, c1, y0 + w)
-        count = draw.vias(cell, 6, c0, y0, c1, y0 + w)
-        columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": y0 + w / 2 - y,
-                                      "tv2": count, "track": w}
-        key = (section["name"], net)
+    def column(section, net, row, c0, c1, y, name=None):
+        y0, w = track(section, net, row)
+        gap = TM1_SPACE + 0.01
+        pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
+        size = (c1 - c0 - (pieces - 1) * gap) / pieces
+        count = 0
+        for k in range(pieces):
+            p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
+            p1 = c1 if k == pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
+            draw.rect(cell, METAL[6], p0, y, p1, y0 if row == "above" else y0 + w)
+            count += draw.vias(cell, 6, p0, y0, p1, y0 + w)
+        if name:
+            columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
+                                          "tv2": count, "track": w}
+        key = (section["name"], net, row if net not in (section["in"], section["out"]) else "path")
         spans.setdefault(key, [c0, c1])
         spans[key] = [min(spans[key][0], c0), max(spans[key][1], c1)]
-    for section in sections:
-        for net in section["rows"]:
-            span = spans.get((section["name"], net))
-            if span is None:
-                continue
-            if net == section["in"]:
-                span[0] = core_left if net in rf_ports else section["x0"] - SECTION_GAP / 2
-            if net == section["out"]:
-                span[1] = core_right if net in rf_ports else section["x1"] + SECTION_GAP / 2
-            y0 = track_y(section, net)
-            w = width(section, net)
-            box = draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
-            if net in rf_ports:
-                end = span[0] if net == section["in"] else span[1] - w
-                label_box(draw, cell, 7, net, (end, y0, end + w, y0 + w))
 
-    # control tracks under the rows, and the pin field at the left edge
+    for section, net, (c0, c1, y), name, row in rf_terms:
+        column(section, net, row, c0, c1, y, name)
+
+    # joins between the channels, and the VSS link, in the gap after each section
+    vss_link = {}
+    for section in sections:
+        slot = section["x1"] + 2.0
+        for net in section["joined"]:
+            top_y, _ = track(section, net, "above")
+            column(section, net, "below", slot, slot + STUB, top_y + TRACK)
+            draw.vias(cell, 6, slot, top_y, slot + STUB, top_y + TRACK)
+            above_span = spans[(section["name"], net, "above")]
+            above_span[1] = max(above_span[1], slot + STUB)
+            if net == "vss":
+                vss_link[section["name"]] = slot
+            slot += STUB + TM1_SPACE + 0.5
+        if "vss" in section["below_nets"] and section["name"] not in vss_link:
+            column(section, "vss", "below", slot, slot + STUB, track(section, "vss", "below")[0])
+            vss_link[section["name"]] = slot
+
+    for (name, net, row), span in spans.items():
+        section = next(sec for sec in sections if sec["name"] == name)
+        if row == "path":
+            if net == section["in"]:
+                span[0] = core_left if net in rf_ports else section["x0"] - sections[sections.index(section) - 1]["gap"] / 2
+            if net == section["out"]:
+                span[1] = core_right if net in rf_ports else section["x1"] + section["gap"] / 2
+        y0, w = track(section, net, "above" if row == "above" else "below")
+        draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
+        if net in rf_ports and row == "path":
+            end = span[0] if net == section["in"] else span[1] - w
+            label_box(draw, cell, 7, net, (end, y0, end + w, y0 + w))
+
+    # control tracks below the lower row and above the upper one, joined in the pin field at the left edge
     low = min(b.bottom for b in bottoms) - 3.0
-    control_y = {net: low - CONTROL - r * CONTROL_PITCH for r, net in enumerate(control_nets)}
+    high = max(b.top for b in tops) + 3.0 if tops else None
+    below = {net: low - CONTROL - r * CONTROL_PITCH for r, net in enumerate(control_nets)}
+    above = {net: high + r * CONTROL_PITCH for r, net in enumerate(control_nets)} if tops else {}
     pin_y = low - len(control_nets) * CONTROL_PITCH - 2.0
     for r, net in enumerate(control_nets):
-        y0 = control_y[net]
         px = core_left + 1.0 + r * 2.0
-        draw.rect(cell, METAL[4], px - 0.5, y0, core_right, y0 + CONTROL)
-        draw.vias(cell, 3, px - 0.5, y0, px + 0.5, y0 + CONTROL)
-        draw.rect(cell, METAL[3], px - 0.5, pin_y, px + 0.5, y0 + CONTROL)
+        top_y = below[net] + CONTROL
+        for y0 in [below[net]] + ([above[net]] if tops else []):
+            draw.rect(cell, METAL[4], px - 0.5, y0, core_right, y0 + CONTROL)
+            draw.vias(cell, 3, px - 0.5, y0, px + 0.5, y0 + CONTROL)
+            top_y = max(top_y, y0 + CONTROL)
+        draw.rect(cell, METAL[3], px - 0.5, pin_y, px + 0.5, top_y)
         label_box(draw, cell, 3, net, (px - 0.5, pin_y, px + 0.5, pin_y + 1.0))
-    for net, pad in control_terms:
+    for net, pad, mirror in control_terms:
         cx = pad.center().x
         draw.vias(cell, 2, pad.left, pad.bottom, pad.right, pad.top)
-        y0 = control_y[net]
-        draw.rect(cell, METAL[3], cx - 0.25, y0, cx + 0.25, pad.top)
+        y0 = (above if mirror else below)[net]
+        draw.rect(cell, METAL[3], cx - 0.25, min(y0, pad.bottom), cx + 0.25, max(y0 + CONTROL, pad.top))
         draw.vias(cell, 3, cx - 0.25, y0, cx + 0.25, y0 + CONTROL, rim=(0.03, 0.05))
 
-    # each section's VSS track down to the VSS control track, in the gap after the section
+    # each section's lower VSS track down to the VSS control track
     for section in sections:
-        if "vss" not in section["rows"] or ("vss" in control_y) is False:
+        if section["name"] not in vss_link or "vss" not in below:
             continue
-        span = spans[(section["name"], "vss")]
-        x0 = section["x1"] + SECTION_GAP / 2 - STUB / 2
-        y_top = track_y(section, "vss")
-        draw.rect(cell, METAL[7], span[0], y_top, x0 + STUB, y_top + TRACK)
-        draw.vias(cell, 6, x0, y_top, x0 + STUB, y_top + TRACK)
-        y0 = control_y["vss"]
-        draw.rect(cell, METAL[6], x0, y0 - 0.5, x0 + STUB, y_top + TRACK)
+        x0 = vss_link[section["name"]]
+        y_top = channel + section["below_nets"].index("vss") * TRACK_PITCH + TRACK
+        y0 = below["vss"]
+        draw.rect(cell, METAL[6], x0, y0 - 0.5, x0 + STUB, y_top)
         draw.vias(cell, 5, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
         draw.vias(cell, 4, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
 
