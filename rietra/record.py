@@ -104,22 +104,33 @@ def view(folder: Path) -> str:
 
 
 def subcircuits(path: Path) -> dict[str, tuple[str, ...]]:
-    """Each .subckt of a netlist by name, as its lines with spacing and case evened out."""
-    blocks, name = {}, None
+    """Each .subckt of a netlist by name, as its sorted lines with continuations joined and spacing and case evened
+    out: signoff joins continuation lines and moves .nodeset lines when it copies a cell."""
+    lines = []
     for line in path.read_text(errors="replace").lower().splitlines():
         words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == "+" or words[0].startswith("+"):
+            if lines:
+                lines[-1] += " " + " ".join(words)[1:].strip()
+            continue
+        lines.append(" ".join(words))
+    blocks, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1:
             name = words[1]
             blocks[name] = []
-        if name and words and not line.lstrip().startswith("*"):
-            blocks[name].append(" ".join(words))
-        if words[:1] == [".ends"]:
+        if name:
+            blocks[name].append(" ".join(line.split()))
+        if words[0] == ".ends":
             name = None
-    return {name: tuple(lines) for name, lines in blocks.items()}
+    return {name: tuple(sorted(body)) for name, body in blocks.items()}
 
 
 def same_circuit(*folders: Path) -> None:
-    """Every run in the folders simulated the same subcircuits, so no edit fell between them."""
+    """Every run in the folders simulated the same subcircuits as spice/ holds now, so no edit fell between them."""
     netlists = sorted(netlist for folder in folders for netlist in (folder / "spec").glob("*/*/cells.spice"))
     if not netlists:
         raise RecordError(f"{', '.join(map(str, folders))}: no run at all")
@@ -129,6 +140,9 @@ def same_circuit(*folders: Path) -> None:
     for log in (log for folder in folders for log in (folder / "spec").glob("*/*/command.log")):
         if not (log.parent / "cells.spice").is_file():
             raise RecordError(f"{log.parent}: a run without its netlist")
+    sources = {}
+    for source in sorted((ROOT / "spice").glob("*.spice")):
+        sources |= subcircuits(source)
     seen = {}
     for netlist in netlists:
         for name, lines in subcircuits(netlist).items():
@@ -136,6 +150,9 @@ def same_circuit(*folders: Path) -> None:
             if first[1] != lines:
                 raise RecordError(f"{name} differs between {first[0]} and {netlist}: the circuit changed between "
                                   "the runs, so run them again")
+            if name in sources and sources[name] != lines:
+                raise RecordError(f"{name} of {netlist} differs from spice/: the circuit changed after the runs, "
+                                  "so run them again")
 
 
 def provenance() -> str:

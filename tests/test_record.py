@@ -22,9 +22,9 @@ WALK = {"t4": 4, "t8": 3, "error_db": 0.11, "error_signed_db": -0.11, "cpu_s": 1
         **{f"step_c{code:02d}_db": 0.5 * code for code in WALKED[1:]}}
 NETLIST = """* The cells of bench {bench}
 * rietra_core
-.subckt rietra_a8 in out vss
+.subckt test_pad in out vss
 xr1 in out vss rppd w=2u l=1.8u
-.ends rietra_a8
+.ends test_pad
 """
 
 
@@ -149,7 +149,7 @@ def test_missing_values_table_fails(tmp_path):
 def test_circuit_changed_between_runs_fails(tmp_path):
     folders = crossings_folders(tmp_path)
     write_run(folders["walk"], "walk", "cold", WALK, netlist=NETLIST.replace("l=1.8u", "l=1.9u"))
-    with pytest.raises(RecordError, match="rietra_a8 differs"):
+    with pytest.raises(RecordError, match="test_pad differs"):
         crossings(folders)
 
 
@@ -165,7 +165,35 @@ def test_subcircuits_ignore_spacing_case_and_comments(tmp_path):
     one.write_text(NETLIST.format(bench="walk"))
     other.write_text(NETLIST.format(bench="sparams").upper().replace(" in ", "   in ").replace(".ends", "* note\n.ends"))
     assert record.subcircuits(one) == record.subcircuits(other)
-    assert list(record.subcircuits(one)) == ["rietra_a8"]
+    assert list(record.subcircuits(one)) == ["test_pad"]
+
+
+def stack_as_signoff_copies_it():
+    """spice/rietra_stack.spice with its .subckt line continued, then joined and reordered as in a run's netlist."""
+    lines = [line for line in Path("spice/rietra_stack.spice").read_text().splitlines()
+             if line.strip() and not line.startswith("*")]
+    return "* rietra_core\n" + "\n".join([lines[0], *reversed(lines[1:-1]), lines[-1]]) + "\n"
+
+
+def test_runs_match_the_circuit_in_spice(tmp_path):
+    netlist = stack_as_signoff_copies_it()
+    folders = crossings_folders(tmp_path)
+    for folder in folders.values():
+        for cells in (folder / "spec").glob("*/*/cells.spice"):
+            cells.write_text(netlist)
+    crossings(folders)
+    for folder in folders.values():
+        for cells in (folder / "spec").glob("*/*/cells.spice"):
+            cells.write_text(netlist.replace("xsw2 mid bot", "xsw2 bot mid"))
+    with pytest.raises(RecordError, match="rietra_stack of .* differs from spice/"):
+        crossings(folders)
+
+
+def test_continuation_lines_are_joined(tmp_path):
+    joined, continued = tmp_path / "joined.spice", tmp_path / "continued.spice"
+    joined.write_text(".subckt s a b c\nr1 a b 1k\n.ends s\n")
+    continued.write_text(".subckt s a b\n+ c\nr1 a b\n+ 1k\n.ends s\n")
+    assert record.subcircuits(joined) == record.subcircuits(continued)
 
 
 def test_record_names_the_commit():
