@@ -311,6 +311,12 @@ def mismatch_block(folder: Path, corners: dict[str, dict], names: list[str], sam
             lines.append(f"| {corner_words(corners[name])} | {figure.label} ({figure.name}), {figure.unit} | "
                          f"{nominal[figure.name]:.3f} | {values[at]:.3f} ({draws[at][figure.signed]:+.3f}) | "
                          f"{at + 1} | {values.mean():.3f} | {values.std(ddof=1):.4f} |")
+        for trim in ("t4", "t8"):
+            if any(trim not in draw for draw in [nominal, *draws]):
+                raise RecordError(f"a run at {name} printed no {trim}")
+            codes = [int(draw[trim]) for draw in draws]
+            lines.append(f"| {corner_words(corners[name])} | trim code {trim} | {nominal[trim]:g} | "
+                         f"{min(codes)} to {max(codes)} | | {np.mean(codes):.2f} | {np.std(codes, ddof=1):.2f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -233,6 +233,16 @@ def test_mismatch_worst_and_spread(tmp_path, errors, worst, sample):
     assert "with 3 fixed-seed mismatch samples" in " ".join(block.split())
 
 
+def test_mismatch_trim_codes_over_the_samples(tmp_path):
+    folder = mismatch_folder(tmp_path, [0.1, 0.2, 0.3])
+    for sample, (t4, t8) in enumerate([(5, 1), (3, 4), (4, 7)], start=1):
+        log = folder / "spec" / "sparams" / f"typ_sample_{sample}" / "command.log"
+        log.write_text(log.read_text().replace("t4 = 4", f"t4 = {t4}").replace("t8 = 3", f"t8 = {t8}"))
+    block = record.mismatch_block(folder, CORNERS, ["typ"], 3, "make mismatch")
+    assert table_row(block, "trim code t4")[2:] == ["4", "3 to 5", "", "4.00", "1.00"]
+    assert table_row(block, "trim code t8")[2:] == ["3", "1 to 7", "", "4.00", "3.00"]
+
+
 def test_mismatch_spread_is_the_sample_standard_deviation(tmp_path):
     block = record.mismatch_block(mismatch_folder(tmp_path, [0.1, 0.3]), CORNERS, ["typ"], 2, "make mismatch")
     # two samples 0.2 apart: 0.1414 over n - 1, not 0.1 over n
