@@ -100,6 +100,8 @@ class Drawer:
         self.layout.dbu = 0.001
         self.pcells = {}
         self.cells = {}
+        # names of inner nets, written only into the copy for our own extraction
+        self.labels = []
 
     def layer(self, number):
         return self.layout.layer(*number)
@@ -180,7 +182,7 @@ def um(value):
 # Each cell reports its RF terminals as TopMetal1 columns (x0, x1, y) that the core carries up to the channel
 # above the row, and its control terminals as Metal2 pads that the core carries down to the control tracks.
 
-STUB = 2.0       # TopMetal1 column, wide enough for one TopVia2 (0.9 um) in 0.5 um of both metals
+STUB = 2.4       # TopMetal1 column: one TopVia2 (0.9 um) in 0.5 um of both metals, and 0.5 um to spare
 TM1_SPACE = 1.64  # TM1.b
 
 
@@ -306,6 +308,7 @@ def switch_cell(draw, netlist, w, ng):
         pads[net] = (metal[-1], metal[0])
 
     # leads from the resistors' upper pads: gate along the hole's left side, p-well and N-well straight up
+    inner = {}
     ring_c = ring / 2 + 0.015
     for net, cx in zip(rows, centres):
         pad = pads[net][0]
@@ -325,6 +328,7 @@ def switch_cell(draw, netlist, w, ng):
             draw.vias(cell, 1, tx - 0.15, -ring_c - 0.15, tx + 0.15, -ring_c + 0.15)
             draw.rect(cell, METAL[2], tx - 0.15, -ring_c - 0.15, cx + 0.15, -ring_c + 0.15)
         draw.rect(cell, METAL[2], cx - 0.15, pad.bottom, cx + 0.15, lead_top)
+        inner[net] = pya.DPoint(cx, pad.bottom + 0.2)
 
     # control pads: the resistors' lower ends; the substrate tie joins the p-well resistor's VSS end below them
     control = []
@@ -343,6 +347,7 @@ def switch_cell(draw, netlist, w, ng):
         raise RuntimeError("rietra_sw: the p-well resistor does not end on vss")
 
     info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, bottom - reach)}, "control": control,
+            "inner": inner,
             "vias": counts, "fingers": fingers, "bus": (x1 - x0, (top - bottom) / 2 - 0.15)}
     draw.cells[name] = info
     return info
@@ -399,7 +404,9 @@ def cap_cell(draw, w, l):
 LEAVES = ("rietra_sw", "rppd", "cap_cmim")
 ESTIMATES = ("cparasitic", "rparasitic")
 TRACK, TRACK_PITCH = 4.5, 7.0          # TopMetal2 under 5 um wide, so TM2.bR does not apply
-PATH_TRACK, PATH_SPACE = 10.0, 5.0      # input and output rows: wider, 5 um apart (TM2.bR)
+PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
+SPINE_CLEAR = 10.0                      # from the path row to the channels, for less coupling along it
+TM2_SPACE = 2.0                         # TM2.b
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
 CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
 DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 9.0
@@ -517,9 +524,18 @@ def draw_core(draw, netlist):
         ends = (section["in"], section["out"])
         series = [d for d in section["devices"] if any(net in ends for net in d[3][:2])]
         shunt = [d for d in section["devices"] if d not in series]
-        # input side, then the devices across the section, then the output side
-        series.sort(key=lambda d: (section["out"] in d[3][:2]) - (section["in"] in d[3][:2]))
-        section["above"], section["below"] = row_order(series), row_order(shunt)
+        # input side, then the devices across the section, then the output side, each with its own
+        # common-centroid blocks, so that no input column stands among the output ones
+        side = lambda d: (section["out"] in d[3][:2]) - (section["in"] in d[3][:2])
+        gates = {d[0].rsplit("/", 1)[0] for d in series if d[1] == "rietra_sw" and d[3][2].startswith("gs")}
+        bypass = lambda d: d[0].rsplit("/", 1)[0] in gates or d[0] in gates
+        # the bypass's own parts nearest the middle, where the path crosses from input to output
+        ins = row_order([d for d in series if side(d) == -1 and not bypass(d)]) + \
+            [d for d in series if side(d) == -1 and bypass(d)]
+        outs = [d for d in series if side(d) == 1 and bypass(d)] + \
+            row_order([d for d in series if side(d) == 1 and not bypass(d)])
+        section["above"] = ins + [d for d in series if side(d) == 0] + outs
+        section["below"] = row_order(shunt)
 
     # nets of each row: a net that both rows reach gets a track in both channels, joined in the gap after
     # the section; VSS always has a lower track, which goes down to the VSS control track there
@@ -564,16 +580,15 @@ def draw_core(draw, netlist):
     # alternating, so that one section's output track runs on as the next one's input
     channel = 6.0
     lower = max(len(section["below_nets"]) for section in sections)
-    spine = channel + lower * TRACK_PITCH + PATH_SPACE - (TRACK_PITCH - TRACK)
-    upper_channel = spine + 2 * PATH_TRACK + PATH_SPACE + PATH_SPACE
+    spine = channel + lower * TRACK_PITCH - (TRACK_PITCH - TRACK) + SPINE_CLEAR
+    upper_channel = spine + PATH_TRACK + SPINE_CLEAR
     upper_count = max(len(section["above_nets"]) for section in sections)
     upper = upper_channel + upper_count * TRACK_PITCH + 4.0
 
     def track(section, net, row):
         """Bottom and width of a net's track, for a column from that row."""
         if net == section["in"] or net == section["out"]:
-            k = sections.index(section) % 2
-            return spine + ((net == section["out"]) ^ k) * (PATH_TRACK + PATH_SPACE), PATH_TRACK
+            return spine, PATH_TRACK
         if row == "above":
             return upper_channel + section["above_nets"].index(net) * TRACK_PITCH, TRACK
         return channel + section["below_nets"].index(net) * TRACK_PITCH, TRACK
@@ -587,6 +602,8 @@ def draw_core(draw, netlist):
             else:
                 trans = draw.place(cell, info["cell"], cursor - box.left, -box.top)
             (tops if mirror else bottoms).append(trans * box)
+            for net, point in info.get("inner", {}).items():
+                draw.labels.append((2, f"{name}/{net}", trans * point))
             for net, (c0, c1, y) in rf:
                 start = trans * pya.DPoint(c0, y)
                 end = trans * pya.DPoint(c1, y)
@@ -602,6 +619,7 @@ def draw_core(draw, netlist):
 
     def column(section, net, row, c0, c1, y, name=None):
         y0, w = track(section, net, row)
+        v0, v1 = clip.get((section["name"], net), (c0, c1))
         gap = TM1_SPACE + 0.01
         pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
         size = (c1 - c0 - (pieces - 1) * gap) / pieces
@@ -610,13 +628,28 @@ def draw_core(draw, netlist):
             p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
             p1 = c1 if k == pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
             draw.rect(cell, METAL[6], p0, y, p1, y0 if row == "above" else y0 + w)
-            count += draw.vias(cell, 6, p0, y0, p1, y0 + w)
+            count += draw.vias(cell, 6, max(p0, v0), y0, min(p1, v1), y0 + w)
         if name:
             columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
                                           "tv2": count, "track": w}
         key = (section["name"], net, row if net not in (section["in"], section["out"]) else "path")
         spans.setdefault(key, [c0, c1])
         spans[key] = [min(spans[key][0], c0), max(spans[key][1], c1)]
+
+    # One path row: each section's input track ends at its last input column and its output track starts at
+    # the first output column, so that the two never run side by side; the ends are drawn back to keep 2 um
+    # of TopMetal2 (TM2.b) between them, and their TopVia2 rows stay under the track.
+    clip = {}
+    for section in sections:
+        ins = [t[2] for t in rf_terms if t[0] is section and t[1] == section["in"]]
+        outs = [t[2] for t in rf_terms if t[0] is section and t[1] == section["out"]]
+        in_end = max(c1 for c0, c1, y in ins)
+        out_start = min(c0 for c0, c1, y in outs)
+        if out_start - in_end < TM1_SPACE - 1e-6:
+            raise RuntimeError(f"{section['name']}: input and output columns interleave along the path row")
+        short = max(0.0, (TM2_SPACE - (out_start - in_end)) / 2)
+        clip[(section["name"], section["in"])] = (-1e9, snap(in_end - short - 0.0025))
+        clip[(section["name"], section["out"])] = (snap(out_start + short + 0.0025), 1e9)
 
     for section, net, (c0, c1, y), name, row in rf_terms:
         column(section, net, row, c0, c1, y, name)
@@ -641,12 +674,14 @@ def draw_core(draw, netlist):
     for (name, net, row), span in spans.items():
         section = next(sec for sec in sections if sec["name"] == name)
         if row == "path":
+            span[0], span[1] = max(span[0], clip[(name, net)][0]), min(span[1], clip[(name, net)][1])
             if net == section["in"]:
                 span[0] = core_left if net in rf_ports else section["x0"] - sections[sections.index(section) - 1]["gap"] / 2
             if net == section["out"]:
                 span[1] = core_right if net in rf_ports else section["x1"] + section["gap"] / 2
         y0, w = track(section, net, "above" if row == "above" else "below")
         draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
+        draw.labels.append((7, net, pya.DPoint(span[0] + w / 2, y0 + w / 2)))
         if net in rf_ports and row == "path":
             end = span[0] if net == section["in"] else span[1] - w
             label_box(draw, cell, 7, net, (end, y0, end + w, y0 + w))
@@ -782,6 +817,15 @@ def main():
             other.delete()
     draw.layout.write(out)
     print(f"wrote {out}: {top.name}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    labelled = globals().get("labelled")
+    if labelled:
+        # every net named, for the extraction in layout/extract.py; the signed-off GDS keeps its ports only
+        for metal, name, point in draw.labels:
+            layer = draw.layout.layer(METAL[metal][0], 25)
+            top.shapes(layer).insert(pya.DText(name.replace("/", "_"), point.x, point.y))
+        os.makedirs(os.path.dirname(labelled), exist_ok=True)
+        draw.layout.write(labelled)
+        print(f"wrote {labelled} with {len(draw.labels)} net names")
 
 
 if __name__ == "__main__" or "cell" in globals():
