@@ -6,12 +6,19 @@ KIT_LVS := $(KLAYOUT_PATH)/tech/lvs
 SPICE := $(wildcard spice/*.spice)
 KLVS := build/klvs
 
-.PHONY: layout layout-sw layout-png rules klvs
+.PHONY: layout layout-sw layout-png rules klvs klvs-deck
 
-layout: build/gds/rietra_core.gds
+layout: build/gds/rietra_core.gds build/own/rietra_core.spice
 
-build/gds/rietra_core.gds: layout/core.py $(SPICE)
-	$(KLAYOUT) -r layout/core.py -rd cell=rietra_core -rd out=$@
+# the GDS, and a copy with every net named for our own extraction
+build/gds/rietra_core.gds build/own/rietra_core.gds &: layout/core.py $(SPICE)
+	$(KLAYOUT) -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rietra_core.gds \
+	  -rd labelled=build/own/rietra_core.gds
+
+# Magic's IHP technology has no isolbox, so signoff extracts nothing from the core: our own extraction takes
+# the devices from the kit's KLayout deck and the wiring capacitance from Magic
+build/own/rietra_core.spice: build/own/rietra_core.gds layout/extract.py klvs-deck
+	$(PYTHON_EXE) layout/extract.py $< $@
 
 # one switch, for the trial configuration layout/trial/rietra_sw.toml
 layout-sw: build/gds/rietra_sw.gds
@@ -31,7 +38,9 @@ rules: build/gds/rietra_core.gds $(BIN)/python
 # The kit's KLayout LVS deck stands in for signoff's lvs, which can't read the isolbox. It reads device lines
 # by their CDL letters, so the netlist is copied with M, R, C and D for the kit's devices, and the estimated
 # wire loads are left out. The deck is copied with the isolbox ring's connections added.
-klvs: build/gds/rietra_core.gds $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) $(KLVS)/deck/run_lvs.py
+klvs-deck: $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) $(KLVS)/deck/run_lvs.py
+
+klvs: build/gds/rietra_core.gds klvs-deck
 	rm -rf $(KLVS)/rietra_core
 	$(PYTHON_EXE) $(KLVS)/deck/run_lvs.py --layout=$< --netlist=$(KLVS)/cdl/rietra_core.spice \
 	  --topcell=rietra_core --top_lvl_pins --run_dir=$(KLVS)/rietra_core > $(KLVS)/rietra_core.log 2>&1 || true

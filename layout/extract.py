@@ -1,0 +1,184 @@
+"""Our own extraction of rietra_core: devices from the kit's KLayout LVS deck, wiring capacitance from Magic.
+
+Magic's IHP technology has no isolbox device, so signoff's extraction stops at the isolated switches. The kit's
+KLayout deck extracts the isolbox (with its N-well ring joined, layout/isolbox_ring.lvs) but gives no wiring
+capacitance. Both read a copy of the core in which every net is named by a label, so that Magic's capacitances
+land on KLayout's nets by name.
+
+Run as: python3 layout/extract.py build/own/rietra_core.gds build/own/rietra_core.spice
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+KLVS = os.path.join(ROOT, "build", "klvs")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
+                       "ihp-sg13g2.magicrc")
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class CannotRun(Exception):
+    pass
+
+
+def number(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text)
+    if not found:
+        raise CannotRun(f"cannot read the value {text!r}")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def run(command, log, cwd):
+    with open(log, "w") as out:
+        done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+    return done.returncode
+
+
+def klayout_devices(gds, work):
+    """The kit deck's extracted netlist of the named copy, as (name, letter, nets, parameters)."""
+    netlist = os.path.join(KLVS, "cdl", "rietra_core.spice")
+    deck = os.path.join(KLVS, "deck", "run_lvs.py")
+    for path in (netlist, deck):
+        if not os.path.exists(path):
+            raise CannotRun(f"{path} is missing: run make klvs-deck first")
+    run([os.environ.get("PYTHON_EXE", "python3"), deck, f"--layout={gds}", f"--netlist={netlist}",
+         "--topcell=rietra_core", f"--run_dir={work}"], os.path.join(work, "klayout.log"), work)
+    cir = os.path.join(work, "rietra_core_extracted.cir")
+    if not os.path.exists(cir):
+        raise CannotRun(f"the kit's deck wrote no netlist; see {work}/klayout.log")
+    lines = []
+    for raw in open(cir):
+        raw = raw.rstrip("\n")
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    devices = []
+    for line in lines:
+        words = line.replace("\\$", "$").split()
+        if words[0][0] in "MRCD" and not words[0].startswith(".") and "$" in words[0]:
+            nets = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            devices.append((words[0], words[0][0], nets[:-1], nets[-1], params))
+    if not devices:
+        raise CannotRun(f"{cir} holds no device")
+    return devices
+
+
+def magic_capacitance(gds, work):
+    """Magic's wiring capacitances of the named copy: [(net, net, farad)]."""
+    script = os.path.join(work, "extract.tcl")
+    with open(script, "w") as out:
+        out.write(f"""gds readonly true
+gds read {gds}
+load rietra_core
+select top cell
+flatten rietra_core_flat
+load rietra_core_flat
+extract style ngspice()
+extract do local
+extract all
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o {work}/magic.spice
+quit -noprompt
+""")
+    run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script], os.path.join(work, "magic.log"), work)
+    path = os.path.join(work, "magic.spice")
+    if not os.path.exists(path):
+        raise CannotRun(f"Magic wrote no netlist; see {work}/magic.log")
+    caps = []
+    for line in open(path):
+        if line.startswith("C"):
+            words = line.split()
+            caps.append((words[1], words[2], number(words[3].rstrip("F"))))
+    if not caps:
+        raise CannotRun(f"{path} holds no capacitance")
+    return caps
+
+
+def isolbox_sides(area, perimeter):
+    """Width and length of a rectangle from its area and perimeter."""
+    half = perimeter / 2
+    root = math.sqrt(max(half * half - 4 * area, 0.0))
+    return (half + root) / 2, (half - root) / 2
+
+
+def write(devices, caps, ports, fingers, out):
+    def net(name):
+        return "net" + name[1:] if name.startswith("$") else name
+
+    names = {net(n) for _, _, nets, _, _ in devices for n in nets}
+    lines = [f".subckt rietra_core {' '.join(ports)}"]
+    for name, letter, nets, model, params in devices:
+        nets = [net(n) for n in nets]
+        gate = nets[1]
+        nets = " ".join(nets)
+        tag = name.replace("$", "")
+        if letter == "M":
+            ng = fingers.get(gate)
+            if ng is None:
+                raise CannotRun(f"{name}: its gate {gate} names no switch of the netlist")
+            lines.append(f"x{tag} {nets} {model} w={params['W']} l={params['L']} ng={ng}")
+        elif letter in "RC":
+            # the deck merges equal parallel devices into one with m copies
+            copies = int(round(float(params.get("m", "1"))))
+            lines.append(f"x{tag} {nets} {model} w={params['w']} l={params['l']}" + (f" m={copies}" if copies > 1 else ""))
+        elif letter == "D" and model.lower() == "isolbox":
+            w, l = isolbox_sides(number(params["a"]), number(params["p"]))
+            lines.append(f"x{tag} {nets} isolbox w={w:.6g} l={l:.6g}")
+        else:
+            raise CannotRun(f"{name}: no rule for a {model}")
+    total = lumped = dropped = 0.0
+    for k, (a, b, farad) in enumerate(caps):
+        # a node that only Magic knows (an unnamed piece inside a cell) is taken as ground
+        a, b = (n if n in names else "vss" for n in (a, b))
+        total += farad
+        if a == b:
+            dropped += farad
+            continue
+        if "vss" in (a, b):
+            lumped += farad
+        lines.append(f"cw{k} {a} {b} {farad * 1e15:.6g}f")
+    lines.append(".ends rietra_core")
+    with open(out, "w") as handle:
+        handle.write("* rietra_core, own extraction: kit KLayout deck devices, Magic wiring capacitance\n")
+        handle.write("\n".join(lines) + "\n")
+    return total, dropped
+
+
+def main():
+    gds, out = sys.argv[1], sys.argv[2]
+    work = os.path.join(os.path.dirname(os.path.abspath(out)), "work")
+    os.makedirs(work, exist_ok=True)
+    try:
+        import klayout.db  # noqa: F401  (the deck runs in KLayout; this checks the interpreter)
+        from core import read_netlist, flatten
+        netlist = read_netlist(os.path.join(ROOT, "spice", "rietra_core.spice"))
+        ports = netlist["rietra_core"][0]
+        # fingers of each switch, by the name of its gate's inner net
+        fingers = {}
+        for instance, nets, model, params in netlist["rietra_core"][2]:
+            if model in netlist and model != "rietra_sw":
+                for path, leaf, sizes, _ in flatten(netlist, model, nets, {}, instance + "/", []):
+                    if leaf == "rietra_sw":
+                        fingers[(path + "/gi").replace("/", "_")] = int(round(sizes["ng"]))
+        devices = klayout_devices(os.path.abspath(gds), work)
+        caps = magic_capacitance(os.path.abspath(gds), work)
+        total, dropped = write(devices, caps, ports, fingers, out)
+    except CannotRun as error:
+        print(f"extract: cannot run: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {out}: {len(devices)} devices, {len(caps)} capacitances, {total * 1e15:.1f} fF of wiring "
+          f"({dropped * 1e15:.1f} fF inside one net left out)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
