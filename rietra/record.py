@@ -111,7 +111,7 @@ def subcircuits(path: Path) -> dict[str, tuple[str, ...]]:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0] == "+" or words[0].startswith("+"):
+        if words[0].startswith("+"):
             if lines:
                 lines[-1] += " " + " ".join(words)[1:].strip()
             continue
