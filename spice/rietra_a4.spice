@@ -30,7 +30,10 @@ xr1_12 in b vss rppd w=2u l=1.79u
 xr1_13 in b vss rppd w=2u l=1.79u
 xr1_14 in b vss rppd w=2u l=1.79u
 xr1_15 in b vss rppd w=2u l=1.79u
-xrep b out vdd vdd vss rietra_sw w=28.56u ng=6
+* replica as 2 devices in series, because a single one compressed the attenuation state
+* under a +10 dBm blocker (the bridge's swing across one on device)
+xrep0 b rep_1 vdd vdd vss rietra_sw w=57.12u ng=12
+xrep1 rep_1 out vdd vdd vss rietra_sw w=57.12u ng=12
 * bypass, 4.1 ohm, one device
 xbyp in out gs vdd vss rietra_sw w=150u ng=30
 * shunt, 6 units (41.7 ohm) above the stack

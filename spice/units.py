@@ -9,10 +9,10 @@ UNIT = "rppd w=2u l=1.79u"
 UNIT_OHM = 250.0
 
 A4 = dict(name="rietra_a4", step=4, arms=5, bridge=16, shunt=6, legs=((0, "series", 4), (1, "series", 2), (2, "parallel", 1)),
-          leg_switches=(5, 10, 20), replica=(28.56, 6), bypass="rietra_sw w=150u ng=30", bypass_ohm="4.1 ohm, one device",
+          leg_switches=(5, 10, 20), replica=(57.12, 12, 2), bypass="rietra_sw w=150u ng=30", bypass_ohm="4.1 ohm, one device",
           stack=(26, 5), cph=12)
 A8 = dict(name="rietra_a8", step=8, arms=5, bridge=8, shunt=16, legs=((0, "series", 2), (1, "parallel", 1), (2, "parallel", 2)),
-          leg_switches=(10, 20, 40), replica=(13.62, 3), bypass="rietra_stack w=155u ng=31 rds_w=0.5u rds_l=38u",
+          leg_switches=(10, 20, 40), replica=(40.86, 9, 3), bypass="rietra_stack w=155u ng=31 rds_w=0.5u rds_l=38u",
           bypass_ohm="8 ohm, a stack of two so that a +10 dBm blocker cannot turn its off devices on", stack=(113.85, 23), cph=20)
 
 
@@ -23,12 +23,17 @@ def units(prefix: str, first: str, last: str, count: int, how: str = "parallel")
     return [f"x{prefix}_{k} {nodes[k]} {nodes[k + 1]} vss {UNIT}" for k in range(count)]
 
 
+def replica(width: float, fingers: int, count: int) -> list[str]:
+    nodes = ["b", *(f"rep_{k}" for k in range(1, count)), "out"]
+    return [f"xrep{k} {nodes[k]} {nodes[k + 1]} vdd vdd vss rietra_sw w={width}u ng={fingers}" for k in range(count)]
+
+
 def ohms(count: int, how: str = "parallel") -> float:
     return UNIT_OHM / count if how == "parallel" else UNIT_OHM * count
 
 
 def section(p: dict) -> str:
-    replica_w, replica_ng = p["replica"]
+    replica_w, replica_ng, replica_count = p["replica"]
     stack_w, stack_ng = p["stack"]
     leg_ohms = "/".join(f"{ohms(n, how):.0f}" for _, how, n in p["legs"])
     lines = [f"* {p['name']}: {p['step']} dB switched bridged tee with trim leg",
@@ -39,7 +44,9 @@ def section(p: dict) -> str:
              *units("r3a", "in", "c", p["arms"]), *units("r3b", "c", "out", p["arms"]),
              f"* bridge, {p['bridge']} units ({ohms(p['bridge']):.1f} ohm) and an always-on replica that tracks the bypass",
              *units("r1", "in", "b", p["bridge"]),
-             f"xrep b out vdd vdd vss rietra_sw w={replica_w}u ng={replica_ng}",
+             f"* replica as {replica_count} devices in series, because a single one compressed the attenuation state",
+             "* under a +10 dBm blocker (the bridge's swing across one on device)",
+             *replica(replica_w, replica_ng, replica_count),
              f"* bypass, {p['bypass_ohm']}",
              f"xbyp in out gs vdd vss {p['bypass']}",
              f"* shunt, {p['shunt']} units ({ohms(p['shunt']):.1f} ohm) above the stack",
