@@ -394,6 +394,61 @@ def cap_cell(draw, w, l):
     return info
 
 
+def unit_block(draw, name, units, inside):
+    """Equal unit resistors standing in one row, joined on Metal3 lanes and Metal4 buses above them, with one
+    TopMetal1 column for each net that leaves the block. The first net of a unit is its upper end."""
+    cell = draw.layout.create_cell(name)
+    w, l = units[0][2]["w"], units[0][2]["l"]
+    resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
+    low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
+    # pitch: the unit and its pSD, a 1.2 um lane from the lower end, 0.3 um of Metal3 space either side
+    lane = 1.2
+    pitch = snap(high.width() + 0.2 + 0.3 + lane + 0.3 + 0.02)
+    nets = []
+    for _, _, _, unit_nets in units:
+        for net in unit_nets[:2]:
+            if net not in nets:
+                nets.append(net)
+    bus_h, bus_gap = 1.5, 0.6
+    bus0 = high.top + 0.6 + 1.0
+    bus_y = {net: bus0 + k * (bus_h + bus_gap) for k, net in enumerate(nets)}
+    leaving = [net for net in nets if net not in inside]
+    column_w = 4.8
+    width = max(len(units) * pitch, len(leaving) * (column_w + TM1_SPACE + 0.4))
+    for k, (unit_name, _, _, unit_nets) in enumerate(units):
+        if unit_nets[2] != "vss":
+            raise RuntimeError(f"{unit_name}: an rppd body on {unit_nets[2]}: only the substrate, on vss, is drawn")
+        x = k * pitch
+        trans = draw.place(cell, resistor, x, 0)
+        top_pad, bottom_pad = trans * high, trans * low
+        # two rows of Via1 on each end, on Metal1 run 0.6 um out
+        draw.rect(cell, METAL[1], top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
+        draw.vias(cell, 1, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6, rim=(0.05, 0.035))
+        draw.rect(cell, METAL[1], bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top)
+        draw.vias(cell, 1, bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top,
+                  rim=(0.05, 0.035))
+        # upper end: a lane as wide as the pad; lower end: Metal2 out to a lane beside the unit
+        upper, lower = unit_nets[0], unit_nets[1]
+        draw.vias(cell, 2, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
+        draw.rect(cell, METAL[3], top_pad.left, top_pad.bottom, top_pad.right, bus_y[upper] + bus_h)
+        draw.vias(cell, 3, top_pad.left, bus_y[upper], top_pad.right, bus_y[upper] + bus_h)
+        lx = snap(top_pad.right + 0.2 + 0.3)
+        draw.rect(cell, METAL[2], bottom_pad.left, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
+        draw.vias(cell, 2, lx, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
+        draw.rect(cell, METAL[3], lx, bottom_pad.bottom - 0.6, lx + lane, bus_y[lower] + bus_h)
+        draw.vias(cell, 3, lx, bus_y[lower], lx + lane, bus_y[lower] + bus_h)
+    rf, labels = [], []
+    for k, net in enumerate(nets):
+        draw.rect(cell, METAL[4], 0, bus_y[net], width, bus_y[net] + bus_h)
+        labels.append((4, net, pya.DPoint(0.5, bus_y[net] + bus_h / 2)))
+        if net in leaving:
+            cx = snap(leaving.index(net) * (column_w + TM1_SPACE + 0.4))
+            draw.vias(cell, 4, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
+            draw.vias(cell, 5, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
+            rf.append((net, (cx, cx + column_w, bus_y[net])))
+    return {"cell": cell, "rf": rf, "labels": labels, "control": [], "vias": {}}
+
+
 # Core
 #
 # Each section is one row of device cells. Above the row runs a channel with one TopMetal2 track for each of the
@@ -432,7 +487,7 @@ def flatten(netlist, name, nets, values, prefix, found):
     return found
 
 
-def leaf_cell(draw, netlist, model, sizes, nets):
+def leaf_cell(draw, netlist, model, sizes, nets, name=None):
     """The cell of one leaf device, with its RF and control terminals named by the core's nets."""
     if model == "rietra_sw":
         _, defaults, _ = netlist["rietra_sw"]
@@ -443,6 +498,9 @@ def leaf_cell(draw, netlist, model, sizes, nets):
         rf = [(ports[key], column) for key, column in info["rf"].items()]
         control = [(ports[key], box) for key, box in info["control"]]
         return info, rf, control
+    if model == "units":
+        info = unit_block(draw, name, sizes["members"], sizes["inside"])
+        return info, info["rf"], []
     if model == "rppd":
         if nets[2] != "vss":
             raise RuntimeError(f"an rppd body on {nets[2]}: only the substrate, on vss, is drawn")
@@ -486,12 +544,17 @@ def row_order(devices):
     for device in devices:
         if device[1] == "rppd":
             sizes.setdefault((device[2]["w"], device[2]["l"]), []).append(device)
-    blocks = {id(units[0]): centroid_order(units) for units in sizes.values() if len(units) >= 3}
+    blocks = {}
+    for units in sizes.values():
+        if len(units) >= 3:
+            members = centroid_order(units)
+            nets = sorted({net for unit in members for net in unit[3][:2]})
+            blocks[id(units[0])] = (members[0][0] + "_block", "units", {"members": members}, nets)
     inside = {id(unit) for units in sizes.values() if len(units) >= 3 for unit in units}
     order = []
     for device in devices:
         if id(device) in blocks:
-            order.extend(blocks[id(device)])
+            order.append(blocks[id(device)])
         elif id(device) not in inside:
             order.append(device)
     return order
@@ -544,7 +607,7 @@ def draw_core(draw, netlist):
         for row in ("above", "below"):
             section[row + "_nets"] = []
             for device in section[row]:
-                for net in device[3][:2] if device[1] != "rietra_sw" else device[3][:2]:
+                for net in device[3] if device[1] == "units" else device[3][:2]:
                     if net not in ends and net not in section[row + "_nets"]:
                         section[row + "_nets"].append(net)
         if "vss" in section["above_nets"] and "vss" not in section["below_nets"]:
@@ -563,7 +626,13 @@ def draw_core(draw, netlist):
         for row in ("above", "below"):
             cursor, previous = x, None
             for name, model, sizes, nets in section[row]:
-                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets)
+                if model == "units":
+                    # nets that no other device of the section reaches need no column
+                    others = {net for d in section["above"] + section["below"] if d[0] != name
+                              for net in (d[3] if d[1] == "units" else d[3][:2])}
+                    sizes["inside"] = {net for net in nets if net not in others
+                                       and net not in (section["in"], section["out"])}
+                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets, name)
                 box = info["cell"].dbbox()
                 # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
                 if previous is not None and "rietra_sw" not in (previous, model):
@@ -604,6 +673,8 @@ def draw_core(draw, netlist):
             (tops if mirror else bottoms).append(trans * box)
             for net, point in info.get("inner", {}).items():
                 draw.labels.append((2, f"{name}/{net}", trans * point))
+            for metal, net, point in info.get("labels", []):
+                draw.labels.append((metal, net, trans * point))
             for net, (c0, c1, y) in rf:
                 start = trans * pya.DPoint(c0, y)
                 end = trans * pya.DPoint(c1, y)
