@@ -645,14 +645,14 @@ def draw_core(draw, netlist):
         section["x1"] = max(ends)
         x = section["x1"] + section["gap"]
 
-    # lower channel, then the path's two rows, then the upper channel; every section's path rows at one height,
-    # alternating, so that one section's output track runs on as the next one's input
+    # the lower row's channel, the upper row's channel, then the path row next to the upper row, whose series
+    # devices reach it with short columns; one section's output track runs on as the next one's input
     channel = 6.0
     lower = max(len(section["below_nets"]) for section in sections)
-    spine = channel + lower * TRACK_PITCH - (TRACK_PITCH - TRACK) + SPINE_CLEAR
-    upper_channel = spine + PATH_TRACK + SPINE_CLEAR
+    upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
     upper_count = max(len(section["above_nets"]) for section in sections)
-    upper = upper_channel + upper_count * TRACK_PITCH + 4.0
+    spine = upper_channel + upper_count * TRACK_PITCH - (TRACK_PITCH - TRACK) + PATH_SPACE
+    upper = spine + PATH_TRACK + 4.0
 
     def track(section, net, row):
         """Bottom and width of a net's track, for a column from that row."""
