@@ -67,3 +67,64 @@ After the tees moved to one wide series resistor, the patch of the A1 fault no l
 faults check of signoff run ended in error (CI run in a fresh clone). The patch was written against the old
 lines. We regenerated it from the current file, and tests/test_faults.py now dry-runs every patch in tests/faults
 against the tree, so `make test` shows a stale fault before sign-off does.
+
+## The kit's Rparasitic is not read by signoff
+
+The DC block first carried its 1 ohm of path metal as the kit's Rparasitic subcircuit. signoff reads the kit's
+cparasitic as a wire load but stopped on Rparasitic ('the schematic of rietra_dcblk has no .subckt Rparasitic'),
+so no sparams run gave a figure. The kit defines Rparasitic as one resistor, R times res_rpara (1.0 at every
+corner of cornerRES), with TC1 3.53e-3. We write that element out in rietra_dcblk with the same value and
+temperature coefficient, and say so beside it.
+
+## Narrow bypass switches cost return loss
+
+To spend the loss headroom on less capacitance, the first balanced tees used 6.3 to 8 ohm bypass switches. The
+macro lost 0.45 dB more in the reference state and its return loss did not rise: 11.26 dB at typ and 10.26 dB at
+slow against 11.31 and 11.5 dB before (sparams at the five corners, schematic, before the tees were re-sized
+again). The reference state's series resistance puts a real part into S11 (0.11 at typ, 0.17 at slow), and a
+switch's own capacitance is small for its on-resistance (4.1 ohm and 22 fF at 150 um), so narrowing it raised
+the real part by more than it lowered the imaginary part. We widened the tee bypasses to 4 ohm and re-balanced
+the tees around them. Return loss is 10.6 dB at slow and 11.2 dB at typ, and the loss 2.71 dB at typ.
+
+## A single replica compressed A8 under the blocker
+
+The first walk with the +10 dBm blocker on the re-sized core gave 0.60 dB of error at code 31 and 0.54 dB at
+code 16 (walk at typ, schematic). Section runs of A8 alone at one tone showed 0.39 dB of compression at
++10 dBm in the attenuation state, and none with the replica switch replaced by a plain resistor: the replica
+carried 59% of the bridge's 0.6 V swing, and its on-resistance rose with its drain-source voltage. We split the
+replica of A8 into three devices in series and the one of A4 into two, each device as much wider, so the total
+on-resistance and the drift balance stay. A8 alone compresses by 0.045 dB at +10 dBm, and the walk error at typ
+is 0.075 dB.
+
+## Return loss below its budget
+
+The plan budgets 15 dB of return loss on the schematic. The macro reaches 10.6 to 11.4 dB over the five corners
+(sparams, schematic), above the specification's 10 dB. Three attempts are recorded here, each from sparams runs
+at the named corners on the schematic.
+
+1. Balanced tees with narrow bypasses and smaller stacks and trim legs in the bridged tees: 11.26 dB at typ,
+   10.26 dB at slow (entry above).
+2. Tees with 4 ohm bypasses, re-balanced, with phase capacitors: 11.37 dB at typ, 10.65 dB at slow, the best.
+3. Nine variants of the bridged tees' bridge, shunt and stack (a search over unit counts and widths against
+   drift, section runs at seven corners): the best took A4's reference-state reflection from 0.042 to 0.032,
+   but the macro at typ moved by less than 0.05 dB, and the blocker then forced the replica stacks, which
+   cost 0.14 dB (11.17 dB at typ, 10.58 dB at slow in the final circuit).
+
+Shorting each part of the macro at typ showed why. The two DC blocks alone put 0.10 of imaginary reflection on
+the input (0.05 from their series reactance and 0.05 from their bottom plates), the five sections 0.01 to 0.035
+each, and the estimated wiring 0.015. The macro is a small fraction of a wavelength, so all these capacitive
+reflections add in phase, while the budget's split (0.07 for each DC block and 0.10 for the core) sums to 0.24
+in phase, which is 12.4 dB. A larger DC block trades series reactance for bottom plate, and the optimum (about
+19 pF) gains less than 0.1 dB. Making the reference states matched pads (next entry) would remove only the real
+part. The budget stays missed, and the specification's 10 dB row is met with 0.58 dB of margin at slow on the
+schematic.
+
+## Matched-pad reference states would cost a decibel
+
+The plan asks that each section's reference state be a matched pad, with its off stack's drain-source
+resistors setting the shunt arm. At typ the macro's reference-state S11 is 0.08 - j0.26 (sparams run, schematic):
+the series resistance of the reference states gives the real part only, and it adds in quadrature with the
+capacitive part. A shunt arm that cancels it (about Z0 squared over each section's series resistance, 600 ohm
+for A0.5) takes 8.7 dB times the cancelled real part of loss in all, about 0.7 dB here, and would lift return
+loss by about 0.4 dB. We kept the 20 kohm drain-source resistors of the tees and the 2.1 kohm ones of the
+bridged tees, and spent the loss on wider bypass switches instead (entry above).
