@@ -415,6 +415,7 @@ def unit_block(draw, name, units, inside):
     leaving = [net for net in nets if net not in inside]
     column_w = 4.8
     width = max(len(units) * pitch, len(leaving) * (column_w + TM1_SPACE + 0.4))
+    reach = {}
     for k, (unit_name, _, _, unit_nets) in enumerate(units):
         if unit_nets[2] != "vss":
             raise RuntimeError(f"{unit_name}: an rppd body on {unit_nets[2]}: only the substrate, on vss, is drawn")
@@ -432,15 +433,22 @@ def unit_block(draw, name, units, inside):
         draw.vias(cell, 2, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
         draw.rect(cell, METAL[3], top_pad.left, top_pad.bottom, top_pad.right, bus_y[upper] + bus_h)
         draw.vias(cell, 3, top_pad.left, bus_y[upper], top_pad.right, bus_y[upper] + bus_h)
+        for net, a, b in ((upper, top_pad.left, top_pad.right),):
+            reach[net] = (min(reach.get(net, (a, b))[0], a), max(reach.get(net, (a, b))[1], b))
         lx = snap(top_pad.right + 0.2 + 0.3)
         draw.rect(cell, METAL[2], bottom_pad.left, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
         draw.vias(cell, 2, lx, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
         draw.rect(cell, METAL[3], lx, bottom_pad.bottom - 0.6, lx + lane, bus_y[lower] + bus_h)
         draw.vias(cell, 3, lx, bus_y[lower], lx + lane, bus_y[lower] + bus_h)
+        reach[lower] = (min(reach.get(lower, (lx, lx))[0], lx), max(reach.get(lower, (lx, lx + lane))[1], lx + lane))
     rf, labels = [], []
     for k, net in enumerate(nets):
-        draw.rect(cell, METAL[4], 0, bus_y[net], width, bus_y[net] + bus_h)
-        labels.append((4, net, pya.DPoint(0.5, bus_y[net] + bus_h / 2)))
+        x0, x1 = reach[net]
+        if net in leaving:
+            cx = snap(leaving.index(net) * (column_w + TM1_SPACE + 0.4))
+            x0, x1 = min(x0, cx), max(x1, cx + column_w)
+        draw.rect(cell, METAL[4], x0, bus_y[net], x1, bus_y[net] + bus_h)
+        labels.append((4, net, pya.DPoint(x0 + 0.5, bus_y[net] + bus_h / 2)))
         if net in leaving:
             cx = snap(leaving.index(net) * (column_w + TM1_SPACE + 0.4))
             draw.vias(cell, 4, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
@@ -463,6 +471,7 @@ PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the oth
 SPINE_CLEAR = 10.0                      # from the path row to the channels, for less coupling along it
 TM2_SPACE = 2.0                         # TM2.b
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
+INNER_COLUMN = 6.0                      # widest column off the path
 CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
 DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 9.0
 
@@ -598,6 +607,8 @@ def draw_core(draw, netlist):
         outs = [d for d in series if side(d) == 1 and bypass(d)] + \
             row_order([d for d in series if side(d) == 1 and not bypass(d)])
         section["above"] = ins + [d for d in series if side(d) == 0] + outs
+        section["path_nets"] = {net for d in series if d[1] == "rietra_sw" and d[3][2].startswith("gs")
+                                for net in d[3][:2]}
         section["below"] = row_order(shunt)
 
     # nets of each row: a net that both rows reach gets a track in both channels, joined in the gap after
@@ -690,6 +701,10 @@ def draw_core(draw, netlist):
 
     def column(section, net, row, c0, c1, y, name=None):
         y0, w = track(section, net, row)
+        if net not in section["path_nets"] and c1 - c0 > INNER_COLUMN:
+            # off the path a narrow column will do, and carries less capacitance up
+            middle = (c0 + c1) / 2
+            c0, c1 = snap(middle - INNER_COLUMN / 2), snap(middle + INNER_COLUMN / 2)
         v0, v1 = clip.get((section["name"], net), (c0, c1))
         gap = TM1_SPACE + 0.01
         pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
