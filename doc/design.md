@@ -18,13 +18,14 @@ the bit in. The trim codes of A4 and A8 go through two inverters per line, so a 
 | quantity | value | note |
 |---|---|---|
 | on-resistance | 619 ohm um | tt, 1.2 V, 25 C; 1.44 times at slow, 0.81 times at fast |
-| off capacitance, drain to source | 0.24 fF/um | gate and wells floating through 20 kohm |
-| shunt capacitance, each terminal | 0.084 fF/um | N-well fed through 20 kohm; 0.16 fF/um with the N-well tied to VDD |
-| finger width | 5 um | flat optimum of shunt capacitance between 5 and 10 um |
+| shunt capacitance of an on switch, both terminals | 5.3 fF at 5 um, 12.3 fF at 50 um, 21.6 fF at 150 um | N-well fed through 20 kohm |
+| finger width | about 5 um | flat optimum of shunt capacitance between 5 and 10 um |
 
-Figures come from S-parameter runs of a 100 um rietra_sw at typical (schematic). The N-well resistor puts the
-p-well to N-well and N-well to substrate junctions in series, which halves the capacitance that every switch
-hangs on the path.
+The figures come from S-parameter runs of single rietra_sw cells at typical (schematic), in scratch decks built
+on the kit's corner libraries, which are not part of the repository. The N-well resistor puts the p-well to
+N-well and N-well to substrate junctions in series, which halves the capacitance that every switch hangs on the
+path. Every switch also carries about 4 fF that does not scale with its width (the smallest isolbox and its bias
+resistors), so the number of switches on the path matters as much as their width.
 
 ## Sections
 
@@ -33,91 +34,165 @@ because the reflections of five electrically short sections add in phase.
 
 | section | topology | R1 | R2 | bypass | replica | stack | other |
 |---|---|---|---|---|---|---|---|
-| A0.5 | embedded-switch tee | 2.0 ohm | 629 ohm | 99 um | 189 um | 2 x 20 um | |
-| A1 | embedded-switch tee | 2.0 ohm | 290 ohm | 186 um | 137 um | 2 x 30 um | |
-| A2 | embedded-switch tee | 6.4 ohm | 143 ohm | 271 um | 126 um | 2 x 40 um | |
-| A4 | bridged tee, R3 = 50 ohm | 19.0 ohm | 61.6 ohm | 150 um | 85 um | 2 x 150 um | 30 fF phase capacitor, legs 1000/500/250 ohm |
-| A8 | bridged tee, R3 = 50 ohm | 45.1 ohm | 21.7 ohm | 150 um | 21 um | 2 x 150 um | 50 fF phase capacitor, legs 400/200/100 ohm |
+| A0.5 | embedded-switch tee | 2.29 ohm | 575 ohm | 4.0 ohm, 155 um | 2.97 ohm, 209 um | 2 x 3.9 um (320 ohm) | 14 fF phase capacitor |
+| A1 | embedded-switch tee | 3.86 ohm | 284 ohm | 4.0 ohm, 155 um | 4.10 ohm, 151 um | 2 x 10.8 um (114 ohm) | 24 fF phase capacitor |
+| A2 | embedded-switch tee | 8.67 ohm | 164 ohm | 4.0 ohm, 155 um | 5.57 ohm, 111 um | 2 x 27.8 um (45 ohm) | 38 fF phase capacitor |
+| A4 | bridged tee, R3 = 50 ohm | 16 units (15.6 ohm) | 6 units (41.7 ohm) | 4.1 ohm, 150 um | 2 x 57 um | 2 x 26 um | 216 fF phase capacitor, legs 1000/500/250 ohm |
+| A8 | bridged tee, R3 = 50 ohm | 8 units (31.3 ohm) | 16 units (15.6 ohm) | 8 ohm, stack of 2 x 155 um | 3 x 41 um | 2 x 114 um | 600 fF phase capacitor, legs 500/250/125 ohm |
 
-All resistors of the sections are rppd. The tees were first drawn in rsil, and the fast corner moved their steps
-by up to 0.21 dB (doc/failures.md). With rppd the first-order cancellation between R1 and R2 holds over the whole
-range, because rppd moves by +/-10% and hardly with temperature.
+All resistors are rppd. The tees' R1 is one wide, short resistor (l = 0.5 um) and R2 one narrow one. Every
+resistor of A4 and A8, including R3 and the trim legs, is the same unit (w = 2 um, l = 1.79 um, 250 ohm),
+repeated in series or parallel, so the drawn core can place them common-centroid. spice/units.py types out
+rietra_a4.spice and rietra_a8.spice from the unit counts and device widths; the tees are hand-written.
 
-The always-on replica switch is the technique that holds the steps after a 25 C trim. In the reference state the
-bypass switch carries the signal, and its on-resistance moves with process, supply and temperature. The replica
-puts a matched on-resistance into the attenuation path, so both states lose about the same when on-resistance
-moves. In the tees the replica sits in series with R1 on the output side of the centre. In the bridged tees it
-sits in series with the bridge resistor R1, and it also balances the on stack that sits in the shunt arm. The
-replica widths were chosen by minimising the worst step error over typ, slow, fast and slow_cold in section runs
-(a Nelder-Mead search on the transistor-level section, with R1 re-solved for the step at each point).
+A8's bypass is a stack of two devices with 20 kohm drain-source resistors, because with a +10 dBm blocker the
+off bypass holds about 0.6 V. The replicas of A4 and A8 are stacks of two and three devices of the same total
+on-resistance: a single replica carried most of the bridge's swing and compressed A8's attenuation state by
+0.39 dB at +10 dBm (doc/failures.md).
 
-The reference state of a bridged tee is itself a matched bridged tee of small loss: the bypass sets R1, and the
-2.1 kohm drain-source resistors of the off stack make the shunt arm about Z0 squared over that R1.
+## Balanced arms
+
+A step depends on its resistances against the fixed 50 ohm, and on-resistance and rppd sheet resistance move
+independently. Each tee therefore sets the transistor share of both arms so that its step is insensitive to
+both. We sized the tees by a Nelder-Mead search on the transistor-level section alone between 50 ohm ports,
+which minimised the spread of the step over seven corners (typ, slow, fast, slow_cold, crossed, ff at 1.08 V and
+105 C with bcs passives, and ff at 1.32 V and -40 C with wcs passives), with the bypass held at 4 ohm. The
+searches left a spread over those seven corners of 0.009 dB (A0.5), 0.017 dB (A1) and 0.019 dB (A2), against
+0.065, 0.159 and 0.124 dB for the first cut (scratch section decks, schematic).
+
+The linear script `python3 -m rietra.balance` reads the sizes from spice/ and gives the derivatives of each step
+to the log of on-resistance and of rppd sheet resistance at typical, from a resistive model of each state (on
+switches at 619 ohm um, rppd at 260 ohm per square plus 35 ohm um of contact). Before is the first cut, after is
+the present netlist.
+
+| section | d step / d ln Ron, before | after | d step / d ln rsh, before | after |
+|---|---:|---:|---:|---:|
+| A0.5 | +0.060 | +0.007 | -0.200 | -0.020 |
+| A1 | +0.142 | +0.004 | -0.442 | -0.110 |
+| A2 | +0.067 | +0.026 | -0.570 | -0.167 |
+| A4 | -0.098 | -0.207 | -0.727 | +0.175 |
+| A8 | -0.095 | +0.026 | -0.550 | -0.735 |
+
+Figures are in dB per unit change of the log. The linear model leaves out the switches' capacitance and the
+change of on-resistance with temperature, which the transistor-level search includes, so A1 and A2 keep a
+sheet-resistance term of -0.11 and -0.17 dB that the search balanced against those. A4 and A8 are trimmed at
+each die's process, so their process terms do not count; their drift over supply and temperature does, and
+their replicas and stacks were chosen for it (next section).
+
+## Bridged tees and drift
+
+A4's and A8's unit counts, replica widths and stack widths came from a search that minimised the largest drift
+of the step from its trim point (the same process at 25 C and 1.2 V) over the seven corners, with the step held
+at its in-circuit value. Of the nine combinations of unit counts tried, we took the one with the least
+reference-state capacitance whose drift stayed within about 0.07 dB. With the replica stacks in place, A4 drifts
+from -0.067 to +0.046 dB and A8 from -0.057 to +0.024 dB over the seven corners (section runs, schematic, worst
+at crossed). Larger stacks drift less (A8 down to 0.023 dB) but put up to 25 fF more on the path.
+
+The phase capacitors of the bridged tees are large (216 and 600 fF) because they sit across a shunt resistor of
+only 16 to 42 ohm. The tees carry small ones across their shunt resistor, which make the attenuation state lag
+against the off bypass's lead.
 
 ## Trim
 
-The trim leg of A4 and A8 is three binary-weighted rppd resistors, each with its own switch, across the shunt
-resistor and above the stack, so the off stack disconnects it in the reference state. The trim procedure
-(rietra.trim) takes S21 of the reference state and of code 8 and code 16 at every trim code, at the corner's
-process, 25 C and 1.2 V, and picks for each section the code whose worst error over 2.4 to 2.5 GHz is least.
-It reads the Touchstone files through a reader that checks the frequency grid, so a cut file fails.
+The trim leg of A4 and A8 is three binary-weighted legs of the unit resistor, each with its own switch, across
+the shunt resistor and above the stack, so the off stack disconnects it in the reference state. The trim
+procedure (rietra.trim) takes S21 of the reference state and of code 8 and code 16 at every trim code, at the
+corner's process, 25 C and 1.2 V, and picks for each section the code whose worst error over 2.4 to 2.5 GHz is
+least. It reads the Touchstone files through a reader that checks the frequency grid, so a cut file fails.
 
-The trim sweep below is the trim_sweep bench at typical on the schematic (`make trim-sweep`, run on 24 December
-2026). The reference loss
-stays within 0.01 dB over all codes, and both steps rise with the code.
+The trim sweep below is the trim_sweep bench at typical on the schematic (`make trim-sweep`, run on 25 December
+2026 on the present netlist). The reference loss stays within 0.01 dB over all codes, and both steps rise with
+the code.
 
 | T | reference loss dB | A4 step dB | A8 step dB |
 |---:|---:|---:|---:|
-| 0 | 1.9984 | 3.7006 | 7.6920 |
-| 1 | 2.0023 | 3.7776 | 7.7757 |
-| 2 | 2.0017 | 3.8548 | 7.8578 |
-| 3 | 2.0055 | 3.9254 | 7.9325 |
-| 4 | 2.0007 | 4.0002 | 8.0090 |
-| 5 | 2.0046 | 4.0652 | 8.0761 |
-| 6 | 2.0040 | 4.1311 | 8.1428 |
-| 7 | 2.0079 | 4.1912 | 8.2034 |
+| 0 | 2.6964 | 3.8977 | 7.8140 |
+| 1 | 2.6999 | 3.9200 | 7.8505 |
+| 2 | 2.6997 | 3.9459 | 7.8892 |
+| 3 | 2.7033 | 3.9662 | 7.9231 |
+| 4 | 2.6990 | 3.9939 | 7.9621 |
+| 5 | 2.7025 | 4.0124 | 7.9937 |
+| 6 | 2.7023 | 4.0344 | 8.0275 |
+| 7 | 2.7059 | 4.0513 | 8.0569 |
 
-The reference loss spreads by 0.0095 dB. The A4 trim step is 0.060 to 0.077 dB and the A8 step 0.061 to
-0.084 dB, so the worst trim residue is half of 0.084 dB, inside the 0.10 dB budget. Both ranges (0.49 and
-0.51 dB) cover the steps' spread over process.
+The A4 trim step is 0.017 to 0.028 dB and the A8 step 0.029 to 0.039 dB, within the 0.08 and 0.12 dB that the
+plan allows, so the trim residue of each bit is below 0.02 dB. From code 4 the legs reach 0.096 dB down and
+0.058 dB up on A4, and 0.148 dB down and 0.095 dB up on A8. In section runs at 25 C and 1.2 V, A4's step spreads
+over 0.058 dB and A8's over 0.095 dB between the wcs and bcs passives with ss and ff transistors. In the macro
+A8 sits 0.038 dB low at code 4, so the corners pick codes 3 to 6, which leaves one code spare each way.
 
 ## Accuracy, residue and drift
 
-The figures below come from the sparams bench in the CI run of 24 December 2026 (.ci/run in a fresh clone),
+The figures below come from the sparams bench at the five corners (`signoff sim signoff/rietra.toml sparams
+--corner typ,slow,fast,slow_cold,crossed --samples 0`, run on 25 December 2026 on the present netlist),
 schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
 residue), then moves the same session to the corner's supply and temperature (the error after trim). Drift is
-the difference of the two, state by state. All figures are the largest magnitude over the 32 states and
-2.4 to 2.5 GHz, in dB.
+the difference of the two, state by state. Figures are the largest magnitude over the 32 states and 2.4 to
+2.5 GHz, in dB, with the sign of the worst value.
 
-| corner | T4, T8 | error after trim | residue at the trim point | drift | codes 1 to 7 | 4 and 8 dB states | before trim |
+| corner | T4, T8 | error after trim | residue at the trim point | drift | codes 1 to 7 (tees) | 4 and 8 dB states | before trim |
 |---|---|---:|---:|---:|---:|---:|---:|
-| typ | 4, 4 | 0.040 | 0.040 | 0.000 | 0.012 | 0.012 | 0.040 |
-| slow | 5, 4 | 0.072 | 0.087 | 0.116 | 0.035 | 0.042 | 0.070 |
-| fast | 3, 3 | 0.059 | 0.098 | 0.061 | 0.052 | 0.017 | 0.151 |
-| slow_cold | 5, 4 | 0.043 | 0.087 | 0.060 | 0.031 | 0.022 | 0.068 |
+| typ | 4, 5 | 0.120 | +0.120 | -0.000 | +0.004 | 0.009 | 0.087 |
+| slow | 4, 6 | 0.063 | +0.111 | -0.062 | -0.009 | 0.045 | 0.056 |
+| fast | 5, 3 | 0.153 | +0.125 | +0.067 | +0.042 | 0.051 | 0.173 |
+| slow_cold | 4, 6 | 0.136 | +0.111 | +0.041 | +0.011 | 0.012 | 0.073 |
+| crossed | 6, 3 | 0.102 | +0.136 | -0.135 | +0.021 | 0.099 | 0.132 |
 
-The residue is not the trim's alone. At the trim point the 4 and 8 dB states are within 0.025 dB at every corner;
-the larger residue is code 7, the three tees, which no trim reaches: -0.087 dB at ss and +0.098 dB at ff, with
-the resistors at their wcs and bcs values. Heating and the low supply then move code 7 back by +0.116 dB at slow
-and -0.050 dB at fast, so the tees end within 0.052 dB at every corner (the project's tee_error row, limit
-0.08 dB).
+The budget splits 0.40 dB into trim residue 0.10, tees 0.08, drift 0.10, interaction 0.05, band slope 0.03
+and mismatch 0.04. The tees stay within 0.043 dB at every corner, and drift within 0.135 dB, its worst at
+crossed, where A4 and A8 both lose step when hot (section drift above). The residue at the trim point is
+mostly interaction, not trim: the 4 and 8 dB states are within 0.10 dB after trim at every corner, but code 31
+comes out 0.09 to 0.17 dB deep before trim at typ and fast, because the sections' attenuation states are not
+perfect matches and their reflections add. The trim, which by the specification sees only the 4 and 8 dB
+states, does not take that out. The largest error after trim is 0.153 dB (fast, code 31).
 
-Drift exceeds its 0.10 dB budget at slow, by 0.016 dB, in code 7. The tees' replica widths were chosen for the
-least error at the four corners, not for the least drift, so their temperature and supply movement offsets their
-process offset. Closing the drift term on its own would mean widening the tee replicas towards zero drift and
-then taking the tees' process offset out in some other way, for example a trim of the tees, which the plan does
-not have. This was not tried: the error after trim, which the specification limits, is 0.072 dB at slow. The
-crossings (slow and cold, fast and hot at low supply) are not run yet and stand in signoff/pending.
+## Loss, return loss and phase
 
-## Return loss and phase
+Same run, schematic view. Return loss is the worst of all 32 states over the band, and phase the worst state
+against the reference state at 2.45 GHz.
 
-Return loss is 12.26 to 12.76 dB, worst of all 32 states over the band at the four corners, and the worst phase
-of any state against the reference state at 2.45 GHz is 5.71 to 6.10 degrees (sparams bench, same CI run, schematic). Both meet
-the specification, but return loss is below the 15 dB that the plan budgets for the macro. The core is
-electrically short, so the five sections' reflections add in phase, and the path carries about 480 fF of shunt
-capacitance, estimated from the switch cell figures above and the wire loads of the schematic, against the
-plan's 300 fF. The phase capacitors of A4 and A8 (30 and 50 fF) hold it near 6 degrees. The drawn core will
-add its own wiring; the extracted rows are open (doc/design_review.rst, R2.1).
+| corner | reference loss, dB | input return loss, dB | output return loss, dB | phase, deg |
+|---|---:|---:|---:|---:|
+| typ | 2.71 | 11.17 | 11.18 | 1.86 |
+| slow | 3.27 | 10.59 | 10.58 | 1.28 |
+| fast | 2.46 | 11.44 | 11.45 | 2.51 |
+| slow_cold | 2.84 | 11.04 | 11.02 | 1.22 |
+| crossed | 3.35 | 10.81 | 10.83 | 2.42 |
+
+Loss meets its budget (2.8 dB typical, 3.6 dB worst) at every corner, with 2 ohm of path metal counted in the
+DC blocks. Phase is within its 4 degree budget at every corner after the tees' phase capacitors (it was 4.3
+degrees at fast before them).
+
+Return loss stays below the plan's 15 dB budget at every corner; doc/failures.md records the three attempts and
+why the budget cannot be met with these DC blocks: their two reflections alone are 0.10 of imaginary S11, and
+every capacitive reflection of the macro adds in phase. The matched-pad reference states of the plan were not
+adopted, because they remove only the real part, at about 0.7 dB of loss for 0.4 dB of return loss.
+
+## Blocker
+
+The walk bench trims, then runs one transient of the whole macro through codes 0, 1, 2, 4, 8, 16, 15 and 31,
+with the wanted carrier at 2.45 GHz and -10 dBm and a +10 dBm blocker at 2.40 GHz on the same input. The step
+error is the wanted carrier's, over five whole beats (100 ns) from 20 ns after each code change. Figures come
+from `signoff sim signoff/rietra.toml walk --corner CORNER --samples 0`, run on 25 December 2026 on the present
+netlist, schematic view.
+
+| corner | T4, T8 | step error, dB | worst code | reference loss of the carrier, dB | the same without blocker (sparams), dB |
+|---|---|---:|---:|---:|---:|
+| typ | 4, 5 | +0.075 | 31 | 2.81 | 2.71 |
+| slow | 4, 6 | -0.182 | 15 | 3.45 | 3.27 |
+| fast | 5, 3 | +0.101 | 31 | 2.53 | 2.46 |
+| slow_cold | 4, 6 | +0.181 | 31 | 2.94 | 2.84 |
+| crossed | 6, 3 | -0.218 | 15 | 3.53 | 3.35 |
+
+The blocker costs the reference state 0.10 to 0.19 dB of carrier loss, spread over the five sections (each
+section's reference state compresses by 0.01 to 0.024 dB at +10 dBm when slow, in single-tone section runs),
+and at slow and crossed the steps come out short by about as much. At slow_cold code 31 comes out deep, as it
+does without the blocker (0.136 dB after trim in the sparams run). The error meets the specification's 0.5 dB
+everywhere but misses the 0.15 dB budget at slow, slow_cold and crossed (doc/failures.md).
+
+The first cut's walk showed about +0.7 dB toward less attenuation for a few nanoseconds on the 4 to 8 dB change,
+because A4 leaves before A8 arrives. No row limits it, and it was not measured again on this netlist;
+glitch-free ordering of the drivers is left for a later mode.
 
 ## Control register (not built yet)
 
