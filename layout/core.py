@@ -812,52 +812,55 @@ def draw_core(draw, netlist):
 
 # RF path resistance
 
-def terminal_ohms(info, key, width):
+def terminal_ohms(info, key):
     """Metal and vias from a device's TopMetal1 landing down to its fingers, for one terminal."""
     vias = info["vias"][key]
-    ohms = sum(VIA_OHM[level] / count for level, count in vias.items() if count)
+    if not vias or not all(vias.values()):
+        raise RuntimeError(f"terminal {key} has a via level with no via: {vias}")
+    ohms = sum(VIA_OHM[level] / count for level, count in vias.items())
     if "fingers" in info:
         half, strips = info["fingers"]
         span, height = info["bus"]
-        mine = (strips + 1) // 2 if key == min(info["vias"]) else strips // 2
+        first, second = sorted(info["rf"])
+        mine = (strips + 1) // 2 if key == first else strips // 2
         # finger strips: current runs half a strip on average to the vias on their own half
         ohms += SHEET[1] * (half / 0.26) / 2 / mine
-        # source landing: along the device to the column standing beside it
-        (x0, x1, _), (s0, s1, _) = info["rf"][min(info["rf"])], info["rf"][max(info["rf"])]
-        if key == max(info["rf"]):
+        # second terminal's landing: along the device to its column standing beside it
+        if key == second:
+            (x0, x1, _), (s0, s1, _) = info["rf"][first], info["rf"][second]
             ohms += SHEET[6] * (span / 3 + (s0 + s1) / 2 - x1) / height
     return ohms
 
 
-def path_resistance(draw, netlist):
-    """Metal and via resistance of the reference state's path from rfa to rfb: tracks, columns, vias, fingers."""
-    core = draw.core
-    ports = dict(zip(netlist["rietra_sw"][0], range(5)))
+def path_resistance(core, ports):
+    """Metal and via resistance of the reference state's path from rfa to rfb: tracks, columns, vias, fingers.
+    ports are rietra_sw's ports in netlist order (d s g vdd vss)."""
+    d, s, g = ports[:3]
     parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
     x_now = core["left"]
     for section in core["sections"]:
         # bypass switches, on in the reference state (their gates are the gs lines)
         through = [p for p in core["placed"] if p[0].startswith(section["name"] + "/") and p[1] == "rietra_sw"
-                   and p[3][ports["g"]].startswith("gs")]
+                   and p[3][2].startswith("gs")]
         net, steps = section["in"], []
         while net != section["out"]:
             step = next((p for p in through if net in p[3][:2] and p not in steps), None)
             if step is None:
-                raise RuntimeError(f"{section['name']}: no path of bypass switches from {section['in']} to {section['out']}")
+                raise RuntimeError(f"{section['name']}: no path of bypass switches from {section['in']} to "
+                                   f"{section['out']}")
             steps.append(step)
             net = step[3][1] if step[3][0] == net else step[3][0]
         net = section["in"]
-        for name, model, sizes, nets, trans, info in steps:
-            keys = dict(zip(nets[:2], ("d", "s")))
-            for key_net, key in ((net, keys[net]), (nets[1] if nets[0] == net else nets[0], None)):
-                key = key or keys[key_net]
-                column = core["columns"][(name, key_net)]
+        for name, model, sizes, nets, row, info in steps:
+            terminal = {nets[0]: d, nets[1]: s}
+            other = nets[1] if nets[0] == net else nets[0]
+            for entry in (net, other):
+                column = core["columns"][(name, entry)]
                 parts["tracks"] += SHEET[7] * abs(column["x"] - x_now) / column["track"]
                 parts["columns"] += SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"]
-                port = netlist["rietra_sw"][0][0 if key == "d" else 1]
-                parts["vias and device metal"] += terminal_ohms(info, port, column["width"])
+                parts["vias and device metal"] += terminal_ohms(info, terminal[entry])
                 x_now = column["x"]
-            net = nets[1] if nets[0] == net else nets[0]
+            net = other
     parts["tracks"] += SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK
     return parts
 
@@ -889,7 +892,7 @@ def main():
         top = draw_switch(draw, netlist)
     else:
         top = draw_core(draw, netlist)
-        parts = path_resistance(draw, netlist)
+        parts = path_resistance(draw.core, netlist["rietra_sw"][0])
         print("RF path resistance, reference state, typical sheet and via resistances (Magic technology of "
               "SG13G2, section extract):")
         for part, ohms in parts.items():

@@ -29,9 +29,10 @@ class CannotRun(Exception):
 
 def number(text):
     found = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text)
-    if not found:
+    try:
+        return float(found.group(1)) * SCALE[found.group(2)]
+    except (AttributeError, ValueError):
         raise CannotRun(f"cannot read the value {text!r}")
-    return float(found.group(1)) * SCALE[found.group(2)]
 
 
 def run(command, log, cwd):
