@@ -100,24 +100,108 @@ A second reading of the plan found three more cases. Each was checked by the sho
      - severity
      - fix
      - covered by
-   * - R2.1
+   * - S1
      - The accuracy, loss, match, phase and model rows are judged on the schematic, though they must hold on the
        extracted core.
      - high
      - The sparams and model benches must simulate the netlist extracted in the rietra_core run at every corner
        and in all 32 states, and fail when it is missing or older than the layout.
-     - not built yet, the core is not drawn (pending: rietra_core-extracted)
-   * - R2.2
+     - rietra_core is drawn and extracted (signoff/rietra_core.toml, core_match); the macro's rows still simulate
+       the schematic, see R2.5 and R2.9 below (pending: rietra_core-extracted)
+   * - S2
      - The tees had no on-resistance compensation; on-resistance at 0.65 times typical moved code 7 by about
        0.17 dB.
      - high
      - Always-on replica switches in series with the tees' series resistors, and rppd in place of rsil.
-     - the project's tee_error row (codes 1 to 7 after trim, at most 0.08 dB, every corner) and sparams
-       drift_db: codes 1 to 7 within 0.052 dB in the CI run; code 7 drifts 0.116 dB at slow (doc/design.md)
-   * - R2.3
+     - the project's tee_error row (codes 1 to 7 after trim, at most 0.08 dB, at the five corners); see R2.1
+   * - S3
      - The control register had no rule for serial or parallel input or for bit order, so logic and firmware
        could disagree.
      - medium
      - A port table with a serial/parallel select pin, D4 sent first, SDI sampled on the rising edge of SCLK and
        an active-low reset (doc/design.md).
      - not built yet (pending: rietra_ctrl); its bench must test both modes
+
+Review of the first cut
+-----------------------
+
+The first cut's schematic was run at the four corners and at the crossings, and a reviewer who had no part in
+the plan read the specification and the revised plan. Each finding below is covered by the named run or test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - With ss transistors at 1.08 V and 105 C against bcs passives the untrimmed tees moved 0.216 dB, because
+       their shunt arms were almost all rppd and their series arms mostly transistor.
+     - high
+     - Balanced tees: transistor shares of both arms set so that each step's derivatives to log on-resistance
+       and log sheet resistance are near zero (doc/design.md, Balanced arms); the crossed corner joins the lock.
+     - sparams tee_error_db at the five corners (0.004 to 0.043 dB); ``make crossings`` for the other two;
+       ``python3 -m rietra.balance`` for the derivatives
+   * - R2.2
+     - Return loss 12.3 to 12.8 dB against a 15 dB budget, and the DC blocks carried no bottom plate.
+     - high
+     - rietra_dcblk carries 71 fF of bottom plate and 2 ohm of path metal; wider tee bypasses for less series
+       resistance. The 15 dB budget is missed after three attempts, with the analysis in doc/failures.md.
+     - sparams rl_in_db and rl_out_db at the five corners (10.58 to 11.45 dB); core_match on the drawn core
+   * - R2.3
+     - Relative phase 5.7 to 6.5 degrees against a 4 degree budget.
+     - medium
+     - Phase capacitors re-tuned in the bridged tees and added across the tees' shunt resistors.
+     - sparams phase_error_deg at the five corners (1.22 to 2.51 degrees)
+   * - R2.4
+     - No bench measured the main figure while a transmitter drives the input.
+     - medium
+     - The walk carries a -10 dBm carrier at 2.45 GHz and a +10 dBm blocker at 2.40 GHz.
+     - walk at every corner (0.075 to 0.218 dB, doc/design.md, Blocker)
+   * - R2.5
+     - Every switch sits in an isolbox, which Magic's IHP extraction may not know.
+     - medium
+     - One rietra_sw drawn and extracted first. Magic's IHP technology has no isolbox: signoff's extraction and
+       lvs of the switch and of the core stop on it. The kit's KLayout LVS deck, with the isolbox's N-well ring
+       joined, stands in as ``make klvs``, and our own extraction (kit deck devices with Magic's wiring
+       capacitance) serves as the core's extracted netlist.
+     - ``make klvs`` on the drawn core; signoff/rietra_core.toml (pending rows starting 'tool:')
+   * - R2.6
+     - The 4 to 8 dB change passes through about +0.7 dB for some nanoseconds.
+     - low
+     - Recorded; glitch-free ordering is a later mode.
+     - not measured again on the present netlist (doc/design.md, Blocker); the datasheet plot is not made yet
+   * - R2.7
+     - With a +10 dBm blocker A8's off bridge switch holds 0.63 V and its floating gate nears threshold when fast
+       and hot.
+     - high
+     - A8's bypass is a stack of two with 20 kohm drain-source resistors. The walk then showed the replica
+       compressing, so the replicas of A4 and A8 became stacks of two and three.
+     - walk at every corner; walk at ff, 1.08 V, 105 C in ``make crossings``
+   * - R2.8
+     - Insertion loss judged on a capacitance-only extraction misses 2 to 4 ohm of path metal.
+     - medium
+     - rietra_dcblk carries 2 ohm of path metal; the layout script prints the drawn path's resistance.
+     - sparams il_ref_db (2.46 to 3.35 dB at the five corners); ``make layout`` prints path_ohm
+   * - R2.9
+     - The return-loss budget left out the DC blocks and the reference states' series resistance.
+     - medium
+     - The budget is split, and the extracted core must keep its isolbox devices. The split still adds in
+       phase to 12.4 dB (doc/failures.md); the reference states are not matched pads, because that costs about
+       0.7 dB of loss for 0.4 dB of return loss.
+     - sparams rl_in_db and rl_out_db; core_match on the drawn core
+   * - R2.10
+     - A 120 ns dwell leaves one beat of the two tones after settling.
+     - medium
+     - The carrier's error is taken over five whole beats from 20 ns after each change; the first slot is longer,
+       and a carrier still moving across its window fails the bench.
+     - walk error_db and drift_db; tests/test_walk.py
+   * - R2.11
+     - The 3-bit leg reached 0.36 dB up on A8, not the 0.55 dB claimed.
+     - low
+     - The range is stated as four steps down and three up, and must cover the wcs-to-bcs spread with a code
+       spare each way.
+     - trim_sweep at typ and the codes chosen at the five corners (3 to 6), doc/design.md, Trim
