@@ -182,6 +182,7 @@ def um(value):
 # Each cell reports its RF terminals as TopMetal1 columns (x0, x1, y) that the core carries up to the channel
 # above the row, and its control terminals as Metal2 pads that the core carries down to the control tracks.
 
+STRIP = 0.21     # Metal1 over each finger strip: one Via1 (0.19 um) in 0.01 um (V1.c)
 STUB = 2.4       # TopMetal1 column: one TopVia2 (0.9 um) in 0.5 um of both metals, and 0.5 um to spare
 TM1_SPACE = 1.64  # TM1.b
 
@@ -260,8 +261,11 @@ def switch_cell(draw, netlist, w, ng):
     for k, strip in enumerate(strips):
         cx = strip.center().x
         net = d if k % 2 == 0 else s
-        draw.rect(cell, METAL[1], cx - 0.13, bottom, cx + 0.13, top)
-        counts[net][1] += draw.vias(cell, 1, cx - 0.13, halves[net][0], cx + 0.13, halves[net][1], rim=(0.035, 0.05))
+        # Metal1 only as wide as Via1 needs (V1.c): the strips face each other along every finger, and their
+        # side capacitance adds to the switch's off capacitance
+        draw.rect(cell, METAL[1], cx - STRIP / 2, bottom, cx + STRIP / 2, top)
+        counts[net][1] += draw.vias(cell, 1, cx - STRIP / 2, halves[net][0], cx + STRIP / 2, halves[net][1],
+                                    rim=(0.01, 0.05))
     x0, x1 = strips[0].center().x - 0.13, strips[-1].center().x + 0.13
     for net, (y0, y1) in halves.items():
         counts[net].update(draw.stack(cell, 2, 5, x0, y0, x1, y1))
@@ -824,7 +828,7 @@ def terminal_ohms(info, key):
         first, second = sorted(info["rf"])
         mine = (strips + 1) // 2 if key == first else strips // 2
         # finger strips: current runs half a strip on average to the vias on their own half
-        ohms += SHEET[1] * (half / 0.26) / 2 / mine
+        ohms += SHEET[1] * (half / STRIP) / 2 / mine
         # second terminal's landing: along the device to its column standing beside it
         if key == second:
             (x0, x1, _), (s0, s1, _) = info["rf"][first], info["rf"][second]

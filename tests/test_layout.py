@@ -49,7 +49,7 @@ def test_finger_strips_and_landing_fall_on_their_own_terminal():
     info = {"vias": {"d": vias, "s": vias}, "fingers": (2.5, 4), "bus": (2.0, 2.35),
             "rf": {"d": (0.0, 2.0, 0.0), "s": (3.64, 5.64, 0.0)}}
     base = 9.0 + 2.2
-    strips = 0.110 * (2.5 / 0.26) / 2 / 2
+    strips = 0.110 * (2.5 / 0.21) / 2 / 2
     landing = 0.018 * (2.0 / 3 + 4.64 - 2.0) / 2.35
     assert core.terminal_ohms(info, "d") == pytest.approx(base + strips, abs=1e-12)
     assert core.terminal_ohms(info, "s") == pytest.approx(base + strips + landing, abs=1e-12)
