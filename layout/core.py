@@ -1,6 +1,8 @@
 """Draw rietra_core (or one rietra_sw) from the netlist in spice/, with the kit's device cells.
 
 Run as: klayout -zz -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rietra_core.gds
+(-rd labelled=PATH also writes a copy with every net named, for layout/extract.py; -rd cell=rietra_sw draws one
+switch at its default size.)
 """
 
 import math
@@ -77,10 +79,6 @@ def read_netlist(path, subckts=None):
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             current[2].append((words[0], nets[:-1], nets[-1], params))
     return subckts
-
-
-def size(params, defaults, key):
-    return parse_value(params.get(key, defaults.get(key)))
 
 
 def evaluate(expression, values):
@@ -463,16 +461,18 @@ def unit_block(draw, name, units, inside):
 
 # Core
 #
-# Each section is one row of device cells. Above the row runs a channel with one TopMetal2 track for each of the
-# section's RF nets, reached by TopMetal1 columns; below it, one Metal4 track for each control line and supply of
-# the core, reached by Metal3 drops. The sections' input and output tracks alternate between the two lowest rows,
-# so one section's output track runs on as the next one's input.
+# Sections stand side by side in path order. In each, the devices that touch the section's input or output stand
+# in an upper row, upside down, and the others in a lower row. Between the rows run, from the bottom, a channel of
+# TopMetal2 tracks for the lower row's nets, one for the upper row's nets, and the path row, which carries each
+# section's input and output and runs on from one section to the next. TopMetal1 columns reach the tracks from the
+# devices. Control lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached
+# by Metal3 drops, and leave on Metal3 pins at the bottom edge.
 
 LEAVES = ("rietra_sw", "rppd", "cap_cmim")
 ESTIMATES = ("cparasitic", "rparasitic")
 TRACK, TRACK_PITCH = 4.5, 7.0          # TopMetal2 under 5 um wide, so TM2.bR does not apply
 PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
-SPINE_CLEAR = 10.0                      # from the path row to the channels, for less coupling along it
+SPINE_CLEAR = 10.0                      # between the two channels, for their joins
 TM2_SPACE = 2.0                         # TM2.b
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
 INNER_COLUMN = 6.0                      # widest column off the path
@@ -535,11 +535,10 @@ def centroid_order(devices):
         if len(units) < 3 or units[0][1] != "rppd":
             order.extend(units)
             continue
-        # one resistor is the units that its inner nets join
+        # the units of one resistor share its instance name up to the unit number (xr2_0, xr2_1, ...)
         named = {}
         for unit in units:
-            named.setdefault(unit[0].rsplit("/", 1)[-1].rstrip("0123456789_abcdefghijklmnopqrstuvwxyz")
-                             or unit[0], []).append(unit)
+            named.setdefault(re.sub(r"_\d+$", "", unit[0]), []).append(unit)
         pools = [list(group) for group in named.values()]
         half, middle = [], []
         while any(len(pool) >= 2 for pool in pools):
