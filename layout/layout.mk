@@ -1,6 +1,7 @@
 # Layout targets of the drawn core
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs
 SPICE := $(wildcard spice/*.spice)
@@ -17,7 +18,7 @@ build/gds/rietra_core.gds build/own/rietra_core.gds &: layout/core.py $(SPICE)
 
 # Magic's IHP technology has no isolbox, so signoff extracts nothing from the core: our own extraction takes
 # the devices from the kit's KLayout deck and the wiring capacitance from Magic
-build/own/rietra_core.spice: build/own/rietra_core.gds layout/extract.py klvs-deck
+build/own/rietra_core.spice: build/own/rietra_core.gds layout/extract.py $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) $(KLVS)/deck/run_lvs.py
 	$(PYTHON_EXE) layout/extract.py $< $@
 
 # one switch, for the trial configuration layout/trial/rietra_sw.toml
