@@ -118,8 +118,10 @@ def spacing(key, name, metal, wide_source, tiers, dbu):
     for space, width, run in tiers:
         half = round(width / 2 / dbu)
         wide = wide_source.sized(-half).sized(half)
+        # Shielding is off, because the wide copy's edges lie on the lines' own edges, and with shielding a
+        # neighbour that is itself wide hides behind its own edge: two wide lines would never be measured.
         pairs = metal.separation_check(wide, round((space + WINDOW_UM) / dbu),
-                                       min_projection=round(run / dbu) + 1)
+                                       min_projection=round(run / dbu) + 1, shielded=False)
         for pair in pairs.each():
             margin = pair.distance() - round(space / dbu)
             if worst is None or margin < worst[0]:

@@ -84,10 +84,15 @@ CASES = {
     "m5_space_0.23": (beside("Metal5", 0.5, 0.23, 0.2, 5), {"spacing_margin_um_metal5": -0.01}, 1),
     "m5_space_0.25": (beside("Metal5", 0.5, 0.25, 0.2, 5), {"spacing_margin_um_metal5": 0.01}, 0),
     "m5_wide_10.5_run_12": (beside("Metal5", 10.5, 0.5, 0.2, 12), {"spacing_margin_um_metal5": -0.1}, 1),
+    # two wide lines face each other
+    "m4_two_wide_0.23": (beside("Metal4", 1.0, 0.23, 1.0, 5), {"spacing_margin_um_metal4": -0.01}, 1),
+    "m4_two_wide_2.0": (beside("Metal4", 1.0, 2.0, 1.0, 5), {"spacing_margin_um_metal4": 1.76}, 0),
+    "m1_two_wide_10.5_run_12": (beside("Metal1", 10.5, 0.5, 10.5, 12), {"spacing_margin_um_metal1": -0.1}, 1),
 
     # TopMetal2: 5 um beside a line wider than 5 um over a run above 50 um, not within IND
     "tm2_space_4.9": (beside("TopMetal2", 6, 4.9, 2, 60), {"spacing_margin_um_topmetal2": -0.1}, 1),
     "tm2_space_5.1": (beside("TopMetal2", 6, 5.1, 2, 60), {"spacing_margin_um_topmetal2": 0.1}, 0),
+    "tm2_two_wide_4.9": (beside("TopMetal2", 6, 4.9, 6, 60), {"spacing_margin_um_topmetal2": -0.1}, 1),
     "tm2_run_49": (beside("TopMetal2", 6, 4.9, 2, 49), {"spacing_margin_um_topmetal2": "nothing"}, 0),
     "tm2_wide_5": (beside("TopMetal2", 5, 4.9, 2, 60), {"spacing_margin_um_topmetal2": "nothing"}, 0),
     "tm2_in_ind": (draw(beside("TopMetal2", 6, 4.9, 2, 60), {"IND": [(-1, -1, 8, 61)]}),
