@@ -128,3 +128,12 @@ capacitive part. A shunt arm that cancels it (about Z0 squared over each section
 for A0.5) takes 8.7 dB times the cancelled real part of loss in all, about 0.7 dB here, and would lift return
 loss by about 0.4 dB. We kept the 20 kohm drain-source resistors of the tees and the 2.1 kohm ones of the
 bridged tees, and spent the loss on wider bypass switches instead (entry above).
+
+## The spacing script never measured two wide lines
+
+Our wide-metal spacing measurement printed 'nothing to check' for Metal3 to Metal5 on the drawn core, though the
+core has 1 um Metal4 tracks 2 um apart (make rules). It checked the separation between each metal and its own
+wide part with KLayout's shielding on, and a neighbour that is itself wide hides behind its own coincident edge,
+so only wide-beside-narrow pairs were seen. We turned shielding off and added cases of two wide lines on Metal1,
+Metal4 and TopMetal2 to tests/cases/rule_cases.py. The core now reads margins of 0.06 um on Metal2 to Metal5
+and 0 um on TopMetal2 (make rules), all within the rules.
