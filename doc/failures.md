@@ -137,3 +137,21 @@ wide part with KLayout's shielding on, and a neighbour that is itself wide hides
 so only wide-beside-narrow pairs were seen. We turned shielding off and added cases of two wide lines on Metal1,
 Metal4 and TopMetal2 to tests/cases/rule_cases.py. The core now reads margins of 0.06 um on Metal2 to Metal5
 and 0 um on TopMetal2 (make rules), all within the rules.
+
+## Step error under the blocker above its budget
+
+The plan budgets 0.15 dB of step error with a +10 dBm blocker. The walk gives 0.075 dB at typ, 0.101 dB at fast,
+and 0.182, 0.181 and 0.218 dB at slow, slow_cold and crossed (walk at each corner, schematic), within the
+specification's 0.5 dB. Three attempts are recorded.
+
+1. Single replicas in A4 and A8: 0.60 dB at typ, A8's attenuation state compressing (entry above).
+2. Replicas as stacks of two (A4) and three (A8): the figures above.
+3. Replicas as stacks of three (A4) and four (A8), in a scratch copy: 0.276 dB at crossed, worse, with code 8
+   at 3.72 dB, and 0.1 dB more loss.
+
+Single-tone section runs at crossed then showed the cause of the rest. A4's attenuation state gains 0.028 dB at
++10 dBm, whether its bypass is one device or a stack: its shunt stack carries 58% of the shunt arm, and its
+on-resistance rises with the swing, so the shunt arm weakens. A shunt stack of 8 ohm (two 155 um devices) brings
+it to -0.005 dB, but puts about 28 fF more on the path, worth 0.3 dB of return loss, which has less margin to its
+limit. The reference states also compress by 0.01 to 0.024 dB each at slow, which a wider bypass would cut at the
+same cost. We kept the present sizes; the budget stays missed at slow, slow_cold and crossed.
