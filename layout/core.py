@@ -602,8 +602,10 @@ def draw_core(draw, netlist):
         # input side, then the devices across the section, then the output side, each with its own
         # common-centroid blocks, so that no input column stands among the output ones
         side = lambda d: (section["out"] in d[3][:2]) - (section["in"] in d[3][:2])
-        gates = {d[0].rsplit("/", 1)[0] for d in series if d[1] == "rietra_sw" and d[3][2].startswith("gs")}
-        bypass = lambda d: d[0].rsplit("/", 1)[0] in gates or d[0] in gates
+        # a bypass is one switch of the section, or a stack of them with its own resistors
+        owner = lambda d: d[0] if d[0].count("/") < 2 else d[0].rsplit("/", 1)[0]
+        gates = {owner(d) for d in series if d[1] == "rietra_sw" and d[3][2].startswith("gs")}
+        bypass = lambda d: owner(d) in gates
         # the bypass's own parts nearest the middle, where the path crosses from input to output
         ins = row_order([d for d in series if side(d) == -1 and not bypass(d)]) + \
             [d for d in series if side(d) == -1 and bypass(d)]
