@@ -190,6 +190,11 @@ and at slow and crossed the steps come out short by about as much. At slow_cold 
 does without the blocker (0.136 dB after trim in the sparams run). The error meets the specification's 0.5 dB
 everywhere but misses the 0.15 dB budget at slow, slow_cold and crossed (doc/failures.md).
 
+A4's bypass stays a single device. At ff, 1.08 V and 105 C (`make crossings`) the walk misses the budget there
+too, 0.230 dB, with code 8 at 3.82 dB, but single-tone section runs showed that a stacked bypass leaves A4's
+attenuation state as it was (+0.028 and +0.027 dB of gain at +10 dBm, crossed): the movement comes from A4's
+on shunt stack (doc/failures.md).
+
 The first cut's walk showed about +0.7 dB toward less attenuation for a few nanoseconds on the 4 to 8 dB change,
 because A4 leaves before A8 arrives. No row limits it, and it was not measured again on this netlist;
 glitch-free ordering of the drivers is left for a later mode.
