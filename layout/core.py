@@ -415,7 +415,7 @@ def unit_block(draw, name, units, inside):
     bus0 = high.top + 0.6 + 1.0
     bus_y = {net: bus0 + k * (bus_h + bus_gap) for k, net in enumerate(nets)}
     leaving = [net for net in nets if net not in inside]
-    column_w = 4.8
+    column_w = STUB
     width = max(len(units) * pitch, len(leaving) * (column_w + TM1_SPACE + 0.4))
     reach = {}
     for k, (unit_name, _, _, unit_nets) in enumerate(units):
@@ -470,12 +470,12 @@ def unit_block(draw, name, units, inside):
 
 LEAVES = ("rietra_sw", "rppd", "cap_cmim")
 ESTIMATES = ("cparasitic", "rparasitic")
-TRACK, TRACK_PITCH = 4.5, 7.0          # TopMetal2 under 5 um wide, so TM2.bR does not apply
+TRACK, TRACK_PITCH = 2.0, 4.0          # TopMetal2 at its minimum width and space (TM2.a, TM2.b): one TopVia2 fits
 PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
-SPINE_CLEAR = 10.0                      # between the two channels, for their joins
+SPINE_CLEAR = 4.0                       # between the two channels, for their joins
 TM2_SPACE = 2.0                         # TM2.b
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
-INNER_COLUMN = 6.0                      # widest column off the path
+INNER_COLUMN = STUB                     # widest column off the path
 CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
 DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 9.0
 
