@@ -702,7 +702,7 @@ def draw_core(draw, netlist):
                 control_terms.append((net, trans * pad, mirror))
 
     # TopMetal1 columns to TopMetal2 tracks, in pieces under 30 um (Slt.c)
-    spans, columns_drawn = {}, {}
+    spans, columns_drawn, drawn = {}, {}, []
 
     def column(section, net, row, c0, c1, y, name=None):
         y0, w = track(section, net, row)
@@ -719,6 +719,7 @@ def draw_core(draw, netlist):
             p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
             p1 = c1 if k == pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
             draw.rect(cell, METAL[6], p0, y, p1, y0 if row == "above" else y0 + w)
+            drawn.append((p0, p1, min(y, y0), max(y, y0 + w)))
             count += draw.vias(cell, 6, max(p0, v0), y0, min(p1, v1), y0 + w)
         if name:
             columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
@@ -745,12 +746,40 @@ def draw_core(draw, netlist):
     for section, net, (c0, c1, y), name, row in rf_terms:
         column(section, net, row, c0, c1, y, name)
 
-    # joins between the channels, and the VSS link, in the gap after each section
+    def free_slot(x0, x1, y0, y1):
+        """The left edge of a join column nearest the middle of x0..x1 that clears every TopMetal1 column
+        between y0 and y1, or None."""
+        middle = (x0 + x1 - STUB) / 2
+        for step in range(int((x1 - x0) / 0.5) + 1):
+            for x in (snap(middle - step * 0.25), snap(middle + step * 0.25)):
+                if x < x0 or x + STUB > x1:
+                    continue
+                if all(x + STUB + TM1_SPACE <= p0 or x >= p1 + TM1_SPACE or b <= y0 or a >= y1
+                       for p0, p1, a, b in drawn):
+                    return x
+        return None
+
+    # Joins between the channels where both tracks already run, so that neither grows for it; failing a
+    # free place there, in the gap after the section. The VSS link stands in the gap.
     vss_link = {}
     for section in sections:
         slot = section["x1"] + 2.0
         for net in section["joined"]:
             top_y, _ = track(section, net, "above")
+            low_y, _ = track(section, net, "below")
+            if net != "vss":
+                a0, a1 = spans[(section["name"], net, "above")]
+                b0, b1 = spans[(section["name"], net, "below")]
+                lo, hi = (max(a0, b0), min(a1, b1)) if max(a0, b0) + STUB <= min(a1, b1) else \
+                    (min(a1, b1) - STUB, max(a0, b0) + STUB)
+                x = free_slot(lo, hi, low_y, top_y + TRACK) or free_slot(section["x0"], section["x1"], low_y,
+                                                                           top_y + TRACK)
+                if x is not None:
+                    column(section, net, "below", x, x + STUB, top_y + TRACK)
+                    draw.vias(cell, 6, x, top_y, x + STUB, top_y + TRACK)
+                    above_span = spans[(section["name"], net, "above")]
+                    above_span[0], above_span[1] = min(above_span[0], x), max(above_span[1], x + STUB)
+                    continue
             column(section, net, "below", slot, slot + STUB, top_y + TRACK)
             draw.vias(cell, 6, slot, top_y, slot + STUB, top_y + TRACK)
             above_span = spans[(section["name"], net, "above")]
