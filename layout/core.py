@@ -629,7 +629,8 @@ def draw_core(draw, netlist):
         if "vss" in section["above_nets"] and "vss" not in section["below_nets"]:
             section["below_nets"].append("vss")
         section["joined"] = [net for net in section["above_nets"] if net in section["below_nets"]]
-        slots = len(section["joined"]) + ("vss" in section["below_nets"])
+        # the gap holds the VSS link; the other joins stand inside the section
+        slots = 1 if "vss" in section["below_nets"] else 0
         section["gap"] = max(SECTION_GAP, 4.0 + slots * (STUB + TM1_SPACE + 0.5))
 
     x = len(control_nets) * 2.0 + 6.0
@@ -759,8 +760,8 @@ def draw_core(draw, netlist):
                     return x
         return None
 
-    # Joins between the channels where both tracks already run, so that neither grows for it; failing a
-    # free place there, in the gap after the section. The VSS link stands in the gap.
+    # Joins between the channels where both tracks already run, so that neither grows for it, or else
+    # anywhere along the section. VSS joins and links in the gap after the section.
     vss_link = {}
     for section in sections:
         slot = section["x1"] + 2.0
@@ -780,6 +781,7 @@ def draw_core(draw, netlist):
                     above_span = spans[(section["name"], net, "above")]
                     above_span[0], above_span[1] = min(above_span[0], x), max(above_span[1], x + STUB)
                     continue
+                raise RuntimeError(f"{section['name']}: no place to join the two tracks of {net}")
             column(section, net, "below", slot, slot + STUB, top_y + TRACK)
             draw.vias(cell, 6, slot, top_y, slot + STUB, top_y + TRACK)
             above_span = spans[(section["name"], net, "above")]
