@@ -628,6 +628,12 @@ def draw_core(draw, netlist):
                         section[row + "_nets"].append(net)
         if "vss" in section["above_nets"] and "vss" not in section["below_nets"]:
             section["below_nets"].append("vss")
+        # the nets with the most columns on the tracks nearest their row, VSS farthest
+        def reach(net, row):
+            count = sum(net in (d[3] if d[1] == "units" else d[3][:2]) for d in section[row])
+            return (net != "vss", count)
+        section["below_nets"].sort(key=lambda net: reach(net, "below"), reverse=True)
+        section["above_nets"].sort(key=lambda net: reach(net, "above"))
         section["joined"] = [net for net in section["above_nets"] if net in section["below_nets"]]
         # the gap holds the VSS link; the other joins stand inside the section
         slots = 1 if "vss" in section["below_nets"] else 0
@@ -664,12 +670,12 @@ def draw_core(draw, netlist):
 
     # the lower row's channel, the upper row's channel, then the path row next to the upper row, whose series
     # devices reach it with short columns; one section's output track runs on as the next one's input
-    channel = 6.0
+    channel = 2.0
     lower = max(len(section["below_nets"]) for section in sections)
     upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
     upper_count = max(len(section["above_nets"]) for section in sections)
     spine = upper_channel + upper_count * TRACK_PITCH - (TRACK_PITCH - TRACK) + PATH_SPACE
-    upper = spine + PATH_TRACK + 4.0
+    upper = spine + PATH_TRACK + 2.0
 
     def track(section, net, row):
         """Bottom and width of a net's track, for a column from that row."""
