@@ -572,6 +572,78 @@ def row_order(devices):
     return order
 
 
+def pack_tracks(sections, cells):
+    """Tracks of each channel shared by nets whose spans along the section do not overlap (the left-edge
+    channel router): each net's span runs over its columns, and a net on both channels spans the gap between
+    its two spans in both, where its join will stand."""
+    for section in sections:
+        spans = {}
+        for row in ("above", "below"):
+            for name, model, sizes, nets in section[row]:
+                info, rf, control, box, cursor, mirror = cells[name]
+                for net, (c0, c1, y) in rf:
+                    if net in (section["in"], section["out"]):
+                        continue
+                    x0, x1 = c0 + cursor - box.left, c1 + cursor - box.left
+                    if net not in section["path_nets"] and x1 - x0 > INNER_COLUMN:
+                        x0 = (x0 + x1 - INNER_COLUMN) / 2
+                        x1 = x0 + INNER_COLUMN
+                    old = spans.get((row, net), (x0, x1))
+                    spans[(row, net)] = (min(old[0], x0), max(old[1], x1))
+        # each join clears every column of the section, wherever the tracks end up
+        blocked = []
+        for row in ("above", "below"):
+            for name, model, sizes, nets in section[row]:
+                info, rf, control, box, cursor, mirror = cells[name]
+                for net, (c0, c1, y) in rf:
+                    if net not in (section["in"], section["out"]):
+                        x0, x1 = c0 + cursor - box.left, c1 + cursor - box.left
+                        if net not in section["path_nets"] and x1 - x0 > INNER_COLUMN:
+                            x0 = (x0 + x1 - INNER_COLUMN) / 2
+                            x1 = x0 + INNER_COLUMN
+                        blocked.append((x0, x1))
+        section["join_x"] = {}
+        slot = section["x1"] + 2.0
+        for net in section["joined"]:
+            if net == "vss":
+                for row in ("above", "below"):
+                    old = spans.get((row, net), (slot, slot + STUB))
+                    spans[(row, net)] = (min(old[0], slot), max(old[1], slot + STUB))
+                continue
+            (a0, a1), (b0, b1) = spans[("above", net)], spans[("below", net)]
+            middle = (max(a0, b0) + min(a1, b1) - STUB) / 2
+            x = None
+            for step in range(int((section["x1"] - section["x0"]) / 0.25) + 1):
+                for trial in (snap(middle - step * 0.25), snap(middle + step * 0.25)):
+                    if section["x0"] <= trial <= section["x1"] - STUB and \
+                            all(trial + STUB + TM1_SPACE <= p0 or trial >= p1 + TM1_SPACE for p0, p1 in blocked):
+                        x = trial
+                        break
+                if x is not None:
+                    break
+            if x is None:
+                raise RuntimeError(f"{section['name']}: no place to join the two tracks of {net}")
+            blocked.append((x, x + STUB))
+            section["join_x"][net] = x
+            spans[("above", net)] = (min(a0, x), max(a1, x + STUB))
+            spans[("below", net)] = (min(b0, x), max(b1, x + STUB))
+        if "vss" in section["below_nets"]:
+            old = spans.get(("below", "vss"), (slot, slot + STUB))
+            spans[("below", "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
+        for row in ("above", "below"):
+            ends, index = [], {}
+            for net in sorted(section[row + "_nets"], key=lambda n: spans.get((row, n), (0.0, 0.0))):
+                x0, _ = spans.get((row, net), (0.0, 0.0))
+                free = [k for k, end in enumerate(ends) if end + TM2_SPACE + 0.5 <= x0]
+                k = free[0] if free else len(ends)
+                if k == len(ends):
+                    ends.append(0.0)
+                ends[k] = spans.get((row, net), (0.0, 0.0))[1]
+                index[net] = k
+            section[row + "_track"] = index
+            section[row + "_tracks"] = ends
+
+
 def draw_core(draw, netlist):
     cell = draw.layout.create_cell("rietra_core")
     ports, _, parts = netlist["rietra_core"]
@@ -671,9 +743,10 @@ def draw_core(draw, netlist):
     # the lower row's channel, the upper row's channel, then the path row next to the upper row, whose series
     # devices reach it with short columns; one section's output track runs on as the next one's input
     channel = 2.0
-    lower = max(len(section["below_nets"]) for section in sections)
+    pack_tracks(sections, cells)
+    lower = max(len(section["below_tracks"]) for section in sections)
     upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
-    upper_count = max(len(section["above_nets"]) for section in sections)
+    upper_count = max(len(section["above_tracks"]) for section in sections)
     spine = upper_channel + upper_count * TRACK_PITCH - (TRACK_PITCH - TRACK) + PATH_SPACE
     upper = spine + PATH_TRACK + 2.0
 
@@ -682,8 +755,9 @@ def draw_core(draw, netlist):
         if net == section["in"] or net == section["out"]:
             return spine, PATH_TRACK
         if row == "above":
-            return upper_channel + section["above_nets"].index(net) * TRACK_PITCH, TRACK
-        return channel + section["below_nets"].index(net) * TRACK_PITCH, TRACK
+            # the first track packed is the farthest from the upper row
+            return upper_channel + (upper_count - 1 - section["above_track"][net]) * TRACK_PITCH, TRACK
+        return channel + section["below_track"][net] * TRACK_PITCH, TRACK
 
     core_right = x
     for section in sections:
@@ -753,21 +827,11 @@ def draw_core(draw, netlist):
     for section, net, (c0, c1, y), name, row in rf_terms:
         column(section, net, row, c0, c1, y, name)
 
-    def free_slot(x0, x1, y0, y1):
-        """The left edge of a join column nearest the middle of x0..x1 that clears every TopMetal1 column
-        between y0 and y1, or None."""
-        middle = (x0 + x1 - STUB) / 2
-        for step in range(int((x1 - x0) / 0.5) + 1):
-            for x in (snap(middle - step * 0.25), snap(middle + step * 0.25)):
-                if x < x0 or x + STUB > x1:
-                    continue
-                if all(x + STUB + TM1_SPACE <= p0 or x >= p1 + TM1_SPACE or b <= y0 or a >= y1
-                       for p0, p1, a, b in drawn):
-                    return x
-        return None
+    def clear(x, y0, y1):
+        """Whether a join column at x clears every TopMetal1 column drawn between y0 and y1."""
+        return all(x + STUB + TM1_SPACE <= p0 or x >= p1 + TM1_SPACE or b <= y0 or a >= y1 for p0, p1, a, b in drawn)
 
-    # Joins between the channels where both tracks already run, so that neither grows for it, or else
-    # anywhere along the section. VSS joins and links in the gap after the section.
+    # joins between the channels where pack_tracks placed them; VSS joins and links in the gap after the section
     vss_link = {}
     for section in sections:
         slot = section["x1"] + 2.0
@@ -775,19 +839,14 @@ def draw_core(draw, netlist):
             top_y, _ = track(section, net, "above")
             low_y, _ = track(section, net, "below")
             if net != "vss":
-                a0, a1 = spans[(section["name"], net, "above")]
-                b0, b1 = spans[(section["name"], net, "below")]
-                lo, hi = (max(a0, b0), min(a1, b1)) if max(a0, b0) + STUB <= min(a1, b1) else \
-                    (min(a1, b1) - STUB, max(a0, b0) + STUB)
-                x = free_slot(lo, hi, low_y, top_y + TRACK) or free_slot(section["x0"], section["x1"], low_y,
-                                                                           top_y + TRACK)
-                if x is not None:
-                    column(section, net, "below", x, x + STUB, top_y + TRACK)
-                    draw.vias(cell, 6, x, top_y, x + STUB, top_y + TRACK)
-                    above_span = spans[(section["name"], net, "above")]
-                    above_span[0], above_span[1] = min(above_span[0], x), max(above_span[1], x + STUB)
-                    continue
-                raise RuntimeError(f"{section['name']}: no place to join the two tracks of {net}")
+                x = section["join_x"][net]
+                if not clear(x, low_y, top_y + TRACK):
+                    raise RuntimeError(f"{section['name']}: the join of {net} meets a column")
+                column(section, net, "below", x, x + STUB, top_y + TRACK)
+                draw.vias(cell, 6, x, top_y, x + STUB, top_y + TRACK)
+                above_span = spans[(section["name"], net, "above")]
+                above_span[0], above_span[1] = min(above_span[0], x), max(above_span[1], x + STUB)
+                continue
             column(section, net, "below", slot, slot + STUB, top_y + TRACK)
             draw.vias(cell, 6, slot, top_y, slot + STUB, top_y + TRACK)
             above_span = spans[(section["name"], net, "above")]
