@@ -572,6 +572,34 @@ def row_order(devices):
     return order
 
 
+def shift_row(section, cells, excess):
+    """Move the shorter row along the longer one to where the nets that both rows reach run shortest."""
+    row = "above" if excess > 0 else "below"
+    other = "below" if row == "above" else "above"
+
+    def reach(which, offset):
+        spans = {}
+        for name, model, sizes, nets in section[which]:
+            info, rf, control, box, cursor, mirror = cells[name]
+            for net, (c0, c1, y) in rf:
+                if net in section["joined"] and net != "vss":
+                    x0, x1 = c0 + cursor - box.left + offset, c1 + cursor - box.left + offset
+                    old = spans.get(net, (x0, x1))
+                    spans[net] = (min(old[0], x0), max(old[1], x1))
+        return spans
+
+    fixed = reach(other, 0.0)
+
+    def cost(offset):
+        moved = reach(row, offset)
+        return sum(max(fixed[n][1], moved[n][1]) - min(fixed[n][0], moved[n][0]) for n in moved if n in fixed)
+
+    best = min((snap(k * 0.5) for k in range(int(abs(excess) / 0.5) + 1)), key=cost)
+    for name, model, sizes, nets in section[row]:
+        info, rf, control, box, cursor, mirror = cells[name]
+        cells[name] = (info, rf, control, box, cursor + best, mirror)
+
+
 def pack_tracks(sections, cells):
     """Tracks of each channel shared by nets whose spans along the section do not overlap (the left-edge
     channel router): each net's span runs over its columns, and a net on both channels spans the gap between
@@ -738,6 +766,7 @@ def draw_core(draw, netlist):
                 previous = model
             ends.append(cursor - DEVICE_GAP)
         section["x1"] = max(ends)
+        shift_row(section, cells, ends[1] - ends[0])
         x = section["x1"] + section["gap"]
 
     # the lower row's channel, the upper row's channel, then the path row next to the upper row, whose series
