@@ -24,9 +24,9 @@ xr1_6 in b vss rppd w=2u l=1.79u
 xr1_7 in b vss rppd w=2u l=1.79u
 * replica as 3 devices in series, because a single one compressed the attenuation state
 * under a +10 dBm blocker (the bridge's swing across one on device)
-xrep0 b rep_1 vdd vdd vss rietra_sw w=40.86u ng=9
-xrep1 rep_1 rep_2 vdd vdd vss rietra_sw w=40.86u ng=9
-xrep2 rep_2 out vdd vdd vss rietra_sw w=40.86u ng=9
+xrep0 b rep_1 vdd vdd vss rietra_sw w=39.87u ng=9
+xrep1 rep_1 rep_2 vdd vdd vss rietra_sw w=39.87u ng=9
+xrep2 rep_2 out vdd vdd vss rietra_sw w=39.87u ng=9
 * bypass, 8 ohm, a stack of two so that a +10 dBm blocker cannot turn its off devices on
 xbyp in out gs vdd vss rietra_stack w=155u ng=31 rds_w=0.5u rds_l=38u
 * shunt, 16 units (15.6 ohm) above the stack
