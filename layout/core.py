@@ -399,6 +399,8 @@ def cap_cell(draw, w, l):
 def unit_block(draw, name, units, inside):
     """Equal unit resistors standing in one row, joined on Metal3 lanes and Metal4 buses above them, with one
     TopMetal1 column for each net that leaves the block. The first net of a unit is its upper end."""
+    if len({tuple(unit[3][:2]) for unit in units}) == 1:
+        return parallel_block(draw, name, units, inside)
     cell = draw.layout.create_cell(name)
     w, l = units[0][2]["w"], units[0][2]["l"]
     resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
@@ -456,6 +458,45 @@ def unit_block(draw, name, units, inside):
             draw.vias(cell, 4, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
             draw.vias(cell, 5, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
             rf.append((net, (cx, cx + column_w, bus_y[net])))
+    return {"cell": cell, "rf": rf, "labels": labels, "control": [], "vias": {}}
+
+
+def parallel_block(draw, name, units, inside):
+    """Equal unit resistors in parallel, standing side by side at their closest pitch, each end joined by one
+    Metal2 strap along the row, with a via stack to a TopMetal1 column for each net that leaves the block."""
+    cell = draw.layout.create_cell(name)
+    w, l = units[0][2]["w"], units[0][2]["l"]
+    resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
+    low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
+    for unit_name, _, _, unit_nets in units:
+        if unit_nets[2] != "vss":
+            raise RuntimeError(f"{unit_name}: an rppd body on {unit_nets[2]}: only the substrate, on vss, is drawn")
+    upper, lower = units[0][3][:2]
+    # pitch: the unit's pSD and the space between two of them
+    pitch = snap(high.width() + 1.0)
+    # straps as tall as a TopMetal1 landing (TM1.a) over each row of pads
+    strap = 1.7
+    for k in range(len(units)):
+        trans = draw.place(cell, resistor, k * pitch, 0)
+        top_pad, bottom_pad = trans * high, trans * low
+        draw.rect(cell, METAL[1], top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
+        draw.vias(cell, 1, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6, rim=(0.05, 0.035))
+        draw.rect(cell, METAL[1], bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top)
+        draw.vias(cell, 1, bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top,
+                  rim=(0.05, 0.035))
+    leaving = [net for net in (upper, lower) if net not in inside]
+    column_w = STUB
+    x0 = low.left
+    x1 = max((len(units) - 1) * pitch + low.right, x0 + len(leaving) * (column_w + TM1_SPACE + 0.4))
+    ends = {upper: (high.bottom, high.bottom + strap), lower: (low.top - strap, low.top)}
+    rf, labels = [], []
+    for net, (y0, y1) in ends.items():
+        draw.rect(cell, METAL[2], x0, y0, x1, y1)
+        labels.append((2, net, pya.DPoint(x0 + 0.5, (y0 + y1) / 2)))
+        if net in leaving:
+            cx = snap(x0 + leaving.index(net) * (column_w + TM1_SPACE + 0.4))
+            draw.stack(cell, 2, 6, cx, y0, cx + column_w, y1)
+            rf.append((net, (cx, cx + column_w, y0)))
     return {"cell": cell, "rf": rf, "labels": labels, "control": [], "vias": {}}
 
 
@@ -556,13 +597,27 @@ def row_order(devices):
     for device in devices:
         if device[1] == "rppd":
             sizes.setdefault((device[2]["w"], device[2]["l"]), []).append(device)
-    blocks = {}
+    # a resistor of three or more parallel units is a block of its own, joined by straps; the other units of
+    # one size make one common-centroid block
+    groups = []
     for units in sizes.values():
-        if len(units) >= 3:
-            members = centroid_order(units)
-            nets = sorted({net for unit in members for net in unit[3][:2]})
-            blocks[id(units[0])] = (members[0][0] + "_block", "units", {"members": members}, nets)
-    inside = {id(unit) for units in sizes.values() if len(units) >= 3 for unit in units}
+        families = {}
+        for unit in units:
+            families.setdefault(re.sub(r"_\d+$", "", unit[0]), []).append(unit)
+        rest = []
+        for family in families.values():
+            if len(family) >= 3 and len({tuple(unit[3][:2]) for unit in family}) == 1:
+                groups.append(family)
+            else:
+                rest.extend(family)
+        if len(rest) >= 3:
+            groups.append(rest)
+    blocks = {}
+    for units in groups:
+        members = centroid_order(units)
+        nets = sorted({net for unit in members for net in unit[3][:2]})
+        blocks[id(units[0])] = (members[0][0] + "_block", "units", {"members": members}, nets)
+    inside = {id(unit) for units in groups for unit in units}
     order = []
     for device in devices:
         if id(device) in blocks:
