@@ -824,15 +824,16 @@ def draw_core(draw, netlist):
         shift_row(section, cells, ends[1] - ends[0])
         x = section["x1"] + section["gap"]
 
-    # the lower row's channel, the upper row's channel, then the path row next to the upper row, whose series
-    # devices reach it with short columns; one section's output track runs on as the next one's input
+    # the lower row's channel, the upper row's channel, then the path row under the edge of the upper row, whose
+    # series devices reach it with short columns; one section's output track runs on as the next one's input.
+    # The upper row reaches 1 um over the path row: deeper, the path's TopVia2 rows meet other landings.
     channel = 2.0
     pack_tracks(sections, cells)
     lower = max(len(section["below_tracks"]) for section in sections)
     upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
     upper_count = max(len(section["above_tracks"]) for section in sections)
     spine = upper_channel + upper_count * TRACK_PITCH - (TRACK_PITCH - TRACK) + PATH_SPACE
-    upper = spine + PATH_TRACK + 2.0
+    upper = spine + PATH_TRACK - 1.0
 
     def track(section, net, row):
         """Bottom and width of a net's track, for a column from that row."""
