@@ -627,10 +627,10 @@ def row_order(devices):
     return order
 
 
-def shift_row(section, cells, excess):
-    """Move the shorter row along the longer one to where the nets that both rows reach run shortest."""
-    row = "above" if excess > 0 else "below"
-    other = "below" if row == "above" else "above"
+def shift_row(section, cells, ends):
+    """Move one row to the right, to where the nets that both rows reach run shortest: the upper row no
+    farther than the lower row's end, since the path runs along it; the lower row as far as the upper row
+    is long, a little of its growth past the upper row's end counted against it."""
 
     def reach(which, offset):
         spans = {}
@@ -643,23 +643,29 @@ def shift_row(section, cells, excess):
                     spans[net] = (min(old[0], x0), max(old[1], x1))
         return spans
 
-    fixed = reach(other, 0.0)
-
-    def cost(offset):
+    def cost(move):
+        row, offset = move
         moved = reach(row, offset)
-        return sum(max(fixed[n][1], moved[n][1]) - min(fixed[n][0], moved[n][0]) for n in moved if n in fixed)
+        fixed = reach("below" if row == "above" else "above", 0.0)
+        length = sum(max(fixed[n][1], moved[n][1]) - min(fixed[n][0], moved[n][0]) for n in moved if n in fixed)
+        growth = max(0.0, ends[row] + offset - max(ends.values()))
+        return length + 0.3 * growth
 
-    best = min((snap(k * 0.5) for k in range(int(abs(excess) / 0.5) + 1)), key=cost)
+    width = ends["above"] - min(cells[d[0]][4] for d in section["above"])
+    moves = [("above", snap(k * 0.5)) for k in range(int(max(0.0, ends["below"] - ends["above"]) / 0.5) + 1)]
+    moves += [("below", snap(k * 0.5)) for k in range(1, int(width / 0.5) + 1)]
+    row, best = min(moves, key=cost)
     for name, model, sizes, nets in section[row]:
         info, rf, control, box, cursor, mirror = cells[name]
         cells[name] = (info, rf, control, box, cursor + best, mirror)
+    return row, best
 
 
-def pack_tracks(sections, cells):
+def pack_tracks(section, cells):
     """Tracks of each channel shared by nets whose spans along the section do not overlap (the left-edge
     channel router): each net's span runs over its columns, and a net on both channels spans the gap between
-    its two spans in both, where its join will stand."""
-    for section in sections:
+    its two spans in both, where its join will stand. A row that a join passes the end of grows to it."""
+    if True:
         spans = {}
         for row in ("above", "below"):
             for name, model, sizes, nets in section[row]:
@@ -686,19 +692,16 @@ def pack_tracks(sections, cells):
                             x1 = x0 + INNER_COLUMN
                         blocked.append((x0, x1))
         section["join_x"] = {}
-        slot = section["x1"] + 2.0
+        reach = (max(start for start, end in section["rows"].values()), section["x1"])
         for net in section["joined"]:
             if net == "vss":
-                for row in ("above", "below"):
-                    old = spans.get((row, net), (slot, slot + STUB))
-                    spans[(row, net)] = (min(old[0], slot), max(old[1], slot + STUB))
                 continue
             (a0, a1), (b0, b1) = spans[("above", net)], spans[("below", net)]
             middle = (max(a0, b0) + min(a1, b1) - STUB) / 2
             x = None
             for step in range(int((section["x1"] - section["x0"]) / 0.25) + 1):
                 for trial in (snap(middle - step * 0.25), snap(middle + step * 0.25)):
-                    if section["x0"] <= trial <= section["x1"] - STUB and \
+                    if reach[0] <= trial <= reach[1] - STUB and \
                             all(trial + STUB + TM1_SPACE <= p0 or trial >= p1 + TM1_SPACE for p0, p1 in blocked):
                         x = trial
                         break
@@ -710,6 +713,17 @@ def pack_tracks(sections, cells):
             section["join_x"][net] = x
             spans[("above", net)] = (min(a0, x), max(a1, x + STUB))
             spans[("below", net)] = (min(b0, x), max(b1, x + STUB))
+            for row, (start, end) in section["rows"].items():
+                section["rows"][row] = (start, max(end, x + STUB))
+        # the VSS link after the lower row, or after both rows where it joins the two VSS tracks
+        if "vss" in section["joined"]:
+            section["x1"] = max(end for start, end in section["rows"].values())
+            section["rows"] = {row: (start, section["x1"]) for row, (start, end) in section["rows"].items()}
+        slot = section["vss_slot"] = section["rows"]["below"][1] + 2.0
+        if "vss" in section["joined"]:
+            for row in ("above", "below"):
+                old = spans.get((row, "vss"), (slot, slot + STUB))
+                spans[(row, "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
         if "vss" in section["below_nets"]:
             old = spans.get(("below", "vss"), (slot, slot + STUB))
             spans[("below", "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
@@ -794,15 +808,17 @@ def draw_core(draw, netlist):
         slots = 1 if "vss" in section["below_nets"] else 0
         section["gap"] = max(SECTION_GAP, 4.0 + slots * (STUB + TM1_SPACE + 0.5))
 
+    # each row runs on from the same row of the section before, so that a long lower row leaves no gap in
+    # the path above it
     x = len(control_nets) * 2.0 + 6.0
+    starts = {"above": x, "below": x}
     core_left = 0.0
     placed, rf_terms, control_terms, bottoms, tops = [], [], [], [], []
     cells = {}
     for section in sections:
-        section["x0"] = x
-        ends = []
+        ends = {}
         for row in ("above", "below"):
-            cursor, previous = x, None
+            cursor, previous = starts[row], None
             for name, model, sizes, nets in section[row]:
                 if model == "units":
                     # nets that no other device of the section reaches need no column
@@ -819,16 +835,20 @@ def draw_core(draw, netlist):
                 placed.append((name, model, sizes, nets, row, info))
                 cursor += box.width() + DEVICE_GAP
                 previous = model
-            ends.append(cursor - DEVICE_GAP)
-        section["x1"] = max(ends)
-        shift_row(section, cells, ends[1] - ends[0])
-        x = section["x1"] + section["gap"]
+            ends[row] = cursor - DEVICE_GAP
+        row, offset = shift_row(section, cells, ends)
+        section["rows"] = {r: (starts[r] + (offset if r == row else 0.0), ends[r] + (offset if r == row else 0.0))
+                           for r in ("above", "below")}
+        section["x0"] = min(start for start, end in section["rows"].values())
+        section["x1"] = max(end for start, end in section["rows"].values())
+        pack_tracks(section, cells)
+        starts = {r: end + section["gap"] for r, (start, end) in section["rows"].items()}
+    x = max(starts.values())
 
     # the lower row's channel, the upper row's channel, then the path row under the edge of the upper row, whose
     # series devices reach it with short columns; one section's output track runs on as the next one's input.
     # The upper row reaches 1 um over the path row: deeper, the path's TopVia2 rows meet other landings.
     channel = 2.0
-    pack_tracks(sections, cells)
     lower = max(len(section["below_tracks"]) for section in sections)
     upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
     upper_count = max(len(section["above_tracks"]) for section in sections)
@@ -919,7 +939,7 @@ def draw_core(draw, netlist):
     # joins between the channels where pack_tracks placed them; VSS joins and links in the gap after the section
     vss_link = {}
     for section in sections:
-        slot = section["x1"] + 2.0
+        slot = section["vss_slot"]
         for net in section["joined"]:
             top_y, _ = track(section, net, "above")
             low_y, _ = track(section, net, "below")
@@ -935,7 +955,7 @@ def draw_core(draw, netlist):
             column(section, net, "below", slot, slot + STUB, top_y + TRACK)
             draw.vias(cell, 6, slot, top_y, slot + STUB, top_y + TRACK)
             above_span = spans[(section["name"], net, "above")]
-            above_span[1] = max(above_span[1], slot + STUB)
+            above_span[0], above_span[1] = min(above_span[0], slot), max(above_span[1], slot + STUB)
             if net == "vss":
                 vss_link[section["name"]] = slot
             slot += STUB + TM1_SPACE + 0.5
@@ -948,9 +968,10 @@ def draw_core(draw, netlist):
         if row == "path":
             span[0], span[1] = max(span[0], clip[(name, net)][0]), min(span[1], clip[(name, net)][1])
             if net == section["in"]:
-                span[0] = core_left if net in rf_ports else section["x0"] - sections[sections.index(section) - 1]["gap"] / 2
+                before = sections[sections.index(section) - 1]
+                span[0] = core_left if net in rf_ports else before["rows"]["above"][1] + before["gap"] / 2
             if net == section["out"]:
-                span[1] = core_right if net in rf_ports else section["x1"] + section["gap"] / 2
+                span[1] = core_right if net in rf_ports else section["rows"]["above"][1] + section["gap"] / 2
         y0, w = track(section, net, "above" if row == "above" else "below")
         draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
         draw.labels.append((7, net, pya.DPoint(span[0] + w / 2, y0 + w / 2)))
@@ -985,7 +1006,7 @@ def draw_core(draw, netlist):
         if section["name"] not in vss_link or "vss" not in below:
             continue
         x0 = vss_link[section["name"]]
-        y_top = channel + section["below_nets"].index("vss") * TRACK_PITCH + TRACK
+        y_top = sum(track(section, "vss", "below"))
         y0 = below["vss"]
         draw.rect(cell, METAL[6], x0, y0 - 0.5, x0 + STUB, y_top)
         draw.vias(cell, 5, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
