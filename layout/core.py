@@ -185,18 +185,23 @@ STUB = 2.4       # TopMetal1 column: one TopVia2 (0.9 um) in 0.5 um of both meta
 TM1_SPACE = 1.64  # TM1.b
 
 
-def columns(x0, x1, wide=False):
+def columns(x0, x1, wide=False, share=None):
     """The first terminal's column over the device, at least STUB wide, and the second one's to its right,
-    as wide as the first where both carry the path's current."""
+    as wide as the first where both carry the path's current, or the given share of it."""
     middle = (x0 + x1) / 2
     a = (snap(min(x0, middle - STUB / 2)), snap(max(x1, middle + STUB / 2)))
-    b = (snap(a[1] + TM1_SPACE), snap(a[1] + TM1_SPACE + (a[1] - a[0] if wide else STUB)))
+    width = a[1] - a[0] if wide else STUB
+    if share:
+        width = max(STUB, (a[1] - a[0]) * share)
+    b = (snap(a[1] + TM1_SPACE), snap(a[1] + TM1_SPACE + width))
     return a, b
 
 
-def switch_cell(draw, netlist, w, ng):
-    """One rietra_sw: the device in its isolbox, a substrate tie below it and the three resistors under that."""
-    name = f"rietra_sw_{um(w)}_{ng}".replace(".", "p")
+def switch_cell(draw, netlist, w, ng, bypass=True):
+    """One rietra_sw: the device in its isolbox, a substrate tie below it and the three resistors under that.
+    Off the reference path the source's column is a third as wide as the drain's, which keeps the row short
+    and adds under 0.5% to the switch's on-resistance."""
+    name = f"rietra_sw_{um(w)}_{ng}{'' if bypass else '_arm'}".replace(".", "p")
     if name in draw.cells:
         return draw.cells[name]
     ports, defaults, parts = netlist["rietra_sw"]
@@ -269,7 +274,7 @@ def switch_cell(draw, netlist, w, ng):
         counts[net].update(draw.stack(cell, 2, 5, x0, y0, x1, y1))
 
     # TopMetal1 landings 1.64 um apart (TM1.b), one row of TopVia1 each; the source's column stands to the right
-    (da, db), (sa, sb) = columns(x0, x1, wide=True)
+    (da, db), (sa, sb) = columns(x0, x1, wide=True, share=None if bypass else 1 / 3)
     # Metal5 runs 0.5 um past the fingers under each landing, so that narrow fingers keep a row of TopVia1
     reach = max(0.5, 1.7 - (top - middle - 0.82))
     counts[d][5] = draw.vias(cell, 5, da, middle + 0.82, db, top + reach)
@@ -547,8 +552,8 @@ def leaf_cell(draw, netlist, model, sizes, nets, name=None):
         _, defaults, _ = netlist["rietra_sw"]
         w = sizes.get("w", parse_value(defaults["w"]))
         ng = int(round(sizes.get("ng", parse_value(defaults["ng"]))))
-        info = switch_cell(draw, netlist, w, ng)
         ports = dict(zip(netlist["rietra_sw"][0], nets))
+        info = switch_cell(draw, netlist, w, ng, bypass=ports["g"].startswith("gs"))
         rf = [(ports[key], column) for key, column in info["rf"].items()]
         control = [(ports[key], box) for key, box in info["control"]]
         return info, rf, control
@@ -692,14 +697,15 @@ def pack_tracks(section, cells):
                             x1 = x0 + INNER_COLUMN
                         blocked.append((x0, x1))
         section["join_x"] = {}
-        reach = (max(start for start, end in section["rows"].values()), section["x1"])
+        # past the section's end if need be: the rows then grow to the join
+        reach = (max(start for start, end in section["rows"].values()), section["x1"] + 4 * (STUB + TM1_SPACE))
         for net in section["joined"]:
             if net == "vss":
                 continue
             (a0, a1), (b0, b1) = spans[("above", net)], spans[("below", net)]
             middle = (max(a0, b0) + min(a1, b1) - STUB) / 2
             x = None
-            for step in range(int((section["x1"] - section["x0"]) / 0.25) + 1):
+            for step in range(int((reach[1] - section["x0"]) / 0.25) + 1):
                 for trial in (snap(middle - step * 0.25), snap(middle + step * 0.25)):
                     if reach[0] <= trial <= reach[1] - STUB and \
                             all(trial + STUB + TM1_SPACE <= p0 or trial >= p1 + TM1_SPACE for p0, p1 in blocked):
