@@ -666,85 +666,78 @@ def shift_row(section, cells, ends):
     return row, best
 
 
+def column_spans(section, cells):
+    """The x range of each column of the section's rows that reaches a channel: [(row, net, x0, x1)]."""
+    found = []
+    for row in ("above", "below"):
+        for name, model, sizes, nets in section[row]:
+            info, rf, control, box, cursor, mirror = cells[name]
+            for net, (c0, c1, y) in rf:
+                if net in (section["in"], section["out"]):
+                    continue
+                x0, x1 = c0 + cursor - box.left, c1 + cursor - box.left
+                if net not in section["path_nets"] and x1 - x0 > INNER_COLUMN:
+                    x0 = (x0 + x1 - INNER_COLUMN) / 2
+                    x1 = x0 + INNER_COLUMN
+                found.append((row, net, x0, x1))
+    return found
+
+
 def pack_tracks(section, cells):
     """Tracks of each channel shared by nets whose spans along the section do not overlap (the left-edge
-    channel router): each net's span runs over its columns, and a net on both channels spans the gap between
-    its two spans in both, where its join will stand. A row that a join passes the end of grows to it."""
-    if True:
-        spans = {}
-        for row in ("above", "below"):
-            for name, model, sizes, nets in section[row]:
-                info, rf, control, box, cursor, mirror = cells[name]
-                for net, (c0, c1, y) in rf:
-                    if net in (section["in"], section["out"]):
-                        continue
-                    x0, x1 = c0 + cursor - box.left, c1 + cursor - box.left
-                    if net not in section["path_nets"] and x1 - x0 > INNER_COLUMN:
-                        x0 = (x0 + x1 - INNER_COLUMN) / 2
-                        x1 = x0 + INNER_COLUMN
-                    old = spans.get((row, net), (x0, x1))
-                    spans[(row, net)] = (min(old[0], x0), max(old[1], x1))
-        # each join clears every column of the section, wherever the tracks end up
-        blocked = []
-        for row in ("above", "below"):
-            for name, model, sizes, nets in section[row]:
-                info, rf, control, box, cursor, mirror = cells[name]
-                for net, (c0, c1, y) in rf:
-                    if net not in (section["in"], section["out"]):
-                        x0, x1 = c0 + cursor - box.left, c1 + cursor - box.left
-                        if net not in section["path_nets"] and x1 - x0 > INNER_COLUMN:
-                            x0 = (x0 + x1 - INNER_COLUMN) / 2
-                            x1 = x0 + INNER_COLUMN
-                        blocked.append((x0, x1))
-        section["join_x"] = {}
-        # past the section's end if need be: the rows then grow to the join
-        reach = (max(start for start, end in section["rows"].values()), section["x1"] + 4 * (STUB + TM1_SPACE))
-        for net in section["joined"]:
-            if net == "vss":
-                continue
-            (a0, a1), (b0, b1) = spans[("above", net)], spans[("below", net)]
-            middle = (max(a0, b0) + min(a1, b1) - STUB) / 2
-            x = None
-            for step in range(int((reach[1] - section["x0"]) / 0.25) + 1):
-                for trial in (snap(middle - step * 0.25), snap(middle + step * 0.25)):
-                    if reach[0] <= trial <= reach[1] - STUB and \
-                            all(trial + STUB + TM1_SPACE <= p0 or trial >= p1 + TM1_SPACE for p0, p1 in blocked):
-                        x = trial
-                        break
-                if x is not None:
-                    break
-            if x is None:
-                raise RuntimeError(f"{section['name']}: no place to join the two tracks of {net}")
-            blocked.append((x, x + STUB))
-            section["join_x"][net] = x
-            spans[("above", net)] = (min(a0, x), max(a1, x + STUB))
-            spans[("below", net)] = (min(b0, x), max(b1, x + STUB))
-            for row, (start, end) in section["rows"].items():
-                section["rows"][row] = (start, max(end, x + STUB))
-        # the VSS link after the lower row, or after both rows where it joins the two VSS tracks
-        if "vss" in section["joined"]:
-            section["x1"] = max(end for start, end in section["rows"].values())
-            section["rows"] = {row: (start, section["x1"]) for row, (start, end) in section["rows"].items()}
-        slot = section["vss_slot"] = section["rows"]["below"][1] + 2.0
-        if "vss" in section["joined"]:
-            for row in ("above", "below"):
-                old = spans.get((row, "vss"), (slot, slot + STUB))
-                spans[(row, "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
-        if "vss" in section["below_nets"]:
-            old = spans.get(("below", "vss"), (slot, slot + STUB))
-            spans[("below", "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
-        for row in ("above", "below"):
-            ends, index = [], {}
-            for net in sorted(section[row + "_nets"], key=lambda n: spans.get((row, n), (0.0, 0.0))):
-                x0, _ = spans.get((row, net), (0.0, 0.0))
-                free = [k for k, end in enumerate(ends) if end + TM2_SPACE + 0.5 <= x0]
-                k = free[0] if free else len(ends)
-                if k == len(ends):
-                    ends.append(0.0)
-                ends[k] = spans.get((row, net), (0.0, 0.0))[1]
-                index[net] = k
-            section[row + "_track"] = index
-            section[row + "_tracks"] = ends
+    channel router). Each net's span runs over its columns; a net on both channels gets a join clear of every
+    column, as near the middle of its two spans as may be, and both spans reach it. A row that a join
+    passes the end of grows to it."""
+    spans, blocked = {}, []
+    for row, net, x0, x1 in column_spans(section, cells):
+        old = spans.get((row, net), (x0, x1))
+        spans[(row, net)] = (min(old[0], x0), max(old[1], x1))
+        blocked.append((x0, x1))
+
+    def clear(x):
+        return all(x + STUB + TM1_SPACE <= p0 or x >= p1 + TM1_SPACE for p0, p1 in blocked)
+
+    # past the section's end if need be
+    reach = (max(start for start, end in section["rows"].values()), section["x1"] + 4 * (STUB + TM1_SPACE))
+    section["join_x"] = {}
+    for net in section["joined"]:
+        if net == "vss":
+            continue
+        (a0, a1), (b0, b1) = spans[("above", net)], spans[("below", net)]
+        middle = (max(a0, b0) + min(a1, b1) - STUB) / 2
+        trials = [snap(middle + sign * step * 0.25) for step in range(int((reach[1] - reach[0]) / 0.25) * 2 + 1)
+                  for sign in (-1, 1)]
+        x = next((t for t in trials if reach[0] <= t <= reach[1] - STUB and clear(t)), None)
+        if x is None:
+            raise RuntimeError(f"{section['name']}: no place to join the two tracks of {net}")
+        blocked.append((x, x + STUB))
+        section["join_x"][net] = x
+        spans[("above", net)] = (min(a0, x), max(a1, x + STUB))
+        spans[("below", net)] = (min(b0, x), max(b1, x + STUB))
+        for row, (start, end) in section["rows"].items():
+            section["rows"][row] = (start, max(end, x + STUB))
+
+    # the VSS link after the lower row, or after both rows where it joins the two VSS tracks
+    if "vss" in section["joined"]:
+        section["x1"] = max(end for start, end in section["rows"].values())
+        section["rows"] = {row: (start, section["x1"]) for row, (start, end) in section["rows"].items()}
+    slot = section["vss_slot"] = section["rows"]["below"][1] + 2.0
+    for row in ("above", "below"):
+        if "vss" in section[row + "_nets"] and (row == "below" or "vss" in section["joined"]):
+            old = spans.get((row, "vss"), (slot, slot + STUB))
+            spans[(row, "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
+
+    for row in ("above", "below"):
+        ends, index = [], {}
+        for net in sorted(section[row + "_nets"], key=lambda n: spans.get((row, n), (0.0, 0.0))):
+            x0, x1 = spans.get((row, net), (0.0, 0.0))
+            k = next((k for k, end in enumerate(ends) if end + TM2_SPACE + 0.5 <= x0), len(ends))
+            if k == len(ends):
+                ends.append(0.0)
+            ends[k] = x1
+            index[net] = k
+        section[row + "_track"] = index
+        section[row + "_tracks"] = ends
 
 
 def draw_core(draw, netlist):

@@ -1,4 +1,5 @@
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -121,3 +122,98 @@ def test_extraction_without_the_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(extract, "KLVS", str(tmp_path / "nothing"))
     with pytest.raises(extract.CannotRun):
         extract.klayout_devices(str(tmp_path / "x.gds"), str(tmp_path))
+
+
+# Floorplan helpers
+
+def box(left=0.0):
+    return SimpleNamespace(left=left)
+
+
+def floor_section(above, below, joined=()):
+    """A section whose devices are given as {name: [(net, x0, x1)]} for each row, each cell placed at 0."""
+    section = {"name": "xa", "in": "rfa", "out": "rfb", "path_nets": {"rfa", "rfb"}, "joined": list(joined)}
+    cells = {}
+    for row, devices in (("above", above), ("below", below)):
+        section[row] = [(name, "rppd", {}, [net for net, _, _ in columns]) for name, columns in devices.items()]
+        section[row + "_nets"] = sorted({net for columns in devices.values() for net, _, _ in columns})
+        for name, columns in devices.items():
+            cells[name] = ({}, [(net, (x0, x1, 0.0)) for net, x0, x1 in columns], [], box(), 0.0, row == "above")
+    ends = [x1 for columns in list(above.values()) + list(below.values()) for _, _, x1 in columns]
+    section["rows"] = {"above": (0.0, max(ends)), "below": (0.0, max(ends))}
+    section["x0"], section["x1"] = 0.0, max(ends)
+    return section, cells
+
+
+def test_second_column_as_wide_as_the_first_or_its_share():
+    a, b = core.columns(0.0, 12.0, wide=True)
+    assert a == (0.0, 12.0) and b == pytest.approx((13.64, 25.64))
+    a, b = core.columns(0.0, 12.0, wide=True, share=1 / 3)
+    assert b == pytest.approx((13.64, 17.64))
+    # never under one via's column
+    a, b = core.columns(0.0, 3.0, wide=True, share=1 / 3)
+    assert b[1] - b[0] == pytest.approx(core.STUB)
+
+
+def test_tracks_shared_by_nets_that_do_not_overlap():
+    below = {"x1": [("p", 0.0, 2.4)], "x2": [("p", 7.6, 10.0), ("r", 5.0, 7.4)],
+             "x3": [("q", 20.0, 22.4), ("q", 27.6, 30.0)], "x4": [("r", 22.6, 25.0)]}
+    section, cells = floor_section({}, below)
+    core.pack_tracks(section, cells)
+    # p (0..10) first, r (5..25) overlaps it, q (20..30) starts 10 um after p ends
+    assert section["below_track"] == {"p": 0, "r": 1, "q": 0}
+    assert section["below_tracks"] == [30.0, 25.0]
+
+
+def test_tracks_apart_when_nets_are_closer_than_the_space():
+    below = {"x1": [("p", 0.0, 2.4)], "x2": [("q", 4.0, 6.4)]}
+    section, cells = floor_section({}, below)
+    core.pack_tracks(section, cells)
+    # 1.6 um apart: under TM2.b and its margin, so two tracks
+    assert section["below_track"] == {"p": 0, "q": 1}
+
+
+def test_join_clear_of_every_column_and_both_spans_reach_it():
+    above = {"x1": [("c", 0.0, 2.4)], "x2": [("c", 40.0, 42.4)]}
+    below = {"x3": [("c", 10.0, 12.4)], "x4": [("d", 18.0, 20.4)]}
+    section, cells = floor_section(above, below, joined=["c"])
+    core.pack_tracks(section, cells)
+    x = section["join_x"]["c"]
+    for p0, p1 in ((0.0, 2.4), (40.0, 42.4), (10.0, 12.4), (18.0, 20.4)):
+        assert x + core.STUB + core.TM1_SPACE <= p0 or x >= p1 + core.TM1_SPACE
+    # the overlap (10..12.4) is taken; the nearest free place on the 0.25 um search grid is below it,
+    # at most 10 - 2.4 - 1.64 = 5.96
+    assert x == pytest.approx(5.75)
+    assert section["rows"]["below"][1] == pytest.approx(42.4)
+
+
+def test_join_with_no_place_fails():
+    # columns 2.4 um wide at a 4 um pitch along the whole section and past its end
+    below = {f"x{k}": [("c", 4.0 * k, 4.0 * k + 2.4)] for k in range(12)}
+    above = {"y": [("c", 0.0, 2.4)]}
+    section, cells = floor_section(above, below, joined=["c"])
+    section["rows"] = {"above": (0.0, 10.0), "below": (0.0, 10.0)}
+    section["x1"] = 10.0
+    with pytest.raises(RuntimeError):
+        core.pack_tracks(section, cells)
+
+
+@pytest.mark.parametrize("upper_x, best", [(50.0, 50.0), (20.0, 20.0)])
+def test_lower_row_moves_under_the_upper_columns_of_its_joined_net(upper_x, best):
+    above = {"a1": [("c", upper_x, upper_x + 2.4)], "a2": [("e", 80.0, 82.4)]}
+    below = {"b1": [("c", 0.0, 2.4)], "b2": [("f", 10.0, 12.4)]}
+    section, cells = floor_section(above, below, joined=["c"])
+    row, offset = core.shift_row(section, cells, {"above": 82.4, "below": 12.4})
+    assert (row, offset) == ("below", best)
+    assert cells["b1"][4] == pytest.approx(best) and cells["a1"][4] == 0.0
+
+
+def test_parallel_units_their_own_block_the_rest_one_block():
+    unit = {"w": 2e-6, "l": 1.79e-6}
+    devices = [(f"xa/xr2_{k}", "rppd", unit, ["c", "m", "vss"]) for k in range(4)]
+    devices += [("xa/xrl0_0", "rppd", unit, ["c", "t1", "vss"]), ("xa/xrl0_1", "rppd", unit, ["t1", "l0", "vss"]),
+                ("xa/xrl1_0", "rppd", unit, ["c", "l1", "vss"])]
+    order = core.row_order(devices)
+    assert [(name, model) for name, model, _, _ in order] == [("xa/xr2_0_block", "units"),
+                                                              ("xa/xrl0_0_block", "units")]
+    assert len(order[0][2]["members"]) == 4 and len(order[1][2]["members"]) == 3
