@@ -74,12 +74,15 @@ make table
 make test
 ```
 
-`make signoff` runs the whole sign-off, `make trim-sweep` runs the trim sweep of the design notes, and
-`make pending` prints the open items. CI runs `.ci/run`, which calls `make test` and then `signoff run` on every
-configuration in signoff/.
+`make signoff` runs the whole sign-off of the macro, `make trim-sweep` the trim sweep of the design notes, and
+`make pending` prints the open items. `make layout` draws the core and makes our own extracted netlist of it,
+`make klvs` compares the drawing with the schematic in the kit's KLayout LVS deck, and `make rules` measures the
+LU.b and wide-metal spacing rules on it. `make crossings` and `make mismatch` run the records outside CI and
+write them into doc/design.md. CI runs `.ci/run`, which calls `make test`, `make layout` and `make rules`, and
+then `signoff run` on every configuration in signoff/.
 
-The project needs `signoff`, the team's sign-off command, on the PATH, with ngspice 45 and the IHP SG13G2 kit in
-$PDK_ROOT. signoff judges what the project builds: only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the team's sign-off command, on the PATH, with ngspice 45, KLayout, Magic and the
+IHP SG13G2 kit in $PDK_ROOT, and $PYTHON_EXE naming the Python that has the klayout module for the kit's scripts. signoff judges what the project builds: only a run whose last line is SIGNOFF PASS is signed off.
 While parts of the specification are not built, the run ends SIGNOFF OPEN and signoff/pending lists every open
 item with its reason.
 
@@ -106,7 +109,8 @@ The benches took about 24 minutes of run time in that run and the planted fault 
 
 | folder | contents |
 |---|---|
-| spice/ | hand-written subcircuits, one block a file |
+| spice/ | subcircuits, one block a file: hand-written, except rietra_a4 and rietra_a8, which spice/units.py types out |
+| layout/ | the layout script of the core, our own extraction, the rule measurements and the LVS deck addition |
 | benches/ | ngspice decks of the transient benches |
 | rietra/ | Python: Touchstone reader, trim procedure, command benches and post scripts |
 | tests/ | pytest tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
