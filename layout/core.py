@@ -518,8 +518,8 @@ LEAVES = ("rietra_sw", "rppd", "cap_cmim")
 ESTIMATES = ("cparasitic", "rparasitic")
 TRACK, TRACK_PITCH = 2.0, 4.0          # TopMetal2 at its minimum width and space (TM2.a, TM2.b): one TopVia2 fits
 PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
-SPINE_CLEAR = 4.0                       # between the two channels, for their joins
 TM2_SPACE = 2.0                         # TM2.b
+SPINE_CLEAR = TM2_SPACE                 # between the two channels
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
 INNER_COLUMN = STUB                     # widest column off the path
 CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
@@ -846,8 +846,9 @@ def draw_core(draw, netlist):
 
     # the lower row's channel, the upper row's channel, then the path row under the edge of the upper row, whose
     # series devices reach it with short columns; one section's output track runs on as the next one's input.
-    # The upper row reaches 1 um over the path row: deeper, the path's TopVia2 rows meet other landings.
-    channel = 2.0
+    # The upper row reaches 1 um over the path row: deeper, the path's TopVia2 rows meet other landings. The
+    # lower channel starts 1 um above the lower row: at its edge, a column meets a landing closer than TM1.b.
+    channel = 1.0
     lower = max(len(section["below_tracks"]) for section in sections)
     upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
     upper_count = max(len(section["above_tracks"]) for section in sections)
