@@ -510,8 +510,10 @@ def parallel_block(draw, name, units, inside):
 # Sections stand side by side in path order. In each, the devices that touch the section's input or output stand
 # in an upper row, upside down, and the others in a lower row. Between the rows run, from the bottom, a channel of
 # TopMetal2 tracks for the lower row's nets, one for the upper row's nets, and the path row, which carries each
-# section's input and output and runs on from one section to the next. TopMetal1 columns reach the tracks from the
-# devices. Control lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached
+# section's input and output and runs on from one section to the next. Each row runs on from the same row of the
+# section before, so the path is as long as the upper rows. TopMetal1 columns reach the tracks from the devices;
+# nets whose spans do not overlap share a track, and a net of both rows joins its two tracks with one column
+# clear of all others. Control lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached
 # by Metal3 drops, and leave on Metal3 pins at the bottom edge.
 
 LEAVES = ("rietra_sw", "rppd", "cap_cmim")
@@ -784,8 +786,8 @@ def draw_core(draw, netlist):
                                 for net in d[3][:2]}
         section["below"] = row_order(shunt)
 
-    # nets of each row: a net that both rows reach gets a track in both channels, joined in the gap after
-    # the section; VSS always has a lower track, which goes down to the VSS control track there
+    # nets of each row: a net that both rows reach gets a track in both channels, joined where pack_tracks
+    # finds room; VSS always has a lower track, which goes down to the VSS control track after the lower row
     for section in sections:
         ends = (section["in"], section["out"])
         for row in ("above", "below"):
@@ -796,12 +798,6 @@ def draw_core(draw, netlist):
                         section[row + "_nets"].append(net)
         if "vss" in section["above_nets"] and "vss" not in section["below_nets"]:
             section["below_nets"].append("vss")
-        # the nets with the most columns on the tracks nearest their row, VSS farthest
-        def reach(net, row):
-            count = sum(net in (d[3] if d[1] == "units" else d[3][:2]) for d in section[row])
-            return (net != "vss", count)
-        section["below_nets"].sort(key=lambda net: reach(net, "below"), reverse=True)
-        section["above_nets"].sort(key=lambda net: reach(net, "above"))
         section["joined"] = [net for net in section["above_nets"] if net in section["below_nets"]]
         # the gap holds the VSS link; the other joins stand inside the section
         slots = 1 if "vss" in section["below_nets"] else 0
