@@ -155,3 +155,50 @@ on-resistance rises with the swing, so the shunt arm weakens. A shunt stack of 8
 it to -0.005 dB, but puts about 28 fF more on the path, worth 0.3 dB of return loss, which has less margin to its
 limit. The reference states also compress by 0.01 to 0.024 dB each at slow, which a wider bypass would cut at the
 same cost. We kept the present sizes; the budget stays missed at slow, slow_cold and crossed.
+
+## The drawn core misses return loss
+
+The drawn and extracted core gives 6.2 to 6.8 dB of return loss in its first floorplan and 7.86 to 8.01 dB in
+the present one, against the 10 dB limit (core_match in signoff run signoff/rietra_core.toml, extracted view);
+the schematic gives 11.2 dB at typ. The worst state is always code 0, at both ports. Capacitance to ground on the
+RF nodes is what costs it: removing it from the extracted netlist restores 11.2 dB, removing the couplings
+changes nothing. Attempts, each recorded with its run:
+
+1. First floorplan, sections in a row with long channels: 6.43 dB at typ, 5.1 pF of wiring, 285 fF to ground on
+   the path nets and 939 fF on the sections' inner nodes.
+2. Twelve compaction steps (shared tracks, joins inside the sections, rows running on, each parallel resistor its
+   own block): 7.93 dB at typ, 3.6 pF of wiring, 206 and 466 fF, core 785 x 259 um, every step DRC-clean and
+   matched by make klvs.
+3. The device cells alone, with every wire between them removed and each landing labelled (a scratch run of our
+   own extraction, not committed): 416 fF to ground and 8.95 dB at typ. No floorplan of the present cells reaches
+   10 dB. The largest single cells are the tees' wide R1 resistors: A0.5's 72 um rppd carries 23 fF to ground at
+   each end. R1 in rsil would be 20 times narrower, but in section runs it spread the tees' steps over 0.13 to
+   0.53 dB across seven corners, against 0.009 to 0.019 dB in rppd, so it was not taken.
+
+The limit is out of reach for these cells; it needs less capacitance in the cells or a circuit that absorbs it.
+The row stays in signoff/pending with its best figure, and the macro's rows stay on the schematic.
+
+## The drawn path has more resistance than its estimate
+
+The layout script prints 6.82 ohm for the reference state's path (make layout, present floorplan), against the
+2 ohm that rietra_dcblk carries for it. Five ohm of it is the via stacks and finger metal into the six bypass
+switches, 0.84 ohm each with every strap filled with vias at the densest pitch the rules allow, using the kit's
+Magic values of 9 ohm for one Via1 to Via4. That is the floor for 5 um fingers. With 6.82 ohm in the DC blocks
+the schematic loses 3.08 dB at typ, 3.72 dB at slow and 3.80 dB at crossed (sparams in a scratch copy), above
+the 3.6 dB budget and within the 4.5 dB limit. We kept the 2 ohm estimate in rietra_dcblk, so that the
+requirement stays visible, and the miss stands here.
+
+## Layout script faults met while drawing
+
+The first drawings failed DRC or LVS on these, each found by the check named and fixed in layout/core.py.
+
+| fault | found by | fix |
+|---|---|---|
+| via arrays snapped via by via left one gap of 0.215 um | DRC | the array's corner is snapped once |
+| isolbox sides off the 5 nm grid from w/ng | DRC | each side rounded to 10 nm |
+| no room for a TopVia1 row over 3.87 um fingers | DRC | Metal5 and the landing run past the device |
+| TopMetal1 columns over 30 um wide | DRC (Slt.c) | split into pieces |
+| finger widths off the 10 nm grid | make klvs (sizes compared exactly) | every w/ng on the grid in spice/ |
+| A4's series units drawn one by one, taken for the bypass | per-net capacitance | a single-switch bypass keeps its own name |
+| a join outside its packed span shorted xa8_b to xa8_rep_2 | make klvs | joins placed before packing, clear of every column |
+| the kit's run_lvs.py says "Status PASS" after KLayout crashed | make klvs | the target looks for "Netlists match" instead |
