@@ -151,6 +151,7 @@ the plan read the specification and the revised plan. Each finding below is cove
      - rietra_dcblk carries 71 fF of bottom plate and 2 ohm of path metal; wider tee bypasses for less series
        resistance. The 15 dB budget is missed after three attempts, with the analysis in doc/failures.md.
      - sparams rl_in_db and rl_out_db at the five corners (10.58 to 11.45 dB); core_match on the drawn core
+       (7.86 to 8.01 dB, open in signoff/pending)
    * - R2.3
      - Relative phase 5.7 to 6.5 degrees against a 4 degree budget.
      - medium
@@ -185,14 +186,16 @@ the plan read the specification and the revised plan. Each finding below is cove
      - Insertion loss judged on a capacitance-only extraction misses 2 to 4 ohm of path metal.
      - medium
      - rietra_dcblk carries 2 ohm of path metal; the layout script prints the drawn path's resistance.
-     - sparams il_ref_db (2.46 to 3.35 dB at the five corners); ``make layout`` prints path_ohm
+     - sparams il_ref_db (2.46 to 3.35 dB at the five corners); ``make layout`` prints path_ohm, 6.82 ohm on the
+       present floorplan, above the estimate (doc/failures.md)
    * - R2.9
      - The return-loss budget left out the DC blocks and the reference states' series resistance.
      - medium
      - The budget is split, and the extracted core must keep its isolbox devices. The split still adds in
        phase to 12.4 dB (doc/failures.md); the reference states are not matched pads, because that costs about
        0.7 dB of loss for 0.4 dB of return loss.
-     - sparams rl_in_db and rl_out_db; core_match on the drawn core
+     - sparams rl_in_db and rl_out_db; core_match on the drawn core, whose extracted netlist keeps all 30
+       isolbox devices
    * - R2.10
      - A 120 ns dwell leaves one beat of the two tones after settling.
      - medium
