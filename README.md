@@ -109,7 +109,7 @@ The benches took about 24 minutes of run time in that run and the planted fault 
 
 | folder | contents |
 |---|---|
-| spice/ | subcircuits, one block a file: hand-written, except rietra_a4 and rietra_a8, which spice/units.py types out |
+| spice/ | subcircuits, one block a file; spice/units.py types out rietra_a4 and rietra_a8 from their unit counts |
 | layout/ | the layout script of the core, our own extraction, the rule measurements and the LVS deck addition |
 | benches/ | ngspice decks of the transient benches |
 | rietra/ | Python: Touchstone reader, trim procedure, command benches and post scripts |
