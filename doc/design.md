@@ -43,7 +43,8 @@ because the reflections of five electrically short sections add in phase.
 All resistors are rppd. The tees' R1 is one wide, short resistor (l = 0.5 um) and R2 one narrow one. Every
 resistor of A4 and A8, including R3 and the trim legs, is the same unit (w = 2 um, l = 1.79 um, 250 ohm),
 repeated in series or parallel, so the drawn core can place them common-centroid. spice/units.py types out
-rietra_a4.spice and rietra_a8.spice from the unit counts and device widths; the tees carry the sizes that the section searches below gave, rounded to the 10 nm finger grid.
+rietra_a4.spice and rietra_a8.spice from the unit counts and device widths. The tees carry the sizes that the
+section searches below gave, rounded to the 10 nm finger grid.
 
 A8's bypass is a stack of two devices with 20 kohm drain-source resistors, because with a +10 dBm blocker the
 off bypass holds about 0.6 V. The replicas of A4 and A8 are stacks of two and three devices of the same total
