@@ -143,25 +143,25 @@ the plan read the specification and the revised plan. Each finding below is cove
      - high
      - Balanced tees: transistor shares of both arms set so that each step's derivatives to log on-resistance
        and log sheet resistance are near zero (doc/design.md, Balanced arms); the crossed corner joins the lock.
-     - sparams tee_error_db at the five corners (0.004 to 0.043 dB); ``make crossings`` for the other two;
+     - sparams tee_error_db at the five corners (0.004 to 0.042 dB, CI run); ``make crossings`` for the other two;
        ``python3 -m rietra.balance`` for the derivatives
    * - R2.2
      - Return loss 12.3 to 12.8 dB against a 15 dB budget, and the DC blocks carried no bottom plate.
      - high
      - rietra_dcblk carries 71 fF of bottom plate and 2 ohm of path metal; wider tee bypasses for less series
        resistance. The 15 dB budget is missed after three attempts, with the analysis in doc/failures.md.
-     - sparams rl_in_db and rl_out_db at the five corners (10.58 to 11.45 dB); core_match on the drawn core
+     - sparams rl_in_db and rl_out_db at the five corners (10.58 to 11.44 dB, CI run); core_match on the drawn core
        (7.86 to 8.01 dB, open in signoff/pending)
    * - R2.3
      - Relative phase 5.7 to 6.5 degrees against a 4 degree budget.
      - medium
      - Phase capacitors re-tuned in the bridged tees and added across the tees' shunt resistors.
-     - sparams phase_error_deg at the five corners (1.22 to 2.51 degrees)
+     - sparams phase_error_deg at the five corners (1.10 to 2.41 degrees, CI run)
    * - R2.4
      - No bench measured the main figure while a transmitter drives the input.
      - medium
      - The walk carries a -10 dBm carrier at 2.45 GHz and a +10 dBm blocker at 2.40 GHz.
-     - walk at every corner (0.075 to 0.218 dB, doc/design.md, Blocker)
+     - walk at every corner (0.089 to 0.218 dB in the CI run, doc/design.md, Blocker)
    * - R2.5
      - Every switch sits in an isolbox, which Magic's IHP extraction may not know.
      - medium
@@ -186,7 +186,7 @@ the plan read the specification and the revised plan. Each finding below is cove
      - Insertion loss judged on a capacitance-only extraction misses 2 to 4 ohm of path metal.
      - medium
      - rietra_dcblk carries 2 ohm of path metal; the layout script prints the drawn path's resistance.
-     - sparams il_ref_db (2.46 to 3.35 dB at the five corners); ``make layout`` prints path_ohm, 6.82 ohm on the
+     - sparams il_ref_db (2.46 to 3.34 dB at the five corners, CI run); ``make layout`` prints path_ohm, 6.82 ohm on the
        present floorplan, above the estimate (doc/failures.md)
    * - R2.9
      - The return-loss budget left out the DC blocks and the reference states' series resistance.

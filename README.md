@@ -24,36 +24,47 @@ steps hold after the trim. doc/design.md explains the design.
 
 ## Results
 
-Figures from the CI run of 24 December 2026 (.ci/run in a fresh clone, signoff 1.6c), schematic view. Every figure is the worst over 2.4 to 2.5 GHz where the row says so; rows at
-typical only leave the other corners blank.
+Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit 1e98370,
+signoff 1.6c), schematic view: the macro's rows simulate the schematic of rietra_core, because the drawn core
+does not meet its return-loss row yet (below). Every figure is the worst over 2.4 to 2.5 GHz where the row says
+so; rows at typical only leave the other corners blank.
 
-| row | limit | typ | slow | fast | slow_cold | status |
-|---|---|---:|---:|---:|---:|---|
-| accuracy after trim, dB | at most 0.5 | 0.040 | 0.072 | 0.059 | 0.043 | met |
-| accuracy before trim (mid-scale codes), dB | stretch, no limit | 0.040 | 0.070 | 0.151 | 0.068 | printed |
-| accuracy, ten mismatch samples, dB | at most 0.5 | 0.028 to 0.054 | | | | met |
-| 4 and 8 dB states after trim, dB | at most 0.5 | 0.012 | 0.042 | 0.017 | 0.022 | met |
-| codes 1 to 7, the tees alone, dB (project row) | at most 0.08 | 0.012 | 0.035 | 0.052 | 0.031 | met |
-| reference insertion loss, dB | at most 4.5 | 2.01 | 2.41 | 1.86 | 2.13 | met |
-| input return loss, all states, dB | at least 10 | 12.68 | 12.43 | 12.72 | 12.76 | met |
-| output return loss, all states, dB | at least 10 | 12.51 | 12.26 | 12.57 | 12.59 | met |
-| phase against the reference state, deg | at most 8 | 5.96 | 5.94 | 6.10 | 5.71 | met |
-| input P1dB, reference state, dBm | at least 0 (stretch 4) | above 15 | above 15 | above 15 | above 15 | met |
-| two-tone IIP3, dBm | stretch, at least 10 | 37.97 | | | | met |
-| settling to 0.1 dB, code 0 to 31, ns | at most 200 | 13.27 | 16.53 | 10.82 | 16.53 | met |
-| static supply current, uA | at most 1 | 0.054 | | | | met |
-| whole-macro walk at typical (function_tt), dB | at most 0.5 | 0.022 | | | | met |
-| whole-macro walk at every corner, dB | at most 0.5 | 0.022 | 0.063 | 0.044 | 0.025 | met |
-| Verilog-A model against the extracted core | at most 0.3 dB | | | | | open: not built |
-| control logic bench, reset, setup, hold, route | 0 failures, slack 0 | | | | | open: not built |
+| row | limit | typ | slow | fast | slow_cold | crossed | status |
+|---|---|---:|---:|---:|---:|---:|---|
+| accuracy after trim, dB | at most 0.5 | 0.130 | 0.080 | 0.155 | 0.150 | 0.103 | met |
+| accuracy before trim (mid-scale codes), dB | stretch, no limit | 0.130 | 0.052 | 0.214 | 0.119 | 0.132 | printed |
+| accuracy, ten mismatch samples, dB | at most 0.5 | 0.103 to 0.135 | | | | | met |
+| 4 and 8 dB states after trim, dB | at most 0.5 | 0.009 | 0.045 | 0.051 | 0.028 | 0.099 | met |
+| codes 1 to 7, the tees alone, dB (project row) | at most 0.08 | 0.004 | 0.009 | 0.042 | 0.011 | 0.021 | met |
+| reference insertion loss, dB | at most 4.5 | 2.71 | 3.27 | 2.46 | 2.84 | 3.34 | met |
+| input return loss, all states, dB | at least 10 | 11.17 | 10.59 | 11.44 | 11.05 | 10.81 | met |
+| output return loss, all states, dB | at least 10 | 11.18 | 10.58 | 11.44 | 11.03 | 10.83 | met |
+| phase against the reference state, deg | at most 8 | 1.75 | 1.17 | 2.41 | 1.10 | 2.31 | met |
+| input P1dB, reference state, dBm | at least 0 (stretch 4) | above 15 | above 15 | above 15 | above 15 | above 15 | met |
+| two-tone IIP3, dBm | stretch, at least 10 | 37.5 |  |  |  |  | met |
+| settling to 0.1 dB, code 0 to 31, ns | at most 200 | 10.41 | 13.27 | 8.37 | 13.27 | 11.63 | met |
+| static supply current, uA | at most 1 | 0.061 |  |  |  |  | met |
+| whole-macro walk with a +10 dBm blocker, typical (function_tt), dB | at most 0.5 | 0.089 |  |  |  |  | met |
+| whole-macro walk with a +10 dBm blocker, every corner, dB | at most 0.5 | 0.089 | 0.181 | 0.105 | 0.203 | 0.218 | met |
+| Verilog-A model against the extracted core | at most 0.3 dB | | | | | | open: not built |
+| control logic bench, reset, setup, hold, route | 0 failures, slack 0 | | | | | | open: not built |
+
+The drawn core has its own configuration, signoff/rietra_core.toml, judged on our own extraction (the kit's
+KLayout deck for the devices, Magic for the wiring capacitance), because Magic's IHP technology has no isolbox:
+
+| check or row | limit | result, same CI run, extracted view | status |
+|---|---|---|---|
+| DRC | zero errors | clean | met |
+| LVS | match | signoff's lvs can't read the isolbox; the kit's KLayout deck (make klvs) matches | open |
+| return loss with the drawn core, all 32 states, dB | at least 10 | 7.86 to 8.01 at the five corners | open, missed |
+| layout fault, A8 bridge resistor one unit short | caught | caught by make klvs; the lvs entry can't show | open |
 
 The p1db bench brackets the level between -10 and +15 dBm and prints +15 dBm when the top of the bracket has not
-reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.32 dB at
-typ, 0.62 dB at slow, 0.21 dB at fast and 0.35 dB at slow_cold (compression_top_db of the p1db bench, same run). Above about +16 dBm the kit's isolbox diodes stop ngspice with 'timestep too small', so
-the true compression point is not measured. The trim codes that the runs chose are 4 and 4 at typ, 5 and 4 at
-slow and slow_cold, and 3 and 3 at fast.
-
-No row is judged on an extracted layout yet: the core is not drawn. signoff/pending lists every open item.
+reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.41 dB at
+typ, 0.76 dB at slow, 0.26 dB at fast, 0.53 dB at slow_cold and 0.79 dB at crossed (compression_top_db of the p1db
+bench, same run). Above about +16 dBm the kit's isolbox diodes stop ngspice with 'timestep too small', so the true
+compression point is not measured. The trim codes that the runs chose are 4 and 4 at typ, 4 and 5 at slow and
+slow_cold, 5 and 2 at fast and 6 and 2 at crossed. signoff/pending lists every open item with its reason.
 
 ## Ports
 
@@ -88,22 +99,22 @@ item with its reason.
 
 ## Benches
 
-Times are ngspice's elapsed time of one run on one thread, from the logs of the CI run of 24 December 2026
-(.ci/run in a fresh clone, signoff 1.6c), with up to eight runs sharing the machine; for sparams they are taken
-from the run folder's time stamps. Each bench has a minutes limit in signoff/rietra.toml.
+Times are each run's wall time on one thread, taken from the time stamps of its run folder in the CI run of
+25 December 2026, with up to eight runs sharing the machine. Each bench has a minutes limit in signoff/rietra.toml.
 
 | bench | kind | corners and samples | time of one run | runs in CI | minutes limit |
 |---|---|---|---:|---:|---:|
-| sparams | command (rietra.sparams), trim and 32 states in one session | four corners, ten mismatch samples at typ | 9 to 14 s | 14 | 10 |
-| walk | command (rietra.walk), trim and one transient of the macro | four corners | 161 to 185 s | 4, and 1 more for the fault | 8 |
-| p1db | deck, bisection of the input level | four corners | 23 to 30 s | 4 | 10 |
-| iip3 | deck and post script | typ | 116 s | 1 | 6 |
-| settle | deck and post script | four corners | 88 to 92 s | 4 | 6 |
-| idd | deck | typ | 12 s | 1 | 2 |
+| sparams | command (rietra.sparams), trim and 32 states in one session | five corners, ten mismatch samples at typ | 22 to 23 s | 15 | 10 |
+| walk | command (rietra.walk), trim and one transient of the macro under a blocker | five corners | 224 to 237 s | 5, and 1 more for the fault | 8 |
+| p1db | deck, bisection of the input level | five corners | 20 to 21 s | 5 | 10 |
+| iip3 | deck and post script | typ | 93 s | 1 | 6 |
+| settle | deck and post script | five corners | 68 to 74 s | 5 | 6 |
+| idd | deck | typ | 8 s | 1 | 2 |
+| core_match | deck, return loss with the drawn core (signoff/rietra_core.toml) | five corners | under 12 s | 5 | 10 |
 | trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
 
-The benches took about 24 minutes of run time in that run and the planted fault another 3, against the plan's
-50 CPU-minutes. The sign-off took 7.3 minutes of wall time (spec 274 s, faults 165 s).
+The whole of .ci/run, with the Debian packages, the tests, the drawn core, the rule checks and both sign-offs,
+took 650 s of wall time on 8 cores. In the macro's sign-off the rows took 343 s and the planted fault 218 s.
 
 ## Files
 

@@ -125,28 +125,27 @@ samples are listed with those runs.
 
 ## Accuracy, residue and drift
 
-The figures below come from the sparams bench at the five corners (`signoff sim signoff/rietra.toml sparams
---corner typ,slow,fast,slow_cold,crossed --samples 0`, run on 25 December 2026 on the present netlist),
-schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
+The figures below come from the sparams bench at the five corners in the CI run of 25 December 2026 (.ci/run in
+a fresh clone, commit 1e98370), schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
 residue), then moves the same session to the corner's supply and temperature (the error after trim). Drift is
 the difference of the two, state by state. Figures are the largest magnitude over the 32 states and 2.4 to
 2.5 GHz, in dB, with the sign of the worst value.
 
 | corner | T4, T8 | error after trim | residue at the trim point | drift | codes 1 to 7 (tees) | 4 and 8 dB states | before trim |
 |---|---|---:|---:|---:|---:|---:|---:|
-| typ | 4, 5 | 0.120 | +0.120 | -0.000 | +0.004 | 0.009 | 0.087 |
-| slow | 4, 6 | 0.063 | +0.111 | -0.062 | -0.009 | 0.045 | 0.056 |
-| fast | 5, 3 | 0.153 | +0.125 | +0.067 | +0.042 | 0.051 | 0.173 |
-| slow_cold | 4, 6 | 0.136 | +0.111 | +0.041 | +0.011 | 0.012 | 0.073 |
-| crossed | 6, 3 | 0.102 | +0.136 | -0.135 | +0.021 | 0.099 | 0.132 |
+| typ | 4, 4 | 0.130 | +0.130 | +0.000 | +0.004 | 0.009 | 0.130 |
+| slow | 4, 5 | 0.080 | +0.121 | -0.062 | -0.009 | 0.045 | 0.052 |
+| fast | 5, 2 | 0.155 | +0.132 | +0.067 | +0.042 | 0.051 | 0.214 |
+| slow_cold | 4, 5 | 0.150 | +0.121 | +0.044 | +0.011 | 0.028 | 0.119 |
+| crossed | 6, 2 | 0.103 | +0.144 | -0.129 | +0.021 | 0.099 | 0.132 |
 
 The budget splits 0.40 dB into trim residue 0.10, tees 0.08, drift 0.10, interaction 0.05, band slope 0.03
-and mismatch 0.04. The tees stay within 0.043 dB at every corner, and drift within 0.135 dB, its worst at
+and mismatch 0.04. The tees stay within 0.042 dB at every corner, and drift within 0.129 dB, its worst at
 crossed, where A4 and A8 both lose step when hot (section drift above). The residue at the trim point is
 mostly interaction, not trim: the 4 and 8 dB states are within 0.10 dB after trim at every corner, but code 31
-comes out 0.09 to 0.17 dB deep before trim at typ and fast, because the sections' attenuation states are not
+comes out 0.13 to 0.21 dB deep before trim at typ and fast, because the sections' attenuation states are not
 perfect matches and their reflections add. The trim, which by the specification sees only the 4 and 8 dB
-states, does not take that out. The largest error after trim is 0.153 dB (fast, code 31).
+states, does not take that out. The largest error after trim is 0.155 dB (fast).
 
 ## Loss, return loss and phase
 
@@ -155,11 +154,11 @@ against the reference state at 2.45 GHz.
 
 | corner | reference loss, dB | input return loss, dB | output return loss, dB | phase, deg |
 |---|---:|---:|---:|---:|
-| typ | 2.71 | 11.17 | 11.18 | 1.86 |
-| slow | 3.27 | 10.59 | 10.58 | 1.28 |
-| fast | 2.46 | 11.44 | 11.45 | 2.51 |
-| slow_cold | 2.84 | 11.04 | 11.02 | 1.22 |
-| crossed | 3.35 | 10.81 | 10.83 | 2.42 |
+| typ | 2.71 | 11.17 | 11.18 | 1.75 |
+| slow | 3.27 | 10.59 | 10.58 | 1.17 |
+| fast | 2.46 | 11.44 | 11.44 | 2.41 |
+| slow_cold | 2.84 | 11.05 | 11.03 | 1.10 |
+| crossed | 3.34 | 10.81 | 10.83 | 2.31 |
 
 Loss meets its budget (2.8 dB typical, 3.6 dB worst) at every corner, with 2 ohm of path metal counted in the
 DC blocks. Phase is within its 4 degree budget at every corner after the tees' phase capacitors (it was 4.3
@@ -175,21 +174,20 @@ adopted, because they remove only the real part, at about 0.7 dB of loss for 0.4
 The walk bench trims, then runs one transient of the whole macro through codes 0, 1, 2, 4, 8, 16, 15 and 31,
 with the wanted carrier at 2.45 GHz and -10 dBm and a +10 dBm blocker at 2.40 GHz on the same input. The step
 error is the wanted carrier's, over five whole beats (100 ns) from 20 ns after each code change. Figures come
-from `signoff sim signoff/rietra.toml walk --corner CORNER --samples 0`, run on 25 December 2026 on the present
-netlist, schematic view.
+from the same CI run, schematic view.
 
 | corner | T4, T8 | step error, dB | worst code | reference loss of the carrier, dB | the same without blocker (sparams), dB |
 |---|---|---:|---:|---:|---:|
-| typ | 4, 5 | +0.075 | 31 | 2.81 | 2.71 |
-| slow | 4, 6 | -0.182 | 15 | 3.45 | 3.27 |
-| fast | 5, 3 | +0.101 | 31 | 2.53 | 2.46 |
-| slow_cold | 4, 6 | +0.181 | 31 | 2.94 | 2.84 |
-| crossed | 6, 3 | -0.218 | 15 | 3.53 | 3.35 |
+| typ | 4, 4 | +0.089 | 31 | 2.81 | 2.71 |
+| slow | 4, 5 | -0.181 | 15 | 3.45 | 3.27 |
+| fast | 5, 2 | +0.105 | 31 | 2.53 | 2.46 |
+| slow_cold | 4, 5 | +0.203 | 31 | 2.94 | 2.84 |
+| crossed | 6, 2 | -0.218 | 15 | 3.53 | 3.34 |
 
 The blocker costs the reference state 0.10 to 0.19 dB of carrier loss, spread over the five sections (each
 section's reference state compresses by 0.01 to 0.024 dB at +10 dBm when slow, in single-tone section runs),
 and at slow and crossed the steps come out short by about as much. At slow_cold code 31 comes out deep, as it
-does without the blocker (0.136 dB after trim in the sparams run). The error meets the specification's 0.5 dB
+does without the blocker (0.150 dB after trim in the sparams run). The error meets the specification's 0.5 dB
 everywhere but misses the 0.15 dB budget at slow, slow_cold and crossed (doc/failures.md).
 
 A4's bypass stays a single device. At ff, 1.08 V and 105 C (`make crossings`) the walk misses the budget there

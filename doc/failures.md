@@ -140,9 +140,9 @@ and 0 um on TopMetal2 (make rules), all within the rules.
 
 ## Step error under the blocker above its budget
 
-The plan budgets 0.15 dB of step error with a +10 dBm blocker. The walk gives 0.075 dB at typ, 0.101 dB at fast,
-and 0.182, 0.181 and 0.218 dB at slow, slow_cold and crossed (walk at each corner, schematic), within the
-specification's 0.5 dB. Three attempts are recorded.
+The plan budgets 0.15 dB of step error with a +10 dBm blocker. The walk gives 0.089 dB at typ, 0.105 dB at fast,
+and 0.181, 0.203 and 0.218 dB at slow, slow_cold and crossed (walk in the CI run of 25 December 2026,
+schematic), within the specification's 0.5 dB. Three attempts are recorded.
 
 1. Single replicas in A4 and A8: 0.60 dB at typ, A8's attenuation state compressing (entry above).
 2. Replicas as stacks of two (A4) and three (A8): the figures above.
