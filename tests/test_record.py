@@ -103,17 +103,16 @@ def test_blocker_shift_needs_the_same_trim(tmp_path):
         crossings(crossings_folders(tmp_path, walk=WALK | {"t8": 2}))
 
 
-def test_blocker_shift_needs_every_sweep(tmp_path):
+@pytest.mark.parametrize("folder, path, message", [
+    ("sparams", "spec/sparams/hot/trimmed/c31.s2p", "c31"),
+    ("walk", "spec/walk/hot/command.log", "not found"),
+    ("sparams", "spec/values.csv", "values.csv: not found"),
+    ("sparams", "spec/sparams/cold/cells.spice", "without its netlist"),
+], ids=["sweep", "run log", "values table", "netlist"])
+def test_crossings_missing_file_fails(tmp_path, folder, path, message):
     folders = crossings_folders(tmp_path)
-    (folders["sparams"] / "spec" / "sparams" / "hot" / "trimmed" / "c31.s2p").unlink()
-    with pytest.raises(RecordError, match="c31"):
-        crossings(folders)
-
-
-def test_crossings_missing_run_fails(tmp_path):
-    folders = crossings_folders(tmp_path)
-    (folders["walk"] / "spec" / "walk" / "hot" / "command.log").unlink()
-    with pytest.raises(RecordError, match="not found"):
+    (folders[folder] / path).unlink()
+    with pytest.raises(RecordError, match=message):
         crossings(folders)
 
 
@@ -139,24 +138,10 @@ def test_views_must_agree(tmp_path):
         crossings(folders)
 
 
-def test_missing_values_table_fails(tmp_path):
-    folders = crossings_folders(tmp_path)
-    (folders["sparams"] / "spec" / "values.csv").unlink()
-    with pytest.raises(RecordError, match="values.csv: not found"):
-        crossings(folders)
-
-
 def test_circuit_changed_between_runs_fails(tmp_path):
     folders = crossings_folders(tmp_path)
     write_run(folders["walk"], "walk", "cold", WALK, netlist=NETLIST.replace("l=1.8u", "l=1.9u"))
     with pytest.raises(RecordError, match="test_pad differs"):
-        crossings(folders)
-
-
-def test_run_without_its_netlist_fails(tmp_path):
-    folders = crossings_folders(tmp_path)
-    (folders["sparams"] / "spec" / "sparams" / "cold" / "cells.spice").unlink()
-    with pytest.raises(RecordError, match="without its netlist"):
         crossings(folders)
 
 
