@@ -202,3 +202,14 @@ The first drawings failed DRC or LVS on these, each found by the check named and
 | A4's series units drawn one by one, taken for the bypass | per-net capacitance | a single-switch bypass keeps its own name |
 | a join outside its packed span shorted xa8_b to xa8_rep_2 | make klvs | joins placed before packing, clear of every column |
 | the kit's run_lvs.py says "Status PASS" after KLayout crashed | make klvs | the target looks for "Netlists match" instead |
+
+## Walk measurement faults
+
+Three faults of the blocker walk's measurement were met and fixed in rietra/walk.py and rietra/record.py, each
+with a test.
+
+| fault | seen in | fix |
+|---|---|---|
+| a joint fit of the carrier's envelope slope read a blocker harmonic 16 dB under the carrier as 0.028 dB of drift | synthetic two-tone test | drift compares the carrier's phasors in the window's first and last beat |
+| the code-0 slot still settled from the start of both tones and the path's bias, -0.042 dB of drift against the 0.05 dB allowed | walk at ff, 1.08 V, 105 C | a 60 ns lead before the first code change, -0.011 dB |
+| the walk and the sweep of one record came from different netlists while the circuit was being edited | make crossings | the record fails when the runs' subcircuits differ from each other or from spice/ |
