@@ -24,7 +24,7 @@ steps hold after the trim. doc/design.md explains the design.
 
 ## Results
 
-Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit 1e98370,
+Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit ccd5158,
 signoff 1.6c), schematic view: the macro's rows simulate the schematic of rietra_core, because the drawn core
 does not meet its return-loss row yet (below). Every figure is the worst over 2.4 to 2.5 GHz where the row says
 so; rows at typical only leave the other corners blank.
@@ -114,7 +114,7 @@ Times are each run's wall time on one thread, taken from the time stamps of its 
 | trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
 
 The whole of .ci/run, with the Debian packages, the tests, the drawn core, the rule checks and both sign-offs,
-took 650 s of wall time on 8 cores. In the macro's sign-off the rows took 343 s and the planted fault 218 s.
+took 648 s of wall time on 8 cores. In the macro's sign-off the rows took 343 s and the planted fault 218 s.
 
 ## Files
 

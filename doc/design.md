@@ -126,7 +126,7 @@ samples are listed with those runs.
 ## Accuracy, residue and drift
 
 The figures below come from the sparams bench at the five corners in the CI run of 25 December 2026 (.ci/run in
-a fresh clone, commit 1e98370), schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
+a fresh clone, commit ccd5158), schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
 residue), then moves the same session to the corner's supply and temperature (the error after trim). Drift is
 the difference of the two, state by state. Figures are the largest magnitude over the 32 states and 2.4 to
 2.5 GHz, in dB, with the sign of the worst value.
