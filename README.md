@@ -114,7 +114,7 @@ Times are each run's wall time on one thread, taken from the time stamps of its 
 | trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
 
 The whole of .ci/run, with the Debian packages, the tests, the drawn core, the rule checks and both sign-offs,
-took 648 s of wall time on 8 cores. In the macro's sign-off the rows took 343 s and the planted fault 218 s.
+took 648 s of wall time on 8 cores. In the macro's sign-off the rows took 344 s and the planted fault 213 s.
 
 ## Files
 
