@@ -372,7 +372,7 @@ def resistor_cell(draw, w, l):
     (aa, ab), (ba, bb) = columns(low.left, low.right)
     counts = {}
     for key, pad, y0, y1 in (("a", high, high.top + 0.3, high.top + 2.0), ("b", low, low.bottom - 2.0, low.bottom - 0.3)):
-        counts[key] = {1: draw.vias(draw_cell := cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))}
+        counts[key] = {1: draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))}
         draw.rect(cell, METAL[2], aa, min(pad.bottom, y0), ab, max(pad.top, y1))
         counts[key].update(draw.stack(cell, 2, 6, aa, y0, ab, y1))
     draw.rect(cell, METAL[6], aa, low.bottom - 2.0, bb, low.bottom - 0.3)

@@ -16,16 +16,20 @@ A8 = dict(name="rietra_a8", step=8, arms=5, bridge=8, shunt=16, legs=((0, "serie
           bypass_ohm="8 ohm, a stack of two so that a +10 dBm blocker cannot turn its off devices on", stack=(113.85, 23), cph=20)
 
 
+def chain(name: str, node: str, first: str, last: str, count: int, device: str) -> list[str]:
+    """count devices in series from first to last; instance k is x{name}{k}, inner node k is {node}_k."""
+    nodes = [first, *(f"{node}_{k}" for k in range(1, count)), last]
+    return [f"x{name}{k} {nodes[k]} {nodes[k + 1]} {device}" for k in range(count)]
+
+
 def units(prefix: str, first: str, last: str, count: int, how: str = "parallel") -> list[str]:
     if how == "parallel":
         return [f"x{prefix}_{k} {first} {last} vss {UNIT}" for k in range(count)]
-    nodes = [first, *(f"{prefix}_{k}" for k in range(1, count)), last]
-    return [f"x{prefix}_{k} {nodes[k]} {nodes[k + 1]} vss {UNIT}" for k in range(count)]
+    return chain(f"{prefix}_", prefix, first, last, count, f"vss {UNIT}")
 
 
 def replica(width: float, fingers: int, count: int) -> list[str]:
-    nodes = ["b", *(f"rep_{k}" for k in range(1, count)), "out"]
-    return [f"xrep{k} {nodes[k]} {nodes[k + 1]} vdd vdd vss rietra_sw w={width}u ng={fingers}" for k in range(count)]
+    return chain("rep", "rep", "b", "out", count, f"vdd vdd vss rietra_sw w={width}u ng={fingers}")
 
 
 def ohms(count: int, how: str = "parallel") -> float:
