@@ -10,9 +10,12 @@ RECORD := $(BIN)/python -m rietra.record
 CROSSINGS := signoff/crossings/rietra_crossings.toml
 MISMATCH_SAMPLES := 50
 
-.PHONY: all table test signoff pending trim-sweep crossings mismatch clean
+.PHONY: all table test signoff pending trim-sweep crossings mismatch model model-records clean
 
 include layout/layout.mk
+include rtl/logic.mk
+include flow/flow.mk
+include benches/datasheet.mk
 
 all: table
 
@@ -54,6 +57,20 @@ mismatch: $(BIN)/python
 	-$(SIM) $(CONFIG) sparams --corner typ,slow --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch
 	$(RECORD) --command "make mismatch" mismatch --config $(CONFIG) --sparams build/mismatch \
 		--corners typ,slow --samples $(MISMATCH_SAMPLES)
+
+# the Verilog-A model, for use outside the benches (the model bench compiles its own copy)
+model: build/va/rietra.osdi
+
+build/va/rietra.osdi: va/rietra.va
+	mkdir -p build/va
+	openvaf $< -o $@
+
+# Long records on the model, recorded in doc/design.md.
+# The bench fails when a run fails, and the record then finds no figures.
+model-records: $(BIN)/python
+	rm -rf build/model_records
+	-$(SIM) $(CONFIG) model_records --corner typ --samples 0 -j 1 --out build/model_records
+	$(RECORD) --command "make model-records" model --config $(CONFIG) --runs build/model_records --corner typ
 
 pending:
 	cat signoff/pending

@@ -53,9 +53,23 @@ def synthetic_output(time, carrier=None, blocker=None, drift_slot=None, drift_db
     return voltage
 
 
-def write_waveform(path, time, voltage):
-    rows = "".join(f" {t:.12e} {v:.12e} \n" for t, v in zip(time, voltage))
-    path.write_text(" time v(rfo) \n" + rows)
+def synthetic_pins(time, supply=1.2, codes=walk.WALK, delay_s=80e-12, edge_s=100e-12):
+    """D pins (bit 0 first): code 0 at the operating point, the reset code, then each code delay_s after its latch,
+    with straight edges."""
+    starts = [walk.RESET_S[0], *walk.latches(codes)]
+    levels = np.zeros((walk.BITS, time.size))
+    for bit in range(walk.BITS):
+        for start, code in zip(starts, [walk.RESET_CODE, *codes]):
+            target = supply * ((code >> bit) & 1)
+            levels[bit] += np.clip((time - start - delay_s) / edge_s, 0, 1) * (target - levels[bit])
+    return levels
+
+
+def write_waveform(path, time, voltage, pins=None):
+    pins = synthetic_pins(time) if pins is None else pins
+    rows = "".join(" " + " ".join(f"{value:.12e}" for value in row) + " \n"
+                   for row in np.column_stack([time, voltage, *pins]))
+    path.write_text(" time v(rfo) " + " ".join(walk.PINS) + " \n" + rows)
     return path
 
 
@@ -100,18 +114,104 @@ def test_window_of_no_whole_number_of_periods_fails(window_s, record):
         walk.fit_window(*record, 20e-9, 20e-9 + window_s)
 
 
-@pytest.mark.parametrize("bit", range(5))
-def test_code_levels_walk_the_codes(bit):
-    pwl = walk.code_levels(bit, 1.08)
-    numbers = np.array(pwl.removeprefix("pwl(").removesuffix(")").split(), dtype=float)
+@pytest.mark.parametrize("code, bits", [(16, (1, 0, 0, 0, 0)), (1, (0, 0, 0, 0, 1)), (15, (0, 1, 1, 1, 1)),
+                                        (22, (1, 0, 1, 1, 0))])
+def test_serial_bits_go_d4_first(code, bits):
+    assert walk.serial_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [32, -1, 2.5])
+def test_serial_bits_of_no_code_fail(code):
+    with pytest.raises(ValueError, match="not a 5-bit code"):
+        walk.serial_bits(code)
+
+
+def rising(events):
+    return [time for (time, level), (_, before) in zip(events[1:], events) if level and not before]
+
+
+def test_le_rises_at_each_code_change():
+    le = rising(walk.control_events()["le"])
+    np.testing.assert_allclose(le, np.array([5, 181, 302, 423, 544, 665, 786, 907]) * 1e-9, rtol=1e-9)
+    # every code after the first changes where its window assumes; the first holds through the lead
+    np.testing.assert_allclose(le[1:], [start - walk.SETTLE_S for start, _ in walk.windows()[1:]], rtol=1e-9)
+    assert le[0] < walk.windows()[0][0] - walk.SETTLE_S
+
+
+def test_serial_frame_of_code_16():
+    events = walk.control_events()
+    sclk = [time for time in rising(events["sclk"]) if 600e-9 < time < 665e-9]
+    np.testing.assert_allclose(sclk, np.array([615, 625, 635, 645, 655]) * 1e-9, rtol=1e-9)
+    sdi = events["sdi"]
+    levels = [next(level for time, level in reversed(sdi) if time < edge) for edge in sclk]
+    assert levels == [1, 0, 0, 0, 0]
+
+
+def latched(events):
+    """D at each rising LE, read by the port table's rules, with the P and shift register levels at that edge."""
+    timeline = sorted((time, name, level) for name, pin in events.items() for time, level in pin)
+    state = {name: None for name in events}
+    shift, code, loads = None, None, []
+    for time, name, level in timeline:
+        edge = state[name] == 0 and level == 1
+        state[name] = level
+        if name == "rst_n" and level == 0:
+            shift = code = walk.RESET_CODE
+        elif name == "sclk" and edge and state["rst_n"]:
+            shift = ((shift << 1) | state["sdi"]) & 31
+        elif name == "le" and edge and state["rst_n"]:
+            parallel = sum(state[f"p{bit}"] << bit for bit in range(5))
+            code = parallel if state["ps"] else shift
+            loads.append((time, code, state["ps"], parallel, shift))
+    return loads
+
+
+def test_stimulus_loads_each_code_by_its_port():
+    loads = latched(walk.control_events())
+    assert [code for _, code, *_ in loads] == list(walk.WALK)
+    assert [ps for _, _, ps, *_ in loads] == [int(code not in walk.SERIAL_CODES) for code in walk.WALK]
+    assert sum(1 for code in walk.WALK if code in walk.SERIAL_CODES) >= 3
+    # P differs from a serial code and the shift register from a parallel one, so a swapped PS shows
+    for _, code, ps, parallel, shift in loads[1:]:
+        assert (shift if ps else parallel) != code
+
+
+def test_reset_before_the_first_code():
+    events = walk.control_events()
+    assert events["rst_n"] == [(0.0, 1), (walk.RESET_S[0], 0), (walk.RESET_S[1], 1)]
+    first_sclk = rising(events["sclk"])[0]
+    assert walk.RESET_S[1] < min(first_sclk, walk.latches()[0])
+
+
+def test_serial_frame_that_does_not_fit_fails():
+    with pytest.raises(ValueError, match="serial frame of code 4 starts at 1.85e-07 s"):
+        walk.control_events(slot_s=60e-9)
+
+
+def test_control_pwl_of_the_reset():
+    assert (walk.control_pwl(walk.control_events()["rst_n"], 1.2)
+            == "pwl(0 1.2 9.3e-10 1.2 1.03e-09 0 2.93e-09 0 3.03e-09 1.2)")
+
+
+@pytest.mark.parametrize("change, message", [(dict(reset_s=(1e-9, 6e-9)), "does not end before the first latch"),
+                                             (dict(load_s=70e-9), "outside the lead")])
+def test_first_latch_after_the_reset_and_within_the_lead(change, message):
+    with pytest.raises(ValueError, match=message):
+        walk.control_events(**change)
+
+
+def test_control_edges_come_early_by_the_latency():
+    text = walk.control_pwl(walk.control_events()["le"], 1.08)
+    numbers = np.array(text.removeprefix("pwl(").removesuffix(")").split(), dtype=float)
     time, level = numbers[0::2], numbers[1::2]
-    assert time[0] == 0.0
-    for slot, code in enumerate(walk.WALK):
-        middle = walk.LEAD_S + (slot + 0.5) * walk.SLOT_S
-        assert np.interp(middle, time, level) == pytest.approx(1.08 * ((code >> bit) & 1))
-    assert np.max(np.diff(time)[np.diff(level) != 0]) == pytest.approx(walk.EDGE_S)
-    changes = walk.LEAD_S + walk.SLOT_S * np.arange(1, len(walk.WALK))
-    np.testing.assert_allclose(time[1:], np.stack([changes, changes + walk.EDGE_S], axis=1).ravel(), rtol=1e-5)
+    rises = [(time[i] + time[i + 1]) / 2 for i in range(len(time) - 1) if level[i] == 0 and level[i + 1] == 1.08]
+    np.testing.assert_allclose(rises, np.array(walk.latches()) - 20e-12, rtol=1e-9)
+    np.testing.assert_allclose(time[2::2] - time[1::2], walk.EDGE_S, rtol=1e-6)
+
+
+def test_overlapping_control_edges_fail():
+    with pytest.raises(ValueError, match="overlaps"):
+        walk.control_pwl([(0.0, 0), (1e-9, 1), (1.05e-9, 0)], 1.2)
 
 
 def test_tones_of_every_slot_recovered(record):
@@ -133,7 +233,9 @@ def test_tones_of_every_slot_recovered(record):
 
 def test_figures_of_a_known_walk(tmp_path, record):
     path = write_waveform(tmp_path / "rfo.txt", *record)
-    values = walk.figures(*walk.slot_fits(*walk.read_waveform(path, STOP_S)))
+    time, voltage, pins = walk.read_waveform(path, STOP_S)
+    values = walk.figures(*walk.slot_fits(time, voltage))
+    np.testing.assert_allclose(pins, synthetic_pins(time), atol=1e-9)
     assert values["error_db"] == pytest.approx(0.3, abs=2e-3)
     assert values["error_signed_db"] == pytest.approx(0.3, abs=2e-3)
     assert values["error_code"] == 16
@@ -205,12 +307,20 @@ def test_missing_waveform_fails(tmp_path):
         walk.read_waveform(tmp_path / "rfo.txt", STOP_S)
 
 
+HEADER = " time v(rfo) v(d0) v(d1) v(d2) v(d3) v(d4) \n"
+PINS_LOW = " 0 0 0 0 0"
+
+
 @pytest.mark.parametrize("text, message", [
-    (" time v(rfo) \n 0 0.1 \n 1e-11 oops \n 2e-11 0.1 \n 3e-11 0.1 \n", "not a number"),
-    (" time v(rfo) \n 0 0.1 \n 1e-11 nan \n 2e-11 0.1 \n 3e-11 0.1 \n", "not a finite"),
-    (" time v(rfo) \n 0 0.1 \n 1e-11 0.1 0.2 \n 2e-11 0.1 \n 3e-11 0.1 \n", "2 numbers|3 numbers"),
-    (" time v(rfo) \n 0 0.1 \n 2e-11 0.1 \n 1e-11 0.1 \n 3e-11 0.1 \n", "backwards"),
-    (" time v(rfi) \n 0 0.1 \n 1e-11 0.1 \n 2e-11 0.1 \n 3e-11 0.1 \n", "no column v\\(rfo\\)"),
+    (HEADER + f" 0 0.1{PINS_LOW} \n 1e-11 oops{PINS_LOW} \n 2e-11 0.1{PINS_LOW} \n 3e-11 0.1{PINS_LOW} \n",
+     "not a number"),
+    (HEADER + f" 0 0.1{PINS_LOW} \n 1e-11 0.1 0 0 nan 0 0 \n 2e-11 0.1{PINS_LOW} \n 3e-11 0.1{PINS_LOW} \n",
+     "not a finite"),
+    (HEADER + f" 0 0.1{PINS_LOW} \n 1e-11 0.1 0.2{PINS_LOW} \n 2e-11 0.1{PINS_LOW} \n 3e-11 0.1{PINS_LOW} \n",
+     "8 numbers"),
+    (HEADER + f" 0 0.1{PINS_LOW} \n 2e-11 0.1{PINS_LOW} \n 1e-11 0.1{PINS_LOW} \n 3e-11 0.1{PINS_LOW} \n", "backwards"),
+    (HEADER.replace("rfo", "rfi") + f" 0 0.1{PINS_LOW} \n 1e-11 0.1{PINS_LOW} \n 2e-11 0.1{PINS_LOW} \n"
+     f" 3e-11 0.1{PINS_LOW} \n", "no column v\\(rfo\\)"),
     ("", "empty"),
 ])
 def test_garbled_waveform_fails(tmp_path, text, message):
@@ -242,14 +352,100 @@ def test_deck_trims_then_walks_at_the_corner(monkeypatch):
     lines = walk.deck(1.08, 105.0).splitlines()
     assert sum(line.startswith("sp lin") for line in lines) == len(walk.TRIM_STATES)
     shell = lines.index("shell python3 -m rietra.sparams trim")
+    circuit = lines.index("source walk.cir")
     source = lines.index("source trim_corner.cmd")
     tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
-    assert max(i for i, line in enumerate(lines) if line.startswith("sp lin")) < shell < source < tran
-    assert "alter vdd dc=1.08" in lines[shell:tran]
+    assert max(i for i, line in enumerate(lines) if line.startswith("sp lin")) < shell < circuit < source < tran
+    assert lines[circuit - 1] == "remcirc"
+    assert "set xtrtol=7" in lines[circuit:tran]
     assert lines[tran - 2] == "option temp=105"
-    assert [f"alter vd{bit} dc=0" for bit in range(5)] == [line for line in lines[source:tran]
-                                                           if line.startswith("alter vd") and "vdd" not in line]
+    # the trim's pins are static, and the walk sets no D pin: the logic does
+    assert not any("pwl" in line for line in lines)
+    assert not any(line.startswith("alter") for line in lines[shell:tran])
     assert float(lines[tran].split()[2]) == pytest.approx(STOP_S)
+    assert lines[tran + 3] == "wrdata walk/rfo.txt v(rfo) v(d0) v(d1) v(d2) v(d3) v(d4)"
+
+
+def test_walk_circuit_drives_d_through_the_logic(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = walk.walk_circuit(1.08).splitlines()
+    assert "vdd vdd 0 dc 1.08" in lines
+    inputs = next(line for line in lines if line.startswith("ainput "))
+    logic = next(line for line in lines if line.startswith("actrl "))
+    outputs = next(line for line in lines if line.startswith("aoutput "))
+    assert inputs == ("ainput [sclk sdi le ps p4 p3 p2 p1 p0 rst_n] [sclk_logic sdi_logic le_logic ps_logic "
+                      "p4_logic p3_logic p2_logic p1_logic p0_logic rst_n_logic] control_input")
+    assert logic == ("actrl [sclk_logic sdi_logic le_logic ps_logic p4_logic p3_logic p2_logic p1_logic p0_logic "
+                     "rst_n_logic] [d4_logic d3_logic d2_logic d1_logic d0_logic] control")
+    assert outputs == "aoutput [d4_logic d3_logic d2_logic d1_logic d0_logic] [a4 a3 a2 a1 a0] control_output"
+    models = {line.split()[1]: line for line in lines if line.startswith(".model")}
+    assert models["control_input"] == (".model control_input adc_bridge in_low=0.54 in_high=0.54 "
+                                       "rise_delay=1e-11 fall_delay=1e-11")
+    assert models["control"] == '.model control d_cosim simulation="ivlng" sim_args=["rietra_ctrl.vvp"] delay=1e-11'
+    assert models["control_output"] == (".model control_output dac_bridge out_low=0 out_high=1.08 out_undef=0.54 "
+                                        "t_rise=1e-10 t_fall=1e-10")
+    for bit in range(5):
+        assert f"xbuf{bit} d{bit} a{bit} vdd 0 sg13g2_buf_1" in lines
+    for name in walk.CONTROL_INPUTS:
+        assert sum(line.startswith(f"vcontrol_{name} {name} 0 pwl(") for line in lines) == 1
+    assert "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra" in lines
+    assert not any(line.startswith(("vd0", "vd1", "vd2", "vd3", "vd4")) for line in lines)
+
+
+def test_logic_compiles_from_source(tmp_path):
+    walk.compile_logic(tmp_path)
+    assert (tmp_path / walk.LOGIC).read_text().startswith("#!")
+    assert ":vpi_time_precision - 12;" in (tmp_path / walk.LOGIC).read_text()
+
+
+def test_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module rietra_ctrl (input logic a;\nendmodule\n")
+    monkeypatch.setattr(walk, "RTL", broken)
+    with pytest.raises(session.SimulationError, match="iverilog failed"):
+        walk.compile_logic(tmp_path)
+
+
+def test_codes_on_the_pins_of_a_known_walk(record):
+    time, _ = record
+    switch = walk.check_codes(time, synthetic_pins(time), 1.2)
+    # 80 ps of delay and 90% of a 100 ps edge, to the first sample within 10% of the rails, 5 to 20 ps later
+    assert 170e-12 < switch <= 190e-12
+
+
+def test_pin_codes_read_bit_0_first_and_refuse_mid_levels():
+    pins = np.array([[1.2, 1.2, 0.6], [0, 0, 0], [0, 0, 0], [0, 0.1, 0], [0, 1.15, 0]])
+    assert list(walk.pin_codes(pins, 1.2)) == [1, 17, -1]
+    with pytest.raises(ValueError, match="5 pins"):
+        walk.pin_codes(pins[:4], 1.2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(codes=(0, 16, 2, 4, 8, 1, 15, 31)), "D reads 16 .* expected code 1 "),
+    (dict(delay_s=1e-9), "D reads .* expected code"),
+    (dict(delay_s=-0.3e-9), "D reads -1 .* expected code 31 "),
+])
+def test_wrong_or_mistimed_codes_on_the_pins_fail(record, change, message):
+    time, _ = record
+    with pytest.raises(ValueError, match=message):
+        walk.check_codes(time, synthetic_pins(time, **change), 1.2)
+
+
+def test_pin_stuck_between_the_rails_fails(record):
+    time, _ = record
+    pins = synthetic_pins(time)
+    pins[2, time > 500e-9] = 0.6
+    with pytest.raises(ValueError, match="D reads -1"):
+        walk.check_codes(time, pins, 1.2)
+
+
+def test_missing_pin_column_fails(tmp_path, record):
+    path = write_waveform(tmp_path / "rfo.txt", *record)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(" ".join(line.split()[:-1]) + " \n" for line in lines))
+    with pytest.raises(WaveformError, match="no column v\\(d4\\)"):
+        walk.read_waveform(path, STOP_S)
 
 
 def test_deck_puts_both_tones_on_the_input(monkeypatch):
@@ -262,18 +458,23 @@ def test_deck_puts_both_tones_on_the_input(monkeypatch):
     assert blocker.split()[1:3] == ["blocker", "0"] and "sin(0 2 2.4e+09)" in blocker
 
 
-def run_main(monkeypatch, tmp_path, capsys, waveform):
-    """main() with ngspice replaced by a writer of the trim codes and the given waveform."""
+def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None):
+    """main() with iverilog left out and ngspice replaced by a writer of the trim codes and the given waveform."""
     for name, value in (("DIR", tmp_path), ("VDD", "1.2"), ("TEMP", "25"), ("HEADER", "header.spice"),
                         ("NETLIST", "cells.spice")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
 
     def simulate(deck, log, folder):
         (folder / "trim.txt").write_text("t4 = 4\nt8 = 3\n")
         if waveform is not None:
-            write_waveform(folder / walk.WAVEFORM, *waveform)
+            write_waveform(folder / walk.WAVEFORM, *waveform, pins)
 
     monkeypatch.setattr(session, "run", simulate)
+    monkeypatch.setattr(walk, "compile_logic", lambda folder: (folder / walk.LOGIC).write_text(""))
     try:
         walk.main(["walk"])
         code = 0
@@ -289,6 +490,22 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys, record):
     figures = dict(line.split(" = ") for line in out.splitlines())
     assert figures["t8"] == "3"
     assert float(figures["error_db"]) == pytest.approx(0.3, abs=2e-3)
+    assert 170 < float(figures["switch_ps"]) <= 190
+    assert (tmp_path / walk.CIRCUIT).read_text().count(" pwl(") == len(walk.CONTROL_INPUTS)
+
+
+def test_main_with_d_held_at_reset_fails(monkeypatch, tmp_path, capsys, record):
+    time, _ = record
+    code, out, err = run_main(monkeypatch, tmp_path, capsys, record, synthetic_pins(time, codes=(31,) * 8))
+    assert code != 0
+    assert "D reads 31" in err and "expected code 0" in err
+    assert "error_db" not in out
+
+
+def test_main_with_a_mismatch_sample_fails(monkeypatch, tmp_path, capsys, record):
+    code, out, err = run_main(monkeypatch, tmp_path, capsys, record, seed="7")
+    assert code != 0
+    assert "no mismatch sample" in err
 
 
 def test_main_without_a_waveform_fails(monkeypatch, tmp_path, capsys):

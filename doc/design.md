@@ -176,6 +176,15 @@ with the wanted carrier at 2.45 GHz and -10 dBm and a +10 dBm blocker at 2.40 GH
 error is the wanted carrier's, over five whole beats (100 ns) from 20 ns after each code change. Figures come
 from the same CI run, schematic view.
 
+The codes reach the macro through rietra_ctrl. The walk compiles the RTL with Icarus in its run folder and runs
+it in ngspice's d_cosim, fed by ADC bridges from PWL sources on SCLK, SDI, LE, PS, P[4:0] and RST_N, with DAC
+bridges into the kit buffers (sg13g2_buf_1) that drive D. RST_N is low from 1 to 3 ns, so D holds code 31 until
+code 0 is latched from P at 5 ns. Codes 1, 4, 16 and 15 are shifted in with PS low during the slot before theirs,
+and codes 2, 8 and 31 come on P with PS high, each latched by LE at its slot's start. The bench checks that D
+holds each code from 0.5 ns after its LE until the next, and prints the longest switching time (switch_ps, 164 ps
+at typ). The trim still runs first, on the same macro with static pins, because d_cosim gives no output at an
+operating point.
+
 | corner | T4, T8 | step error, dB | worst code | reference loss of the carrier, dB | the same without blocker (sparams), dB |
 |---|---|---:|---:|---:|---:|
 | typ | 4, 4 | +0.089 | 31 | 2.81 | 2.71 |
@@ -199,10 +208,50 @@ The first cut's walk showed about +0.7 dB toward less attenuation for a few nano
 because A4 leaves before A8 arrives. No row limits it, and it was not measured again on this netlist;
 glitch-free ordering of the drivers is left for a later mode.
 
-## Control register (not built yet)
+## Model
 
-rietra_ctrl will take the code from a 3-wire serial port or from parallel pins and drive D[4:0] of the macro.
-Its rules are fixed here so that the logic, its bench and the firmware read them the same way.
+va/rietra.va holds one module, rietra_section, which describes a section in its two states. Each state is the
+section's equivalent tee at 2.45 GHz: its S-parameters (loss and phase of S21, both matches) give Z11, Z22 and Z12,
+the tee's arms are Z11 - Z12 and Z22 - Z12, and its shunt branch is Z12. A series arm is a resistor and an
+inductance with a capacitance across both, which matches the arm's impedance at 2.45 GHz for either sign of its
+small reactance and keeps a DC path through the section. The shunt branch is a resistor in series with a
+capacitance. A smooth function of the control pin moves every element between the two states. Compression is a
+cubic conductance across the shunt branch, set so that S21 changes at the level where the section alone was
+measured by the amount measured there, and limited at three times that node voltage, so that a state that expands
+does not become a negative resistance under a strong blocker. The model of the core is five sections in cascade
+with the two 10 kohm bleed resistors, in the order of rietra_core, and its control pins are D[4:0] directly.
+
+The model bench (rietra/model.py, the bench `model`) compiles the model with OpenVAF in its run folder and takes
+its parameters at the corner from runs of each section alone: an S-parameter sweep of both states (the section's
+own schematic from spice/, driven by rietra_drv, trim code 4) and a short level search of each state, which
+looks for the level between 0 and +15 dBm at which S21 has moved by 0.1 dB (four bisections of 48 ns transients
+at 2.45 GHz). No state moves by 0.1 dB below +15 dBm at typ, so each state is described by its change at +15 dBm,
+-0.108 dB (A8 attenuated) to +0.068 dB (A4 attenuated, which expands). The bench then runs the model and the core
+side by side in all 32 states, with trim code 4, and prints the largest difference of S21 over states and band.
+The core is taken from signoff's netlist, so it is the drawn core once rietra.toml gives it its layout. Until then
+it is the schematic, with its estimated wire loads.
+
+| figure | value | run |
+|---|---|---|
+| S21 of model against core, all states, 2.4 to 2.5 GHz | 0.054 dB (code 3), limit 0.3 | `signoff sim signoff/rietra.toml model --corner typ`, 25 December 2026, schematic core |
+| phase of model against core | 1.61 deg | same run |
+| planted fault, input bleed resistor typed as 100 ohm | 1.83 dB (code 14) | same bench on a patched copy, schematic core |
+
+The phase difference comes from the core's estimated wire loads, which the section runs do not carry. The
+long records on the model (compression and IIP3 in every state, and a walk over all 32 codes under blockers from
+-10 to +15 dBm) come from `make model-records` and are in the section Model records at the end of these notes.
+The model's IIP3 in the reference state is 31.2 dBm, some 6 dB below the transistors' 37.5 dBm (iip3 bench,
+CI run of 25 December 2026, schematic), and its compression at +15 dBm is 0.22 dB against the transistors' 0.41 dB
+(p1db bench, same run). So the model is pessimistic on third-order products and optimistic on compression. We
+have not separated the causes. A memoryless cubic ties compression to third-order products, while the floating
+gates and wells of the switches pump with a time constant near 15 ns, which can compress a carrier without
+making products 50 MHz away; and the sections were measured alone, so the cascade's interaction is not in the
+model. The records state these figures as the model's.
+
+## Control register
+
+rietra_ctrl (rtl/rietra_ctrl.sv) takes the code from a 3-wire serial port or from parallel pins and drives
+D[4:0] of the macro. Its rules are fixed here so that the logic, its bench and the firmware read them the same way.
 
 | port | direction | function |
 |---|---|---|
@@ -214,8 +263,43 @@ Its rules are fixed here so that the logic, its bench and the firmware read them
 | RST_N | input | asynchronous reset, active low; sets D[4:0] to 31 (15.5 dB) to protect the receiver at power-up |
 | D[4:0] | output | attenuation code to the macro |
 
-D changes only at the rising edge of LE. With PS low, the five bits shifted in last before LE are taken, D4
-first, so shifting 1, 0, 0, 0, 0 gives code 16 (8 dB). The bench must test both modes.
+D changes only at the rising edge of LE, or when RST_N falls. With PS low, the five bits shifted in last before LE
+are taken, D4 first, so shifting 1, 0, 0, 0, 0 gives code 16 (8 dB). Reset also fills the shift register with
+31, so an LE with nothing shifted in keeps the attenuator at 15.5 dB.
+
+`make logic` (the bench `logic`) runs two Icarus benches. The self-checking bench (rtl/tb/rietra_ctrl_tb.sv) keeps
+its own reference model, written from the table above, and drives serial and parallel codes, LE in the middle of
+a shift, more than five SCLK edges before LE, PS and P changing while LE is low, and reset during a shift and
+while LE is high. A monitor counts any change of D at another instant than a rising LE or a falling RST_N. The
+reset test (rtl/tb/rietra_ctrl_reset_tb.sv) starts with every input unknown and counts unknown or floating bits
+of D at nine instants. On the present RTL they give 0 failures in 1380 checks and 0 unknown bits (`signoff sim
+signoff/rietra.toml logic --corner typ`, 25 December 2026). The planted fault tests/faults/le_falling.patch, an
+output register that captures on the falling edge of LE, gives 361 failures in the same bench.
+
+`make flow` (the bench `flow`) runs rietra_ctrl through OpenROAD-flow-scripts as installed, on ihp-sg13g2 with
+the sg13g2 standard cells, reading the SystemVerilog through Yosys's built-in slang frontend (flow/config.mk,
+flow/rietra_ctrl.sdc). The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners together with
+0.1 ns of hold margin, and repairs timing again after the clock tree once the port budgets count from the built
+tree. SCLK is constrained at 50 MHz. LE is timed as a clock of the same period that rises 10 ns after SCLK, so
+the path from the shift register to the latch is timed against the 10 ns that the datasheet gives from the last
+SCLK edge to LE and from LE to the next SCLK edge. RST_N's recovery and removal are timed against both clocks,
+every data port has input or output delays, and all timing carries a 5% derate, early and late, on cells and
+nets. The figures come from the routed design, worst over both corners, with the flow's RCX parasitics 11% up
+at slow and 11% down at fast (`signoff sim signoff/rietra.toml flow --corner typ`, 25 December 2026, 39 s):
+
+| figure | value |
+|---|---|
+| setup slack, with recovery and output paths | 1.983 ns (RST_N recovery at the latch, slow) |
+| hold slack, with removal and output paths | 0.125 ns (D output, fast) |
+| shift register to latch, setup and hold | 9.109 and 10.127 ns |
+| detailed-route violations | 0 |
+| standard cells | 52, 865.5 um2 of cells, die 9995 um2 |
+
+The kit has no flip-flop with asynchronous set, so the ten registers are reset flip-flops with inverters on D
+and Q. The flow's own `make lvs` checks nothing as installed and is not gated on: the platform leaves its LVS
+deck unset, so make exits 0 after writing "LVS not supported on this platform" into its report. Pointed at the
+platform's KLayout deck it stops with "No layout loaded". SCLK and LE carry clocks but no input delays of their
+own.
 
 ## Drawn core
 

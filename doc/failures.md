@@ -213,3 +213,14 @@ with a test.
 | a joint fit of the carrier's envelope slope read a blocker harmonic 16 dB under the carrier as 0.028 dB of drift | synthetic two-tone test | drift compares the carrier's phasors in the window's first and last beat |
 | the code-0 slot still settled from the start of both tones and the path's bias, -0.042 dB of drift against the 0.05 dB allowed | walk at ff, 1.08 V, 105 C | a 60 ns lead before the first code change, -0.011 dB |
 | the walk and the sweep of one record came from different netlists while the circuit was being edited | make crossings | the record fails when the runs' subcircuits differ from each other or from spice/ |
+
+## Model faults met while building it
+
+Each was found by the run or test named and fixed in va/rietra.va or rietra/modelrecords.py.
+
+| fault | found by | fix |
+|---|---|---|
+| series arms as a resistor, an inductance and a series capacitance left the tee's middle node without a DC path, so an expanding state's cubic (negative) grew a DC offset until ngspice stopped ('timestep too small' in the model walk with a +15 dBm blocker) | model records at typ | each arm conducts at DC (a resistor and an inductance with a capacitance across both), and the cubic is limited at three times its fitted node voltage |
+| the shunt capacitances of the two states were blended as capacitance, so a state without shunt reactance (a short capacitance of 1 F) swamped the other state by 38 pF through the 4e-11 left of the blend | tests/test_model.py, a matched pad 0.009 dB off | the inverse of the capacitance is blended |
+| a state outside the model's equivalent elements (series reactance above a quarter of the arm's resistance) gave a wrong loss without a word | tests/test_model.py, a matched pad with 20 degrees of lag | the model stops the run with its own message, and the bench reports it |
+| the records bench simulated only the model, and signoff voids a command bench that never reads its netlist | signoff sim of model_records | the records run the model against the core first, and state that agreement beside the records |
