@@ -53,7 +53,8 @@ yet say so, and stand in ``signoff/pending``.
      - Sections at 15 dB return loss interact by up to 0.27 dB, unseen by the trim.
      - medium
      - 25 dB per section and an interaction term; sections centred in the macro.
-     - sparams error_db; model_s21 not built yet (pending)
+     - sparams error_db; model bench (model_s21), which compares the cascade of sections measured alone with
+       the whole core in all 32 states: 0.054 dB at typ on the schematic core
    * - DR8
      - The phase budget counted only the bridge switch; the off stack adds lag of the same sign.
      - medium
@@ -64,7 +65,8 @@ yet say so, and stand in ``signoff/pending``.
      - high
      - The drawn core gets its own kind-analog configuration, with the layout script reading sizes from the
        netlist.
-     - not built yet (pending: rietra_core-layout, fault-a8-bridge-short)
+     - signoff/rietra_core.toml (DRC, core_match) and ``make klvs``; the layout fault a8_bridge_short is caught
+       by ``make klvs`` and stands pending for signoff's lvs, which can't read the isolbox
    * - DR10
      - A Touchstone v1 file cut at a line boundary reads as a shorter sweep.
      - medium
@@ -120,7 +122,8 @@ A second reading of the plan found three more cases. Each was checked by the sho
      - medium
      - A port table with a serial/parallel select pin, D4 sent first, SDI sampled on the rising edge of SCLK and
        an active-low reset (doc/design.md).
-     - not built yet (pending: rietra_ctrl); its bench must test both modes
+     - rietra_ctrl (rtl/rietra_ctrl.sv) and its self-checking bench (logic_bench: both modes, LE in a shift,
+       PS and reset cases, 0 failures in 1380 checks); the walk sends codes 1, 4, 16 and 15 by the serial port
 
 Review of the first cut
 -----------------------
@@ -174,7 +177,8 @@ the plan read the specification and the revised plan. Each finding below is cove
      - The 4 to 8 dB change passes through about +0.7 dB for some nanoseconds.
      - low
      - Recorded; glitch-free ordering is a later mode.
-     - not measured again on the present netlist (doc/design.md, Blocker); the datasheet plot is not made yet
+     - transition bench (``make datasheet``): on the present netlist the loss falls 1.89 dB below the 4 dB
+       state 1.2 ns after the edge, at typ; plotted in the datasheet, no row limits it
    * - R2.7
      - With a +10 dBm blocker A8's off bridge switch holds 0.63 V and its floating gate nears threshold when fast
        and hot.
@@ -208,3 +212,36 @@ the plan read the specification and the revised plan. Each finding below is cove
      - The range is stated as four steps down and three up, and must cover the wcs-to-bcs spread with a code
        spare each way.
      - trim_sweep at typ and the codes chosen at the five corners (3 to 6), doc/design.md, Trim
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy. Each is a slip that a designer could
+make, and each must fail the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 16 30
+
+   * - fault
+     - slip
+     - caught by
+     - figure with the fault
+   * - a1_shunt_on_series_line
+     - A1's shunt stack wired to the series gate line, so both switches of the bit are on together.
+     - function_tt (walk at typ)
+     - 1.087 dB against 0.5 (walk through rietra_ctrl, typ, scratch copy)
+   * - bleed_ohms
+     - The core's input bleed resistor typed as 100 ohm for 10 kohm. The section runs do not contain it, so the
+       model, built from them, disagrees with the core.
+     - model_s21 (model bench at typ)
+     - 1.83 dB against 0.3, at code 14 (scratch copy, schematic core)
+   * - a8_bridge_short
+     - One of A8's bridge resistors drawn one unit short.
+     - lvs of rietra_core; ``make klvs`` (fault a8_bridge_short_klvs)
+     - ``make klvs`` reports that rietra_core does not match its schematic; signoff's lvs already fails on the
+       clean core, so its entry stays pending
+   * - le_falling
+     - The output register of rietra_ctrl captures on the falling edge of LE.
+     - logic_bench
+     - 361 failures against 0

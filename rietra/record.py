@@ -92,12 +92,12 @@ def run_figures(folder: Path, bench: str, run: str, wanted: tuple[Figure, ...]) 
 
 
 def view(folder: Path) -> str:
-    """The netlist that signoff says every row of the run simulated."""
+    """The netlist that signoff says every analog row of the run simulated; the logic's rows run none."""
     path = folder / "spec" / "values.csv"
     if not path.is_file():
         raise RecordError(f"{path}: not found; did signoff sim run?")
     with path.open(newline="") as stream:
-        views = {row["netlist"] for row in csv.DictReader(stream)}
+        views = {row["netlist"] for row in csv.DictReader(stream)} - {"configured"}
     if len(views) != 1:
         raise RecordError(f"{path}: the rows were simulated on {sorted(views) or 'nothing'}, expected one view")
     return views.pop()

@@ -20,7 +20,7 @@ RFI --||--+-----[A0.5]--[A8]--[A2]--[A4]--[A1]-----+--||-- RFO
 
 The 0.5, 1 and 2 dB bits are embedded-switch tees and the 4 and 8 dB bits are switched bridged tees with a 3-bit
 trim leg each. Every switch is an isolated sg13_lv_nmos with an always-on replica switch in its section, so the
-steps hold after the trim. doc/design.md explains the design.
+steps hold after the trim. doc/datasheet.md is the datasheet, and doc/design.md explains the design.
 
 ## Results
 
@@ -88,14 +88,19 @@ make test
 `make signoff` runs the whole sign-off of the macro, `make trim-sweep` the trim sweep of the design notes, and
 `make pending` prints the open items. `make layout` draws the core and makes our own extracted netlist of it,
 `make klvs` compares the drawing with the schematic in the kit's KLayout LVS deck, and `make rules` measures the
-LU.b and wide-metal spacing rules on it. `make crossings` and `make mismatch` run the records outside CI and
-write them into doc/design.md. CI runs `.ci/run`, which calls `make test`, `make layout` and `make rules`, and
-then `signoff run` on every configuration in signoff/.
+LU.b and wide-metal spacing rules on it. `make logic` runs the control register's bench and reset test,
+`make flow` takes it through the stock OpenROAD flow, and `make model` compiles the Verilog-A model.
+`make crossings`, `make mismatch` and `make model-records` run the records outside CI and write them into
+doc/design.md, and `make datasheet` makes the datasheet's plots and tables from a sign-off run
+(`DATASHEET_SIGNOFF`, by default build/signoff/rietra). CI runs `.ci/run`, which calls `make test`,
+`make layout` and `make rules`, and then `signoff run` on every configuration in signoff/.
 
-The project needs `signoff`, the team's sign-off command, on the PATH, with ngspice 45, KLayout, Magic and the
-IHP SG13G2 kit in $PDK_ROOT, and $PYTHON_EXE naming the Python that has the klayout module for the kit's scripts. signoff judges what the project builds: only a run whose last line is SIGNOFF PASS is signed off.
-While parts of the specification are not built, the run ends SIGNOFF OPEN and signoff/pending lists every open
-item with its reason.
+The project needs `signoff`, the team's sign-off command, on the PATH, with ngspice 45 and its Icarus bridge
+(ivlng), Icarus Verilog 13 (the version that ngspice's bridge was built with), OpenVAF, KLayout, Magic, Yosys with
+its built-in slang frontend, OpenROAD-flow-scripts in $FLOW_HOME, and the IHP SG13G2 kit in $PDK_ROOT, and
+$PYTHON_EXE naming the Python that has the klayout module for the kit's scripts. signoff judges what the project
+builds: only a run whose last line is SIGNOFF PASS is signed off. While parts of the specification are open, the
+run ends SIGNOFF OPEN and signoff/pending lists every open item with its reason.
 
 ## Benches
 
@@ -123,7 +128,10 @@ took 648 s of wall time on 8 cores. In the macro's sign-off the rows took 344 s 
 | spice/ | subcircuits, one block a file; spice/units.py types out rietra_a4 and rietra_a8 from their unit counts |
 | layout/ | the layout script of the core, our own extraction, the rule measurements and the LVS deck addition |
 | benches/ | ngspice decks of the transient benches |
-| rietra/ | Python: Touchstone reader, trim procedure, command benches and post scripts |
+| va/ | the Verilog-A model of the sections |
+| rtl/ | rietra_ctrl in SystemVerilog, its self-checking bench and its reset test |
+| flow/ | the stock OpenROAD flow's configuration and constraints for rietra_ctrl |
+| rietra/ | Python: Touchstone reader, trim procedure, command benches, post scripts, records and the datasheet generator |
 | tests/ | pytest tests; tests/cases holds inputs we wrote, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, design review, failures |
+| doc/ | datasheet, design notes, design review, failures, plots |

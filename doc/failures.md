@@ -175,8 +175,18 @@ changes nothing. Attempts, each recorded with its run:
    each end. R1 in rsil would be 20 times narrower, but in section runs it spread the tees' steps over 0.13 to
    0.53 dB across seven corners, against 0.009 to 0.019 dB in rppd, so it was not taken.
 
-The limit is out of reach for these cells; it needs less capacitance in the cells or a circuit that absorbs it.
-The row stays in signoff/pending with its best figure, and the macro's rows stay on the schematic.
+A scaling run then measured how much of the extracted wiring capacitance would have to go. Every capacitor
+of our own extraction of the present floorplan was multiplied by one factor, and core_match was run at typ on the
+result (ngspice on a scratch copy of the run folder, not committed): 11.54 dB with none of it, 10.39 dB with a
+quarter, 9.43 dB with half, and 7.93 dB with all of it. So the core reaches 10 dB at typ only with less than about
+a quarter of its present wiring capacitance, and less still at slow, while the device cells alone carry 62% of
+it. Nor can a circuit of resistors, capacitors and switches absorb it: the input impedance of any such network
+ends in a resistance and a capacitive reactance at every frequency, so the capacitive reflections of the DC
+blocks, the cells and the wiring add, and only a series or shunt inductance would cancel them. The kit's
+inductor cells carry no simulation model.
+
+The limit is out of reach for these cells; it needs less capacitance in the cells, or an inductance and a model
+for it. The row stays in signoff/pending with its best figure, and the macro's rows stay on the schematic.
 
 ## The drawn path has more resistance than its estimate
 
