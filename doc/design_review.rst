@@ -164,7 +164,7 @@ the plan read the specification and the revised plan. Each finding below is cove
      - No bench measured the main figure while a transmitter drives the input.
      - medium
      - The walk carries a -10 dBm carrier at 2.45 GHz and a +10 dBm blocker at 2.40 GHz.
-     - walk at every corner (0.089 to 0.218 dB in the CI run, doc/design.md, Blocker)
+     - walk at every corner (0.085 to 0.224 dB in the CI run, doc/design.md, Blocker)
    * - R2.5
      - Every switch sits in an isolbox, which Magic's IHP extraction may not know.
      - medium

@@ -24,9 +24,10 @@ steps hold after the trim. doc/datasheet.md is the datasheet, and doc/design.md 
 
 ## Results
 
-Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit ccd5158,
+Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit 9323047,
 signoff 1.6c), schematic view: the macro's rows simulate the schematic of rietra_core, because the drawn core
-does not meet its return-loss row yet (below). Every figure is the worst over 2.4 to 2.5 GHz where the row says
+does not meet its return-loss row (below). The macro's sign-off ends SIGNOFF PASS on that view, and the core's
+SIGNOFF OPEN. Every figure is the worst over 2.4 to 2.5 GHz where the row says
 so; rows at typical only leave the other corners blank.
 
 | row | limit | typ | slow | fast | slow_cold | crossed | status |
@@ -44,10 +45,14 @@ so; rows at typical only leave the other corners blank.
 | two-tone IIP3, dBm | stretch, at least 10 | 37.5 |  |  |  |  | met |
 | settling to 0.1 dB, code 0 to 31, ns | at most 200 | 10.41 | 13.27 | 8.37 | 13.27 | 11.63 | met |
 | static supply current, uA | at most 1 | 0.061 |  |  |  |  | met |
-| whole-macro walk with a +10 dBm blocker, typical (function_tt), dB | at most 0.5 | 0.089 |  |  |  |  | met |
-| whole-macro walk with a +10 dBm blocker, every corner, dB | at most 0.5 | 0.089 | 0.181 | 0.105 | 0.203 | 0.218 | met |
-| Verilog-A model against the extracted core | at most 0.3 dB | | | | | | open: not built |
-| control logic bench, reset, setup, hold, route | 0 failures, slack 0 | | | | | | open: not built |
+| whole-macro walk through rietra_ctrl with a +10 dBm blocker, typical (function_tt), dB | at most 0.5 | 0.085 |  |  |  |  | met |
+| whole-macro walk through rietra_ctrl with a +10 dBm blocker, every corner, dB | at most 0.5 | 0.085 | 0.190 | 0.104 | 0.185 | 0.224 | met |
+| Verilog-A model against the core (the schematic core, see below), dB | at most 0.3 | 0.054 |  |  |  |  | met |
+| failed checks in the control logic's bench | 0 | 0 (1380 checks) |  |  |  |  | met |
+| unknown outputs after reset (Icarus) | 0 | 0 |  |  |  |  | met |
+| setup slack of the routed logic, slow and fast, 5% derate, ns | at least 0 | 1.983 |  |  |  |  | met |
+| hold slack of the routed logic, slow and fast, 5% derate, ns | at least 0 | 0.125 |  |  |  |  | met |
+| detailed-route violations of the logic | 0 | 0 |  |  |  |  | met |
 
 The drawn core has its own configuration, signoff/rietra_core.toml, judged on our own extraction (the kit's
 KLayout deck for the devices, Magic for the wiring capacitance), because Magic's IHP technology has no isolbox:
@@ -58,6 +63,12 @@ KLayout deck for the devices, Magic for the wiring capacitance), because Magic's
 | LVS | match | signoff's lvs can't read the isolbox; the kit's KLayout deck (make klvs) matches | open |
 | return loss with the drawn core, all 32 states, dB | at least 10 | 7.86 to 8.01 at the five corners | open, missed |
 | layout fault, A8 bridge resistor one unit short | caught | caught by make klvs; the lvs entry can't show | open |
+
+The model row compares the Verilog-A model with the core that the macro's rows simulate, which is the schematic
+until the drawn core meets its return loss. The logic rows come from the RTL bench, the reset test and the routed
+stock flow, which have no process corner of their own. The planted faults in the macro's sign-off (A1's shunt
+stack on the series line, a bleed resistor typed as 100 ohm, LE captured on its falling edge) each failed their
+row in the same run.
 
 The p1db bench brackets the level between -10 and +15 dBm and prints +15 dBm when the top of the bracket has not
 reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.41 dB at
@@ -109,17 +120,23 @@ Times are each run's wall time on one thread, taken from the time stamps of its 
 
 | bench | kind | corners and samples | time of one run | runs in CI | minutes limit |
 |---|---|---|---:|---:|---:|
-| sparams | command (rietra.sparams), trim and 32 states in one session | five corners, ten mismatch samples at typ | 22 to 23 s | 15 | 10 |
-| walk | command (rietra.walk), trim and one transient of the macro under a blocker | five corners | 224 to 237 s | 5, and 1 more for the fault | 8 |
-| p1db | deck, bisection of the input level | five corners | 20 to 21 s | 5 | 10 |
-| iip3 | deck and post script | typ | 93 s | 1 | 6 |
-| settle | deck and post script | five corners | 68 to 74 s | 5 | 6 |
-| idd | deck | typ | 8 s | 1 | 2 |
+| sparams | command (rietra.sparams), trim and 32 states in one session | five corners, ten mismatch samples at typ | 15 to 20 s | 15 | 10 |
+| walk | command (rietra.walk), trim and one transient of the macro driven through rietra_ctrl (Icarus in d_cosim) under a blocker | five corners | 249 to 259 s | 5, and 1 more for the fault | 8 |
+| p1db | deck, bisection of the input level | five corners | 20 to 22 s | 5 | 10 |
+| iip3 | deck and post script | typ | 90 s | 1 | 6 |
+| settle | deck and post script | five corners | 65 to 69 s | 5 | 6 |
+| idd | deck | typ | 7 s | 1 | 2 |
+| model | command (rietra.model), sections alone, their level search, then model against core | typ | 106 s | 1, and 1 more for the fault | 10 |
+| logic | command (rietra.logic), RTL bench and reset test in Icarus | no corner | under 1 s | 1, and 1 more for the fault | 2 |
+| flow | command (rietra.flow), stock OpenROAD flow of rietra_ctrl | no corner | 37 s | 1 | 10 |
 | core_match | deck, return loss with the drawn core (signoff/rietra_core.toml) | five corners | under 12 s | 5 | 10 |
 | trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
+| model_records | command (rietra.modelrecords), `make model-records` and `make datasheet` only | typ | about 5 min | 0 | 30 |
+| transition, compression | decks, `make datasheet` only | typ | 24 s, 112 s | 0 | 4, 6 |
 
 The whole of .ci/run, with the Debian packages, the tests, the drawn core, the rule checks and both sign-offs,
-took 648 s of wall time on 8 cores. In the macro's sign-off the rows took 344 s and the planted fault 213 s.
+took 706 s of wall time on 8 cores (43.7 CPU-minutes). In the macro's sign-off the rows took 360 s and the three
+planted faults 230 s.
 
 ## Files
 

@@ -126,7 +126,7 @@ samples are listed with those runs.
 ## Accuracy, residue and drift
 
 The figures below come from the sparams bench at the five corners in the CI run of 25 December 2026 (.ci/run in
-a fresh clone, commit ccd5158), schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
+a fresh clone, commit 9323047), schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
 residue), then moves the same session to the corner's supply and temperature (the error after trim). Drift is
 the difference of the two, state by state. Figures are the largest magnitude over the 32 states and 2.4 to
 2.5 GHz, in dB, with the sign of the worst value.
@@ -187,13 +187,13 @@ operating point.
 
 | corner | T4, T8 | step error, dB | worst code | reference loss of the carrier, dB | the same without blocker (sparams), dB |
 |---|---|---:|---:|---:|---:|
-| typ | 4, 4 | +0.089 | 31 | 2.81 | 2.71 |
-| slow | 4, 5 | -0.181 | 15 | 3.45 | 3.27 |
-| fast | 5, 2 | +0.105 | 31 | 2.53 | 2.46 |
-| slow_cold | 4, 5 | +0.203 | 31 | 2.94 | 2.84 |
-| crossed | 6, 2 | -0.218 | 15 | 3.53 | 3.34 |
+| typ | 4, 4 | +0.085 | 31 | 2.81 | 2.71 |
+| slow | 4, 5 | -0.190 | 15 | 3.46 | 3.27 |
+| fast | 5, 2 | +0.104 | 31 | 2.53 | 2.46 |
+| slow_cold | 4, 5 | +0.185 | 31 | 2.96 | 2.84 |
+| crossed | 6, 2 | -0.224 | 15 | 3.53 | 3.34 |
 
-The blocker costs the reference state 0.10 to 0.19 dB of carrier loss, spread over the five sections (each
+The blocker costs the reference state 0.07 to 0.19 dB of carrier loss, spread over the five sections (each
 section's reference state compresses by 0.01 to 0.024 dB at +10 dBm when slow, in single-tone section runs),
 and at slow and crossed the steps come out short by about as much. At slow_cold code 31 comes out deep, as it
 does without the blocker (0.150 dB after trim in the sparams run). The error meets the specification's 0.5 dB

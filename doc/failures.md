@@ -140,9 +140,12 @@ and 0 um on TopMetal2 (make rules), all within the rules.
 
 ## Step error under the blocker above its budget
 
-The plan budgets 0.15 dB of step error with a +10 dBm blocker. The walk gives 0.089 dB at typ, 0.105 dB at fast,
-and 0.181, 0.203 and 0.218 dB at slow, slow_cold and crossed (walk in the CI run of 25 December 2026,
-schematic), within the specification's 0.5 dB. Three attempts are recorded.
+The plan budgets 0.15 dB of step error with a +10 dBm blocker. The walk, driven through rietra_ctrl, gives
+0.085 dB at typ, 0.104 dB at fast, and 0.190, 0.185 and 0.224 dB at slow, slow_cold and crossed (walk in the CI
+run of 25 December 2026, commit 9323047, schematic), within the specification's 0.5 dB. With PWL sources on D in
+place of the logic the figures were 0.089, 0.105, 0.181, 0.203 and 0.218 dB. The two differ by up to 0.018 dB
+(slow_cold); a trial at typ traced 0.004 dB of it to the 4 ns of code 31 that the logic's reset now puts before
+code 0, and the rest was not separated. Three attempts are recorded.
 
 1. Single replicas in A4 and A8: 0.60 dB at typ, A8's attenuation state compressing (entry above).
 2. Replicas as stacks of two (A4) and three (A8): the figures above.
