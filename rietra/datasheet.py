@@ -23,7 +23,7 @@ from matplotlib.figure import Figure
 
 from . import record, settle, transition, walk
 from .measure import CODES, db, nominal_db, phase_error_deg, state_errors, worst
-from .modelrecords import BLOCKERS_DBM
+from .modelrecords import BLOCKERS_DBM, blocker_tag
 from .session import BAND, CENTRE_HZ
 from .touchstone import read_set
 from .transient import read_wrdata
@@ -257,10 +257,6 @@ def compression_levels(figures: dict[str, float], log: Path) -> dict[float, floa
     if missing:
         raise DatasheetError(f"{log}: no gain at {', '.join(missing)}; did the run stop?")
     return dict(sorted(changes.items()))
-
-
-def blocker_tag(level: float) -> str:
-    return f"{'m' if level < 0 else 'p'}{abs(level):g}"
 
 
 def bench_run(runs: Path, bench: str, signoff: Path) -> Path:

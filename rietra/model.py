@@ -61,12 +61,16 @@ def ports(first: str, second: str) -> list[str]:
     return [f"vp1 {first} 0 dc 0 ac 1 portnum 1 z0 50", f"vp2 {second} 0 dc 0 ac 1 portnum 2 z0 50"]
 
 
+def section_includes(section: Section) -> list[str]:
+    """The corner's models and the section's own schematic with its switches and the driver block."""
+    spice = session.ROOT / "spice"
+    return [f".include {session.environment('HEADER')}",
+            *(f".include {spice / name}.spice" for name in ("rietra_sw", "rietra_stack", section.name, "rietra_drv"))]
+
+
 def section_deck(section: Section, supply: float, temperature: float) -> str:
     """One section alone between 50 ohm ports, from its own schematic, in both states."""
-    spice = session.ROOT / "spice"
-    lines = [f"* rietra model: {section.name} alone",
-             f".include {session.environment('HEADER')}",
-             *(f".include {spice / name}.spice" for name in ("rietra_sw", "rietra_stack", section.name, "rietra_drv")),
+    lines = [f"* rietra model: {section.name} alone", *section_includes(section),
              f"vdd vdd 0 dc {supply:g}", *driven_pins(), *ports("in", "out"),
              f"xsection in out {section.pins} vdd 0 {section.name}",
              ".control", f"option temp={temperature:g}",
@@ -78,13 +82,10 @@ def section_deck(section: Section, supply: float, temperature: float) -> str:
 
 def compression_deck(section: Section, state: str, supply: float, temperature: float) -> str:
     """Transient level search of one state of one section, which echoes its change of S21 and the level."""
-    spice = session.ROOT / "spice"
     code = 0 if state == STATES[0] else 1 << section.bit
     levels = {f"d{bit}": (code >> bit) & 1 for bit in range(5)}
     levels |= {f"t{trim}{bit}": (TRIM_CODE >> bit) & 1 for trim in (4, 8) for bit in range(3)}
-    lines = [f"* rietra model: {section.name} compression, {state} state",
-             f".include {session.environment('HEADER')}",
-             *(f".include {spice / name}.spice" for name in ("rietra_sw", "rietra_stack", section.name, "rietra_drv")),
+    lines = [f"* rietra model: {section.name} compression, {state} state", *section_includes(section),
              f"vdd vdd 0 dc {supply:g}",
              *(f"v{name} {name} 0 dc {supply * high:g}" for name, high in levels.items()),
              driven_pins()[1],
@@ -213,15 +214,17 @@ def figures(core: dict[int, np.ndarray], model: dict[int, np.ndarray]) -> dict[s
 
 def run(deck: str, log: Path, folder: Path, minutes: float = 8) -> str:
     """An ngspice session that uses the model: a state outside the model stops it with its own message."""
+    failure = None
     try:
         text = session.run(deck, log, folder, minutes)
     except session.SimulationError as error:
+        failure = error
         text = log.read_text(errors="replace") if log.is_file() else ""
-        stops = [line.strip() for line in text.splitlines() if "rietra_section:" in line]
-        raise session.SimulationError(stops[0] if stops else str(error)) from None
     stops = [line.strip() for line in text.splitlines() if "rietra_section:" in line]
     if stops:
         raise session.SimulationError(f"{stops[0]}; see {log}")
+    if failure:
+        raise failure
     return text
 
 
@@ -250,6 +253,13 @@ def parameters(folder: Path, supply: float, temperature: float) -> str:
     return model
 
 
+def compare(folder: Path, model: str, osdi: Path, supply: float, temperature: float) -> dict[str, float]:
+    """Model and core side by side in all 32 states, and their largest difference."""
+    run(compare_deck(model, osdi, supply, temperature), folder / "compare.log", folder)
+    pairs = {code: read_pair(folder / "states" / f"c{code:02d}.txt") for code in CODES}
+    return figures({code: pair[0] for code, pair in pairs.items()}, {code: pair[1] for code, pair in pairs.items()})
+
+
 def fresh(folder: Path, *names: str) -> None:
     for name in names:
         (folder / name).mkdir(exist_ok=True)
@@ -264,12 +274,7 @@ def main(argv: list[str]) -> None:
         fresh(folder, "sections", "states")
         osdi = compile_model(folder)
         model = parameters(folder, supply, temperature)
-
-        # model against core
-        run(compare_deck(model, osdi, supply, temperature), folder / "compare.log", folder)
-        pairs = {code: read_pair(folder / "states" / f"c{code:02d}.txt") for code in CODES}
-        values = figures({code: pair[0] for code, pair in pairs.items()},
-                         {code: pair[1] for code, pair in pairs.items()})
+        values = compare(folder, model, osdi, supply, temperature)
     except (session.SimulationError, ValueError) as error:
         session.fail(str(error))
     for name, value in values.items():

@@ -12,8 +12,7 @@ import numpy as np
 
 from . import session, walk
 from .measure import CODES, nominal_db, worst
-from . import model as section_model
-from .model import compile_model, fresh, parameters, run
+from .model import compare, compile_model, fresh, parameters, run
 from .transient import read_wrdata, resample
 
 LEVELS_DBM = (-10.0, 10.0, 15.0)
@@ -29,6 +28,11 @@ TWO_TONE_WINDOW_S = 40e-9
 STEP_S = 1 / (TONE_HZ * 50)
 WALK_CODES = tuple(CODES)
 BLOCKERS_DBM = (-10.0, 0.0, 5.0, 10.0, 15.0)
+
+
+def blocker_tag(level: float) -> str:
+    """A blocker level in a figure's name: m10 is -10 dBm, p5 is +5 dBm."""
+    return f"{'m' if level < 0 else 'p'}{abs(level):g}"
 
 
 def macro(osdi: Path, model: str, title: str) -> list[str]:
@@ -150,10 +154,7 @@ def main(argv: list[str]) -> None:
         model = parameters(folder, supply, temperature)
 
         # the model's agreement with the core in this run, as the records' footing
-        run(section_model.compare_deck(model, osdi, supply, temperature), folder / "compare.log", folder)
-        pairs = {code: section_model.read_pair(folder / "states" / f"c{code:02d}.txt") for code in CODES}
-        values = section_model.figures({code: pair[0] for code, pair in pairs.items()},
-                                       {code: pair[1] for code, pair in pairs.items()})
+        values = compare(folder, model, osdi, supply, temperature)
         run(tone_deck(osdi, model, supply), folder / "tones.log", folder, minutes=20)
         values |= tone_figures(folder / "records")
         for blocker in BLOCKERS_DBM:
@@ -161,7 +162,7 @@ def main(argv: list[str]) -> None:
             walked = walk_figures(folder / "records" / f"walk_{blocker:+g}.txt", values)
             if blocker == walk.BLOCKER_DBM:
                 values |= walked
-            tag = f"{'m' if blocker < 0 else 'p'}{abs(blocker):g}"
+            tag = blocker_tag(blocker)
             values |= {f"blocker_{tag}_walk_error_db": walked["walk_error_db"],
                        f"blocker_{tag}_shift_db": walked["blocker_shift_db"],
                        f"blocker_{tag}_shift_signed_db": walked["blocker_shift_signed_db"]}

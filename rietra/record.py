@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import db
+from .modelrecords import BLOCKERS_DBM, blocker_tag
 from .session import BAND, CENTRE_HZ
 from .touchstone import TouchstoneError, read_set
 from .walk import WALK
@@ -129,6 +130,14 @@ def subcircuits(path: Path) -> dict[str, tuple[str, ...]]:
     return {name: tuple(sorted(body)) for name, body in blocks.items()}
 
 
+def spice_subcircuits() -> dict[str, tuple[str, ...]]:
+    """Every subcircuit that spice/ holds now."""
+    sources = {}
+    for source in sorted((ROOT / "spice").glob("*.spice")):
+        sources |= subcircuits(source)
+    return sources
+
+
 def same_circuit(*folders: Path) -> None:
     """Every run in the folders simulated the same subcircuits as spice/ holds now, so no edit fell between them."""
     netlists = sorted(netlist for folder in folders for netlist in (folder / "spec").glob("*/*/cells.spice"))
@@ -140,9 +149,7 @@ def same_circuit(*folders: Path) -> None:
     for log in (log for folder in folders for log in (folder / "spec").glob("*/*/command.log")):
         if not (log.parent / "cells.spice").is_file():
             raise RecordError(f"{log.parent}: a run without its netlist")
-    sources = {}
-    for source in sorted((ROOT / "spice").glob("*.spice")):
-        sources |= subcircuits(source)
+    sources = spice_subcircuits()
     seen = {}
     for netlist in netlists:
         for name, lines in subcircuits(netlist).items():
@@ -326,9 +333,7 @@ def core_view(folder: Path) -> str:
     netlists = sorted((folder / "spec").glob("*/*/cells.spice"))
     if not netlists:
         raise RecordError(f"{folder}: no run with a netlist")
-    sources = {}
-    for source in sorted((ROOT / "spice").glob("*.spice")):
-        sources |= subcircuits(source)
+    sources = spice_subcircuits()
     views = set()
     for netlist in netlists:
         core = subcircuits(netlist).get("rietra_core")
@@ -347,7 +352,7 @@ def model_block(folder: Path, corners: dict[str, dict], name: str, command: str)
     same_circuit(folder)
     figures = read_figures(folder / "spec" / "model_records" / name / "command.log")
     codes = range(32)
-    blockers = ("m10", "p0", "p5", "p10", "p15")
+    blockers = [blocker_tag(level) for level in BLOCKERS_DBM]
     wanted = ["s21_error_db", "s21_error_code"]
     wanted += [f"{figure}_c{code:02d}_{unit}" for code in codes
                for figure, unit in (("gain", "db"), ("compression10", "db"), ("compression15", "db"), ("iip3", "dbm"))]
@@ -382,9 +387,8 @@ def model_block(folder: Path, corners: dict[str, dict], name: str, command: str)
                      f"{figures[f'iip3_c{code:02d}_dbm']:.1f} | {walked} |")
     lines += ["", "| blocker, dBm | walk error, all codes, dB | largest shift by the blocker, dB |",
               "|---:|---:|---:|"]
-    for tag in blockers:
-        level = "0" if tag == "p0" else ("-" if tag.startswith("m") else "+") + tag[1:]
-        lines.append(f"| {level} | {figures[f'blocker_{tag}_walk_error_db']:.3f} | "
+    for level, tag in zip(BLOCKERS_DBM, blockers):
+        lines.append(f"| {f'{level:+g}' if level else '0'} | {figures[f'blocker_{tag}_walk_error_db']:.3f} | "
                      f"{figures[f'blocker_{tag}_shift_signed_db']:+.3f} |")
     return "\n".join(lines) + "\n"
 
