@@ -401,6 +401,18 @@ def cap_cell(draw, w, l):
     return info
 
 
+def place_unit(draw, cell, resistor, high, low, x):
+    """One unit resistor at x, each end's pad run 0.6 um out on Metal1 with two rows of Via1; returns both pads."""
+    trans = draw.place(cell, resistor, x, 0)
+    top_pad, bottom_pad = trans * high, trans * low
+    draw.rect(cell, METAL[1], top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
+    draw.vias(cell, 1, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6, rim=(0.05, 0.035))
+    draw.rect(cell, METAL[1], bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top)
+    draw.vias(cell, 1, bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top,
+              rim=(0.05, 0.035))
+    return top_pad, bottom_pad
+
+
 def unit_block(draw, name, units, inside):
     """Equal unit resistors standing in one row, joined on Metal3 lanes and Metal4 buses above them, with one
     TopMetal1 column for each net that leaves the block. The first net of a unit is its upper end."""
@@ -428,22 +440,14 @@ def unit_block(draw, name, units, inside):
     for k, (unit_name, _, _, unit_nets) in enumerate(units):
         if unit_nets[2] != "vss":
             raise RuntimeError(f"{unit_name}: an rppd body on {unit_nets[2]}: only the substrate, on vss, is drawn")
-        x = k * pitch
-        trans = draw.place(cell, resistor, x, 0)
-        top_pad, bottom_pad = trans * high, trans * low
-        # two rows of Via1 on each end, on Metal1 run 0.6 um out
-        draw.rect(cell, METAL[1], top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
-        draw.vias(cell, 1, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6, rim=(0.05, 0.035))
-        draw.rect(cell, METAL[1], bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top)
-        draw.vias(cell, 1, bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top,
-                  rim=(0.05, 0.035))
+        top_pad, bottom_pad = place_unit(draw, cell, resistor, high, low, k * pitch)
         # upper end: a lane as wide as the pad; lower end: Metal2 out to a lane beside the unit
         upper, lower = unit_nets[0], unit_nets[1]
         draw.vias(cell, 2, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
         draw.rect(cell, METAL[3], top_pad.left, top_pad.bottom, top_pad.right, bus_y[upper] + bus_h)
         draw.vias(cell, 3, top_pad.left, bus_y[upper], top_pad.right, bus_y[upper] + bus_h)
-        for net, a, b in ((upper, top_pad.left, top_pad.right),):
-            reach[net] = (min(reach.get(net, (a, b))[0], a), max(reach.get(net, (a, b))[1], b))
+        a, b = top_pad.left, top_pad.right
+        reach[upper] = (min(reach.get(upper, (a, b))[0], a), max(reach.get(upper, (a, b))[1], b))
         lx = snap(top_pad.right + 0.2 + 0.3)
         draw.rect(cell, METAL[2], bottom_pad.left, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
         draw.vias(cell, 2, lx, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
@@ -482,13 +486,7 @@ def parallel_block(draw, name, units, inside):
     # straps as tall as a TopMetal1 landing (TM1.a) over each row of pads
     strap = 1.7
     for k in range(len(units)):
-        trans = draw.place(cell, resistor, k * pitch, 0)
-        top_pad, bottom_pad = trans * high, trans * low
-        draw.rect(cell, METAL[1], top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
-        draw.vias(cell, 1, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6, rim=(0.05, 0.035))
-        draw.rect(cell, METAL[1], bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top)
-        draw.vias(cell, 1, bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top,
-                  rim=(0.05, 0.035))
+        place_unit(draw, cell, resistor, high, low, k * pitch)
     leaving = [net for net in (upper, lower) if net not in inside]
     column_w = STUB
     x0 = low.left
