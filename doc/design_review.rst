@@ -177,7 +177,7 @@ the plan read the specification and the revised plan. Each finding below is cove
      - The 4 to 8 dB change passes through about +0.7 dB for some nanoseconds.
      - low
      - Recorded; glitch-free ordering is a later mode.
-     - transition bench (``make datasheet``): on the present netlist the loss falls 1.89 dB below the 4 dB
+     - transition bench (``make datasheet``, 25 December 2026, schematic): on the present netlist the loss falls 1.89 dB below the 4 dB
        state 1.2 ns after the edge, at typ; plotted in the datasheet, no row limits it
    * - R2.7
      - With a +10 dBm blocker A8's off bridge switch holds 0.63 V and its floating gate nears threshold when fast

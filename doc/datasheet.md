@@ -62,7 +62,8 @@ stock OpenROAD flow (flow/rietra_ctrl.sdc), and the RF response measured on the 
 
 A change that moves several bits passes through intermediate states, because the bits' switches do not move at
 the same instant. From code 8 to code 16 (4 to 8 dB) the loss falls 1.9 dB below the 4 dB state for about a
-nanosecond, 1.2 ns after the edge, before it rises to 8 dB (transition bench, typ). No row of the specification
+nanosecond, 1.2 ns after the edge, before it rises to 8 dB (transition bench at typ in `make datasheet`, 25 December 2026,
+schematic). No row of the specification
 limits this. Going through code 24 (12 dB) moves one bit at a time, each way toward the final state, but we have
 not simulated that sequence.
 

@@ -237,3 +237,16 @@ Each was found by the run or test named and fixed in va/rietra.va or rietra/mode
 | the shunt capacitances of the two states were blended as capacitance, so a state without shunt reactance (a short capacitance of 1 F) swamped the other state by 38 pF through the 4e-11 left of the blend | tests/test_model.py, a matched pad 0.009 dB off | the inverse of the capacitance is blended |
 | a state outside the model's equivalent elements (series reactance above a quarter of the arm's resistance) gave a wrong loss without a word | tests/test_model.py, a matched pad with 20 degrees of lag | the model stops the run with its own message, and the bench reports it |
 | the records bench simulated only the model, and signoff voids a command bench that never reads its netlist | signoff sim of model_records | the records run the model against the core first, and state that agreement beside the records |
+
+## Logic, walk and flow faults met
+
+Each was found by the run named and fixed before the figures above were taken.
+
+| fault | found by | fix |
+|---|---|---|
+| with the code latched through rietra_ctrl at the first slot's start, code 0 came 20 ns after the reset code and still rose 0.052 dB across its window, so every step read 0.018 dB low | walk at typ, which fails a carrier moving more than 0.05 dB across its window | code 0 is latched from P at 5 ns, just after a reset pulse from 1 to 3 ns, and holds through the lead |
+| the RTL has no timescale, and Icarus under d_cosim steps the logic in its default unit of 1 s, so the logic never advanced | a standalone d_cosim trial | the walk compiles the RTL with a command file that sets 1 ps |
+| a reset held low from time 0 is no edge under d_cosim, so the registers stayed unknown and the first LE latched unknown bits | the same trial | the walk starts RST_N high and pulses it low |
+| a first budget released RST_N 12 ns after SCLK, which left -2.7 ns of recovery at the latch, and the flow added buffers to mend it | the stock flow's timing at slow | RST_N is released at least 3 ns from every edge of either clock, and timed against both |
+| the platform's power grid stopped with PDN-0185 at 30% utilisation, the core too narrow for its TopMetal1 straps | the stock flow | 15% core utilisation |
+
