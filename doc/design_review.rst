@@ -213,6 +213,85 @@ the plan read the specification and the revised plan. Each finding below is cove
        spare each way.
      - trim_sweep at typ and the codes chosen at the five corners (3 to 6), doc/design.md, Trim
 
+Port inductors
+--------------
+
+The drawn core missed its return-loss row, and the plan was revised: two series inductors, the kit's inductor2
+cell with our own model, at the core's ports (doc/design.md, Port inductors). A reviewer who had no part in it read
+the specification, the plan and the revision, built the kit's cell and ran the kit's Magic extraction, KLayout LVS
+and DRC on it. Each finding below is covered by the named run or test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3.1
+     - Magic reads the spiral as metal and joins its two terminals, so an extraction by Magic alone gives the old
+       core plus 36 fF and no inductance (7.6 dB of return loss in the reviewer's lumped copy).
+     - high
+     - Both configurations simulate our own extraction, in which the kit's KLayout deck extracts the inductor as a
+       device and Magic reads a copy without the spirals' metal. The model is loaded as a kit model
+       (``[spice] include``), the form that signoff's own help gives for IHP inductors.
+     - core_match (signoff/rietra_core.toml) and sparams, extracted view; tests/test_layout.py (the inductor line,
+       the copy without spirals)
+   * - R3.2
+     - The kit deck extracts class ``inductor`` with a substrate terminal, and neither an ``X ... rietra_ind`` line
+       nor an ``L`` line with the model name ``inductor2`` matches it.
+     - medium
+     - The schematic names the kit cell, ``inductor2``, with three terminals; the CDL copy writes it as an ``L``
+       line, and layout/inductor.lvs tells the deck that both names are one device class.
+     - ``make klvs`` matches; it fails with an inductor's terminals swapped or with d = 100 um (trials on
+       scratch copies); tests/test_layout.py
+   * - R3.3
+     - The two spirals couple, and nothing models it: 23 pH at 230 um between centres moves code 31 by 0.26 dB.
+     - medium
+     - The spirals sit at the two ends of the core, their centres about 1013 um apart, and the layout script stops
+       below 600 um (about 1 pH, 0.01 dB by the reviewer's filament sums).
+     - ``make layout``
+   * - R3.4
+     - The model's resistance leaves out the TopVia2 arrays, the TopMetal1 leads and underpasses and the metal
+       corners: about 3.3 ohm more per spiral at 105 C, and 4.6 dB of reference loss at slow in the lumped copy.
+     - medium
+     - The model now counts the vias (0.73 ohm) and the TopMetal1 (0.71 ohm at 2.45 GHz): 5.76 ohm at 27 C. The
+       metal corners are not simulated, because the kit's corner libraries carry none for metal; doc/design.md
+       gives the loss that the high-resistance metal corner would add.
+     - tests/test_inductor.py (values by hand); sparams at the five corners (insertion_loss)
+   * - R3.5
+     - The model cascades the five sections only, and would read the core's reference loss 0.38 dB wrong.
+     - medium
+     - The model's cascade carries the same inductor2 at both ends.
+     - model bench (model_s21) at typ
+   * - R3.6
+     - Budgets spent without a word: loss 3.99 dB (budget 3.6), phase 7.4 degrees, A8's trim on code 1.
+     - medium
+     - A4 and A8 re-centred (bridge of A4 20 units, shunt of A8 13 units); the loss and phase budgets stay
+       missed and are recorded in doc/failures.md. The specification's rows hold.
+     - sparams at the five corners (trim codes, insertion_loss, phase)
+   * - R3.7
+     - The specification's TopMetal2 wide-line spacing fails 24 times inside the two spirals.
+     - low
+     - Our rule script leaves shapes inside the IND marker out of the wide lines, as the kit's TM2.bR does.
+     - ``make rules``; tests/test_rules.py (a pair inside IND keeps the rule, the same pair outside breaks it)
+   * - R3.8
+     - A filament sum gives 1.95 nH where the model gives 2.09 nH, and Magic's rules give the spiral 36 fF where
+       the model gave 115 fF.
+     - low
+     - The capacitance is now the area and the spiral's outline (59 fF), since edges facing another turn are
+       shielded. The inductance stays at the modified Wheeler value; the match holds from 0.8 to 1.2 times it.
+     - tests/test_inductor.py; sensitivity runs in doc/design.md
+   * - R3.9
+     - The inductors raise the swing at the first section by up to 1.2 dB in the reference state, so P1dB and
+       IIP3 fall, and A4's single-device bridge was kept at ff, 1.08 V, 105 C before they existed.
+     - low
+     - p1db, iip3 and the walk now simulate the extracted core with the inductors at every corner. The
+       crossings were not run again after the change (doc/design.md says so).
+     - p1db, iip3 and walk at the five corners
+
 Planted faults
 --------------
 

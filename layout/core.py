@@ -740,26 +740,178 @@ def pack_tracks(section, cells):
         section[row + "_tracks"] = ends
 
 
+# Inductors
+#
+# Each series inductor is the kit's inductor2 cell at its end of the core, turned so that both terminals face the
+# core. The inner terminal stands level with the path row, and a TopMetal1 lead joins it to the row's end through
+# a field of TopVia2. The outer terminal carries the core's port on a short TopMetal1 lead, and its bleed resistor
+# hangs from that lead, away from the path, with its VSS end dropped on Metal4 to the VSS control track.
+
+INDUCTOR = "inductor2"
+IND = (27, 0)
+IND_TEXT = (27, 25)
+IND_GAP = 12.0          # from each IND marker to the core's edge: the leads and the bleed resistor
+LEAD_VIAS = 8.0         # the inner lead's TopVia2 field, under the path row
+PORT_LEAD = 10.0        # the outer lead, which carries the port label and the bleed resistor
+BLEED_CLEAR = 1.5       # from the bleed resistor to the IND marker and to the core's edge
+COIL_APART = 600.0      # least distance between the two spirals' centres
+
+
+def inductor_cell(draw, netlist, sizes):
+    """The kit's inductor2 cell at the netlist's sizes: its IND marker and its terminals {la, lb}."""
+    _, defaults, _ = netlist[INDUCTOR]
+    values = {key: evaluate(text, {}) for key, text in defaults.items()}
+    values.update(sizes)
+    w, s, d, turns = values["w"], values["s"], values["d"], int(round(values["nr_r"]))
+    cell = draw.pcell("inductor2", w=um(w), s=um(s), d=um(d), nr_r=turns)
+    # the cell widens a d below its minimum, and our model would not follow
+    outer = draw.shapes(cell, METAL[7])
+    drawn = max(box.right for box in outer) - min(box.left for box in outer)
+    wanted = (d + 2 * turns * w + 2 * (turns - 1) * s) * 1e6
+    if abs(drawn - wanted) > 0.5:
+        raise RuntimeError(f"inductor2 with d={um(d)} is drawn {drawn:.2f} um across, not {wanted:.2f} um: "
+                           f"d is below the cell's minimum for w={um(w)}, s={um(s)}, nr_r={turns}")
+    pins = draw.shapes(cell, (METAL[6][0], 2))
+    names = {}
+    texts = cell.begin_shapes_rec(draw.layer(IND_TEXT))
+    while not texts.at_end():
+        if texts.shape().is_text():
+            text = texts.shape().text
+            point = (texts.trans() * pya.Point(text.x, text.y)).to_dtype(draw.layout.dbu)
+            for pin in pins:
+                if pin.contains(point):
+                    names[text.string.lower()] = pin
+        texts.next()
+    if sorted(names) != ["la", "lb"]:
+        raise RuntimeError(f"inductor2: terminals LA and LB not found on TopMetal1 pins (found {sorted(names)})")
+    return {"cell": cell, "marker": draw.shapes(cell, IND)[0], "pins": names}
+
+
+def draw_inductor(draw, cell, info, side, inner, edge, path, tracks, bleeds, net_names):
+    """One inductor with its leads and bleed resistor. side: the core's end, "left" or "right"; inner: the
+    terminal (la or lb) on the path; edge: x of the marker's side that faces the core; path: (y, width) of the
+    path row; tracks: {"below" or "above": {net: (y, x)}}, each control track's y and the x where it ends on
+    this side; bleeds: the rppd devices on the outer net. Returns the marker, the path's end and the leads."""
+    facing = 1 if side == "left" else -1
+    # turned to face the core: terminals on +x (left end) or -x (right end)
+    turn = pya.DTrans(pya.DTrans.R90) if side == "left" else pya.DTrans(pya.DTrans.M45)
+    marker0 = turn * info["marker"]
+    pin0 = turn * info["pins"][inner]
+    shift = pya.DVector(snap(edge - (marker0.right if side == "left" else marker0.left)),
+                        snap(path[0] + path[1] / 2 - pin0.center().y))
+    trans = pya.DTrans(shift) * turn
+    cell.insert(pya.DCellInstArray(info["cell"].cell_index(), trans))
+    marker = trans * info["marker"]
+    pins = {key: trans * box for key, box in info["pins"].items()}
+    # The kit's deck numbers the terminals by place, lowest first, not by their LA and LB texts: LA stays below.
+    if pins["la"].center().y >= pins["lb"].center().y:
+        raise RuntimeError(f"inductor at the {side} end: LA stands above LB, and the kit's deck would swap them")
+    outer = "lb" if inner == "la" else "la"
+
+    # inner lead: as wide as the path row, its TopVia2 field under the row's end
+    y0, width = path
+    field = sorted((edge + facing * 1.0, edge + facing * (1.0 + LEAD_VIAS)))
+    draw.rect(cell, METAL[6], edge, y0, field[1] if side == "left" else field[0], y0 + width)
+    vias = draw.vias(cell, 6, field[0], y0, field[1], y0 + width)
+    end = (field[0] + field[1]) / 2
+    leads = [{"length": abs(end - edge), "width": width, "vias": vias}]
+
+    # outer lead with the port
+    pin = pins[outer]
+    lead = pya.DBox(min(edge, edge + facing * PORT_LEAD), pin.bottom, max(edge, edge + facing * PORT_LEAD), pin.top)
+    draw.rect(cell, METAL[6], lead.left, lead.bottom, lead.right, lead.top)
+    label_box(draw, cell, 6, net_names[outer], lead)
+    leads.append({"length": PORT_LEAD, "width": pin.height(), "vias": 0})
+
+    # bleed resistor on the side away from the path, its port end on the lead
+    if len(bleeds) > 1:
+        raise RuntimeError(f"{', '.join(b[0] for b in bleeds)}: only one bleed resistor is drawn on a port")
+    for name, model, sizes, nets in bleeds:
+        if model != "rppd" or nets[0] != net_names[outer] or nets[2] != "vss":
+            raise RuntimeError(f"{name}: a bleed resistor is an rppd from the port to a control track, on vss")
+        below = pin.center().y < path[0]
+        track_y, track_end = tracks["below" if below else "above"].get(nets[1], (None, None))
+        if track_y is None:
+            raise RuntimeError(f"{name}: no control track for {nets[1]} on its side of the core")
+        resistor = resistor_cell(draw, sizes["w"], sizes["l"])
+        box = resistor["cell"].dbbox()
+        tops = draw.shapes(resistor["cell"], METAL[6])
+        a_top = max(t.top for t in tops)
+        x = edge + BLEED_CLEAR - box.left if side == "left" else edge - BLEED_CLEAR - box.right
+        if below:
+            trans = draw.place(cell, resistor["cell"], x, lead.bottom - a_top)
+        else:
+            trans = draw.place_mirrored(cell, resistor["cell"], x, lead.top + a_top)
+        placed, core_edge = trans * box, edge + facing * (IND_GAP - BLEED_CLEAR)
+        if (placed.right > core_edge) if side == "left" else (placed.left < core_edge):
+            raise RuntimeError(f"{name}: the bleed resistor reaches into the core")
+        aa, ab, _ = resistor["rf"]["a"]
+        a = trans * pya.DBox(aa, 0, ab, 0)
+        if a.left < lead.left or a.right > lead.right:
+            raise RuntimeError(f"{name}: the bleed resistor's port end misses the lead")
+        # VSS end: the via stack's Metal4 straight to the control track, which runs on past the core's edge
+        stack = [trans * t for t in draw.shapes(resistor["cell"], METAL[4])]
+        far = min(stack, key=lambda t: t.bottom) if below else max(stack, key=lambda t: t.top)
+        draw.rect(cell, METAL[4], far.left, track_y, far.right, far.bottom if below else far.top)
+        draw.rect(cell, METAL[4], far.left if side == "left" else track_end, track_y,
+                  track_end if side == "left" else far.right, track_y + CONTROL)
+    return {"marker": marker, "end": end, "leads": leads}
+
+
+def check_markers(draw, cell, markers):
+    """Every shape of the core but the inductors' own stays out of their IND markers."""
+    inside = pya.Region()
+    for box in markers:
+        inside.insert(box.to_itype(draw.layout.dbu))
+    for index in draw.layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        shapes.unselect_cells([c.cell_index() for c in draw.pcells.values() if c.name.startswith("inductor2")])
+        overlap = pya.Region(shapes) & inside
+        if not overlap.is_empty():
+            info = draw.layout.get_info(index)
+            where = overlap.bbox().to_dtype(draw.layout.dbu).center()
+            raise RuntimeError(f"layer {info.layer}/{info.datatype} inside an IND marker at "
+                               f"({where.x:.2f}, {where.y:.2f})")
+
+
 def draw_core(draw, netlist):
     cell = draw.layout.create_cell("rietra_core")
     ports, _, parts = netlist["rietra_core"]
     rf_ports = ports[:2]
     control_nets = [net for net in ports if net not in rf_ports]
-    sections, loose = [], []
+    sections, loose, inductors = [], [], []
     for instance, nets, model, params in parts:
         if model in ESTIMATES:
             continue
         if model in LEAVES:
             loose.append((instance, model, {k: evaluate(v, {}) for k, v in params.items()}, nets))
+        elif model == INDUCTOR:
+            inductors.append((instance, nets, {k: evaluate(v, {}) for k, v in params.items()}))
         else:
             section_ports = netlist[model][0]
             devices = flatten(netlist, model, nets, {}, instance + "/", [])
             sections.append({"name": instance, "in": nets[0], "out": nets[1], "devices": devices,
                              "ports": section_ports})
+
+    # an inductor at each end: its inner net is the first section's input or the last one's output
+    coils = {}
+    for instance, nets, sizes in inductors:
+        side = "left" if sections[0]["in"] in nets[:2] else "right" if sections[-1]["out"] in nets[:2] else None
+        inner = sections[0]["in"] if side == "left" else sections[-1]["out"] if side == "right" else None
+        outer = [net for net in nets[:2] if net != inner]
+        if side is None or side in coils or len(outer) != 1 or outer[0] not in rf_ports or nets[2] != "vss":
+            raise RuntimeError(f"{instance}: an inductor runs from a port to the path's end, one at each end, "
+                               f"its substrate on vss")
+        coils[side] = {"name": instance, "nets": {"la": nets[0], "lb": nets[1]}, "sizes": sizes,
+                      "inner": "la" if nets[0] == inner else "lb", "bleeds": []}
     for device in loose:
         home = next((sec for sec in sections if sec["in"] in device[3] or sec["out"] in device[3]), None)
         if home is None:
-            raise RuntimeError(f"{device[0]} touches no section's input or output")
+            coil = next((c for c in coils.values() if set(c["nets"].values()) & set(device[3][:2])), None)
+            if coil is None:
+                raise RuntimeError(f"{device[0]} touches no section's input or output, nor an inductor")
+            coil["bleeds"].append(device)
+            continue
         home["devices"].append(device)
 
     # rows: the series devices above the channel, mirrored to face it, the rest below
@@ -957,15 +1109,20 @@ def draw_core(draw, netlist):
             column(section, "vss", "below", slot, slot + STUB, track(section, "vss", "below")[0])
             vss_link[section["name"]] = slot
 
+    # the path row's ends: the core's edges, or the inductors' leads beyond them
+    edges = {"left": core_left - IND_GAP, "right": core_right + IND_GAP}
+    path_ends = [edges["left"] + 1.0 if "left" in coils else core_left,
+                 edges["right"] - 1.0 if "right" in coils else core_right]
     for (name, net, row), span in spans.items():
         section = next(sec for sec in sections if sec["name"] == name)
         if row == "path":
             span[0], span[1] = max(span[0], clip[(name, net)][0]), min(span[1], clip[(name, net)][1])
             if net == section["in"]:
                 before = sections[sections.index(section) - 1]
-                span[0] = core_left if net in rf_ports else before["rows"]["above"][1] + before["gap"] / 2
+                span[0] = path_ends[0] if section is sections[0] else before["rows"]["above"][1] + before["gap"] / 2
             if net == section["out"]:
-                span[1] = core_right if net in rf_ports else section["rows"]["above"][1] + section["gap"] / 2
+                span[1] = path_ends[1] if section is sections[-1] else \
+                    section["rows"]["above"][1] + section["gap"] / 2
         y0, w = track(section, net, "above" if row == "above" else "below")
         draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
         draw.labels.append((7, net, pya.DPoint(span[0] + w / 2, y0 + w / 2)))
@@ -979,8 +1136,10 @@ def draw_core(draw, netlist):
     below = {net: low - CONTROL - r * CONTROL_PITCH for r, net in enumerate(control_nets)}
     above = {net: high + r * CONTROL_PITCH for r, net in enumerate(control_nets)} if tops else {}
     pin_y = low - len(control_nets) * CONTROL_PITCH - 2.0
+    track_start = {}
     for r, net in enumerate(control_nets):
         px = core_left + 1.0 + r * 2.0
+        track_start[net] = px - 0.5
         top_y = below[net] + CONTROL
         for y0 in [below[net]] + ([above[net]] if tops else []):
             draw.rect(cell, METAL[4], px - 0.5, y0, core_right, y0 + CONTROL)
@@ -1006,8 +1165,31 @@ def draw_core(draw, netlist):
         draw.vias(cell, 5, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
         draw.vias(cell, 4, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
 
-    draw.core = {"sections": sections, "placed": placed, "columns": columns_drawn, "left": core_left,
-                 "right": core_right}
+    # inductors, with the control tracks that their bleed resistors reach: each ends at the pin field on the
+    # left and at the core's edge on the right
+    tracks = {
+        "left": {"below": {net: (y, track_start[net]) for net, y in below.items()},
+                 "above": {net: (y, track_start[net]) for net, y in above.items()}},
+        "right": {"below": {net: (y, core_right) for net, y in below.items()},
+                  "above": {net: (y, core_right) for net, y in above.items()}}}
+    path_x = {"left": core_left, "right": core_right}
+    leads, markers = [], []
+    for side, coil in coils.items():
+        info = inductor_cell(draw, netlist, coil["sizes"])
+        drawn = draw_inductor(draw, cell, info, side, coil["inner"], edges[side], (spine, PATH_TRACK),
+                              tracks[side], coil["bleeds"], coil["nets"])
+        path_x[side] = drawn["end"]
+        leads.extend(drawn["leads"])
+        markers.append(drawn["marker"])
+        coil["marker"] = drawn["marker"]
+    check_markers(draw, cell, markers)
+    # The models carry no mutual inductance: at 600 um between centres it is about 1 pH, a 0.01 dB step error.
+    apart = abs(markers[0].center().x - markers[-1].center().x)
+    if len(markers) == 2 and apart < COIL_APART:
+        raise RuntimeError(f"the inductors' centres are {apart:.1f} um apart, under {COIL_APART:g} um")
+
+    draw.core = {"sections": sections, "placed": placed, "columns": columns_drawn, "left": path_x["left"],
+                 "right": path_x["right"], "leads": leads, "inductors": coils}
     return cell
 
 
@@ -1034,8 +1216,8 @@ def terminal_ohms(info, key):
 
 
 def path_resistance(core, ports):
-    """Metal and via resistance of the reference state's path from rfa to rfb: tracks, columns, vias, fingers.
-    ports are rietra_sw's ports in netlist order (d s g vdd vss)."""
+    """Metal and via resistance of the reference state's path from rfa to rfb: tracks, columns, vias, fingers
+    and the inductors' leads. ports are rietra_sw's ports in netlist order (d s g vdd vss)."""
     d, s, g = ports[:3]
     parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
     x_now = core["left"]
@@ -1063,6 +1245,9 @@ def path_resistance(core, ports):
                 x_now = column["x"]
             net = other
     parts["tracks"] += SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK
+    # inductor leads from each terminal's edge; the spiral itself is in the model
+    parts["inductor leads"] = sum(SHEET[6] * lead["length"] / lead["width"] + (VIA_OHM[6] / lead["vias"]
+                                  if lead["vias"] else 0.0) for lead in core.get("leads", []))
     return parts
 
 
@@ -1088,6 +1273,8 @@ def main():
     cell_name = globals().get("cell", "rietra_core")
     out = globals().get("out", os.path.join(ROOT, "build", "gds", cell_name + ".gds"))
     netlist = read_netlist(os.path.join(ROOT, "spice", "rietra_core.spice"))
+    # the inductor's model is loaded by the signoff configurations, not included by the core
+    read_netlist(os.path.join(ROOT, "spice", "inductor2.spice"), netlist)
     draw = Drawer()
     if cell_name == "rietra_sw":
         top = draw_switch(draw, netlist)
@@ -1100,6 +1287,13 @@ def main():
             print(f"  {part}: {ohms:.3f} ohm")
         total = sum(parts.values())
         print(f"path_ohm = {total:.3f} (limit {PATH_LIMIT_OHM:g}, the estimate carried in rietra_dcblk)")
+        coils = draw.core["inductors"]
+        for side, coil in coils.items():
+            marker = coil["marker"]
+            print(f"inductor {coil['name']} at the {side} end: IND marker {marker.width():.2f} x "
+                  f"{marker.height():.2f} um")
+        if len(coils) == 2:
+            print(f"inductors {coils['right']['marker'].left - coils['left']['marker'].right:.1f} um apart")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     # keep only the top cell's tree, with the device cells' own names
     for other in list(draw.layout.top_cells()):

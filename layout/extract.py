@@ -5,6 +5,10 @@ KLayout deck extracts the isolbox (with its N-well ring joined, layout/isolbox_r
 capacitance. Both read a copy of the core in which every net is named by a label, so that Magic's capacitances
 land on KLayout's nets by name.
 
+The series inductors come from the kit's deck too, as the kit's inductor2, whose model the signoff configurations
+load (spice/inductor2.spice). The model holds the spiral's capacitance to the substrate, so Magic reads a copy
+without the spirals' metal: it would add that capacitance again, and join the two terminals through the spiral.
+
 Run as: python3 layout/extract.py build/own/rietra_core.gds build/own/rietra_core.spice
 """
 
@@ -18,6 +22,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 KLVS = os.path.join(ROOT, "build", "klvs")
+# IND marker, and TopMetal1, TopVia2 and TopMetal2 of every purpose
+IND = (27, 0)
+SPIRAL = (126, 133, 134)
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
                        "ihp-sg13g2.magicrc")
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -42,7 +49,7 @@ def run(command, log, cwd):
 
 
 def klayout_devices(gds, work):
-    """The kit deck's extracted netlist of the named copy, as (name, letter, nets, parameters)."""
+    """The kit deck's extracted netlist of the named copy, as (name, letter, nets, model, parameters)."""
     netlist = os.path.join(KLVS, "cdl", "rietra_core.spice")
     deck = os.path.join(KLVS, "deck", "run_lvs.py")
     for path in (netlist, deck):
@@ -53,6 +60,11 @@ def klayout_devices(gds, work):
     cir = os.path.join(work, "rietra_core_extracted.cir")
     if not os.path.exists(cir):
         raise CannotRun(f"the kit's deck wrote no netlist; see {work}/klayout.log")
+    return read_devices(cir)
+
+
+def read_devices(cir):
+    """The devices of the kit deck's netlist, as (name, letter, nets, model, parameters)."""
     lines = []
     for raw in open(cir):
         raw = raw.rstrip("\n")
@@ -63,13 +75,37 @@ def klayout_devices(gds, work):
     devices = []
     for line in lines:
         words = line.replace("\\$", "$").split()
-        if words[0][0] in "MRCD" and not words[0].startswith(".") and "$" in words[0]:
-            nets = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        if words[0].startswith(".") or "$" not in words[0]:
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        if nets[-1] == "inductor":
+            # the deck's writer has no letter for the inductor and puts the device's number first
+            devices.append(("L$" + words[0].split("$", 1)[1], "L", nets[:-1], nets[-1], params))
+        elif words[0][0] in "MRCD":
             devices.append((words[0], words[0][0], nets[:-1], nets[-1], params))
     if not devices:
         raise CannotRun(f"{cir} holds no device")
     return devices
+
+
+def without_spirals(gds, work):
+    """A copy of the named GDS for Magic with the metal of every cell that holds an IND marker taken out."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(gds)
+    marker = layout.find_layer(*IND)
+    spirals = [] if marker is None else [cell for cell in layout.each_cell() if not cell.shapes(marker).is_empty()]
+    for cell in spirals:
+        for index in layout.layer_indexes():
+            if layout.get_info(index).layer in SPIRAL:
+                cell.shapes(index).clear()
+    path = os.path.join(work, "magic.gds")
+    # without context, no reader makes the inductor cell again from the kit's PCell, spiral and all
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
+    return path, len(spirals)
 
 
 def magic_capacitance(gds, work):
@@ -134,6 +170,12 @@ def write(devices, caps, ports, fingers, out):
         elif letter == "D" and model.lower() == "isolbox":
             w, l = isolbox_sides(number(params["a"]), number(params["p"]))
             lines.append(f"x{tag} {nets} isolbox w={w:.6g} l={l:.6g}")
+        elif letter == "L":
+            sizes = [params.get(key) for key in ("w", "s", "d", "nr_r")]
+            if None in sizes:
+                raise CannotRun(f"{name}: the inductor has no w, s, d or nr_r")
+            w, s, d, turns = sizes
+            lines.append(f"x{tag} {nets} inductor2 w={w} s={s} d={d} nr_r={int(round(number(turns)))}")
         else:
             raise CannotRun(f"{name}: no rule for a {model}")
     total = lumped = dropped = 0.0
@@ -171,12 +213,25 @@ def main():
                     if leaf == "rietra_sw":
                         fingers[(path + "/gi").replace("/", "_")] = int(round(sizes["ng"]))
         devices = klayout_devices(os.path.abspath(gds), work)
-        caps = magic_capacitance(os.path.abspath(gds), work)
+        inductors = [nets for _, letter, nets, _, _ in devices if letter == "L"]
+        stripped, spirals = without_spirals(os.path.abspath(gds), work)
+        if inductors and not spirals:
+            raise CannotRun(f"the kit's deck found {len(inductors)} inductors, but {gds} has no cell with an "
+                            f"IND marker to take out of Magic's copy")
+        caps = magic_capacitance(stripped, work)
+        # Magic must see both terminals of every inductor as nets of their own
+        nodes = {node for a, b, _ in caps for node in (a, b)}
+        for nets in inductors:
+            missing = [net for net in nets[:2] if net not in nodes]
+            if missing:
+                raise CannotRun(f"Magic's netlist has no net {', '.join(missing)} at an inductor's terminal; "
+                                f"see {work}/magic.log")
         total, dropped = write(devices, caps, ports, fingers, out)
     except CannotRun as error:
         print(f"extract: cannot run: {error}", file=sys.stderr)
         return 2
-    print(f"wrote {out}: {len(devices)} devices, {len(caps)} capacitances, {total * 1e15:.1f} fF of wiring "
+    print(f"wrote {out}: {len(devices)} devices ({len(inductors)} inductors, their spirals left to the model), "
+          f"{len(caps)} capacitances, {total * 1e15:.1f} fF of wiring "
           f"({dropped * 1e15:.1f} fF inside one net left out)")
     return 0
 

@@ -37,8 +37,9 @@ rules: build/gds/rietra_core.gds $(BIN)/python
 	$(BIN)/python layout/rules.py $< rietra_core
 
 # The kit's KLayout LVS deck stands in for signoff's lvs, which can't read the isolbox. It reads device lines
-# by their CDL letters, so the netlist is copied with M, R, C and D for the kit's devices, and the estimated
-# wire loads are left out. The deck is copied with the isolbox ring's connections added.
+# by their CDL letters, so the netlist is copied with M, R, C and D for the kit's devices and L for our
+# inductor model (as the kit's inductor2), and the estimated wire loads and the model's own file are left out.
+# The deck is copied with the isolbox ring's connections and the inductor's net names and class added.
 klvs-deck: $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) $(KLVS)/deck/run_lvs.py
 
 klvs: build/gds/rietra_core.gds klvs-deck
@@ -52,16 +53,18 @@ klvs: build/gds/rietra_core.gds klvs-deck
 	  echo "klvs: rietra_core does not match its schematic (log in $(KLVS)/rietra_core.log)"; exit 1; \
 	fi
 
-$(KLVS)/cdl/%.spice: spice/%.spice
+$(KLVS)/cdl/%.spice: spice/%.spice layout/layout.mk
 	@mkdir -p $(@D)
 	sed -E -e 's/^x(\S+)(.*\s)sg13_lv_nmos(\s|$$)/M\1\2sg13_lv_nmos\3/' \
 	  -e 's/^x(\S+)(.*\s)rppd(\s|$$)/R\1\2rppd\3/' \
 	  -e 's/^x(\S+)(.*\s)cap_cmim(\s|$$)/C\1\2cap_cmim\3/' \
 	  -e 's/^x(\S+)(.*\s)isolbox(\s|$$)/D\1\2isolbox\3/' \
+	  -e 's/^x(\S+)(.*\s)inductor2(\s|$$)/L\1\2inductor2\3/' \
 	  -e '/\scparasitic(\s|$$)/d' $< > $@
 
-$(KLVS)/deck/run_lvs.py: layout/isolbox_ring.lvs
+$(KLVS)/deck/run_lvs.py: layout/isolbox_ring.lvs layout/inductor.lvs
 	rm -rf $(KLVS)/deck
 	mkdir -p $(KLVS)
 	cp -r $(KIT_LVS) $(KLVS)/deck
 	cat layout/isolbox_ring.lvs >> $(KLVS)/deck/rule_decks/diode_connections.lvs
+	cat layout/inductor.lvs >> $(KLVS)/deck/rule_decks/ind_derivations.lvs

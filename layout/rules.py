@@ -151,7 +151,7 @@ def main():
         passed = lu_b(layer, dbu)
         for key, (name, number, tiers) in METALS.items():
             metal = layer(number)
-            # TM2.bR is not checked within IND regions.
+            # As in the kit's deck (TM2.bR), TopMetal2 inside an IND marker is left out of the wide lines.
             wide_source = metal - layer(IND) if key == "topmetal2" else metal
             passed = spacing(key, name, metal, wide_source, tiers, dbu) and passed
     except Exception as error:

@@ -158,10 +158,19 @@ def model_card(section: Section, states: dict[str, np.ndarray], compression: dic
     return f".model {section.name}_model rietra_section " + " ".join(values)
 
 
+def core_inductors() -> list[str]:
+    """The core's two port inductors, as spice/rietra_core.spice gives them (rfa to n0, n5 to rfb)."""
+    lines = [line.split() for line in (session.ROOT / "spice" / "rietra_core.spice").read_text().splitlines()]
+    found = [" ".join(words) for words in lines if len(words) > 4 and words[4] == "inductor2"]
+    if [line.split()[1:3] for line in found] != [["rfa", "n0"], ["n5", "rfb"]]:
+        raise session.SimulationError("spice/rietra_core.spice: expected inductor2 from rfa to n0 and from n5 to rfb")
+    return found
+
+
 def model_subcircuit(cards: list[str]) -> str:
-    """The core as five model sections in cascade, with its bleed resistors."""
-    nodes = ["rfa", "n1", "n2", "n3", "n4", "rfb"]
-    lines = [*cards, ".subckt rietra_model rfa rfb d0 d1 d2 d3 d4 vss",
+    """The core as its two port inductors and five model sections in cascade, with its bleed resistors."""
+    nodes = [f"n{k}" for k in range(len(SECTIONS) + 1)]
+    lines = [*cards, ".subckt rietra_model rfa rfb d0 d1 d2 d3 d4 vss", *core_inductors(),
              f"rbleeda rfa vss {BLEED_OHM:g}", f"rbleedb rfb vss {BLEED_OHM:g}"]
     for index, section in enumerate(SECTIONS):
         lines.append(f"n{section.name} {nodes[index]} {nodes[index + 1]} d{section.bit} vss {section.name}_model")

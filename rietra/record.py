@@ -138,6 +138,12 @@ def spice_subcircuits() -> dict[str, tuple[str, ...]]:
     return sources
 
 
+def extracted_core() -> tuple[str, ...] | None:
+    """rietra_core as our own extraction of the drawn core holds it now, if it has been built."""
+    path = ROOT / "build" / "own" / "rietra_core.spice"
+    return subcircuits(path).get("rietra_core") if path.is_file() else None
+
+
 def same_circuit(*folders: Path) -> None:
     """Every run in the folders simulated the same subcircuits as spice/ holds now, so no edit fell between them."""
     netlists = sorted(netlist for folder in folders for netlist in (folder / "spec").glob("*/*/cells.spice"))
@@ -149,7 +155,7 @@ def same_circuit(*folders: Path) -> None:
     for log in (log for folder in folders for log in (folder / "spec").glob("*/*/command.log")):
         if not (log.parent / "cells.spice").is_file():
             raise RecordError(f"{log.parent}: a run without its netlist")
-    sources = spice_subcircuits()
+    sources, extracted = spice_subcircuits(), extracted_core()
     seen = {}
     for netlist in netlists:
         for name, lines in subcircuits(netlist).items():
@@ -157,9 +163,9 @@ def same_circuit(*folders: Path) -> None:
             if first[1] != lines:
                 raise RecordError(f"{name} differs between {first[0]} and {netlist}: the circuit changed between "
                                   "the runs, so run them again")
-            if name in sources and sources[name] != lines:
-                raise RecordError(f"{name} of {netlist} differs from spice/: the circuit changed after the runs, "
-                                  "so run them again")
+            if name in sources and sources[name] != lines and not (name == "rietra_core" and lines == extracted):
+                raise RecordError(f"{name} of {netlist} differs from spice/ and from the extracted core: the "
+                                  "circuit changed after the runs, so run them again")
 
 
 def provenance() -> str:
@@ -329,17 +335,22 @@ def mismatch_block(folder: Path, corners: dict[str, dict], names: list[str], sam
 
 
 def core_view(folder: Path) -> str:
-    """The view of rietra_core in a run that judged no row: the schematic when its netlist is spice/'s."""
+    """The view of rietra_core in a run that judged no row: spice/'s schematic or the present extraction."""
     netlists = sorted((folder / "spec").glob("*/*/cells.spice"))
     if not netlists:
         raise RecordError(f"{folder}: no run with a netlist")
-    sources = spice_subcircuits()
+    sources, extracted = spice_subcircuits(), extracted_core()
     views = set()
     for netlist in netlists:
         core = subcircuits(netlist).get("rietra_core")
         if core is None:
             raise RecordError(f"{netlist}: no rietra_core")
-        views.add("schematic" if core == sources["rietra_core"] else "extracted layout")
+        if core == sources["rietra_core"]:
+            views.add("schematic")
+        elif core == extracted:
+            views.add("extracted layout")
+        else:
+            raise RecordError(f"{netlist}: rietra_core is neither spice/'s nor the present extraction; run again")
     if len(views) != 1:
         raise RecordError(f"{folder}: runs on {sorted(views)}, expected one view")
     return views.pop()

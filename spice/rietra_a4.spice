@@ -13,7 +13,7 @@ xr3b_1 c out vss rppd w=2u l=1.79u
 xr3b_2 c out vss rppd w=2u l=1.79u
 xr3b_3 c out vss rppd w=2u l=1.79u
 xr3b_4 c out vss rppd w=2u l=1.79u
-* bridge, 16 units (15.6 ohm) and an always-on replica that tracks the bypass
+* bridge, 20 units (12.5 ohm) and an always-on replica that tracks the bypass
 xr1_0 in b vss rppd w=2u l=1.79u
 xr1_1 in b vss rppd w=2u l=1.79u
 xr1_2 in b vss rppd w=2u l=1.79u
@@ -30,6 +30,10 @@ xr1_12 in b vss rppd w=2u l=1.79u
 xr1_13 in b vss rppd w=2u l=1.79u
 xr1_14 in b vss rppd w=2u l=1.79u
 xr1_15 in b vss rppd w=2u l=1.79u
+xr1_16 in b vss rppd w=2u l=1.79u
+xr1_17 in b vss rppd w=2u l=1.79u
+xr1_18 in b vss rppd w=2u l=1.79u
+xr1_19 in b vss rppd w=2u l=1.79u
 * replica as 2 devices in series, because a single one compressed the attenuation state
 * under a +10 dBm blocker (the bridge's swing across one on device)
 xrep0 b rep_1 vdd vdd vss rietra_sw w=57.12u ng=12

@@ -29,7 +29,7 @@ xrep1 rep_1 rep_2 vdd vdd vss rietra_sw w=39.87u ng=9
 xrep2 rep_2 out vdd vdd vss rietra_sw w=39.87u ng=9
 * bypass, 8 ohm, a stack of two so that a +10 dBm blocker cannot turn its off devices on
 xbyp in out gs vdd vss rietra_stack w=155u ng=31 rds_w=0.5u rds_l=38u
-* shunt, 16 units (15.6 ohm) above the stack
+* shunt, 13 units (19.2 ohm) above the stack
 xr2_0 c m vss rppd w=2u l=1.79u
 xr2_1 c m vss rppd w=2u l=1.79u
 xr2_2 c m vss rppd w=2u l=1.79u
@@ -43,9 +43,6 @@ xr2_9 c m vss rppd w=2u l=1.79u
 xr2_10 c m vss rppd w=2u l=1.79u
 xr2_11 c m vss rppd w=2u l=1.79u
 xr2_12 c m vss rppd w=2u l=1.79u
-xr2_13 c m vss rppd w=2u l=1.79u
-xr2_14 c m vss rppd w=2u l=1.79u
-xr2_15 c m vss rppd w=2u l=1.79u
 * phase correction across the shunt resistor
 xcph c m cap_cmim w=20u l=20u
 * trim leg, 500/250/125 ohm from the same unit, code 4 typical

@@ -87,6 +87,19 @@ def test_path_through_a_stack_in_either_listed_order(order):
     assert parts["vias and device metal"] == pytest.approx(2.2 + 1.1 + 0.55 + 0.275, abs=1e-12)
 
 
+def test_path_counts_the_inductor_leads():
+    info = {"vias": {"d": {5: 2}, "s": {5: 4}}}
+    placed = [("xa/xbyp", "rietra_sw", {}, ["rfa", "rfb", "gs0", "vdd", "vss"], "above", info)]
+    columns = {("xa/xbyp", "rfa"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
+               ("xa/xbyp", "rfb"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
+    core_dict = section_core(placed, columns)
+    # an inner lead with its TopVia2 field, and a port lead with none
+    core_dict["leads"] = [{"length": 5.0, "width": 10.0, "vias": 20}, {"length": 10.0, "width": 7.0, "vias": 0}]
+    parts = core.path_resistance(core_dict, PORTS)
+    assert parts["inductor leads"] == pytest.approx(0.018 * 5 / 10 + 1.1 / 20 + 0.018 * 10 / 7, abs=1e-12)
+    assert parts["tracks"] == pytest.approx(0.011 * (100 + 20 + 180) / 10, abs=1e-12)
+
+
 def test_path_with_no_bypass_fails():
     info = {"vias": {"d": {5: 1}, "s": {5: 1}}}
     # a shunt switch (gate gp0) does not make the path
@@ -110,6 +123,56 @@ def test_extraction_names_nets_and_takes_unknown_nodes_as_ground(tmp_path):
     assert "cw1 n1 xa_xsw_bi 1f" in text
     assert "cw2" not in text
     assert total == pytest.approx(7e-15) and dropped == pytest.approx(4e-15)
+
+
+def test_extraction_writes_the_inductor_as_the_kit_cell(tmp_path):
+    devices = [("L$649", "L", ["rfa", "n0", "vss"], "inductor",
+                {"w": "7u", "s": "2.097u", "d": "111.052u", "nr_r": "3"})]
+    out = tmp_path / "core.spice"
+    extract.write(devices, [("rfa", "vss", 3e-15)], ["rfa", "vss"], {}, str(out))
+    text = out.read_text()
+    assert "xL649 rfa n0 vss inductor2 w=7u s=2.097u d=111.052u nr_r=3" in text
+    # the model comes from the configurations' spice include, not from the netlist
+    assert ".subckt inductor2" not in text
+
+
+def test_extraction_of_an_inductor_without_sizes_fails(tmp_path):
+    devices = [("L$1", "L", ["a", "b", "vss"], "inductor", {"w": "7u", "s": "2.1u"})]
+    with pytest.raises(extract.CannotRun):
+        extract.write(devices, [], ["a"], {}, str(tmp_path / "x.spice"))
+
+
+def test_deck_netlist_inductor_line(tmp_path):
+    # the kit's writer puts the device number in front of the inductor's name
+    cir = tmp_path / "core_extracted.cir"
+    cir.write_text(".SUBCKT rietra_core rfa rfb vss\n"
+                   "M$1 n0 g \\$7 b sg13_lv_nmos L=0.13u W=20u\n"
+                   "649$649 rfa n0 vss inductor w=7u s=2.097u d=111.052u nr_r=3\n"
+                   ".ENDS rietra_core\n")
+    devices = extract.read_devices(str(cir))
+    assert devices[0][:4] == ("M$1", "M", ["n0", "g", "$7", "b"], "sg13_lv_nmos")
+    assert devices[1] == ("L$649", "L", ["rfa", "n0", "vss"], "inductor",
+                          {"w": "7u", "s": "2.097u", "d": "111.052u", "nr_r": "3"})
+
+
+def test_magic_copy_loses_the_spiral_but_not_the_leads(tmp_path):
+    db = pytest.importorskip("klayout.db")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, coil = layout.create_cell("top"), layout.create_cell("inductor2")
+    for layer in ((27, 0), (126, 0), (126, 2), (133, 0), (134, 0), (46, 21)):
+        coil.shapes(layout.layer(*layer)).insert(db.DBox(0, 0, 10, 10))
+    top.insert(db.DCellInstArray(coil.cell_index(), db.DTrans()))
+    top.shapes(layout.layer(126, 0)).insert(db.DBox(10, 0, 20, 5))
+    layout.write(str(tmp_path / "in.gds"))
+    path, count = extract.without_spirals(str(tmp_path / "in.gds"), str(tmp_path))
+    assert count == 1
+    copy = db.Layout()
+    copy.read(path)
+    left = {(copy.get_info(i).layer, copy.get_info(i).datatype) for i in copy.layer_indexes()
+            if not copy.cell("inductor2").shapes(i).is_empty()}
+    assert left == {(27, 0), (46, 21)}
+    assert copy.cell("top").shapes(copy.find_layer(126, 0)).size() == 1
 
 
 def test_extraction_of_a_transistor_whose_gate_names_no_switch_fails(tmp_path):

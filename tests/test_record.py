@@ -344,3 +344,45 @@ def test_model_block_needs_the_core_in_its_netlist(tmp_path):
     write_model_run(tmp_path, model_figures(), core_text=NETLIST.format(bench="model_records"))
     with pytest.raises(RecordError, match="no rietra_core"):
         record.model_block(tmp_path, CORNERS, "typ", "make model-records")
+
+
+SCHEMATIC_CORE = ".subckt rietra_core a b\nr1 a b 1\n.ends rietra_core\n"
+EXTRACTED_CORE = ".subckt rietra_core a b\nr1 a b 1\nc1 a 0 1f\n.ends rietra_core\n"
+
+
+def core_runs(tmp_path, monkeypatch, *cores):
+    for index, core in enumerate(cores):
+        run = tmp_path / "spec" / "sparams" / f"corner{index}"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(core)
+        (run / "command.log").write_text("done\n")
+    schematic, extracted = tmp_path / "schematic.spice", tmp_path / "extracted.spice"
+    schematic.write_text(SCHEMATIC_CORE)
+    extracted.write_text(EXTRACTED_CORE)
+    monkeypatch.setattr(record, "spice_subcircuits", lambda: record.subcircuits(schematic))
+    monkeypatch.setattr(record, "extracted_core", lambda: record.subcircuits(extracted)["rietra_core"])
+    return tmp_path
+
+
+def test_core_view_tells_schematic_from_extraction(tmp_path, monkeypatch):
+    assert record.core_view(core_runs(tmp_path / "a", monkeypatch, SCHEMATIC_CORE)) == "schematic"
+    folder = core_runs(tmp_path / "b", monkeypatch, EXTRACTED_CORE, EXTRACTED_CORE)
+    assert record.core_view(folder) == "extracted layout"
+    record.same_circuit(folder)
+
+
+def test_a_core_that_is_neither_view_fails(tmp_path, monkeypatch):
+    other = EXTRACTED_CORE.replace("1f", "2f")
+    folder = core_runs(tmp_path, monkeypatch, other)
+    with pytest.raises(record.RecordError):
+        record.core_view(folder)
+    with pytest.raises(record.RecordError):
+        record.same_circuit(folder)
+
+
+def test_runs_on_both_views_fail(tmp_path, monkeypatch):
+    folder = core_runs(tmp_path, monkeypatch, SCHEMATIC_CORE, EXTRACTED_CORE)
+    with pytest.raises(record.RecordError):
+        record.core_view(folder)
+    with pytest.raises(record.RecordError):
+        record.same_circuit(folder)

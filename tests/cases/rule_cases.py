@@ -97,6 +97,10 @@ CASES = {
     "tm2_wide_5": (beside("TopMetal2", 5, 4.9, 2, 60), {"spacing_margin_um_topmetal2": "nothing"}, 0),
     "tm2_in_ind": (draw(beside("TopMetal2", 6, 4.9, 2, 60), {"IND": [(-1, -1, 8, 61)]}),
                    {"spacing_margin_um_topmetal2": "nothing"}, 0),
+    # two turns of a spiral, 7 um wide and 2.1 um apart: inside the marker they keep the rule, outside they break it
+    "tm2_two_wide_2.1_in_ind": (draw(beside("TopMetal2", 7, 2.1, 7, 60), {"IND": [(-1, -1, 17.1, 61)]}),
+                                {"spacing_margin_um_topmetal2": "nothing"}, 0),
+    "tm2_two_wide_2.1": (beside("TopMetal2", 7, 2.1, 7, 60), {"spacing_margin_um_topmetal2": -2.9}, 1),
 
     # both rules broken at once
     "lu_and_m1": (draw({"Activ": [NPLUS]}, tie(21, 0, 22, 1), beside("Metal1", 0.5, 0.21, 0.2, 5)),
