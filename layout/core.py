@@ -32,7 +32,7 @@ VIA_OHM = [None, 9.0, 9.0, 9.0, 9.0, 2.2, 1.1]
 GRID = 0.005
 
 # RF path metal that rietra_dcblk carries as series resistance (design review R2.8)
-PATH_LIMIT_OHM = 2.0
+PATH_BUDGET_OHM = 2.0
 
 
 def snap(value):
@@ -1251,6 +1251,15 @@ def path_resistance(core, ports):
     return parts
 
 
+def dcblk_ohms():
+    """The path metal that one DC block carries: its resistor rw, from spice/rietra_dcblk.spice."""
+    for line in open(os.path.join(ROOT, "spice", "rietra_dcblk.spice")):
+        words = line.split()
+        if words[:1] == ["rw"] and len(words) > 3:
+            return float(words[3])
+    raise RuntimeError("spice/rietra_dcblk.spice has no resistor rw")
+
+
 def label_box(draw, cell, metal, name, box):
     x0, y0, x1, y1 = box if isinstance(box, tuple) else (box.left, box.bottom, box.right, box.top)
     draw.label(cell, metal, name, pya.DBox(x0, y0, x1, y1))
@@ -1286,7 +1295,11 @@ def main():
         for part, ohms in parts.items():
             print(f"  {part}: {ohms:.3f} ohm")
         total = sum(parts.values())
-        print(f"path_ohm = {total:.3f} (limit {PATH_LIMIT_OHM:g}, the estimate carried in rietra_dcblk)")
+        carried = dcblk_ohms() * 2
+        print(f"path_ohm = {total:.3f} (budget {PATH_BUDGET_OHM:g}; the two DC blocks carry {carried:.3f})")
+        # the extraction has no resistance, so the benches see the path's metal only through the DC blocks
+        if carried < total - 0.01:
+            raise RuntimeError(f"rietra_dcblk carries {carried:.3f} ohm of path metal, less than the drawn {total:.3f}")
         coils = draw.core["inductors"]
         for side, coil in coils.items():
             marker = coil["marker"]

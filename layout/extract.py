@@ -189,6 +189,10 @@ def write(devices, caps, ports, fingers, out):
         if "vss" in (a, b):
             lumped += farad
         lines.append(f"cw{k} {a} {b} {farad * 1e15:.6g}f")
+    # The kit's isolbox diodes also admit an operating point near -8.5 V on the p-well, so each well starts
+    # where the schematic's rietra_sw starts it.
+    lines += [f".nodeset v({net(nets[0])})=0 v({net(nets[1])})=1.2"
+              for _, letter, nets, model, _ in devices if letter == "D" and model.lower() == "isolbox"]
     lines.append(".ends rietra_core")
     with open(out, "w") as handle:
         handle.write("* rietra_core, own extraction: kit KLayout deck devices, Magic wiring capacitance\n")

@@ -4,7 +4,7 @@
 * as a kit model (spice include) and the cell keeps its kit name. Sizes are the cell's own: width w,
 * turn spacing s, inner diameter d (flat to flat) and turns nr_r. d must not be below the cell's minimum
 * for w, s and nr_r, because the cell widens a smaller d and the model would not follow.
-.subckt inductor2 la lb vss w=7u s=2.1u d=111u nr_r=3
+.subckt inductor2 la lb vss w=12u s=2.1u d=190u nr_r=2
 
 * geometry
 .param dout = {d + 2*nr_r*w + 2*(nr_r - 1)*s}

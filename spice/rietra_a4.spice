@@ -13,7 +13,7 @@ xr3b_1 c out vss rppd w=2u l=1.79u
 xr3b_2 c out vss rppd w=2u l=1.79u
 xr3b_3 c out vss rppd w=2u l=1.79u
 xr3b_4 c out vss rppd w=2u l=1.79u
-* bridge, 20 units (12.5 ohm) and an always-on replica that tracks the bypass
+* bridge, 18 units (13.9 ohm) and an always-on replica that tracks the bypass
 xr1_0 in b vss rppd w=2u l=1.79u
 xr1_1 in b vss rppd w=2u l=1.79u
 xr1_2 in b vss rppd w=2u l=1.79u
@@ -32,8 +32,6 @@ xr1_14 in b vss rppd w=2u l=1.79u
 xr1_15 in b vss rppd w=2u l=1.79u
 xr1_16 in b vss rppd w=2u l=1.79u
 xr1_17 in b vss rppd w=2u l=1.79u
-xr1_18 in b vss rppd w=2u l=1.79u
-xr1_19 in b vss rppd w=2u l=1.79u
 * replica as 2 devices in series, because a single one compressed the attenuation state
 * under a +10 dBm blocker (the bridge's swing across one on device)
 xrep0 b rep_1 vdd vdd vss rietra_sw w=57.12u ng=12
@@ -48,7 +46,7 @@ xr2_3 c m vss rppd w=2u l=1.79u
 xr2_4 c m vss rppd w=2u l=1.79u
 xr2_5 c m vss rppd w=2u l=1.79u
 * phase correction across the shunt resistor
-xcph c m cap_cmim w=12u l=12u
+xcph c m cap_cmim w=18u l=18u
 * trim leg, 1000/500/250 ohm from the same unit, code 4 typical
 xrl0_0 c rl0_1 vss rppd w=2u l=1.79u
 xrl0_1 rl0_1 rl0_2 vss rppd w=2u l=1.79u

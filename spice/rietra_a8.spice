@@ -44,7 +44,7 @@ xr2_10 c m vss rppd w=2u l=1.79u
 xr2_11 c m vss rppd w=2u l=1.79u
 xr2_12 c m vss rppd w=2u l=1.79u
 * phase correction across the shunt resistor
-xcph c m cap_cmim w=20u l=20u
+xcph c m cap_cmim w=30u l=30u
 * trim leg, 500/250/125 ohm from the same unit, code 4 typical
 xrl0_0 c rl0_1 vss rppd w=2u l=1.79u
 xrl0_1 rl0_1 l0 vss rppd w=2u l=1.79u

@@ -13,8 +13,8 @@
 * series inductors at both ports turn the sections' shunt capacitance into a low-pass tee that matches
 * 50 ohm: without them the drawn core's return loss is 8 dB
 * (the kit's inductor2 cell, modelled in spice/inductor2.spice)
-xla rfa n0 vss inductor2 w=7u s=2.1u d=111u nr_r=3
-xlb n5 rfb vss inductor2 w=7u s=2.1u d=111u nr_r=3
+xla rfa n0 vss inductor2 w=12u s=2.1u d=190u nr_r=2
+xlb n5 rfb vss inductor2 w=12u s=2.1u d=190u nr_r=2
 
 * sections, bridged tees kept apart so their capacitances do not load each other
 xa05 n0 n1 gs0 gp0 vdd vss rietra_a05
