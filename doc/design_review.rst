@@ -218,8 +218,8 @@ Port inductors
 
 The drawn core missed its return-loss row, and the plan was revised: two series inductors, the kit's inductor2
 cell with our own model, at the core's ports (doc/design.md, Port inductors). A reviewer who had no part in it read
-the specification, the plan and the revision, built the kit's cell and ran the kit's Magic extraction, KLayout LVS
-and DRC on it. Each finding below is covered by the named run or test.
+the specification, the plan and the revision (then with three 7 um turns), built the kit's cell and ran the kit's
+Magic extraction, KLayout LVS and DRC on it. Each finding below is covered by the named run or test.
 
 .. list-table::
    :header-rows: 1
@@ -250,16 +250,17 @@ and DRC on it. Each finding below is covered by the named run or test.
    * - R3.3
      - The two spirals couple, and nothing models it: 23 pH at 230 um between centres moves code 31 by 0.26 dB.
      - medium
-     - The spirals sit at the two ends of the core, their centres about 1013 um apart, and the layout script stops
+     - The spirals sit at the two ends of the core, their centres about 1.1 mm apart, and the layout script stops
        below 600 um (about 1 pH, 0.01 dB by the reviewer's filament sums).
      - ``make layout``
    * - R3.4
      - The model's resistance leaves out the TopVia2 arrays, the TopMetal1 leads and underpasses and the metal
        corners: about 3.3 ohm more per spiral at 105 C, and 4.6 dB of reference loss at slow in the lumped copy.
      - medium
-     - The model now counts the vias (0.73 ohm) and the TopMetal1 (0.71 ohm at 2.45 GHz): 5.76 ohm at 27 C. The
-       metal corners are not simulated, because the kit's corner libraries carry none for metal; doc/design.md
-       gives the loss that the high-resistance metal corner would add.
+     - The model now counts the vias and the TopMetal1 (0.73 and 0.71 ohm for the three-turn cell reviewed, 5.76
+       ohm in all at 27 C). The two-turn cell that replaced it has 3.18 ohm. The metal corners are not simulated,
+       because the kit's corner libraries carry none for metal; doc/failures.md gives the loss that the
+       high-resistance metal corner would add (4.70 dB at crossed, above the limit).
      - tests/test_inductor.py (values by hand); sparams at the five corners (insertion_loss)
    * - R3.5
      - The model cascades the five sections only, and would read the core's reference loss 0.38 dB wrong.
@@ -269,8 +270,9 @@ and DRC on it. Each finding below is covered by the named run or test.
    * - R3.6
      - Budgets spent without a word: loss 3.99 dB (budget 3.6), phase 7.4 degrees, A8's trim on code 1.
      - medium
-     - A4 and A8 re-centred (bridge of A4 20 units, shunt of A8 13 units); the loss and phase budgets stay
-       missed and are recorded in doc/failures.md. The specification's rows hold.
+     - Two wider turns in place of three take 0.4 to 0.5 dB of loss off, larger phase capacitors in A4 and A8
+       take the phase to 1.6 to 4.6 degrees, and A4 and A8 were re-centred (T4 2 to 4, T8 3 to 4 at the five
+       corners). The loss budget stays missed once the DC blocks carry the drawn path metal (doc/failures.md).
      - sparams at the five corners (trim codes, insertion_loss, phase)
    * - R3.7
      - The specification's TopMetal2 wide-line spacing fails 24 times inside the two spirals.
@@ -281,8 +283,9 @@ and DRC on it. Each finding below is covered by the named run or test.
      - A filament sum gives 1.95 nH where the model gives 2.09 nH, and Magic's rules give the spiral 36 fF where
        the model gave 115 fF.
      - low
-     - The capacitance is now the area and the spiral's outline (59 fF), since edges facing another turn are
-       shielded. The inductance stays at the modified Wheeler value; the match holds from 0.8 to 1.2 times it.
+     - The capacitance is now the area and the spiral's outline (59 fF for the cell reviewed, 100 fF for the
+       present one), since edges facing another turn are shielded. The inductance stays at the modified Wheeler
+       value; the match holds from 0.8 to 1.2 times it (14.5 to 20.7 dB).
      - tests/test_inductor.py; sensitivity runs in doc/design.md
    * - R3.9
      - The inductors raise the swing at the first section by up to 1.2 dB in the reference state, so P1dB and

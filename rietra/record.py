@@ -101,6 +101,11 @@ def view(folder: Path) -> str:
         views = {row["netlist"] for row in csv.DictReader(stream)} - {"configured"}
     if len(views) != 1:
         raise RecordError(f"{path}: the rows were simulated on {sorted(views) or 'nothing'}, expected one view")
+    # signoff calls a run schematic when any of its cells is, so a run on the drawn core says so here
+    extracted = extracted_core()
+    cores = {subcircuits(netlist).get("rietra_core") for netlist in (folder / "spec").glob("*/*/cells.spice")}
+    if extracted is not None and cores == {extracted}:
+        return "extracted layout of rietra_core, with schematic drivers and DC blocks,"
     return views.pop()
 
 

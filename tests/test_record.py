@@ -386,3 +386,11 @@ def test_runs_on_both_views_fail(tmp_path, monkeypatch):
         record.core_view(folder)
     with pytest.raises(record.RecordError):
         record.same_circuit(folder)
+
+
+def test_view_names_the_drawn_core(tmp_path, monkeypatch):
+    folder = core_runs(tmp_path, monkeypatch, EXTRACTED_CORE)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\naccuracy,typ,0.1,dB,schematic\n")
+    assert record.view(folder).startswith("extracted layout of rietra_core")
+    (folder / "spec" / "sparams" / "corner0" / "cells.spice").write_text(SCHEMATIC_CORE)
+    assert record.view(folder) == "schematic"

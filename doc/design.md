@@ -9,6 +9,11 @@ resistors hold it at 0 V. Every switch is an sg13_lv_nmos of 0.13 um length in i
 rppd resistors to its gate line, its p-well and its N-well. An on switch has its gate at VDD and its source and
 drain at 0 V, an off switch has all three at 0 V, so no negative supply is needed.
 
+Two series inductors, the kit's inductor2 cell (two turns of 12 um TopMetal2, 1.71 nH), sit at the core's ports
+between the pins' DC blocks and the first and last section. The core's shunt capacitance, some 1.5 pF on the path
+and the sections' inner nodes once drawn, then forms a low-pass tee with them whose image impedance is close to
+50 ohm in the band. Without them the drawn core's return loss was 8 dB.
+
 The attenuation code drives the sections through rietra_drv, one inverter pair per bit. The first inverter
 drives the series (bypass) line, high in the reference state, and the second drives the shunt line, high with
 the bit in. The trim codes of A4 and A8 go through two inverters per line, so a high pin puts its leg in.
@@ -29,16 +34,18 @@ resistors), so the number of switches on the path matters as much as their width
 
 ## Sections
 
-Each section is sized for its step plus its own reference-state loss, and then re-centred in the macro,
-because the reflections of five electrically short sections add in phase.
+Each section is sized for its step plus its own reference-state loss, and then re-centred in the macro on the
+drawn and extracted core with its port inductors. The match that the inductors give the reference state took
+0.3 to 0.6 dB of mismatch loss out of it and none out of the attenuation states, so every step read up to 0.6 dB
+large until the shunt resistors, A4's bridge and A8's shunt were re-centred (Port inductors, below).
 
 | section | topology | R1 | R2 | bypass | replica | stack | other |
 |---|---|---|---|---|---|---|---|
-| A0.5 | embedded-switch tee | 2.29 ohm | 575 ohm | 4.0 ohm, 155 um | 2.97 ohm, 209 um | 2 x 3.9 um (320 ohm) | 14 fF phase capacitor |
-| A1 | embedded-switch tee | 3.86 ohm | 284 ohm | 4.0 ohm, 155 um | 4.10 ohm, 151 um | 2 x 10.8 um (114 ohm) | 24 fF phase capacitor |
-| A2 | embedded-switch tee | 8.67 ohm | 164 ohm | 4.0 ohm, 155 um | 5.57 ohm, 111 um | 2 x 27.8 um (45 ohm) | 38 fF phase capacitor |
-| A4 | bridged tee, R3 = 50 ohm | 16 units (15.6 ohm) | 6 units (41.7 ohm) | 4.1 ohm, 150 um | 2 x 57 um | 2 x 26 um | 216 fF phase capacitor, legs 1000/500/250 ohm |
-| A8 | bridged tee, R3 = 50 ohm | 8 units (31.3 ohm) | 16 units (15.6 ohm) | 8 ohm, stack of 2 x 155 um | 3 x 41 um | 2 x 114 um | 600 fF phase capacitor, legs 500/250/125 ohm |
+| A0.5 | embedded-switch tee | 2.29 ohm | 669 ohm | 4.0 ohm, 155 um | 2.97 ohm, 209 um | 2 x 3.9 um (320 ohm) | 14 fF phase capacitor |
+| A1 | embedded-switch tee | 3.86 ohm | 335 ohm | 4.0 ohm, 155 um | 4.10 ohm, 151 um | 2 x 10.8 um (114 ohm) | 24 fF phase capacitor |
+| A2 | embedded-switch tee | 8.67 ohm | 168 ohm | 4.0 ohm, 155 um | 5.57 ohm, 111 um | 2 x 27.8 um (45 ohm) | 38 fF phase capacitor |
+| A4 | bridged tee, R3 = 50 ohm | 18 units (13.9 ohm) | 6 units (41.7 ohm) | 4.1 ohm, 150 um | 2 x 57 um | 2 x 26 um | 486 fF phase capacitor, legs 1000/500/250 ohm |
+| A8 | bridged tee, R3 = 50 ohm | 8 units (31.3 ohm) | 13 units (19.2 ohm) | 8 ohm, stack of 2 x 155 um | 3 x 41 um | 2 x 114 um | 1350 fF phase capacitor, legs 500/250/125 ohm |
 
 All resistors are rppd. The tees' R1 is one wide, short resistor (l = 0.5 um) and R2 one narrow one. Every
 resistor of A4 and A8, including R3 and the trim legs, is the same unit (w = 2 um, l = 1.79 um, 250 ohm),
@@ -50,6 +57,60 @@ A8's bypass is a stack of two devices with 20 kohm drain-source resistors, becau
 off bypass holds about 0.6 V. The replicas of A4 and A8 are stacks of two and three devices of the same total
 on-resistance: a single replica carried most of the bridge's swing and compressed A8's attenuation state by
 0.39 dB at +10 dBm (doc/failures.md).
+
+## Port inductors
+
+Each inductor is the kit's inductor2 cell with w = 12 um, s = 2.1 um, d = 190 um and two turns, 242 um across
+on TopMetal2 with a TopMetal1 underpass, inside a 302 um square IND marker. They sit at the two ends of the
+core, their centres about 1.1 mm apart, so the mutual inductance that no model carries is well below 1 pH. The
+path is then L, the five sections with their shunt capacitance, and L again: a low-pass tee, matched to 50 ohm
+when L is about Z0 squared times half the capacitance.
+
+The kit has the cell's layout and its KLayout LVS device but no simulation model, so spice/inductor2.spice is
+ours. The signoff configurations load it as a kit model (`[spice] include`), and the schematic, the CDL copy
+for `make klvs` and our extraction all name the cell `inductor2` with its own parameters.
+
+| element | expression | value for the core's cells |
+|---|---|---|
+| inductance | modified Wheeler expression for an octagonal spiral (S. S. Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC, 1999), K1 = 2.25, K2 = 3.55 | 1.71 nH |
+| TopMetal2 | 11 mohm/sq, 3 um thick, current in one skin depth of one face at 2.45 GHz (the form of C. P. Yue and S. S. Wong) | 2.65 ohm |
+| TopMetal1 leads and underpass | 18 mohm/sq, 2 um, the same skin-effect form; lead length and underpass squares measured on the kit cell | 0.40 ohm |
+| TopVia2 | 2 x turns arrays of 1.1 ohm vias, as many a row as the cell draws | 0.12 ohm |
+| capacitance to substrate | TopMetal2 area at 3.233 aF/um2 and the spiral's outline at 31.175 aF/um (the kit's Magic rules), half at each end | 100 fF |
+
+The resistance is held at its 2.45 GHz value at every frequency and carries aluminium's TC1 of 3.53e-3. The
+sheet resistances are the kit's typical ones; the kit's corner libraries have no metal corner, and its Magic
+rules give 15 mohm/sq for TopMetal2 at the high end. Fringe is counted on the outline only, because the edges
+that face another turn 2.1 um away are shielded. For the kit cell's own default sizes the expression gives
+35 pH (inductor2) and 216 pH (inductor3), against the estimates of 33.3 and 221.5 pH that the kit's PCells show,
+and tests/test_inductor.py holds both. A filament sum over the drawn rings of the earlier three-turn cell gave 7%
+less than the expression (design review R3.8).
+
+Our extraction takes the inductor from the kit's KLayout deck as a device and gives Magic a copy of the core
+without the spirals' metal, because the model already holds that capacitance and Magic would join the two
+terminals through the spiral. layout/inductor.lvs tells the kit's deck that its extracted class `inductor` and
+the schematic's `inductor2` are one device, and keeps the cell's LA and LB texts off the nets.
+
+The match is not sensitive to the model's values. core_match at typ on the drawn core, with one element of the
+model scaled at a time (scratch copies of the run folder, 25 December 2026):
+
+| model change | return loss, dB |
+|---|---:|
+| none | 17.33 |
+| L x 0.8 | 14.52 |
+| L x 1.2 | 20.69 |
+| R x 1.5 | 17.09 |
+| R x 2 | 16.75 |
+| C x 0.5 | 18.38 |
+| C x 2 | 15.54 |
+
+The resistance matters for loss. At crossed, with the inductors' resistance at the kit's high-end metal (1.42
+times), the reference loss rises from 4.41 to 4.70 dB, above the specification's 4.5 dB (sparams on the drawn
+core in a scratch copy, with the DC blocks' 7.02 ohm of path metal). The metal corner is not one of the locked
+corners, so no row sees it; it is recorded in doc/failures.md.
+
+A first cut used three 7 um turns (2.09 nH, 5.8 ohm). It matched as well (18.0 dB at typ) but cost 0.5 dB more
+loss at every corner, so we moved to two wider turns and re-centred the sections again.
 
 ## Balanced arms
 
@@ -68,15 +129,17 @@ the present netlist.
 
 | section | d step / d ln Ron, before | after | d step / d ln rsh, before | after |
 |---|---:|---:|---:|---:|
-| A0.5 | +0.060 | +0.007 | -0.200 | -0.020 |
-| A1 | +0.142 | +0.004 | -0.442 | -0.110 |
-| A2 | +0.067 | +0.026 | -0.570 | -0.167 |
-| A4 | -0.098 | -0.207 | -0.727 | +0.175 |
-| A8 | -0.095 | +0.026 | -0.550 | -0.735 |
+| A0.5 | +0.060 | +0.023 | -0.200 | -0.015 |
+| A1 | +0.142 | +0.038 | -0.442 | -0.094 |
+| A2 | +0.067 | +0.033 | -0.570 | -0.162 |
+| A4 | -0.098 | -0.164 | -0.727 | +0.090 |
+| A8 | -0.095 | +0.096 | -0.550 | -0.688 |
 
 Figures are in dB per unit change of the log. The linear model leaves out the switches' capacitance and the
 change of on-resistance with temperature, which the transistor-level search includes, so A1 and A2 keep a
-sheet-resistance term of -0.11 and -0.17 dB that the search balanced against those. A4 and A8 are trimmed at
+sheet-resistance term of -0.09 and -0.16 dB that the search balanced against those. The search ran on the
+shunt resistors before they were re-centred for the port inductors (A0.5, A1 and A2 longer by 19%, 23% and 3%);
+the after column is the present netlist. A4 and A8 are trimmed at
 each die's process, so their process terms do not count; their drift over supply and temperature does, and
 their replicas and stacks were chosen for it (next section).
 
@@ -101,27 +164,27 @@ procedure (rietra.trim) takes S21 of the reference state and of code 8 and code 
 corner's process, 25 C and 1.2 V, and picks for each section the code whose worst error over 2.4 to 2.5 GHz is
 least. It reads the Touchstone files through a reader that checks the frequency grid, so a cut file fails.
 
-The trim sweep below is the trim_sweep bench at typical on the schematic (`make trim-sweep`, run on 25 December
-2026 on the present netlist). The reference loss stays within 0.01 dB over all codes, and both steps rise with
-the code.
+The trim sweep below is the trim_sweep bench at typical on the drawn and extracted core (`make trim-sweep`, run
+on 25 December 2026 on the present netlist). The reference loss stays within 0.01 dB over all codes, and both
+steps rise with the code.
 
 | T | reference loss dB | A4 step dB | A8 step dB |
 |---:|---:|---:|---:|
-| 0 | 2.6964 | 3.8978 | 7.8566 |
-| 1 | 2.6999 | 3.9200 | 7.8934 |
-| 2 | 2.6997 | 3.9460 | 7.9322 |
-| 3 | 2.7032 | 3.9662 | 7.9664 |
-| 4 | 2.6990 | 3.9940 | 8.0056 |
-| 5 | 2.7025 | 4.0124 | 8.0373 |
-| 6 | 2.7023 | 4.0345 | 8.0713 |
-| 7 | 2.7058 | 4.0514 | 8.1009 |
+| 0 | 3.5087 | 3.9478 | 7.8376 |
+| 1 | 3.5082 | 3.9629 | 7.8722 |
+| 2 | 3.5122 | 3.9856 | 7.9145 |
+| 3 | 3.5120 | 3.9954 | 7.9467 |
+| 4 | 3.5130 | 4.0309 | 7.9928 |
+| 5 | 3.5127 | 4.0400 | 8.0229 |
+| 6 | 3.5166 | 4.0633 | 8.0599 |
+| 7 | 3.5166 | 4.0682 | 8.0879 |
 
-The A4 trim step is 0.017 to 0.028 dB and the A8 step 0.030 to 0.039 dB, within the 0.08 and 0.12 dB that the
-plan allows, so the trim residue of each bit is below 0.02 dB. From code 4 the legs reach 0.096 dB down and
-0.057 dB up on A4, and 0.149 dB down and 0.095 dB up on A8. In section runs at 25 C and 1.2 V, A4's step spreads
-over 0.058 dB and A8's over 0.095 dB between the wcs and bcs passives with ss and ff transistors, so each range
-covers the spread with at least one code to spare each way; the codes chosen at the corners and in the mismatch
-samples are listed with those runs.
+The A4 trim step is 0.005 to 0.036 dB and the A8 step 0.028 to 0.046 dB, within the 0.08 and 0.12 dB that the
+plan allows, so the trim residue of each bit is below 0.02 dB. A4's steps are uneven (0.005 dB from 6 to 7,
+0.036 dB from 3 to 4), and we did not trace why; they still rise with every code. From code 4 the legs reach 0.083 dB down and 0.037 dB up on A4, and 0.155 dB down and
+0.095 dB up on A8. The codes chosen at the five corners (T4 2 to 4, T8 3 to 4 in the hybrid runs that set the
+centres) leave at least one code to spare each way; the codes of the CI run and the mismatch samples are listed
+with those runs.
 
 ## Accuracy, residue and drift
 
@@ -306,46 +369,50 @@ own.
 layout/core.py draws rietra_core with KLayout from the kit's device cells (`make layout`). It reads every device
 of spice/rietra_core.spice and its sections, so the drawing and the netlist cannot drift apart. The unit
 resistors of A4 and A8 are placed common-centroid by resistor name, the RF path runs on the top metals, every
-isolbox has substrate ties within 20 um, and every port is labelled on metal in the top cell. The script prints
-the reference state's path resistance from squares and vias, with the kit's typical sheet and via resistances.
-doc/layout.png shows the core.
+isolbox has substrate ties within 20 um, and every port is labelled on metal in the top cell. The two inductor
+cells sit at the core's ends, with nothing else inside their IND markers (the script stops otherwise), and the
+port labels rfa and rfb sit on the TopMetal1 leads at their outer terminals. The script prints the reference
+state's path resistance from squares and vias, with the kit's typical sheet and via resistances, and stops if
+the DC blocks carry less than that. doc/layout.png shows the core.
 
 Magic's IHP technology has no isolbox device, so signoff can neither extract the core nor compare it with its
 schematic: extraction stops with "Magic can't extract the isolbox", and lvs with "isolbox ... is neither a defined
 subcircuit nor a device of the kit". The kit's KLayout LVS deck does extract the isolbox, but joins its N-well
 terminal only to the buried layer and not to the ring's contacts, so we run a copy of the deck with the ring
-joined (layout/isolbox_ring.lvs). `make klvs` runs it, and it matches the drawn core. Our own extraction
-(layout/extract.py) takes the devices from that deck and the wiring capacitance from Magic, on a copy of the
-layout in which every net is labelled, and signoff/rietra_core.toml names the result as the core's extracted
-netlist. Every isolbox stays in it as a device.
+joined (layout/isolbox_ring.lvs) and the inductor's two names made one (layout/inductor.lvs). `make klvs` runs
+it, and it matches the drawn core. Our own extraction (layout/extract.py) takes the devices from that deck and
+the wiring capacitance from Magic, on a copy of the layout in which every net is labelled, and both signoff
+configurations name the result as the core's extracted netlist. Every isolbox stays in it as a device, with a
+start point for its p-well (0 V) and N-well (1.2 V) as in the schematic's rietra_sw, because one operating point
+at crossed failed without them. The estimated wire loads have left the core's schematic, which no bench
+simulates any more.
 
 | figure | value | run |
 |---|---|---|
-| area | 784.5 x 259.4 um | make layout |
+| area | 1430.6 x 316.3 um | make layout |
 | DRC | clean | signoff run signoff/rietra_core.toml |
 | kit KLayout LVS | matches | make klvs |
-| wiring capacitance | 3.59 pF | signoff run signoff/rietra_core.toml (rietra_core.wiring_fF) |
-| path resistance, reference state | 6.82 ohm (estimate 2 ohm) | make layout |
+| wiring capacitance | 4.16 pF, of which 0.52 pF inside one net is left out | make layout (layout/extract.py) |
+| path resistance, reference state | 7.01 ohm (plan's budget 2 ohm), carried by the DC blocks | make layout |
 | LU.b, worst distance to a substrate tie | 5.75 um (rule 20 um) | make rules |
 | wide-metal spacing, worst margin | 0.06 um (Metal2 to Metal5), 0 um (TopMetal2) | make rules |
-| return loss, all 32 states | 7.86 to 8.01 dB at the five corners | signoff run signoff/rietra_core.toml (core_match) |
+| return loss, all 32 states | 17.33 dB at typ | `signoff sim signoff/rietra_core.toml core_match --corner typ` |
 
-These figures come from runs on 25 December 2026 on the present floorplan, extracted view. The first floorplan
-(1084 x 368 um, 5.1 pF of wiring) gave 6.2 to 6.8 dB.
+These figures come from runs on 25 December 2026 on the present layout, extracted view; the CI run's figures at
+the five corners are in the README. Without the inductors the same floorplan gave 7.86 to 8.01 dB of return
+loss, and its first version 6.2 to 6.8 dB (doc/failures.md).
 
-The drawn core does not meet its return-loss row. Magic's technology gives each isolbox interior its own node,
-so metal over a switch's p-well already couples to that p-well and not to ground, yet the RF nodes keep 672 fF
-to ground, and the device cells alone, with every wire between them removed, carry 416 fF and give 8.95 dB at
-typ. The tees' wide R1 resistors are the largest single cells (23 fF to ground at each end of A0.5's 72 um
-rppd). The path resistance is also above its estimate, because the via stacks into the bypass switches' 5 um
-fingers come to 0.84 ohm each. doc/failures.md records the attempts. The macro's rows therefore still simulate
-the schematic, with its estimated wire loads, and signoff/pending says so.
+The extraction has no resistance, so the path's metal enters the benches only through the DC blocks, which
+carry the 7.01 ohm that the script prints. Five ohm of it is the via stacks and finger metal into the six
+bypass switches, 0.84 ohm each with every strap filled with vias at the densest pitch the rules allow, using
+the kit's Magic values of 9 ohm for one Via1 to Via4.
 
 <!-- begin crossings: generated by python3 -m rietra.record crossings -->
 ## Crossings outside CI
 
-This section is generated by rietra.record from `make crossings`, run 2026-12-25 02:31 UTC, on the schematic of
-commit 5b6825d. Edit the generator, not the text: the next run rewrites it.
+This section is generated by rietra.record from `make crossings`, run 2026-12-25 06:20 UTC, on the extracted layout
+of rietra_core, with schematic drivers and DC blocks, of commit 6de3167. Edit the generator, not the text: the next
+run rewrites it.
 
 The crossings are the conditions of Corners and trim in the architecture that no CI corner holds. Each figure is
 the largest magnitude over states and band, with the signed worst value in brackets; bold marks a figure outside
@@ -353,51 +420,51 @@ its budget.
 
 | figure | unit | budget | limit | ff, 1.08 V, 105 C, passives bcs | ff, 1.32 V, -40 C, passives wcs |
 |---|---|---:|---:|---:|---:|
-| error after trim, any state (sparams.error_db) | dB | 0.40 | 0.5 | 0.090 (-0.090) | 0.077 (+0.077) |
-| error of codes 1 to 7, untrimmed tees (sparams.tee_error_db) | dB | 0.08 | 0.08 | 0.017 (+0.017) | 0.007 (+0.007) |
-| error of the 4 dB and 8 dB states (sparams.bit_error_db) | dB | - | 0.5 | 0.087 (-0.087) | 0.065 (-0.065) |
-| reference insertion loss (sparams.il_ref_db) | dB | 3.6 | 4.5 | 3.183 | 2.373 |
-| input return loss, worst state (sparams.rl_in_db) | dB | 15 | 10 | **10.963** | **11.361** |
-| output return loss, worst state (sparams.rl_out_db) | dB | 15 | 10 | **11.006** | **11.351** |
-| relative phase at 2.45 GHz (sparams.phase_error_deg) | deg | 4 | 8 | 2.288 (+2.288) | 1.117 (+1.117) |
-| step error under a +10 dBm blocker (walk.error_db) | dB | 0.15 | 0.5 | **0.224 (-0.224)** | not run |
-| shift of a walked step by the blocker, against sparams at 2.45 GHz | dB | | | 0.232 (-0.232, code 31) | not run |
-| trim codes chosen (sparams) | | | | t4 = 5, t8 = 2 | t4 = 3, t8 = 5 |
+| error after trim, any state (sparams.error_db) | dB | 0.40 | 0.5 | 0.213 (-0.213) | 0.077 (-0.077) |
+| error of codes 1 to 7, untrimmed tees (sparams.tee_error_db) | dB | 0.08 | 0.08 | 0.014 (-0.014) | 0.028 (-0.028) |
+| error of the 4 dB and 8 dB states (sparams.bit_error_db) | dB | - | 0.5 | 0.120 (-0.120) | 0.053 (+0.053) |
+| reference insertion loss (sparams.il_ref_db) | dB | 3.6 | 4.5 | **4.257** | 2.967 |
+| input return loss, worst state (sparams.rl_in_db) | dB | 15 | 10 | 15.751 | 17.972 |
+| output return loss, worst state (sparams.rl_out_db) | dB | 15 | 10 | 15.892 | 18.053 |
+| relative phase at 2.45 GHz (sparams.phase_error_deg) | deg | 4 | 8 | **5.203 (+5.203)** | 1.790 (+1.790) |
+| step error under a +10 dBm blocker (walk.error_db) | dB | 0.15 | 0.5 | **0.465 (-0.465)** | not run |
+| shift of a walked step by the blocker, against sparams at 2.45 GHz | dB | | | 0.260 (-0.260, code 31) | not run |
+| trim codes chosen (sparams) | | | | t4 = 3, t8 = 3 | t4 = 2, t8 = 5 |
 <!-- end crossings -->
 
 <!-- begin mismatch: generated by python3 -m rietra.record mismatch -->
 ## Mismatch
 
-This section is generated by rietra.record from `make mismatch`, run 2026-12-25 02:43 UTC, on the schematic of
-commit 5b6825d, with 50 fixed-seed mismatch samples a corner, each trimmed on its own. Edit the generator, not the
-text: the next run rewrites it.
+This section is generated by rietra.record from `make mismatch`, run 2026-12-25 06:22 UTC, on the extracted layout
+of rietra_core, with schematic drivers and DC blocks, of commit 6de3167, with 50 fixed-seed mismatch samples a
+corner, each trimmed on its own. Edit the generator, not the text: the next run rewrites it.
 
 Worst is the largest magnitude over the samples, with its signed value and its sample; mean and standard deviation
 are over the samples' magnitudes. Nominal is the run without mismatch.
 
 | corner | figure | nominal | worst | sample | mean | standard deviation |
 |---|---|---:|---:|---:|---:|---:|
-| tt, 1.2 V, 25 C | error after trim, any state (error_db), dB | 0.130 | 0.154 (+0.154) | 11 | 0.121 | 0.0168 |
-| tt, 1.2 V, 25 C | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.004 | 0.036 (-0.036) | 38 | 0.016 | 0.0080 |
-| tt, 1.2 V, 25 C | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.009 | 0.025 (-0.025) | 46 | 0.011 | 0.0049 |
-| tt, 1.2 V, 25 C | trim code t4 | 4 | 3 to 5 | | 4.08 | 0.44 |
-| tt, 1.2 V, 25 C | trim code t8 | 4 | 3 to 5 | | 3.94 | 0.31 |
-| ss, 1.08 V, 105 C, passives wcs | error after trim, any state (error_db), dB | 0.080 | 0.117 (+0.117) | 11 | 0.075 | 0.0126 |
-| ss, 1.08 V, 105 C, passives wcs | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.009 | 0.047 (-0.047) | 38 | 0.021 | 0.0110 |
-| ss, 1.08 V, 105 C, passives wcs | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.045 | 0.065 (-0.065) | 43 | 0.049 | 0.0074 |
-| ss, 1.08 V, 105 C, passives wcs | trim code t4 | 4 | 2 to 5 | | 3.50 | 0.61 |
-| ss, 1.08 V, 105 C, passives wcs | trim code t8 | 5 | 4 to 6 | | 4.96 | 0.28 |
+| tt, 1.2 V, 25 C | error after trim, any state (error_db), dB | 0.089 | 0.111 (-0.111) | 11 | 0.088 | 0.0125 |
+| tt, 1.2 V, 25 C | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.025 | 0.055 (-0.055) | 19 | 0.033 | 0.0116 |
+| tt, 1.2 V, 25 C | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.012 | 0.021 (+0.021) | 44 | 0.014 | 0.0036 |
+| tt, 1.2 V, 25 C | trim code t4 | 3 | 2 to 4 | | 2.92 | 0.49 |
+| tt, 1.2 V, 25 C | trim code t8 | 4 | 4 to 5 | | 4.18 | 0.39 |
+| ss, 1.08 V, 105 C, passives wcs | error after trim, any state (error_db), dB | 0.153 | 0.208 (-0.208) | 32 | 0.162 | 0.0175 |
+| ss, 1.08 V, 105 C, passives wcs | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.056 | 0.091 (-0.091) | 19 | 0.063 | 0.0121 |
+| ss, 1.08 V, 105 C, passives wcs | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.086 | 0.109 (-0.109) | 22 | 0.086 | 0.0118 |
+| ss, 1.08 V, 105 C, passives wcs | trim code t4 | 3 | 1 to 3 | | 2.54 | 0.65 |
+| ss, 1.08 V, 105 C, passives wcs | trim code t8 | 5 | 4 to 5 | | 4.74 | 0.44 |
 <!-- end mismatch -->
 
 <!-- begin model: generated by python3 -m rietra.record model -->
 ## Model records
 
-This section is generated by rietra.record from `make model-records`, run 2026-12-25 04:41 UTC, at tt, 1.2 V, 25 C,
-with the Verilog-A model whose parameters the same run took from each section alone, on the schematic of commit
-8259378. Edit the generator, not the text: the next run rewrites it.
+This section is generated by rietra.record from `make model-records`, run 2026-12-25 06:18 UTC, at tt, 1.2 V, 25 C,
+with the Verilog-A model whose parameters the same run took from each section alone, on the extracted layout of
+commit 6de3167. Edit the generator, not the text: the next run rewrites it.
 
 Every figure here is the model's: the model of the core between the macro's own DC blocks and 50 ohm ports, at trim
-code 4. In the same run the model's S21 was within 0.054 dB of the core's in every state (worst at code 3).
+code 4. In the same run the model's S21 was within 0.234 dB of the core's in every state (worst at code 3).
 Compression is the fall of gain at 2.45 GHz from -10 dBm to the level named. IIP3 comes from two tones of +10 dBm
 at 2.425 and 2.475 GHz. The walk steps through all 32 codes with the walk's carrier (-10 dBm at 2.45 GHz) and a
 blocker at 2.40 GHz; its step error is against the nominal step, and the shift is the step under the blocker less
@@ -405,44 +472,44 @@ the model's small-signal step. The table of codes is at a +10 dBm blocker.
 
 | code | gain, dB | compression at +10 dBm, dB | compression at +15 dBm, dB | IIP3, dBm | walk step error, dB | shift by the blocker, dB |
 |---:|---:|---:|---:|---:|---:|---:|
-| 0 | -2.659 | +0.070 | +0.204 | 31.4 | reference | reference |
-| 1 | -3.161 | +0.050 | +0.150 | 32.7 | -0.036 | -0.038 |
-| 2 | -3.660 | +0.062 | +0.184 | 31.9 | -0.013 | -0.014 |
-| 3 | -4.162 | +0.044 | +0.130 | 33.3 | -0.049 | -0.052 |
-| 4 | -4.663 | +0.055 | +0.164 | 32.3 | -0.024 | -0.028 |
-| 5 | -5.166 | +0.037 | +0.111 | 34.0 | -0.059 | -0.065 |
-| 6 | -5.669 | +0.051 | +0.150 | 32.7 | -0.027 | -0.037 |
-| 7 | -6.172 | +0.032 | +0.098 | 34.5 | -0.061 | -0.074 |
-| 8 | -6.663 | +0.039 | +0.116 | 33.9 | -0.055 | -0.059 |
-| 9 | -7.166 | +0.022 | +0.067 | 36.2 | -0.086 | -0.093 |
-| 10 | -7.675 | +0.036 | +0.107 | 34.3 | -0.049 | -0.065 |
-| 11 | -8.178 | +0.020 | +0.058 | 36.8 | -0.079 | -0.098 |
-| 12 | -8.690 | +0.036 | +0.105 | 34.3 | -0.035 | -0.066 |
-| 13 | -9.194 | +0.019 | +0.056 | 37.0 | -0.065 | -0.100 |
-| 14 | -9.704 | +0.034 | +0.099 | 34.6 | -0.025 | -0.069 |
-| 15 | -10.208 | +0.017 | +0.051 | 37.5 | -0.055 | -0.103 |
-| 16 | -10.683 | +0.047 | +0.140 | 33.1 | -0.019 | -0.042 |
-| 17 | -11.197 | +0.031 | +0.095 | 34.7 | -0.037 | -0.075 |
-| 18 | -11.694 | +0.046 | +0.137 | 33.2 | -0.010 | -0.045 |
-| 19 | -12.208 | +0.031 | +0.092 | 34.9 | -0.028 | -0.077 |
-| 20 | -12.726 | +0.045 | +0.134 | 33.3 | +0.019 | -0.048 |
-| 21 | -13.239 | +0.030 | +0.089 | 35.0 | +0.003 | -0.078 |
-| 22 | -13.738 | +0.045 | +0.132 | 33.4 | +0.031 | -0.047 |
-| 23 | -14.252 | +0.029 | +0.088 | 35.1 | +0.013 | -0.079 |
-| 24 | -14.734 | +0.043 | +0.126 | 33.6 | +0.023 | -0.052 |
-| 25 | -15.248 | +0.027 | +0.082 | 35.4 | +0.006 | -0.083 |
-| 26 | -15.750 | +0.042 | +0.125 | 33.6 | +0.038 | -0.053 |
-| 27 | -16.264 | +0.027 | +0.081 | 35.5 | +0.021 | -0.084 |
-| 28 | -16.782 | +0.043 | +0.125 | 33.6 | +0.071 | -0.052 |
-| 29 | -17.296 | +0.027 | +0.081 | 35.5 | +0.054 | -0.083 |
-| 30 | -17.798 | +0.042 | +0.125 | 33.6 | +0.086 | -0.053 |
-| 31 | -18.312 | +0.027 | +0.081 | 35.5 | +0.071 | -0.083 |
+| 0 | -3.120 | +0.094 | +0.270 | 30.4 | reference | reference |
+| 1 | -3.615 | +0.071 | +0.207 | 31.5 | -0.049 | -0.044 |
+| 2 | -4.100 | +0.083 | +0.239 | 30.9 | -0.041 | -0.022 |
+| 3 | -4.597 | +0.061 | +0.180 | 32.1 | -0.089 | -0.066 |
+| 4 | -5.170 | +0.069 | +0.202 | 31.6 | +0.004 | -0.046 |
+| 5 | -5.666 | +0.049 | +0.145 | 33.0 | -0.041 | -0.088 |
+| 6 | -6.148 | +0.062 | +0.182 | 32.0 | -0.031 | -0.060 |
+| 7 | -6.645 | +0.043 | +0.128 | 33.5 | -0.074 | -0.100 |
+| 8 | -7.227 | +0.046 | +0.134 | 33.4 | +0.016 | -0.091 |
+| 9 | -7.726 | +0.029 | +0.086 | 35.2 | -0.022 | -0.128 |
+| 10 | -8.199 | +0.042 | +0.123 | 33.8 | -0.021 | -0.100 |
+| 11 | -8.698 | +0.025 | +0.076 | 35.8 | -0.056 | -0.134 |
+| 12 | -9.261 | +0.040 | +0.117 | 34.0 | +0.039 | -0.102 |
+| 13 | -9.759 | +0.024 | +0.070 | 36.1 | +0.001 | -0.138 |
+| 14 | -10.231 | +0.038 | +0.111 | 34.2 | +0.003 | -0.109 |
+| 15 | -10.730 | +0.022 | +0.065 | 36.5 | -0.032 | -0.142 |
+| 16 | -11.289 | +0.050 | +0.150 | 32.8 | +0.085 | -0.084 |
+| 17 | -11.782 | +0.036 | +0.108 | 34.2 | +0.049 | -0.114 |
+| 18 | -12.267 | +0.049 | +0.144 | 33.0 | +0.056 | -0.091 |
+| 19 | -12.760 | +0.034 | +0.103 | 34.4 | +0.022 | -0.118 |
+| 20 | -13.324 | +0.047 | +0.138 | 33.2 | +0.113 | -0.092 |
+| 21 | -13.818 | +0.033 | +0.098 | 34.6 | +0.076 | -0.122 |
+| 22 | -14.300 | +0.045 | +0.135 | 33.3 | +0.085 | -0.096 |
+| 23 | -14.794 | +0.032 | +0.095 | 34.8 | +0.051 | -0.123 |
+| 24 | -15.357 | +0.042 | +0.125 | 33.6 | +0.136 | -0.101 |
+| 25 | -15.850 | +0.029 | +0.086 | 35.2 | +0.103 | -0.128 |
+| 26 | -16.327 | +0.042 | +0.123 | 33.7 | +0.105 | -0.102 |
+| 27 | -16.821 | +0.028 | +0.085 | 35.3 | +0.072 | -0.129 |
+| 28 | -17.390 | +0.041 | +0.123 | 33.7 | +0.170 | -0.100 |
+| 29 | -17.883 | +0.028 | +0.084 | 35.3 | +0.134 | -0.130 |
+| 30 | -18.359 | +0.041 | +0.122 | 33.7 | +0.137 | -0.103 |
+| 31 | -18.853 | +0.028 | +0.083 | 35.3 | +0.101 | -0.132 |
 
 | blocker, dBm | walk error, all codes, dB | largest shift by the blocker, dB |
 |---:|---:|---:|
-| -10 | 0.153 | -0.002 |
-| 0 | 0.145 | -0.011 |
-| +5 | 0.126 | -0.035 |
-| +10 | 0.086 | -0.103 |
-| +15 | 0.258 | -0.292 |
+| -10 | 0.264 | -0.006 |
+| 0 | 0.258 | -0.015 |
+| +5 | 0.237 | -0.051 |
+| +10 | 0.170 | -0.142 |
+| +15 | 0.287 | -0.387 |
 <!-- end model -->

@@ -188,18 +188,20 @@ ends in a resistance and a capacitive reactance at every frequency, so the capac
 blocks, the cells and the wiring add, and only a series or shunt inductance would cancel them. The kit's
 inductor cells carry no simulation model.
 
-The limit is out of reach for these cells; it needs less capacitance in the cells, or an inductance and a model
-for it. The row stays in signoff/pending with its best figure, and the macro's rows stay on the schematic.
+The limit was out of reach for these cells without an inductance and a model for it. The fourth attempt added
+both: two series inductors at the core's ports, the kit's inductor2 cell with our own model (doc/design.md, Port
+inductors). With them the drawn core gives 17.33 dB at typ (core_match, extracted view, 25 December 2026), and
+the macro's rows now simulate the drawn core.
 
 ## The drawn path has more resistance than its estimate
 
-The layout script prints 6.82 ohm for the reference state's path (make layout, present floorplan), against the
-2 ohm that rietra_dcblk carries for it. Five ohm of it is the via stacks and finger metal into the six bypass
-switches, 0.84 ohm each with every strap filled with vias at the densest pitch the rules allow, using the kit's
-Magic values of 9 ohm for one Via1 to Via4. That is the floor for 5 um fingers. With 6.82 ohm in the DC blocks
-the schematic loses 3.08 dB at typ, 3.72 dB at slow and 3.80 dB at crossed (sparams in a scratch copy), above
-the 3.6 dB budget and within the 4.5 dB limit. We kept the 2 ohm estimate in rietra_dcblk, so that the
-requirement stays visible, and the miss stands here.
+The layout script prints 7.01 ohm for the reference state's path (make layout, present floorplan with the
+inductors' leads), against the plan's 2 ohm budget. Five ohm of it is the via stacks and finger metal into the
+six bypass switches, 0.84 ohm each with every strap filled with vias at the densest pitch the rules allow, using
+the kit's Magic values of 9 ohm for one Via1 to Via4. That is the floor for 5 um fingers. The DC blocks carried
+the 2 ohm budget until the macro moved onto the drawn core; they now carry the drawn 7.01 ohm, and make layout
+stops if they carry less. That costs about 0.45 dB of loss at every corner (3.09 to 3.53 dB at typ, sparams on
+the drawn core), and the budget stays missed.
 
 ## Layout script faults met while drawing
 
@@ -249,4 +251,27 @@ Each was found by the run named and fixed before the figures above were taken.
 | a reset held low from time 0 is no edge under d_cosim, so the registers stayed unknown and the first LE latched unknown bits | the same trial | the walk starts RST_N high and pulses it low |
 | a first budget released RST_N 12 ns after SCLK, which left -2.7 ns of recovery at the latch, and the flow added buffers to mend it | the stock flow's timing at slow | RST_N is released at least 3 ns from every edge of either clock, and timed against both |
 | the platform's power grid stopped with PDN-0185 at 30% utilisation, the core too narrow for its TopMetal1 straps | the stock flow | 15% core utilisation |
+
+## The port inductors, as first built
+
+Each was found by the run or review named and fixed before the figures in doc/design.md were taken.
+
+| fault | found by | fix |
+|---|---|---|
+| the model as a subcircuit rietra_ind with expressions, which signoff cannot flatten in an extracted netlist ("cannot read the value in 'cla la vss {coxide/2}'") and refuses as an ideal inductor | `signoff sim signoff/rietra_core.toml core_match` | the cell keeps the kit's name inductor2, and both configurations load our model as a kit model (`[spice] include`), as signoff's help gives for IHP inductors |
+| the model's resistance left out the TopVia2 arrays and the TopMetal1 leads and underpasses, about a third of it | design review R3.4 | both are counted, from the kit cell's own geometry |
+| fringe capacitance on both edges of every turn, 115 fF where Magic's rules give 36 fF | design review R3.8 | fringe on the spiral's outline only |
+| three 7 um turns (2.09 nH, 5.8 ohm) put 3.99 to 4.23 dB of loss on slow and crossed | sparams on the drawn core, five corners | two 12 um turns (1.71 nH, 3.2 ohm), 0.4 to 0.5 dB less at every corner |
+| the reference state's new match took its mismatch loss out, so every step read large, up to 0.41 dB at code 31 (typ) and A4's and A8's trims sat on code 0 | sparams on the drawn core, scratch copies with the sizes overridden | the tees' shunt resistors, A4's bridge and A8's shunt were re-centred at the five corners, twice (three turns, then two) |
+| relative phase 5.2 to 6.9 degrees on the drawn core, against 1.1 to 2.4 on the schematic | the same runs | the bridged tees' phase capacitors grew from 12 and 20 um squares to 18 and 30 um, and A4 and A8 were re-centred for them: 1.6 to 4.6 degrees |
+| an operating point at crossed stopped with "timestep too small" in an isolbox diode, because our extraction had lost the schematic's start points for the wells | sparams at crossed on a re-centred variant | the extraction writes a .nodeset for every isolbox's p-well and N-well |
+
+## Loss at the high-resistance metal corner
+
+No locked corner moves the metal, and the kit's corner libraries have none, so the benches simulate typical
+metal. The kit's Magic rules give TopMetal2 15 mohm/sq at the high end against 11 typical. With the inductors'
+resistance raised by that ratio (1.42 times) at crossed, the reference loss is 4.70 dB against the
+specification's 4.5 dB, and 4.41 dB with typical metal (sparams on the drawn core, scratch copies of the run,
+with the DC blocks' 7.01 ohm of path metal left at its typical value). The DC blocks' path metal would add more at
+that corner. Wider inductor turns or fewer, wider bypass fingers would give the margin back; neither was tried.
 
