@@ -104,8 +104,9 @@ def view(folder: Path) -> str:
     # signoff calls a run schematic when any of its cells is, so a run on the drawn core says so here
     extracted = extracted_core()
     cores = {subcircuits(netlist).get("rietra_core") for netlist in (folder / "spec").glob("*/*/cells.spice")}
-    if extracted is not None and cores == {extracted}:
-        return "extracted layout of rietra_core, with schematic drivers and DC blocks,"
+    # the logic's runs simulate no core
+    if extracted is not None and cores - {None} == {extracted}:
+        return "extracted layout of rietra_core (drivers and DC blocks as schematics)"
     return views.pop()
 
 
@@ -132,7 +133,22 @@ def subcircuits(path: Path) -> dict[str, tuple[str, ...]]:
             blocks[name].append(" ".join(line.split()))
         if words[0] == ".ends":
             name = None
-    return {name: tuple(sorted(body)) for name, body in blocks.items()}
+    return {name: wiring_merged(body) for name, body in blocks.items()}
+
+
+def wiring_merged(body: list[str]) -> tuple[str, ...]:
+    """A subcircuit's sorted lines with our extraction's wiring capacitors (cwN a b value) summed by node pair:
+    Magic splits the same capacitance into different pieces from one run to the next."""
+    lines, wiring = [], {}
+    for line in body:
+        words = line.split()
+        if len(words) == 4 and re.fullmatch(r"cw\d+", words[0]) and words[3].endswith("f"):
+            pair = tuple(sorted(words[1:3]))
+            wiring[pair] = wiring.get(pair, 0.0) + float(words[3][:-1])
+        else:
+            lines.append(line)
+    lines += [f"cw {a} {b} {farad:.4f}f" for (a, b), farad in wiring.items()]
+    return tuple(sorted(lines))
 
 
 def spice_subcircuits() -> dict[str, tuple[str, ...]]:

@@ -394,3 +394,12 @@ def test_view_names_the_drawn_core(tmp_path, monkeypatch):
     assert record.view(folder).startswith("extracted layout of rietra_core")
     (folder / "spec" / "sparams" / "corner0" / "cells.spice").write_text(SCHEMATIC_CORE)
     assert record.view(folder) == "schematic"
+
+
+def test_wiring_split_differently_is_the_same_circuit(tmp_path):
+    one, two = tmp_path / "one.spice", tmp_path / "two.spice"
+    one.write_text(".subckt core a b\nr1 a b 1\ncw0 a 0 1f\ncw1 0 a 2f\ncw2 a b 0.5f\n.ends core\n")
+    two.write_text(".subckt core a b\nr1 a b 1\ncw7 a 0 3f\ncw3 b a 0.5f\n.ends core\n")
+    assert record.subcircuits(one) == record.subcircuits(two)
+    two.write_text(".subckt core a b\nr1 a b 1\ncw7 a 0 3.1f\ncw3 b a 0.5f\n.ends core\n")
+    assert record.subcircuits(one) != record.subcircuits(two)

@@ -13,41 +13,44 @@ of 1.08 to 1.32 V, over -40 to 105 C. Its main figure is step accuracy after a p
               |  (gate lines, static trim lines)         |
               +--+--+--+--+--+--------+---------+--------+
                  |  |  |  |  |        |         |
-RFI --||--+-----[A0.5]--[A8]--[A2]--[A4]--[A1]-----+--||-- RFO
-   dcblk  |            rietra_core (0 V DC)        |  dcblk
-          +-- bleed to VSS                 bleed --+
+RFI --||--+--LA--[A0.5]--[A8]--[A2]--[A4]--[A1]--LB--+--||-- RFO
+   dcblk  |              rietra_core (0 V DC)        |  dcblk
+          +-- bleed to VSS                   bleed --+
 ```
 
 The 0.5, 1 and 2 dB bits are embedded-switch tees and the 4 and 8 dB bits are switched bridged tees with a 3-bit
 trim leg each. Every switch is an isolated sg13_lv_nmos with an always-on replica switch in its section, so the
-steps hold after the trim. doc/datasheet.md is the datasheet, and doc/design.md explains the design.
+steps hold after the trim. LA and LB are the kit's inductor2 cells (1.71 nH), which match the drawn core's shunt
+capacitance to 50 ohm; spice/inductor2.spice is our model of them, since the kit has none. doc/datasheet.md is
+the datasheet, and doc/design.md explains the design.
 
 ## Results
 
-Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit 9323047,
-signoff 1.6c), schematic view: the macro's rows simulate the schematic of rietra_core, because the drawn core
-does not meet its return-loss row (below). The macro's sign-off ends SIGNOFF PASS on that view, and the core's
-SIGNOFF OPEN. Every figure is the worst over 2.4 to 2.5 GHz where the row says
-so; rows at typical only leave the other corners blank.
+Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit f9ef82f,
+signoff 1.6c). The macro's rows simulate the drawn core as our own extraction (rietra_core extracted, with its
+port inductors' model; the drivers and DC blocks as schematics), so signoff's "on the schematic" in its row text
+refers to those two cells. The macro's sign-off ends SIGNOFF PASS, and the core's SIGNOFF OPEN on its 'tool:'
+rows. Every figure is the worst over 2.4 to 2.5 GHz where the row says so; rows at typical only leave the other
+corners blank.
 
 | row | limit | typ | slow | fast | slow_cold | crossed | status |
 |---|---|---:|---:|---:|---:|---:|---|
-| accuracy after trim, dB | at most 0.5 | 0.130 | 0.080 | 0.155 | 0.150 | 0.103 | met |
-| accuracy before trim (mid-scale codes), dB | stretch, no limit | 0.130 | 0.052 | 0.214 | 0.119 | 0.132 | printed |
-| accuracy, ten mismatch samples, dB | at most 0.5 | 0.103 to 0.135 | | | | | met |
-| 4 and 8 dB states after trim, dB | at most 0.5 | 0.009 | 0.045 | 0.051 | 0.028 | 0.099 | met |
-| codes 1 to 7, the tees alone, dB (project row) | at most 0.08 | 0.004 | 0.009 | 0.042 | 0.011 | 0.021 | met |
-| reference insertion loss, dB | at most 4.5 | 2.71 | 3.27 | 2.46 | 2.84 | 3.34 | met |
-| input return loss, all states, dB | at least 10 | 11.17 | 10.59 | 11.44 | 11.05 | 10.81 | met |
-| output return loss, all states, dB | at least 10 | 11.18 | 10.58 | 11.44 | 11.03 | 10.83 | met |
-| phase against the reference state, deg | at most 8 | 1.75 | 1.17 | 2.41 | 1.10 | 2.31 | met |
+| accuracy after trim, dB | at most 0.5 | 0.089 | 0.153 | 0.089 | 0.047 | 0.233 | met |
+| accuracy before trim (mid-scale codes), dB | stretch, no limit | 0.056 | 0.136 | 0.106 | 0.028 | 0.189 | printed |
+| accuracy, ten mismatch samples, dB | at most 0.5 | 0.079 to 0.106 | | | | | met |
+| 4 and 8 dB states after trim, dB | at most 0.5 | 0.012 | 0.086 | 0.058 | 0.033 | 0.124 | met |
+| codes 1 to 7, the tees alone, dB (project row) | at most 0.08 | 0.025 | 0.056 | 0.033 | 0.019 | 0.017 | met |
+| reference insertion loss, dB | at most 4.5 | 3.53 | 4.32 | 3.06 | 3.41 | 4.41 | met |
+| input return loss, all states, dB | at least 10 | 17.03 | 15.11 | 18.33 | 16.51 | 15.45 | met |
+| output return loss, all states, dB | at least 10 | 17.14 | 15.09 | 18.49 | 16.61 | 15.57 | met |
+| phase against the reference state, deg | at most 8 | 3.51 | 3.36 | 3.92 | 2.44 | 5.30 | met |
 | input P1dB, reference state, dBm | at least 0 (stretch 4) | above 15 | above 15 | above 15 | above 15 | above 15 | met |
-| two-tone IIP3, dBm | stretch, at least 10 | 37.5 |  |  |  |  | met |
-| settling to 0.1 dB, code 0 to 31, ns | at most 200 | 10.41 | 13.27 | 8.37 | 13.27 | 11.63 | met |
+| two-tone IIP3, dBm | stretch, at least 10 | 37.7 |  |  |  |  | met |
+| settling to 0.1 dB, code 0 to 31, ns | at most 200 | 12.04 | 15.71 | 9.18 | 15.71 | 14.08 | met |
 | static supply current, uA | at most 1 | 0.061 |  |  |  |  | met |
-| whole-macro walk through rietra_ctrl with a +10 dBm blocker, typical (function_tt), dB | at most 0.5 | 0.085 |  |  |  |  | met |
-| whole-macro walk through rietra_ctrl with a +10 dBm blocker, every corner, dB | at most 0.5 | 0.085 | 0.190 | 0.104 | 0.185 | 0.224 | met |
-| Verilog-A model against the core (the schematic core, see below), dB | at most 0.3 | 0.054 |  |  |  |  | met |
+| whole-macro walk through rietra_ctrl with a +10 dBm blocker, typical (function_tt), dB | at most 0.5 | 0.175 |  |  |  |  | met |
+| whole-macro walk through rietra_ctrl with a +10 dBm blocker, every corner, dB | at most 0.5 | 0.175 | 0.325 | 0.122 | 0.151 | 0.334 | met |
+| Verilog-A model against the drawn core, dB | at most 0.3 | 0.234 |  |  |  |  | met |
 | failed checks in the control logic's bench | 0 | 0 (1380 checks) |  |  |  |  | met |
 | unknown outputs after reset (Icarus) | 0 | 0 |  |  |  |  | met |
 | setup slack of the routed logic, slow and fast, 5% derate, ns | at least 0 | 1.983 |  |  |  |  | met |
@@ -60,22 +63,27 @@ KLayout deck for the devices, Magic for the wiring capacitance), because Magic's
 | check or row | limit | result, same CI run, extracted view | status |
 |---|---|---|---|
 | DRC | zero errors | clean | met |
-| LVS | match | signoff's lvs can't read the isolbox; the kit's KLayout deck (make klvs) matches | open |
-| return loss with the drawn core, all 32 states, dB | at least 10 | 7.86 to 8.01 at the five corners | open, missed |
-| layout fault, A8 bridge resistor one unit short | caught | caught by make klvs; the lvs entry can't show | open |
+| LVS | match | signoff's lvs can't read the isolbox; the kit's KLayout deck (make klvs) matches | open, 'tool:' |
+| extraction | at least half of Magic's capacitance | passes | met |
+| return loss with the drawn core, all 32 states, dB | at least 10 | 17.05 (typ), 15.11 (slow), 18.34 (fast), 16.52 (slow_cold), 15.45 (crossed) | met |
+| layout fault, A8 bridge resistor one unit short | caught | caught by make klvs; the lvs entry can't show | open, 'tool:' |
 
-The model row compares the Verilog-A model with the core that the macro's rows simulate, which is the schematic
-until the drawn core meets its return loss. The logic rows come from the RTL bench, the reset test and the routed
-stock flow, which have no process corner of their own. The planted faults in the macro's sign-off (A1's shunt
-stack on the series line, a bleed resistor typed as 100 ohm, LE captured on its falling edge) each failed their
-row in the same run.
+The logic rows come from the RTL bench, the reset test and the routed stock flow, which have no process corner of
+their own. The planted faults in the macro's sign-off each failed their row in the same run: A1's shunt stack on
+the series line (function_tt 1.128 dB), a bleed resistor typed as 100 ohm (model_s21 1.905 dB) and LE captured
+on its falling edge (361 failures). The two circuit faults are drawn and extracted again in their copy.
+
+The reference loss carries the 7.01 ohm of drawn path metal that the layout script prints, in the DC blocks,
+because the extraction has no resistance. It is 4.41 dB at crossed against the 4.5 dB limit, with typical metal;
+the kit's high-resistance metal corner, which no locked corner holds, would take it above the limit
+(doc/failures.md).
 
 The p1db bench brackets the level between -10 and +15 dBm and prints +15 dBm when the top of the bracket has not
-reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.41 dB at
-typ, 0.76 dB at slow, 0.26 dB at fast, 0.53 dB at slow_cold and 0.79 dB at crossed (compression_top_db of the p1db
+reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.44 dB at
+typ, 0.74 dB at slow, 0.30 dB at fast, 0.59 dB at slow_cold and 0.75 dB at crossed (compression_top_db of the p1db
 bench, same run). Above about +16 dBm the kit's isolbox diodes stop ngspice with 'timestep too small', so the true
-compression point is not measured. The trim codes that the runs chose are 4 and 4 at typ, 4 and 5 at slow and
-slow_cold, 5 and 2 at fast and 6 and 2 at crossed. signoff/pending lists every open item with its reason.
+compression point is not measured. The trim codes that the runs chose are 3 and 4 at typ, 3 and 5 at slow and
+slow_cold, 3 and 3 at fast and 4 and 3 at crossed. signoff/pending lists every open item with its reason.
 
 ## Ports
 
@@ -117,33 +125,34 @@ run ends SIGNOFF OPEN and signoff/pending lists every open item with its reason.
 
 Times are each run's wall time on one thread, taken from the time stamps of its run folder in the CI run of
 25 December 2026, with up to eight runs sharing the machine. Each bench has a minutes limit in signoff/rietra.toml.
+Every bench of the macro simulates the drawn core's extracted netlist.
 
 | bench | kind | corners and samples | time of one run | runs in CI | minutes limit |
 |---|---|---|---:|---:|---:|
-| sparams | command (rietra.sparams), trim and 32 states in one session | five corners, ten mismatch samples at typ | 15 to 20 s | 15 | 10 |
-| walk | command (rietra.walk), trim and one transient of the macro driven through rietra_ctrl (Icarus in d_cosim) under a blocker | five corners | 249 to 259 s | 5, and 1 more for the fault | 8 |
-| p1db | deck, bisection of the input level | five corners | 20 to 22 s | 5 | 10 |
-| iip3 | deck and post script | typ | 90 s | 1 | 6 |
-| settle | deck and post script | five corners | 65 to 69 s | 5 | 6 |
-| idd | deck | typ | 7 s | 1 | 2 |
-| model | command (rietra.model), sections alone, their level search, then model against core | typ | 106 s | 1, and 1 more for the fault | 10 |
+| sparams | command (rietra.sparams), trim and 32 states in one session | five corners, ten mismatch samples at typ | 7 to 10 s | 15 | 10 |
+| walk | command (rietra.walk), trim and one transient of the macro driven through rietra_ctrl (Icarus in d_cosim) under a blocker | five corners | 253 to 260 s | 5, and 1 more for the fault | 8 |
+| p1db | deck, bisection of the input level | five corners | 19 to 20 s | 5 | 10 |
+| iip3 | deck and post script | typ | 80 s | 1 | 6 |
+| settle | deck and post script | five corners | 59 to 68 s | 5 | 6 |
+| idd | deck | typ | 8 s | 1 | 2 |
+| model | command (rietra.model), sections alone, their level search, then model against core | typ | 104 s | 1, and 1 more for the fault | 10 |
 | logic | command (rietra.logic), RTL bench and reset test in Icarus | no corner | under 1 s | 1, and 1 more for the fault | 2 |
-| flow | command (rietra.flow), stock OpenROAD flow of rietra_ctrl | no corner | 37 s | 1 | 10 |
-| core_match | deck, return loss with the drawn core (signoff/rietra_core.toml) | five corners | under 12 s | 5 | 10 |
+| flow | command (rietra.flow), stock OpenROAD flow of rietra_ctrl | no corner | 35 s | 1 | 10 |
+| core_match | deck, return loss with the drawn core (signoff/rietra_core.toml) | five corners | about 2 s | 5 | 10 |
 | trim_sweep | command (rietra.trimsweep), `make trim-sweep` only | typ | 4 s | 0 | 5 |
 | model_records | command (rietra.modelrecords), `make model-records` and `make datasheet` only | typ | about 5 min | 0 | 30 |
 | transition, compression | decks, `make datasheet` only | typ | 24 s, 112 s | 0 | 4, 6 |
 
 The whole of .ci/run, with the Debian packages, the tests, the drawn core, the rule checks and both sign-offs,
-took 706 s of wall time on 8 cores (43.7 CPU-minutes). In the macro's sign-off the rows took 360 s and the three
-planted faults 230 s.
+took 720 s of wall time on 8 cores. In the macro's sign-off the rows took 348 s and the three planted faults
+259 s.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| spice/ | subcircuits, one block a file; spice/units.py types out rietra_a4 and rietra_a8 from their unit counts |
-| layout/ | the layout script of the core, our own extraction, the rule measurements and the LVS deck addition |
+| spice/ | subcircuits, one block a file; spice/units.py types out rietra_a4 and rietra_a8 from their unit counts; spice/inductor2.spice is our model of the kit's inductor2 cell |
+| layout/ | the layout script of the core, our own extraction, the rule measurements and the two LVS deck additions (isolbox ring, inductor) |
 | benches/ | ngspice decks of the transient benches |
 | va/ | the Verilog-A model of the sections |
 | rtl/ | rietra_ctrl in SystemVerilog, its self-checking bench and its reset test |

@@ -179,65 +179,62 @@ steps rise with the code.
 | 6 | 3.5166 | 4.0633 | 8.0599 |
 | 7 | 3.5166 | 4.0682 | 8.0879 |
 
-The A4 trim step is 0.005 to 0.036 dB and the A8 step 0.028 to 0.046 dB, within the 0.08 and 0.12 dB that the
-plan allows, so the trim residue of each bit is below 0.02 dB. A4's steps are uneven (0.005 dB from 6 to 7,
-0.036 dB from 3 to 4), and we did not trace why; they still rise with every code. From code 4 the legs reach 0.083 dB down and 0.037 dB up on A4, and 0.155 dB down and
-0.095 dB up on A8. The codes chosen at the five corners (T4 2 to 4, T8 3 to 4 in the hybrid runs that set the
-centres) leave at least one code to spare each way; the codes of the CI run and the mismatch samples are listed
-with those runs.
+The A4 trim step is 0.005 to 0.036 dB and the A8 step 0.028 to 0.046 dB, within the 0.08 and 0.12 dB that the plan
+allows, so the trim residue of each bit is below 0.02 dB. A4's steps are uneven (0.005 dB from 6 to 7, 0.036 dB
+from 3 to 4), and we did not trace why; they still rise with every code. From code 4 the legs reach 0.083 dB down
+and 0.037 dB up on A4, and 0.155 dB down and 0.095 dB up on A8. The codes chosen at the five corners in CI (T4 3 to 4, T8
+3 to 5) and in the 50 mismatch samples at typ and slow (T4 1 to 4, T8 4 to 5) leave at least one code to spare
+each way.
 
 ## Accuracy, residue and drift
 
 The figures below come from the sparams bench at the five corners in the CI run of 25 December 2026 (.ci/run in
-a fresh clone, commit 9323047), schematic view. The bench trims at the corner's process, 25 C and 1.2 V, measures every state there (the
-residue), then moves the same session to the corner's supply and temperature (the error after trim). Drift is
-the difference of the two, state by state. Figures are the largest magnitude over the 32 states and 2.4 to
-2.5 GHz, in dB, with the sign of the worst value.
+a fresh clone, commit f9ef82f), on the drawn core's extracted netlist. The bench trims at the corner's process,
+25 C and 1.2 V, measures every state there (the residue), then moves the same session to the corner's supply and
+temperature (the error after trim). Drift is the difference of the two, state by state. Figures are the largest
+magnitude over the 32 states and 2.4 to 2.5 GHz, in dB, with the sign of the worst value.
 
 | corner | T4, T8 | error after trim | residue at the trim point | drift | codes 1 to 7 (tees) | 4 and 8 dB states | before trim |
 |---|---|---:|---:|---:|---:|---:|---:|
-| typ | 4, 4 | 0.130 | +0.130 | +0.000 | +0.004 | 0.009 | 0.130 |
-| slow | 4, 5 | 0.080 | +0.121 | -0.062 | -0.009 | 0.045 | 0.052 |
-| fast | 5, 2 | 0.155 | +0.132 | +0.067 | +0.042 | 0.051 | 0.214 |
-| slow_cold | 4, 5 | 0.150 | +0.121 | +0.044 | +0.011 | 0.028 | 0.119 |
-| crossed | 6, 2 | 0.103 | +0.144 | -0.129 | +0.021 | 0.099 | 0.132 |
+| typ | 3, 4 | 0.089 | -0.089 | +0.000 | -0.025 | 0.012 | 0.056 |
+| slow | 3, 5 | 0.153 | -0.068 | -0.101 | -0.056 | 0.086 | 0.136 |
+| fast | 3, 3 | 0.089 | -0.111 | +0.081 | +0.033 | 0.058 | 0.106 |
+| slow_cold | 3, 5 | 0.047 | -0.068 | +0.055 | -0.019 | 0.033 | 0.028 |
+| crossed | 4, 3 | 0.233 | -0.090 | -0.169 | -0.017 | 0.124 | 0.189 |
 
 The budget splits 0.40 dB into trim residue 0.10, tees 0.08, drift 0.10, interaction 0.05, band slope 0.03
-and mismatch 0.04. The tees stay within 0.042 dB at every corner, and drift within 0.129 dB, its worst at
-crossed, where A4 and A8 both lose step when hot (section drift above). The residue at the trim point is
-mostly interaction, not trim: the 4 and 8 dB states are within 0.10 dB after trim at every corner, but code 31
-comes out 0.13 to 0.21 dB deep before trim at typ and fast, because the sections' attenuation states are not
-perfect matches and their reflections add. The trim, which by the specification sees only the 4 and 8 dB
-states, does not take that out. The largest error after trim is 0.155 dB (fast).
+and mismatch 0.04. The tees stay within 0.056 dB at every corner. Drift reaches 0.169 dB at crossed, above its
+0.10 dB share, where A4 and A8 both lose step when hot (section drift above), and the largest error after trim is
+0.233 dB there, within the 0.40 dB budget. The residue at the trim point, 0.07 to 0.11 dB, is mostly
+interaction, not trim: the trim, which by the specification sees only the 4 and 8 dB states, does not take out
+the small reflections that the sections' attenuation states leave and that add along the core.
 
 ## Loss, return loss and phase
 
-Same run, schematic view. Return loss is the worst of all 32 states over the band, and phase the worst state
+Same run, extracted view. Return loss is the worst of all 32 states over the band, and phase the worst state
 against the reference state at 2.45 GHz.
 
 | corner | reference loss, dB | input return loss, dB | output return loss, dB | phase, deg |
 |---|---:|---:|---:|---:|
-| typ | 2.71 | 11.17 | 11.18 | 1.75 |
-| slow | 3.27 | 10.59 | 10.58 | 1.17 |
-| fast | 2.46 | 11.44 | 11.44 | 2.41 |
-| slow_cold | 2.84 | 11.05 | 11.03 | 1.10 |
-| crossed | 3.34 | 10.81 | 10.83 | 2.31 |
+| typ | 3.53 | 17.03 | 17.14 | 3.51 |
+| slow | 4.32 | 15.11 | 15.09 | 3.36 |
+| fast | 3.06 | 18.33 | 18.49 | 3.92 |
+| slow_cold | 3.41 | 16.51 | 16.61 | 2.44 |
+| crossed | 4.41 | 15.45 | 15.57 | 5.30 |
 
-Loss meets its budget (2.8 dB typical, 3.6 dB worst) at every corner, with 2 ohm of path metal counted in the
-DC blocks. Phase is within its 4 degree budget at every corner after the tees' phase capacitors (it was 4.3
-degrees at fast before them).
-
-Return loss stays below the plan's 15 dB budget at every corner; doc/failures.md records the three attempts and
-why the budget cannot be met with these DC blocks: their two reflections alone are 0.10 of imaginary S11, and
-every capacitive reflection of the macro adds in phase. The matched-pad reference states of the plan were not
-adopted, because they remove only the real part, at about 0.7 dB of loss for 0.4 dB of return loss.
+Return loss now meets the plan's 15 dB budget at every corner, with 0.09 dB to spare at slow. Loss misses its
+budget (2.8 dB typical, 3.6 dB worst) by 0.7 to 0.8 dB and meets the specification's 4.5 dB, 0.09 dB inside it at
+crossed. Of it, 7.01 ohm of drawn path metal in the DC blocks costs about 0.45 dB and the two inductors' 6.4 ohm
+about as much. Phase is within its 4 degree budget at four corners and 5.3 degrees at crossed. The relative phase
+comes from the bridged tees (the 8 dB state alone leads by 3.9 degrees at typ before their phase capacitors
+grew), and larger phase capacitors would take more, at the cost of re-centring A4 and A8 again.
 
 ## Blocker
 
 The walk bench trims, then runs one transient of the whole macro through codes 0, 1, 2, 4, 8, 16, 15 and 31,
 with the wanted carrier at 2.45 GHz and -10 dBm and a +10 dBm blocker at 2.40 GHz on the same input. The step
 error is the wanted carrier's, over five whole beats (100 ns) from 20 ns after each code change. Figures come
-from the same CI run, schematic view.
+from the same CI run, on the drawn core.
 
 The codes reach the macro through rietra_ctrl. The walk compiles the RTL with Icarus in its run folder and runs
 it in ngspice's d_cosim, fed by ADC bridges from PWL sources on SCLK, SDI, LE, PS, P[4:0] and RST_N, with DAC
@@ -250,22 +247,25 @@ operating point.
 
 | corner | T4, T8 | step error, dB | worst code | reference loss of the carrier, dB | the same without blocker (sparams), dB |
 |---|---|---:|---:|---:|---:|
-| typ | 4, 4 | +0.085 | 31 | 2.81 | 2.71 |
-| slow | 4, 5 | -0.190 | 15 | 3.46 | 3.27 |
-| fast | 5, 2 | +0.104 | 31 | 2.53 | 2.46 |
-| slow_cold | 4, 5 | +0.185 | 31 | 2.96 | 2.84 |
-| crossed | 6, 2 | -0.224 | 15 | 3.53 | 3.34 |
+| typ | 3, 4 | -0.175 | 15 | 3.65 | 3.53 |
+| slow | 3, 5 | -0.325 | 15 | 4.51 | 4.32 |
+| fast | 3, 3 | -0.122 | 31 | 3.16 | 3.06 |
+| slow_cold | 3, 5 | -0.151 | 15 | 3.53 | 3.41 |
+| crossed | 4, 3 | -0.334 | 15 | 4.60 | 4.41 |
 
-The blocker costs the reference state 0.07 to 0.19 dB of carrier loss, spread over the five sections (each
-section's reference state compresses by 0.01 to 0.024 dB at +10 dBm when slow, in single-tone section runs),
-and at slow and crossed the steps come out short by about as much. At slow_cold code 31 comes out deep, as it
-does without the blocker (0.150 dB after trim in the sparams run). The error meets the specification's 0.5 dB
-everywhere but misses the 0.15 dB budget at slow, slow_cold and crossed (doc/failures.md).
+The blocker costs the reference state 0.10 to 0.19 dB of carrier loss, and the steps come out short. The walk
+also reads the steps lower than the S-parameter runs do without a blocker (A0.5 0.437 dB at typ, against
+0.499 dB in sparams), which we have not traced. The
+error meets the specification's 0.5 dB everywhere but misses the 0.15 dB budget at typ, slow, slow_cold and
+crossed (doc/failures.md).
 
-A4's bypass stays a single device. At ff, 1.08 V and 105 C (`make crossings`) the walk misses the budget there
-too, 0.230 dB, with code 8 at 3.82 dB, but single-tone section runs showed that a stacked bypass leaves A4's
-attenuation state as it was (+0.028 and +0.027 dB of gain at +10 dBm, crossed): the movement comes from A4's
-on shunt stack (doc/failures.md).
+A4's bypass stays a single device. At ff, 1.08 V and 105 C (`make crossings`, on the drawn core with the port
+inductors) the walk gives 0.465 dB, within the specification's 0.5 dB but far over the budget, and the blocker
+shifts code 31 by 0.26 dB against its S-parameter step. Before the inductors the same crossing gave 0.230 dB. In
+the reviewer's lumped copy the inductors raise the swing at the first section in the reference state by up to 1.2
+dB (design review R3.9), which we have not measured in the macro. Single-tone section runs had shown before that a
+stacked A4 bypass leaves A4's attenuation state as it was, the movement coming from A4's on shunt stack. The case
+is listed in doc/failures.md, and the crossing stays a record outside CI.
 
 The first cut's walk showed about +0.7 dB toward less attenuation for a few nanoseconds on the 4 to 8 dB change,
 because A4 leaves before A8 arrives. No row limits it, and it was not measured again on this netlist;
@@ -282,7 +282,9 @@ capacitance. A smooth function of the control pin moves every element between th
 cubic conductance across the shunt branch, set so that S21 changes at the level where the section alone was
 measured by the amount measured there, and limited at three times that node voltage, so that a state that expands
 does not become a negative resistance under a strong blocker. The model of the core is five sections in cascade
-with the two 10 kohm bleed resistors, in the order of rietra_core, and its control pins are D[4:0] directly.
+between the two port inductors (the same inductor2 model as the core's, with the sizes read from
+spice/rietra_core.spice) with the two 10 kohm bleed resistors, in the order of rietra_core, and its control pins
+are D[4:0] directly.
 
 The model bench (rietra/model.py, the bench `model`) compiles the model with OpenVAF in its run folder and takes
 its parameters at the corner from runs of each section alone: an S-parameter sweep of both states (the section's
@@ -291,25 +293,25 @@ looks for the level between 0 and +15 dBm at which S21 has moved by 0.1 dB (four
 at 2.45 GHz). No state moves by 0.1 dB below +15 dBm at typ, so each state is described by its change at +15 dBm,
 -0.108 dB (A8 attenuated) to +0.068 dB (A4 attenuated, which expands). The bench then runs the model and the core
 side by side in all 32 states, with trim code 4, and prints the largest difference of S21 over states and band.
-The core is taken from signoff's netlist, so it is the drawn core once rietra.toml gives it its layout. Until then
-it is the schematic, with its estimated wire loads.
+The core is taken from signoff's netlist, which is now the drawn and extracted core.
 
 | figure | value | run |
 |---|---|---|
-| S21 of model against core, all states, 2.4 to 2.5 GHz | 0.054 dB (code 3), limit 0.3 | `signoff sim signoff/rietra.toml model --corner typ`, 25 December 2026, schematic core |
-| phase of model against core | 1.61 deg | same run |
-| planted fault, input bleed resistor typed as 100 ohm | 1.83 dB (code 14) | same bench on a patched copy, schematic core |
+| S21 of model against core, all states, 2.4 to 2.5 GHz | 0.234 dB (code 3), limit 0.3 | CI run of 25 December 2026, commit f9ef82f, drawn core |
+| phase of model against core | 19.7 deg | same run |
+| planted fault, input bleed resistor typed as 100 ohm | 1.905 dB | same run, fault bleed_ohms, drawn again in its copy |
 
-The phase difference comes from the core's estimated wire loads, which the section runs do not carry. The
+The section runs carry none of the drawn core's 4.2 pF of wiring capacitance, and we take that to be the cause of
+both the phase difference and most of the S21 difference; it was not separated. The
 long records on the model (compression and IIP3 in every state, and a walk over all 32 codes under blockers from
 -10 to +15 dBm) come from `make model-records` and are in the section Model records at the end of these notes.
-The model's IIP3 in the reference state is 31.4 dBm, some 6 dB below the transistors' 37.5 dBm (iip3 bench,
-CI run of 25 December 2026, schematic), and its compression at +15 dBm is 0.20 dB against the transistors' 0.41 dB
-(p1db bench, same run). So the model is pessimistic on third-order products and optimistic on compression. We
-have not separated the causes. A memoryless cubic ties compression to third-order products, while the floating
-gates and wells of the switches pump with a time constant near 15 ns, which can compress a carrier without
-making products 50 MHz away; and the sections were measured alone, so the cascade's interaction is not in the
-model. The records state these figures as the model's.
+The model's IIP3 in the reference state is 30.4 dBm, some 7 dB below the transistors' 37.7 dBm (iip3 bench, CI run
+of 25 December 2026, commit f9ef82f, drawn core), and its compression at +15 dBm is 0.27 dB against the
+transistors' 0.44 dB (p1db bench, same run). So the model is pessimistic on third-order products and optimistic on
+compression. We have not separated the causes. A memoryless cubic ties compression to third-order products, while
+the floating gates and wells of the switches pump with a time constant near 15 ns, which can compress a carrier
+without making products 50 MHz away; and the sections were measured alone, so the cascade's interaction is not in
+the model. The records state these figures as the model's.
 
 ## Control register
 

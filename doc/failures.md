@@ -159,6 +159,13 @@ it to -0.005 dB, but puts about 28 fF more on the path, worth 0.3 dB of return l
 limit. The reference states also compress by 0.01 to 0.024 dB each at slow, which a wider bypass would cut at the
 same cost. We kept the present sizes; the budget stays missed at slow, slow_cold and crossed.
 
+The port inductors made it worse at the hot fast crossing. At ff, 1.08 V and 105 C with bcs passives the walk
+gives 0.465 dB on the drawn core (`make crossings`, 25 December 2026), against 0.230 dB on the schematic before
+them, still within the specification's 0.5 dB. In the reviewer's lumped copy the inductors raise the swing at the
+first section by up to 1.2 dB in the reference state (design review R3.9); we have not measured it in the
+macro. No fourth attempt was made on the blocker; the CI corners' figures are in the
+README.
+
 ## The drawn core misses return loss
 
 The drawn and extracted core gives 6.2 to 6.8 dB of return loss in its first floorplan and 7.86 to 8.01 dB in
