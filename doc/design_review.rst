@@ -38,7 +38,8 @@ yet say so, and stand in ``signoff/pending``.
      - high
      - Always-on replica switches in the bridged tees and, after simulation, in the tees too; R1 and R2 of each
        tee of one type (rppd, see doc/failures.md).
-     - sparams drift_db at typ, slow, fast and slow_cold; crossing runs not run yet (pending)
+     - sparams drift_db at the five corners (CI run); ``make crossings`` at ff, 1.08 V, 105 C and ff, 1.32 V,
+       -40 C
    * - DR5
      - The accuracy budget summed to exactly 0.5 dB and left out the tees' drift and the DC blocks.
      - medium
@@ -54,7 +55,7 @@ yet say so, and stand in ``signoff/pending``.
      - medium
      - 25 dB per section and an interaction term; sections centred in the macro.
      - sparams error_db; model bench (model_s21), which compares the cascade of sections measured alone with
-       the whole core in all 32 states: 0.054 dB at typ on the schematic core
+       the whole core in all 32 states: 0.234 dB at typ on the drawn core (CI run of 25 December 2026)
    * - DR8
      - The phase budget counted only the bridge switch; the off stack adds lag of the same sign.
      - medium
@@ -108,8 +109,9 @@ A second reading of the plan found three more cases. Each was checked by the sho
      - high
      - The sparams and model benches must simulate the netlist extracted in the rietra_core run at every corner
        and in all 32 states, and fail when it is missing or older than the layout.
-     - rietra_core is drawn and extracted (signoff/rietra_core.toml, core_match); the macro's rows still simulate
-       the schematic, see R2.5 and R2.9 below (pending: rietra_core-extracted)
+     - signoff/rietra.toml gives rietra_core its layout and our own extraction, so every bench of the macro
+       simulates the drawn core; make layout rebuilds the extraction with the layout, and the planted circuit
+       faults are drawn and extracted again in their copy
    * - S2
      - The tees had no on-resistance compensation; on-resistance at 0.65 times typical moved code 7 by about
        0.17 dB.
@@ -153,8 +155,9 @@ the plan read the specification and the revised plan. Each finding below is cove
      - high
      - rietra_dcblk carries 71 fF of bottom plate and 2 ohm of path metal; wider tee bypasses for less series
        resistance. The 15 dB budget is missed after three attempts, with the analysis in doc/failures.md.
-     - sparams rl_in_db and rl_out_db at the five corners (10.58 to 11.44 dB, CI run); core_match on the drawn core
-       (7.86 to 8.01 dB, open in signoff/pending)
+     - sparams rl_in_db and rl_out_db at the five corners on the drawn core with its port inductors (15.09 to
+       18.49 dB, CI run of 25 December 2026); core_match (15.11 to 18.34 dB). Before the inductors the drawn core
+       gave 7.86 to 8.01 dB (doc/failures.md)
    * - R2.3
      - Relative phase 5.7 to 6.5 degrees against a 4 degree budget.
      - medium
@@ -177,8 +180,8 @@ the plan read the specification and the revised plan. Each finding below is cove
      - The 4 to 8 dB change passes through about +0.7 dB for some nanoseconds.
      - low
      - Recorded; glitch-free ordering is a later mode.
-     - transition bench (``make datasheet``, 25 December 2026, schematic): on the present netlist the loss falls 1.89 dB below the 4 dB
-       state 1.2 ns after the edge, at typ; plotted in the datasheet, no row limits it
+     - transition bench (``make datasheet``, 25 December 2026, drawn core): the loss falls 2.3 dB below the 4 dB
+       state 2.2 ns after the edge, at typ; plotted in the datasheet, no row limits it
    * - R2.7
      - With a +10 dBm blocker A8's off bridge switch holds 0.63 V and its floating gate nears threshold when fast
        and hot.
@@ -189,9 +192,10 @@ the plan read the specification and the revised plan. Each finding below is cove
    * - R2.8
      - Insertion loss judged on a capacitance-only extraction misses 2 to 4 ohm of path metal.
      - medium
-     - rietra_dcblk carries 2 ohm of path metal; the layout script prints the drawn path's resistance.
-     - sparams il_ref_db (2.46 to 3.34 dB at the five corners, CI run); ``make layout`` prints path_ohm, 6.82 ohm on the
-       present floorplan, above the estimate (doc/failures.md)
+     - rietra_dcblk carries the drawn path's 7.01 ohm, which the layout script prints, and make layout stops if
+       the DC blocks carry less.
+     - sparams il_ref_db (3.06 to 4.41 dB at the five corners, CI run of 25 December 2026); the 2 ohm budget is
+       missed (doc/failures.md)
    * - R2.9
      - The return-loss budget left out the DC blocks and the reference states' series resistance.
      - medium
@@ -312,12 +316,12 @@ make, and each must fail the row named.
    * - a1_shunt_on_series_line
      - A1's shunt stack wired to the series gate line, so both switches of the bit are on together.
      - function_tt (walk at typ)
-     - 1.087 dB against 0.5 (walk through rietra_ctrl, typ, scratch copy)
+     - 1.128 dB against 0.5 (CI run of 25 December 2026, drawn and extracted again in the fault's copy)
    * - bleed_ohms
      - The core's input bleed resistor typed as 100 ohm for 10 kohm. The section runs do not contain it, so the
        model, built from them, disagrees with the core.
      - model_s21 (model bench at typ)
-     - 1.83 dB against 0.3, at code 14 (scratch copy, schematic core)
+     - 1.905 dB against 0.3 (CI run of 25 December 2026, drawn and extracted again in the fault's copy)
    * - a8_bridge_short
      - One of A8's bridge resistors drawn one unit short.
      - lvs of rietra_core; ``make klvs`` (fault a8_bridge_short_klvs)

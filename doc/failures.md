@@ -119,6 +119,9 @@ in phase, which is 12.4 dB. A larger DC block trades series reactance for bottom
 part. The budget stays missed, and the specification's 10 dB row is met with 0.58 dB of margin at slow on the
 schematic.
 
+The port inductors, added for the drawn core, meet this budget too: 15.09 to 18.49 dB at the five corners on the
+drawn core (sparams, CI run of 25 December 2026), with 0.09 dB to spare at slow.
+
 ## Matched-pad reference states would cost a decibel
 
 The plan asks that each section's reference state be a matched pad, with its off stack's drain-source
