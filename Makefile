@@ -9,6 +9,8 @@ SIM := PATH=$(abspath $(BIN)):$$PATH signoff sim
 RECORD := $(BIN)/python -m rietra.record
 CROSSINGS := signoff/crossings/rietra_crossings.toml
 MISMATCH_SAMPLES := 50
+# every bench of the macro simulates the drawn core as our own extraction
+DRAWN := build/gds/rietra_core.gds build/own/rietra_core.spice
 
 .PHONY: all table test signoff pending trim-sweep crossings mismatch model model-records clean
 
@@ -24,26 +26,26 @@ $(BIN)/python: requirements.txt
 	$(BIN)/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# 32-state table at typical: trim, then every state
-table: $(BIN)/python
+# 32-state table at typical on the drawn core: trim, then every state
+table: $(BIN)/python $(DRAWN)
 	PATH=$(abspath $(BIN)):$$PATH signoff sim $(CONFIG) sparams --corner typ --samples 0
 	cat $(SPARAMS)/table.md
 
 test: $(BIN)/python
 	$(BIN)/python -m pytest -q tests
 
-signoff: $(BIN)/python
+signoff: $(BIN)/python $(DRAWN)
 	PATH=$(abspath $(BIN)):$$PATH signoff run $(CONFIG)
 
 # reference loss and A4, A8 steps at every trim code, typical
-trim-sweep: $(BIN)/python
+trim-sweep: $(BIN)/python $(DRAWN)
 	PATH=$(abspath $(BIN)):$$PATH signoff sim $(CONFIG) trim_sweep --corner typ --samples 0
 	grep '^|' build/signoff/rietra.sim.trim_sweep/spec/trim_sweep/typ/command.log
 
 # Crossings outside CI, recorded in doc/design.md.
 # signoff sim exits 1 when a figure misses its row's limit, which the record must still show, so its status is
 # ignored here. A run that failed leaves no figures in the emptied folder, and the record then fails.
-crossings: $(BIN)/python
+crossings: $(BIN)/python $(DRAWN)
 	rm -rf build/crossings
 	-$(SIM) $(CROSSINGS) sparams --corner ff_low_hot,ff_wcs --samples 0 -j 2 --out build/crossings/sparams
 	-$(SIM) $(CROSSINGS) walk --corner ff_low_hot --samples 0 -j 1 --out build/crossings/walk
@@ -52,7 +54,7 @@ crossings: $(BIN)/python
 		--sparams-corners ff_low_hot,ff_wcs --walk-corners ff_low_hot
 
 # sparams with fixed-seed mismatch samples at typ and slow, recorded in doc/design.md
-mismatch: $(BIN)/python
+mismatch: $(BIN)/python $(DRAWN)
 	rm -rf build/mismatch
 	-$(SIM) $(CONFIG) sparams --corner typ,slow --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch
 	$(RECORD) --command "make mismatch" mismatch --config $(CONFIG) --sparams build/mismatch \
@@ -67,7 +69,7 @@ build/va/rietra.osdi: va/rietra.va
 
 # Long records on the model, recorded in doc/design.md.
 # The bench fails when a run fails, and the record then finds no figures.
-model-records: $(BIN)/python
+model-records: $(BIN)/python $(DRAWN)
 	rm -rf build/model_records
 	-$(SIM) $(CONFIG) model_records --corner typ --samples 0 -j 1 --out build/model_records
 	$(RECORD) --command "make model-records" model --config $(CONFIG) --runs build/model_records --corner typ

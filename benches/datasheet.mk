@@ -9,7 +9,7 @@ DATASHEET_TABLE ?= doc/datasheet.md
 
 # The status of each run is ignored here so that the plots of the other runs are still drawn. The generator reads
 # every run again, draws no plot from a run that failed, and then exits 1.
-datasheet: $(BIN)/python
+datasheet: $(BIN)/python $(DRAWN)
 	rm -rf $(DATASHEET_RUNS)
 	-$(SIM) $(CONFIG) model_records --corner typ -j 1 --out $(DATASHEET_RUNS)/model_records
 	-$(SIM) $(CONFIG) transition --corner typ -j 1 --out $(DATASHEET_RUNS)/transition

@@ -97,7 +97,8 @@ slow_cold, 3 and 3 at fast and 4 and 3 at crossed. signoff/pending lists every o
 ## Use
 
 Two commands set up everything on a fresh machine and run the work. The first runs the main job, the 32-state
-table at typical (trim, then every state, on the schematic). The second passes the tests.
+table at typical (it draws and extracts the core first, then trims and measures every state on the drawn core).
+The second passes the tests.
 
 ```
 make table

@@ -253,9 +253,10 @@ operating point.
 | slow_cold | 3, 5 | -0.151 | 15 | 3.53 | 3.41 |
 | crossed | 4, 3 | -0.334 | 15 | 4.60 | 4.41 |
 
-The blocker costs the reference state 0.10 to 0.19 dB of carrier loss, and the steps come out short. The walk
-also reads the steps lower than the S-parameter runs do without a blocker (A0.5 0.437 dB at typ, against
-0.499 dB in sparams), which we have not traced. The
+The blocker compresses the reference state most, 0.10 to 0.19 dB of carrier loss against the S-parameter runs,
+and each attenuated state less, since the sections ahead of it take the blocker down. So every step comes out
+short: A0.5 reads 0.437 dB at typ against 0.499 dB in sparams, and the model records show the same shift
+(-0.044 dB at code 1 under a +10 dBm blocker). The
 error meets the specification's 0.5 dB everywhere but misses the 0.15 dB budget at typ, slow, slow_cold and
 crossed (doc/failures.md).
 
