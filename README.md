@@ -27,7 +27,8 @@ the datasheet, and doc/design.md explains the design.
 ## Results
 
 Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit f9ef82f,
-signoff 1.6c). The macro's rows simulate the drawn core as our own extraction (rietra_core extracted, with its
+signoff 1.6c). A second CI run at commit ee15aea, after changes to the records, the Makefile and the documents
+only, gave the same figures to the third decimal. The macro's rows simulate the drawn core as our own extraction (rietra_core extracted, with its
 port inductors' model; the drivers and DC blocks as schematics), so signoff's "on the schematic" in its row text
 refers to those two cells. The macro's sign-off ends SIGNOFF PASS, and the core's SIGNOFF OPEN on its 'tool:'
 rows. Every figure is the worst over 2.4 to 2.5 GHz where the row says so; rows at typical only leave the other
@@ -145,8 +146,8 @@ Every bench of the macro simulates the drawn core's extracted netlist.
 | transition, compression | decks, `make datasheet` only | typ | 24 s, 112 s | 0 | 4, 6 |
 
 The whole of .ci/run, with the Debian packages, the tests, the drawn core, the rule checks and both sign-offs,
-took 720 s of wall time on 8 cores. In the macro's sign-off the rows took 348 s and the three planted faults
-259 s.
+took 720 s of wall time on 8 cores (744 s in the second run). In the macro's sign-off the rows took 348 s and
+the three planted faults 259 s.
 
 ## Files
 
