@@ -293,7 +293,7 @@ def states_table(sweeps: dict[str, Sweeps], source: Source) -> str:
     return "\n".join(lines) + "\n"
 
 
-def rows_table(folder: Path, rows: dict[str, dict]) -> str:
+def rows_table(folder: Path, rows: dict[str, dict], view: str) -> str:
     """Every row of the specification at every corner, as signoff printed it, with its view."""
     path = folder / "spec" / "values.csv"
     if not path.is_file():
@@ -303,8 +303,8 @@ def rows_table(folder: Path, rows: dict[str, dict]) -> str:
     logs = sorted((folder / "spec").glob("*/*/*.log"))
     by_row: dict[str, dict[str, list[float]]] = {}
     views: dict[str, set[str]] = {}
-    # signoff calls a row schematic when any cell is; the core's own view is read from the runs' netlists
-    core = "extracted core" if record.view(folder).startswith("extracted") else "schematic"
+    # signoff calls a row schematic when any cell is; view is the core's own, from record.view
+    core = "extracted core" if view.startswith("extracted") else "schematic"
     for value in values:
         corner = value["where"].split(" sample ")[0]
         if corner not in CORNERS:
@@ -528,7 +528,7 @@ def signoff_plots(folder: Path, view: str, rows, plots: Path, table: Path | None
                     view)
     text = states_table(sweeps, source)
     project = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "rietra.toml").read_text()).get("spec", [])}
-    every_row = rows_table(folder, rows | project)
+    every_row = rows_table(folder, rows | project, view)
     if table:
         record.write_block(table, "states", text, generator=COMMAND)
         record.write_block(table, "rows", every_row, generator=COMMAND)

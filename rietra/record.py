@@ -101,11 +101,10 @@ def view(folder: Path) -> str:
         views = {row["netlist"] for row in csv.DictReader(stream)} - {"configured"}
     if len(views) != 1:
         raise RecordError(f"{path}: the rows were simulated on {sorted(views) or 'nothing'}, expected one view")
-    # signoff calls a run schematic when any of its cells is, so a run on the drawn core says so here
-    extracted = extracted_core()
-    cores = {subcircuits(netlist).get("rietra_core") for netlist in (folder / "spec").glob("*/*/cells.spice")}
-    # the logic's runs simulate no core
-    if extracted is not None and cores - {None} == {extracted}:
+    # signoff calls a run schematic when any of its cells is, so a run on the drawn core says so here; the
+    # logic's runs simulate no core
+    cores = set(core_kinds((folder / "spec").glob("*/*/cells.spice"))) - {None}
+    if cores == {"extracted layout"}:
         return "extracted layout of rietra_core (drivers and DC blocks as schematics)"
     return views.pop()
 
@@ -355,23 +354,29 @@ def mismatch_block(folder: Path, corners: dict[str, dict], names: list[str], sam
     return "\n".join(lines) + "\n"
 
 
+def core_kinds(netlists) -> list[str | None]:
+    """What each run's rietra_core is: spice/'s schematic, the present extraction, another circuit, or none."""
+    schematic, extracted = spice_subcircuits().get("rietra_core"), extracted_core()
+    kinds = []
+    for netlist in netlists:
+        core = subcircuits(netlist).get("rietra_core")
+        kinds.append(None if core is None else "schematic" if core == schematic
+                     else "extracted layout" if core == extracted else "other")
+    return kinds
+
+
 def core_view(folder: Path) -> str:
     """The view of rietra_core in a run that judged no row: spice/'s schematic or the present extraction."""
     netlists = sorted((folder / "spec").glob("*/*/cells.spice"))
     if not netlists:
         raise RecordError(f"{folder}: no run with a netlist")
-    sources, extracted = spice_subcircuits(), extracted_core()
     views = set()
-    for netlist in netlists:
-        core = subcircuits(netlist).get("rietra_core")
-        if core is None:
+    for netlist, kind in zip(netlists, core_kinds(netlists)):
+        if kind is None:
             raise RecordError(f"{netlist}: no rietra_core")
-        if core == sources["rietra_core"]:
-            views.add("schematic")
-        elif core == extracted:
-            views.add("extracted layout")
-        else:
+        if kind == "other":
             raise RecordError(f"{netlist}: rietra_core is neither spice/'s nor the present extraction; run again")
+        views.add(kind)
     if len(views) != 1:
         raise RecordError(f"{folder}: runs on {sorted(views)}, expected one view")
     return views.pop()

@@ -324,20 +324,22 @@ def test_every_row_at_every_corner_with_samples_and_views(tmp_path):
     write_values(tmp_path, ["accuracy,typ,0.13,dB,schematic", "accuracy,crossed,0.25,dB,schematic",
                             "accuracy_mismatch,typ sample 1,0.12,dB,schematic",
                             "accuracy_mismatch,typ sample 2,0.31,dB,schematic", "logic_bench,typ,0,,configured"])
-    table = datasheet.rows_table(tmp_path, ROWS)
+    table = datasheet.rows_table(tmp_path, ROWS, "schematic")
     assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  | 0.25 | schematic |" in table
     assert "| accuracy_mismatch | at most 0.5 | dB | 0.12 to 0.31 |" in table
     assert "| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL and flow |" in table
     assert "| model_s21 |" in table and table.rstrip().endswith("not measured |")
+    drawn = datasheet.rows_table(tmp_path, ROWS, "extracted layout of rietra_core (drivers and DC blocks as schematics)")
+    assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  | 0.25 | extracted core |" in drawn
 
 
 @pytest.mark.parametrize("line", ["accuracy,typ,high,dB,schematic", "accuracy,nowhere,0.1,dB,schematic"])
 def test_a_garbled_value_or_corner_fails(tmp_path, line):
     write_values(tmp_path, [line])
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.rows_table(tmp_path, ROWS)
+        datasheet.rows_table(tmp_path, ROWS, "schematic")
 
 
 def test_no_values_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.rows_table(tmp_path, ROWS)
+        datasheet.rows_table(tmp_path, ROWS, "schematic")
