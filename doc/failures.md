@@ -275,6 +275,9 @@ Each was found by the run or review named and fixed before the figures in doc/de
 | the reference state's new match took its mismatch loss out, so every step read large, up to 0.41 dB at code 31 (typ) and A4's and A8's trims sat on code 0 | sparams on the drawn core, scratch copies with the sizes overridden | the tees' shunt resistors, A4's bridge and A8's shunt were re-centred at the five corners, twice (three turns, then two) |
 | relative phase 5.2 to 6.9 degrees on the drawn core, against 1.1 to 2.4 on the schematic | the same runs | the bridged tees' phase capacitors grew from 12 and 20 um squares to 18 and 30 um, and A4 and A8 were re-centred for them: 1.6 to 4.6 degrees |
 | an operating point at crossed stopped with "timestep too small" in an isolbox diode, because our extraction had lost the schematic's start points for the wells | sparams at crossed on a re-centred variant | the extraction writes a .nodeset for every isolbox's p-well and N-well |
+| the A1 and bleed-resistor faults patch spice/, but the macro now simulates the extraction of the unpatched layout, so neither could show; their patches also no longer applied without fuzz | reading signoff/rietra.toml and `patch --dry-run -F0` before the CI run | each fault runs `make layout` in its copy (build key), and both patches were made again on the present lines |
+| the crossings and mismatch records called runs on the drawn core "schematic", as signoff's values.csv does when any cell is | `make crossings` | record.view reads the core's view from the runs' netlists |
+| runs and a later build of the same layout compared as different circuits: Magic splits the same capacitance into different pieces from run to run | comparing the CI run's extraction with a local one | the records compare our extraction with its wiring capacitance summed by net pair |
 
 ## Loss at the high-resistance metal corner
 
