@@ -47,6 +47,33 @@ large until the shunt resistors, A4's bridge and A8's shunt were re-centred (Por
 | A4 | bridged tee, R3 = 50 ohm | 18 units (13.9 ohm) | 6 units (41.7 ohm) | 4.1 ohm, 150 um | 2 x 57 um | 2 x 26 um | 486 fF phase capacitor, legs 1000/500/250 ohm |
 | A8 | bridged tee, R3 = 50 ohm | 8 units (31.3 ohm) | 13 units (19.2 ohm) | 8 ohm, stack of 2 x 155 um | 3 x 41 um | 2 x 114 um | 1350 fF phase capacitor, legs 500/250/125 ohm |
 
+The tees (A0.5, A1, A2) and the bridged tees (A4, A8) are drawn below. Each switch is a rietra_sw, and each
+stack is two of them in series with a drain-source resistor across each.
+
+```
+embedded-switch tee                          switched bridged tee
+
+        bypass (gate on gs)                          bypass (gate on gs)
+   +-----------/ ------------+                 +-----------/ ------------+
+   |                         |                 |                         |
+   |                         |                 +-- R1 --+-- replica -----+
+in +-- R1 --+-- replica -----+ out             |          (gate on VDD)  |
+               (gate on VDD)                in +-- R3 --+-- R3 ----------+ out
+            |                                           |
+         R2 || Cph                          R2 || Cph || trim legs (gates on tl0 to tl2)
+            |                                           |
+   stack of two (gates on gp)                 stack of two (gates on gp)
+            |                                           |
+           VSS                                         VSS
+```
+
+rietra_drv drives each section's two gate lines from its bit of D, and the trim lines from T4 and T8:
+
+| state | D bit | gs (bypass) | gp (shunt stack) | replica | trim legs |
+|---|---|---|---|---|---|
+| reference | low | VDD, on | 0 V, off | on | cut off by the off stack |
+| attenuation | high | 0 V, off | VDD, on | on | in where their T pin is high |
+
 All resistors are rppd. The tees' R1 is one wide, short resistor (l = 0.5 um) and R2 one narrow one. Every
 resistor of A4 and A8, including R3 and the trim legs, is the same unit (w = 2 um, l = 1.79 um, 250 ohm),
 repeated in series or parallel, so the drawn core can place them common-centroid. spice/units.py types out
