@@ -58,7 +58,7 @@ embedded-switch tee                          switched bridged tee
    |                         |                 |                         |
    |                         |                 +-- R1 --+-- replica -----+
 in +-- R1 --+-- replica -----+ out             |          (gate on VDD)  |
-               (gate on VDD)                in +-- R3 --+-- R3 ----------+ out
+            |  (gate on VDD)                in +-- R3 --+-- R3 ----------+ out
             |                                           |
          R2 || Cph                          R2 || Cph || trim legs (gates on tl0 to tl2)
             |                                           |
