@@ -5,6 +5,7 @@ Run as: klayout -zz -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rie
 switch at its default size.)
 """
 
+import json
 import math
 import os
 import re
@@ -31,7 +32,7 @@ VIA_OHM = [None, 9.0, 9.0, 9.0, 9.0, 2.2, 1.1]
 
 GRID = 0.005
 
-# RF path metal that rietra_dcblk carries as series resistance (design review R2.8)
+# RF path metal, which our extraction carries where it is drawn (the plan, Margin on the drawn core)
 PATH_BUDGET_OHM = 2.0
 
 
@@ -1180,6 +1181,7 @@ def draw_core(draw, netlist):
                               tracks[side], coil["bleeds"], coil["nets"])
         path_x[side] = drawn["end"]
         leads.extend(drawn["leads"])
+        coil["leads"] = drawn["leads"]
         markers.append(drawn["marker"])
         coil["marker"] = drawn["marker"]
     check_markers(draw, cell, markers)
@@ -1215,49 +1217,95 @@ def terminal_ohms(info, key):
     return ohms
 
 
-def path_resistance(core, ports):
-    """Metal and via resistance of the reference state's path from rfa to rfb: tracks, columns, vias, fingers
-    and the inductors' leads. ports are rietra_sw's ports in netlist order (d s g vdd vss)."""
+def path_pieces(core, ports):
+    """Metal and via resistance of the reference state's path from rfa to rfb, piece by piece where it is drawn:
+    tracks, columns, vias, fingers and the inductors' leads. ports are rietra_sw's ports in netlist order
+    (d s g vdd vss). Each piece runs from node a to node b of our extraction and moves onto b what the metal
+    reaches through it: every device of a section on that net, one switch's terminal, or one inductor's."""
     d, s, g = ports[:3]
-    parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
+    pieces = []
+
+    def flat(net):
+        return net.replace("/", "_")
+
+    def piece(name, a, b, parts, move):
+        pieces.append({"name": name, "a": a, "b": b, "parts": parts, "ohms": sum(parts.values()), "move": move})
+
+    def lead_ohms(lead):
+        return SHEET[6] * lead["length"] / lead["width"] + (VIA_OHM[6] / lead["vias"] if lead["vias"] else 0.0)
+
+    coils = core.get("inductors", {})
+    for side in ("left", "right"):
+        coil = coils.get(side)
+        if coil is None or "leads" not in coil:
+            continue
+        nets = coil["nets"]
+        inner = nets[coil["inner"]]
+        outer = nets["lb" if coil["inner"] == "la" else "la"]
+        name = coil["name"]
+        if side == "left":
+            piece(f"Rpath_{name}_lead", flat(inner), f"{flat(inner)}__{name}",
+                  {"inductor leads": lead_ohms(coil["leads"][0])}, {"inductor": name, "port": outer})
+        piece(f"Rpath_{name}_port", flat(outer), f"{flat(outer)}__{name}",
+              {"inductor leads": lead_ohms(coil["leads"][1])}, {"inductor": name, "port": outer})
+
     x_now = core["left"]
     for section in core["sections"]:
+        sec = section["name"]
         # bypass switches, on in the reference state (their gates are the gs lines)
-        through = [p for p in core["placed"] if p[0].startswith(section["name"] + "/") and p[1] == "rietra_sw"
+        through = [p for p in core["placed"] if p[0].startswith(sec + "/") and p[1] == "rietra_sw"
                    and p[3][2].startswith("gs")]
         net, steps = section["in"], []
         while net != section["out"]:
             step = next((p for p in through if net in p[3][:2] and p not in steps), None)
             if step is None:
-                raise RuntimeError(f"{section['name']}: no path of bypass switches from {section['in']} to "
-                                   f"{section['out']}")
+                raise RuntimeError(f"{sec}: no path of bypass switches from {section['in']} to {section['out']}")
             steps.append(step)
             net = step[3][1] if step[3][0] == net else step[3][0]
         net = section["in"]
         for name, model, sizes, nets, row, info in steps:
             terminal = {nets[0]: d, nets[1]: s}
             other = nets[1] if nets[0] == net else nets[0]
+            device = flat(name)
             for entry in (net, other):
                 column = core["columns"][(name, entry)]
-                parts["tracks"] += SHEET[7] * abs(column["x"] - x_now) / column["track"]
-                parts["columns"] += SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"]
-                parts["vias and device metal"] += terminal_ohms(info, terminal[entry])
+                track = SHEET[7] * abs(column["x"] - x_now) / column["track"]
+                parts = {"columns": SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"],
+                         "vias and device metal": terminal_ohms(info, terminal[entry])}
+                role = "in" if entry == section["in"] else "out" if entry == section["out"] else "mid"
+                a = flat(entry)
+                if entry == section["in"]:
+                    # the path row up to the section's input: every device of the section on that net
+                    piece(f"Rpath_{sec}_in", a, f"{a}__{sec}", {"tracks": track}, {"section": sec})
+                    a = f"{a}__{sec}"
+                else:
+                    parts["tracks"] = track
+                piece(f"Rpath_{sec}_{flat(name.split('/', 1)[1])}_{role}", a, f"{flat(entry)}__{device}", parts,
+                      {"gate": device + "_gi"})
                 x_now = column["x"]
             net = other
-    parts["tracks"] += SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK
-    # inductor leads from each terminal's edge; the spiral itself is in the model
-    parts["inductor leads"] = sum(SHEET[6] * lead["length"] / lead["width"] + (VIA_OHM[6] / lead["vias"]
-                                  if lead["vias"] else 0.0) for lead in core.get("leads", []))
+    end = {"tracks": SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK}
+    coil = coils.get("right")
+    if coil is not None and "leads" in coil:
+        inner = flat(coil["nets"][coil["inner"]])
+        end["inductor leads"] = lead_ohms(coil["leads"][0])
+        piece(f"Rpath_{coil['name']}_lead", inner, f"{inner}__{coil['name']}", end,
+              {"inductor": coil["name"], "port": coil["nets"]["lb" if coil["inner"] == "la" else "la"]})
+    else:
+        piece("Rpath_end", "", "", end, None)
+    if not coils:
+        for k, lead in enumerate(core.get("leads", [])):
+            piece(f"Rpath_lead{k}", "", "", {"inductor leads": lead_ohms(lead)}, None)
+    return pieces
+
+
+def path_resistance(core, ports):
+    """The path's resistance summed by kind: tracks, columns, vias and device metal, inductor leads."""
+    parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
+    for item in path_pieces(core, ports):
+        for kind, ohms in item["parts"].items():
+            parts[kind] = parts.get(kind, 0.0) + ohms
     return parts
-
-
-def dcblk_ohms():
-    """The path metal that one DC block carries: its resistor rw, from spice/rietra_dcblk.spice."""
-    for line in open(os.path.join(ROOT, "spice", "rietra_dcblk.spice")):
-        words = line.split()
-        if words[:1] == ["rw"] and len(words) > 3:
-            return float(words[3])
-    raise RuntimeError("spice/rietra_dcblk.spice has no resistor rw")
 
 
 def label_box(draw, cell, metal, name, box):
@@ -1289,17 +1337,16 @@ def main():
         top = draw_switch(draw, netlist)
     else:
         top = draw_core(draw, netlist)
+        pieces = path_pieces(draw.core, netlist["rietra_sw"][0])
         parts = path_resistance(draw.core, netlist["rietra_sw"][0])
         print("RF path resistance, reference state, typical sheet and via resistances (Magic technology of "
               "SG13G2, section extract):")
         for part, ohms in parts.items():
             print(f"  {part}: {ohms:.3f} ohm")
+        for item in pieces:
+            print(f"  {item['name']}: {item['ohms']:.3f} ohm")
         total = sum(parts.values())
-        carried = dcblk_ohms() * 2
-        print(f"path_ohm = {total:.3f} (budget {PATH_BUDGET_OHM:g}; the two DC blocks carry {carried:.3f})")
-        # the extraction has no resistance, so the benches see the path's metal only through the DC blocks
-        if carried < total - 0.01:
-            raise RuntimeError(f"rietra_dcblk carries {carried:.3f} ohm of path metal, less than the drawn {total:.3f}")
+        print(f"path_ohm = {total:.3f} (budget {PATH_BUDGET_OHM:g}), carried piece by piece by our extraction")
         coils = draw.core["inductors"]
         for side, coil in coils.items():
             marker = coil["marker"]
@@ -1322,6 +1369,9 @@ def main():
             top.shapes(layer).insert(pya.DText(name.replace("/", "_"), point.x, point.y))
         os.makedirs(os.path.dirname(labelled), exist_ok=True)
         draw.layout.write(labelled)
+        # the path's pieces, which layout/extract.py writes into our extracted netlist where they are drawn
+        with open(os.path.splitext(labelled)[0] + ".path.json", "w") as handle:
+            json.dump(pieces, handle, indent=1)
         print(f"wrote {labelled} with {len(draw.labels)} net names")
 
 

@@ -1,4 +1,5 @@
-"""Our own extraction of rietra_core: devices from the kit's KLayout LVS deck, wiring capacitance from Magic.
+"""Our own extraction of rietra_core: devices from the kit's KLayout LVS deck, wiring capacitance from Magic, and
+the RF path's metal and via resistance as the layout script counts it.
 
 Magic's IHP technology has no isolbox device, so signoff's extraction stops at the isolated switches. The kit's
 KLayout deck extracts the isolbox (with its N-well ring joined, layout/isolbox_ring.lvs) but gives no wiring
@@ -9,9 +10,14 @@ The series inductors come from the kit's deck too, as the kit's inductor2, whose
 load (spice/inductor2.spice). The model holds the spiral's capacitance to the substrate, so Magic reads a copy
 without the spirals' metal: it would add that capacitance again, and join the two terminals through the spiral.
 
+Neither tool gives the path's resistance, so the layout script counts it from squares and vias, piece by piece,
+into a file beside the named copy. Each piece is one resistor named Rpath_INSTANCE_SUFFIX, where INSTANCE is the
+section or inductor whose share it is, and the devices that its metal reaches move onto its far node, NET__OWNER.
+
 Run as: python3 layout/extract.py build/own/rietra_core.gds build/own/rietra_core.spice
 """
 
+import json
 import math
 import os
 import re
@@ -147,7 +153,42 @@ def isolbox_sides(area, perimeter):
     return (half + root) / 2, (half - root) / 2
 
 
-def write(devices, caps, ports, fingers, out):
+def place_path(devices, pieces):
+    """The drawn path's metal and via resistance where it is drawn: each piece (from core.py) becomes one resistor
+    from node a to node b, and what its metal reaches moves onto b. Returns the devices and the resistor lines."""
+    devices = [(name, letter, list(nets), model, params) for name, letter, nets, model, params in devices]
+    # each inductor by the port that it reaches, before any of its terminals moves
+    coils = {}
+    lines = []
+    for piece in pieces:
+        move = piece["move"]
+        if move is None:
+            raise CannotRun(f"{piece['name']}: the layout script gives no place for this piece of the path")
+        a, b = piece["a"], piece["b"]
+        moved = 0
+        for name, letter, nets, model, params in devices:
+            if "section" in move:
+                # every device of the section on that net, named by the section's own inner nets or gates
+                mine = any(net.startswith(move["section"] + "_") for net in nets if net != a)
+                where = [k for k, net in enumerate(nets) if net == a] if mine else []
+            elif "gate" in move:
+                # the switch's drain or source on that net
+                where = [k for k in (0, 2) if nets[k] == a] if letter == "M" and nets[1] == move["gate"] else []
+            else:
+                if move["inductor"] not in coils and letter == "L" and move["port"] in nets[:2]:
+                    coils[move["inductor"]] = name
+                where = [k for k in (0, 1) if nets[k] == a] if coils.get(move["inductor"]) == name else []
+            for k in where:
+                nets[k] = b
+                moved += 1
+        if not moved:
+            raise CannotRun(f"{piece['name']}: no device of its own on {a} in the kit deck's netlist")
+        # aluminium TC1, as the kit gives for its Rparasitic
+        lines.append(f"{piece['name']} {a} {b} {piece['ohms']:.4g} tc1=3.53e-3")
+    return devices, lines
+
+
+def write(devices, caps, ports, fingers, out, path=()):
     def net(name):
         return "net" + name[1:] if name.startswith("$") else name
 
@@ -193,6 +234,7 @@ def write(devices, caps, ports, fingers, out):
     # where the schematic's rietra_sw starts it.
     lines += [f".nodeset v({net(nets[0])})=0 v({net(nets[1])})=1.2"
               for _, letter, nets, model, _ in devices if letter == "D" and model.lower() == "isolbox"]
+    lines += list(path)
     lines.append(".ends rietra_core")
     with open(out, "w") as handle:
         handle.write("* rietra_core, own extraction: kit KLayout deck devices, Magic wiring capacitance\n")
@@ -230,13 +272,20 @@ def main():
             if missing:
                 raise CannotRun(f"Magic's netlist has no net {', '.join(missing)} at an inductor's terminal; "
                                 f"see {work}/magic.log")
-        total, dropped = write(devices, caps, ports, fingers, out)
+        pieces_file = os.path.splitext(os.path.abspath(gds))[0] + ".path.json"
+        if not os.path.exists(pieces_file):
+            raise CannotRun(f"{pieces_file} is missing: the layout script writes it beside the named copy")
+        with open(pieces_file) as handle:
+            pieces = json.load(handle)
+        devices, path = place_path(devices, pieces)
+        total, dropped = write(devices, caps, ports, fingers, out, path)
     except CannotRun as error:
         print(f"extract: cannot run: {error}", file=sys.stderr)
         return 2
     print(f"wrote {out}: {len(devices)} devices ({len(inductors)} inductors, their spirals left to the model), "
           f"{len(caps)} capacitances, {total * 1e15:.1f} fF of wiring "
-          f"({dropped * 1e15:.1f} fF inside one net left out)")
+          f"({dropped * 1e15:.1f} fF inside one net left out), {len(path)} pieces of path resistance, "
+          f"{sum(piece['ohms'] for piece in pieces):.3f} ohm")
     return 0
 
 

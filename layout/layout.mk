@@ -11,14 +11,15 @@ KLVS := build/klvs
 
 layout: build/gds/rietra_core.gds build/own/rietra_core.spice
 
-# the GDS, and a copy with every net named for our own extraction
-build/gds/rietra_core.gds build/own/rietra_core.gds &: layout/core.py $(SPICE)
+# the GDS, and a copy with every net named and the path's pieces for our own extraction
+build/gds/rietra_core.gds build/own/rietra_core.gds build/own/rietra_core.path.json &: layout/core.py $(SPICE)
 	$(KLAYOUT) -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rietra_core.gds \
 	  -rd labelled=build/own/rietra_core.gds
 
 # Magic's IHP technology has no isolbox, so signoff extracts nothing from the core: our own extraction takes
-# the devices from the kit's KLayout deck and the wiring capacitance from Magic
-build/own/rietra_core.spice: build/own/rietra_core.gds layout/extract.py $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) $(KLVS)/deck/run_lvs.py
+# the devices from the kit's KLayout deck, the wiring capacitance from Magic and the path's resistance from
+# the layout script
+build/own/rietra_core.spice: build/own/rietra_core.gds build/own/rietra_core.path.json layout/extract.py $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) $(KLVS)/deck/run_lvs.py
 	$(PYTHON_EXE) layout/extract.py $< $@
 
 # one switch, for the trial configuration layout/trial/rietra_sw.toml

@@ -175,6 +175,54 @@ def test_magic_copy_loses_the_spiral_but_not_the_leads(tmp_path):
     assert copy.cell("top").shapes(copy.find_layer(126, 0)).size() == 1
 
 
+def path_devices():
+    return [("M$1", "M", ["n0", "xa_xbyp_gi", "n1", "xa_xbyp_bi"], "sg13_lv_nmos", {"W": "20u", "L": "0.13u"}),
+            ("R$2", "R", ["n0", "xa_c", "vss"], "rppd", {"w": "2u", "l": "1.79u"}),
+            ("R$3", "R", ["n1", "xb_c", "vss"], "rppd", {"w": "2u", "l": "1.79u"}),
+            ("L$4", "L", ["rfa", "n0", "vss"], "inductor", {})]
+
+
+def test_path_pieces_move_what_their_metal_reaches():
+    pieces = [{"name": "Rpath_xla_lead", "a": "n0", "b": "n0__xla", "ohms": 0.1,
+               "move": {"inductor": "xla", "port": "rfa"}},
+              {"name": "Rpath_xla_port", "a": "rfa", "b": "rfa__xla", "ohms": 0.02,
+               "move": {"inductor": "xla", "port": "rfa"}},
+              {"name": "Rpath_xa_in", "a": "n0", "b": "n0__xa", "ohms": 0.2, "move": {"section": "xa"}},
+              {"name": "Rpath_xa_xbyp_in", "a": "n0__xa", "b": "n0__xa_xbyp", "ohms": 0.4,
+               "move": {"gate": "xa_xbyp_gi"}},
+              {"name": "Rpath_xa_xbyp_out", "a": "n1", "b": "n1__xa_xbyp", "ohms": 0.5,
+               "move": {"gate": "xa_xbyp_gi"}}]
+    devices, lines = extract.place_path(path_devices(), pieces)
+    nets = {name: nets for name, _, nets, _, _ in devices}
+    assert nets["M$1"] == ["n0__xa_xbyp", "xa_xbyp_gi", "n1__xa_xbyp", "xa_xbyp_bi"]
+    # the section's own resistor behind its input piece, the next section's left on the node
+    assert nets["R$2"] == ["n0__xa", "xa_c", "vss"]
+    assert nets["R$3"] == ["n1", "xb_c", "vss"]
+    assert nets["L$4"] == ["rfa__xla", "n0__xla", "vss"]
+    assert lines[0] == "Rpath_xla_lead n0 n0__xla 0.1 tc1=3.53e-3"
+    assert lines[3] == "Rpath_xa_xbyp_in n0__xa n0__xa_xbyp 0.4 tc1=3.53e-3"
+
+
+@pytest.mark.parametrize("move", [{"section": "xz"}, {"gate": "xz_gi"}, {"inductor": "xlz", "port": "rfz"}, None])
+def test_path_piece_that_reaches_nothing_fails(move):
+    piece = {"name": "Rpath_xz_in", "a": "n0", "b": "n0__xz", "ohms": 0.1, "move": move}
+    with pytest.raises(extract.CannotRun):
+        extract.place_path(path_devices(), [piece])
+
+
+def test_path_pieces_add_up_to_the_kinds():
+    info = {"vias": {"d": {5: 2}, "s": {5: 4}}}
+    placed = [("xa/xbyp", "rietra_sw", {}, ["rfa", "rfb", "gs0", "vdd", "vss"], "above", info)]
+    columns = {("xa/xbyp", "rfa"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
+               ("xa/xbyp", "rfb"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
+    pieces = core.path_pieces(section_core(placed, columns), PORTS)
+    assert [p["name"] for p in pieces] == ["Rpath_xa_in", "Rpath_xa_xbyp_in", "Rpath_xa_xbyp_out", "Rpath_end"]
+    assert pieces[0]["ohms"] == pytest.approx(0.011 * 100 / 10, abs=1e-12)
+    assert pieces[1]["move"] == {"gate": "xa_xbyp_gi"} and pieces[1]["a"] == "rfa__xa"
+    assert sum(p["ohms"] for p in pieces) == pytest.approx(sum(core.path_resistance(
+        section_core(placed, columns), PORTS).values()), abs=1e-12)
+
+
 def test_extraction_of_a_transistor_whose_gate_names_no_switch_fails(tmp_path):
     devices = [("M$1", "M", ["a", "nowhere", "b", "c"], "sg13_lv_nmos", {"W": "1u", "L": "0.13u"})]
     with pytest.raises(extract.CannotRun):
