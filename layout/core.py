@@ -1,8 +1,19 @@
-"""Draw rietra_core (or one rietra_sw) from the netlist in spice/, with the kit's device cells.
+"""Draw rietra_core (or one rietra_sw) from the netlist in spice/, with the kit's device cells of layout/cells.py,
+on the floorplan in the table below.
 
 Run as: klayout -zz -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rietra_core.gds
-(-rd labelled=PATH also writes a copy with every net named, for layout/extract.py; -rd cell=rietra_sw draws one
-switch at its default size.)
+(-rd labelled=PATH also writes a copy with every net named and the path's pieces beside it, for
+layout/extract.py; -rd cell=rietra_sw draws one switch at its default size.)
+
+Sections stand side by side in path order, each from its origin. In each, the series devices (those on the
+section's input or output, and the bridge's replica chain) stand in an upper row, upside down over the path row,
+and the shunt devices in a lower row. Between the rows runs one channel of TopMetal2 tracks, one net a track,
+in the order that the table gives from the path row down: the upper row's inner nets, then the net that both
+rows reach (the tee's centre c), then the lower row's nets. Every TopMetal1 column runs straight from its device
+to its net's track, and no column crosses another: the upper row's columns end above the lower row's tracks, and
+the centre's track is the lowest that the upper row reaches and the highest that the lower row reaches. Control
+lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached by Metal3 drops, and
+leave on Metal3 pins at the bottom edge. The port inductors stand beyond the core's edges.
 """
 
 import json
@@ -13,866 +24,80 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from cells import (CONTROL, ESTIMATES, GRID, IND_GAP, INDUCTOR, LEAVES, METAL, SHEET, STUB, TM1_SPACE,  # noqa: E402
+                   VIA_OHM, COIL_APART, Drawer, check_markers, draw_inductor, draw_switch, evaluate, flatten,
+                   inductor_cell, label_box, leaf_cell, parse_value, read_netlist, row_order, snap,
+                   terminal_ohms)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# GDS layers, SG13G2 KLayout layer properties
-ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
-METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-SUBSTRATE = (40, 0)
+# Floorplan, um: x from the core's left edge, y from the top of the lower row.
+#
+# section: origin x of both rows, and the channel's tracks from the path row down (nets of the section's
+# subcircuit; two nets on one track when their spans lie apart)
+SECTIONS = {
+    "xa05": (42.0, ["c", "m", "xst/mid", "vss"]),
+    "xa8": (208.0, ["xbyp/mid", "b", "rep_1", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"]),
+    "xa2": (422.0, ["c", "m", "xst/mid", "vss"]),
+    "xa4": (522.0, ["b", "rep_1", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"]),
+    "xa1": (696.0, ["c", "m", "xst/mid", "vss"]),
+}
+CORE_WIDTH = 826.0
+PATH_Y = 50.0                   # bottom of the path row, 10 um of TopMetal2
+CHANNEL_FLOOR = 1.0             # lowest track's bottom: nearer, a column meets a landing closer than TM1.b
+# control tracks, Metal4 1 um wide: the top one below the lower row and the bottom one above the upper row, in
+# the order of rietra_core's ports, 3 um apart; Metal3 pins at the left edge, 2 um apart
+CONTROL_BELOW = -56.0
+CONTROL_ABOVE = 114.0
+CONTROL_PITCH = 3.0
+PIN_X, PIN_PITCH = 1.0, 2.0
 
-# via size, space and the enclosure by the metal below and above, SG13G2 layout rules V1, Vn, TV1, TV2
-VIA_RULES = [None, (0.19, 0.22, 0.05, 0.05), (0.19, 0.22, 0.05, 0.05), (0.19, 0.22, 0.05, 0.05),
-             (0.19, 0.22, 0.05, 0.05), (0.42, 0.42, 0.1, 0.42), (0.9, 1.06, 0.5, 0.5)]
+# instances of a section that stand in the upper row, by name without their unit or chain number
+UPPER = ("xbyp", "xr1", "xr3a", "xr3b", "xrep")
 
-# Typical sheet resistance (ohm/sq) and resistance of one via (ohm): the kit's Magic extraction rules
-# (ihp-sg13g2 Magic technology, extract section, typical corner, taken from the kit's trtc.cor).
-SHEET = [None, 0.110, 0.088, 0.088, 0.088, 0.088, 0.018, 0.011]
-VIA_OHM = [None, 9.0, 9.0, 9.0, 9.0, 2.2, 1.1]
-
-GRID = 0.005
+TRACK, TRACK_PITCH = 2.0, 4.0          # TopMetal2 at its minimum width and space (TM2.a, TM2.b): one TopVia2 fits
+PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
+TM2_SPACE = 2.0                         # TM2.b
+COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
+INNER_COLUMN = STUB                     # widest column off the path
+DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 6.0
+CONTROL_CLEAR = 2.0                     # from a row's devices to the nearest control track
 
 # RF path metal, which our extraction carries where it is drawn (the plan, Margin on the drawn core)
 PATH_BUDGET_OHM = 2.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-# Netlist
-
-def parse_value(text):
-    text = text.strip().strip("{}'\"")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
-    if not found:
-        raise ValueError(f"cannot read value {text!r}")
-    return float(found.group(1)) * scale.get(found.group(2) or "", 1.0)
-
-
-def read_netlist(path, subckts=None):
-    """Subcircuits of a file and the files that it includes: {name: (ports, defaults, instances)}."""
-    subckts = {} if subckts is None else subckts
-    lines = []
-    for raw in open(path):
-        raw = raw.rstrip("\n")
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".include":
-            read_netlist(os.path.join(os.path.dirname(path), words[1].strip("'\"")), subckts)
-        elif key == ".subckt":
-            ports = [w for w in words[2:] if "=" not in w]
-            defaults = dict(w.split("=", 1) for w in words[2:] if "=" in w)
-            current = subckts.setdefault(words[1], (ports, defaults, []))
-        elif key == ".ends":
-            current = None
-        elif current is not None and key.startswith("x"):
-            nets = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            current[2].append((words[0], nets[:-1], nets[-1], params))
-    return subckts
-
-
-def evaluate(expression, values):
-    """A size expression of the netlist, such as {w/ng+4u}, with the subcircuit's parameters."""
-    text = expression.strip().strip("{}'\"")
-    text = re.sub(r"(?<![A-Za-z_])([0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk])\b",
-                  lambda m: repr(parse_value(m.group(0))), text)
-    return float(eval(text, {"__builtins__": {}}, dict(values)))
-
-
-# Drawing
-
-class Drawer:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.pcells = {}
-        self.cells = {}
-        # names of inner nets, written only into the copy for our own extraction
-        self.labels = []
-
-    def layer(self, number):
-        return self.layout.layer(*number)
-
-    def rect(self, cell, number, x0, y0, x1, y1):
-        box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        cell.shapes(self.layer(number)).insert(box)
-        return box
-
-    def label(self, cell, metal, name, box):
-        """A port: pin shape and text on the metal's pin and text purposes."""
-        number = METAL[metal]
-        cell.shapes(self.layout.layer(number[0], 2)).insert(box)
-        for purpose in (2, 25):
-            cell.shapes(self.layout.layer(number[0], purpose)).insert(pya.DText(name, box.center().x, box.center().y))
-
-    def vias(self, cell, level, x0, y0, x1, y1, rim=None):
-        """Fill a box with vias from metal level to level + 1, with both metals drawn over it; returns the count."""
-        side, space, below, above = VIA_RULES[level]
-        rims = rim or (max(below, above), max(below, above))
-        count = [int((abs(b - a) - 2 * r + space + 1e-9) // (side + space)) for (a, b), r in zip(((x0, x1), (y0, y1)), rims)]
-        if min(count) < 1:
-            raise ValueError(f"no room for via{level} in ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})")
-        if level < 5 and min(count) > 3:
-            # V1.b1, Vn.b1: wider space in arrays of more than three rows and columns
-            space = 0.29
-            count = [int((abs(b - a) - 2 * r + space + 1e-9) // (side + space))
-                     for (a, b), r in zip(((x0, x1), (y0, y1)), rims)]
-        pitch = side + space
-        start = [(min(a, b) + max(a, b) - (n * pitch - space)) / 2 for (a, b), n in zip(((x0, x1), (y0, y1)), count)]
-        for i in range(count[0]):
-            for j in range(count[1]):
-                # snap the corner once: snapping each via alone can round neighbours apart by a grid step
-                x = snap(snap(start[0]) + i * pitch)
-                y = snap(snap(start[1]) + j * pitch)
-                self.rect(cell, VIA[level], x, y, x + side, y + side)
-        self.rect(cell, METAL[level], x0, y0, x1, y1)
-        self.rect(cell, METAL[level + 1], x0, y0, x1, y1)
-        return count[0] * count[1]
-
-    def stack(self, cell, low, high, x0, y0, x1, y1):
-        """Via stack between two metals over one box; returns the vias of each level."""
-        return {level: self.vias(cell, level, x0, y0, x1, y1) for level in range(low, high)}
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise RuntimeError(f"the kit has no device cell {name}")
-            self.pcells[key] = cell
-        return self.pcells[key]
-
-    def shapes(self, cell, number, trans=pya.DTrans()):
-        """Merged shapes of one layer of a cell, as boxes in the parent's um."""
-        region = pya.Region(cell.begin_shapes_rec(self.layer(number))).merged()
-        return sorted((trans * p.bbox().to_dtype(self.layout.dbu)) for p in region.each())
-
-    def place(self, parent, child, x, y, rotation=0):
-        trans = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
-        parent.insert(pya.DCellInstArray(child.cell_index(), trans))
-        return trans
-
-    def place_mirrored(self, parent, child, x, y):
-        """Upside down: mirrored about the x axis, then moved."""
-        trans = pya.DTrans(pya.DTrans.M0, pya.DVector(snap(x), snap(y)))
-        parent.insert(pya.DCellInstArray(child.cell_index(), trans))
-        return trans
-
-
-def um(value):
-    """A size in metres as the kit's device cells take it."""
-    return f"{round(value * 1e6, 4):g}u"
-
-
-# Device cells
-#
-# Each cell reports its RF terminals as TopMetal1 columns (x0, x1, y) that the core carries up to the channel
-# above the row, and its control terminals as Metal2 pads that the core carries down to the control tracks.
-
-STRIP = 0.21     # Metal1 over each finger strip: one Via1 (0.19 um) in 0.01 um (V1.c)
-STUB = 2.4       # TopMetal1 column: one TopVia2 (0.9 um) in 0.5 um of both metals, and 0.5 um to spare
-TM1_SPACE = 1.64  # TM1.b
-
-
-def columns(x0, x1, wide=False, share=None):
-    """The first terminal's column over the device, at least STUB wide, and the second one's to its right,
-    as wide as the first where both carry the path's current, or the given share of it."""
-    middle = (x0 + x1) / 2
-    a = (snap(min(x0, middle - STUB / 2)), snap(max(x1, middle + STUB / 2)))
-    width = a[1] - a[0] if wide else STUB
-    if share:
-        width = max(STUB, (a[1] - a[0]) * share)
-    b = (snap(a[1] + TM1_SPACE), snap(a[1] + TM1_SPACE + width))
-    return a, b
-
-
-def switch_cell(draw, netlist, w, ng, bypass=True):
-    """One rietra_sw: the device in its isolbox, a substrate tie below it and the three resistors under that.
-    Off the reference path the source's column is a third as wide as the drain's, which keeps the row short
-    and adds under 0.5% to the switch's on-resistance."""
-    name = f"rietra_sw_{um(w)}_{ng}{'' if bypass else '_arm'}".replace(".", "p")
-    if name in draw.cells:
-        return draw.cells[name]
-    ports, defaults, parts = netlist["rietra_sw"]
-    values = {"w": w, "ng": ng}
-    by_model = {}
-    for part in parts:
-        by_model.setdefault(part[2], []).append(part)
-    (_, (d, gate, s, body), _, mos), = by_model["sg13_lv_nmos"]
-    (_, (iso_body, well, _), _, iso), = by_model["isolbox"]
-    resistors = {}
-    for _, (a, b, _), _, params in by_model["rppd"]:
-        inner = a if a in (gate, body, well) else b
-        resistors[inner] = (a if inner == b else b, evaluate(params["w"], values), evaluate(params["l"], values))
-    if set(resistors) != {gate, body, well} or iso_body != body:
-        raise RuntimeError("rietra_sw is not one device in an isolbox with gate, p-well and N-well resistors")
-
-    cell = draw.layout.create_cell(name)
-    device = draw.pcell("nmos", w=um(evaluate(mos["w"], values)), l=um(evaluate(mos["l"], values)),
-                        ng=str(int(evaluate(mos["ng"], values))))
-    # both sides of the isolbox on the 5 nm grid, within 5 nm of the netlist's size
-    box_x = round(evaluate(iso["l"], values) * 1e6 / 0.01) * 0.01
-    box_y = round(evaluate(iso["w"], values) * 1e6 / 0.01) * 0.01
-    isolbox = draw.pcell("isolbox", w=um(box_y * 1e-6), l=um(box_x * 1e-6), cont_ring="O")
-    ring = 1.05
-    hole_x, hole_y = box_x - 2 * ring, box_y - 2 * ring
-    active = draw.shapes(device, ACTIV)[0]
-
-    # isolbox with its hole at the origin, device inside
-    draw.place(cell, isolbox, 0, 0)
-    # 1.23 um below the fingers: the p-well tie keeps 1.24 um inside the nBuLay (nmosi.b) and 0.30 um of pSD
-    # from the gates (pSD.j); the gate bar above needs the other 0.67 um of the isolbox's 1.9 um of room
-    trans = draw.place(cell, device, (hole_x - active.width()) / 2 - active.left, 1.23 - active.bottom)
-    active = trans * active
-    strips = draw.shapes(device, METAL[1], trans)
-    polys = draw.shapes(device, GATPOLY, trans)
-    top, bottom, middle = active.top, active.bottom, active.center().y
-
-    # gate bar over the finger ends, contacted to Metal1
-    poly_top = max(p.top for p in polys)
-    draw.rect(cell, GATPOLY, polys[0].left - 0.12, poly_top - 0.05, polys[-1].right + 0.12, poly_top + 0.40)
-    gate_y0, gate_y1 = poly_top + 0.14, poly_top + 0.30
-    draw.rect(cell, METAL[1], polys[0].left - 0.12, gate_y0 - 0.05, polys[-1].right + 0.12, gate_y1 + 0.05)
-    for p in polys:
-        x = p.center().x - 0.08
-        draw.rect(cell, CONT, x, gate_y0, x + 0.16, gate_y1)
-
-    # p-well tie under the fingers
-    tie_y0, tie_y1 = 0.59, bottom - 0.33
-    draw.rect(cell, ACTIV, active.left, tie_y0, active.right, tie_y1)
-    draw.rect(cell, PSD, active.left - 0.03, tie_y0 - 0.03, active.right + 0.03, tie_y1 + 0.03)
-    draw.rect(cell, METAL[1], active.left, tie_y0 + 0.02, active.right, tie_y1 - 0.02)
-    x = active.left + 0.1
-    while x + 0.16 <= active.right - 0.1:
-        draw.rect(cell, CONT, x, (tie_y0 + tie_y1) / 2 - 0.08, x + 0.16, (tie_y0 + tie_y1) / 2 + 0.08)
-        x += 0.36
-
-    # drain and source: alternate strips, via1 in the upper half for d and the lower half for s
-    counts = {d: {1: 0}, s: {1: 0}}
-    halves = {d: (middle + 0.15, top), s: (bottom, middle - 0.15)}
-    for k, strip in enumerate(strips):
-        cx = strip.center().x
-        net = d if k % 2 == 0 else s
-        # Metal1 only as wide as Via1 needs (V1.c): the strips face each other along every finger, and their
-        # side capacitance adds to the switch's off capacitance
-        draw.rect(cell, METAL[1], cx - STRIP / 2, bottom, cx + STRIP / 2, top)
-        counts[net][1] += draw.vias(cell, 1, cx - STRIP / 2, halves[net][0], cx + STRIP / 2, halves[net][1],
-                                    rim=(0.01, 0.05))
-    x0, x1 = strips[0].center().x - 0.13, strips[-1].center().x + 0.13
-    for net, (y0, y1) in halves.items():
-        counts[net].update(draw.stack(cell, 2, 5, x0, y0, x1, y1))
-
-    # TopMetal1 landings 1.64 um apart (TM1.b), one row of TopVia1 each; the source's column stands to the right
-    (da, db), (sa, sb) = columns(x0, x1, wide=True, share=None if bypass else 1 / 3)
-    # Metal5 runs 0.5 um past the fingers under each landing, so that narrow fingers keep a row of TopVia1
-    reach = max(0.5, 1.7 - (top - middle - 0.82))
-    counts[d][5] = draw.vias(cell, 5, da, middle + 0.82, db, top + reach)
-    counts[s][5] = draw.vias(cell, 5, da, bottom - reach, db, middle - 0.82)
-    draw.rect(cell, METAL[6], da, middle + 0.82, db, top + reach)
-    draw.rect(cell, METAL[6], da, bottom - reach, sb, middle - 0.82)
-    fingers = (active.height() / 2, len(strips))
-
-    # substrate tie on VSS under the isolbox (LU.b), then the resistors standing below it
-    tie_top = -ring - 0.5
-    rows = [gate, body, well]
-    centres, x = [], 0.25
-    for k, net in enumerate(rows):
-        if k:
-            x += max(2.0, (resistors[rows[k - 1]][1] + resistors[net][1]) * 1e6 / 2 + 1.2)
-        centres.append(x)
-    pad_x = centres[-1] + 1.5
-    right = max(hole_x + ring, pad_x + 0.5, sb)
-    left = -ring
-    draw.rect(cell, ACTIV, left, tie_top - 1.0, right, tie_top)
-    draw.rect(cell, PSD, left - 0.03, tie_top - 1.03, right + 0.03, tie_top + 0.03)
-    draw.rect(cell, METAL[1], left, tie_top - 0.95, right, tie_top - 0.05)
-    x = left + 0.12
-    while x + 0.16 <= right - 0.12:
-        draw.rect(cell, CONT, x, tie_top - 0.58, x + 0.16, tie_top - 0.42)
-        x += 0.36
-    tie_pad = pya.DBox(pad_x - 0.25, tie_top - 0.95, pad_x + 0.25, tie_top - 0.05)
-    draw.vias(cell, 1, tie_pad.left, tie_pad.bottom, tie_pad.right, tie_pad.top)
-
-    pads = {}
-    for net, cx in zip(rows, centres):
-        _, rw, rl = resistors[net]
-        resistor = draw.pcell("rppd", w=um(rw), l=um(rl), b="0")
-        body_box = draw.shapes(resistor, (128, 0))[0]
-        extent = resistor.dbbox()
-        trans = draw.place(cell, resistor, cx - body_box.center().x, tie_top - 1.5 - extent.top)
-        metal = draw.shapes(resistor, METAL[1], trans)
-        pads[net] = (metal[-1], metal[0])
-
-    # leads from the resistors' upper pads: gate along the hole's left side, p-well and N-well straight up
-    inner = {}
-    ring_c = ring / 2 + 0.015
-    for net, cx in zip(rows, centres):
-        pad = pads[net][0]
-        draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))
-        if net == gate:
-            lead_top, target = gate_y0 + 0.2, (polys[0].left - 0.12, polys[0].left + 0.23)
-            draw.vias(cell, 1, target[0], gate_y0 - 0.05, target[1], gate_y1 + 0.05, rim=(0.05, 0.035))
-            draw.rect(cell, METAL[2], cx - 0.15, gate_y0 - 0.1, target[1], gate_y0 + 0.2)
-        elif net == body:
-            lead_top = tie_y0 + 0.34
-            tx = min(max(cx, active.left + 0.2), active.right - 0.2)
-            draw.vias(cell, 1, tx - 0.2, tie_y0 + 0.02, tx + 0.2, tie_y1 - 0.02, rim=(0.05, 0.03))
-            draw.rect(cell, METAL[2], min(cx, tx) - 0.15, tie_y0 + 0.04, max(cx, tx) + 0.15, tie_y0 + 0.34)
-        else:
-            lead_top = -ring_c + 0.15
-            tx = min(cx, hole_x + ring_c)
-            draw.vias(cell, 1, tx - 0.15, -ring_c - 0.15, tx + 0.15, -ring_c + 0.15)
-            draw.rect(cell, METAL[2], tx - 0.15, -ring_c - 0.15, cx + 0.15, -ring_c + 0.15)
-        draw.rect(cell, METAL[2], cx - 0.15, pad.bottom, cx + 0.15, lead_top)
-        inner[net] = pya.DPoint(cx, pad.bottom + 0.2)
-
-    # control pads: the resistors' lower ends; the substrate tie joins the p-well resistor's VSS end below them
-    control = []
-    for net in rows:
-        pad = pads[net][1]
-        draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))
-        # M2.d: a pad of at least 0.144 um2
-        box = draw.rect(cell, METAL[2], pad.center().x - 0.25, pad.bottom, pad.center().x + 0.25, pad.top)
-        control.append((resistors[net][0], box))
-    low = min(pads[net][1].bottom for net in rows) - 0.9
-    vss_x = centres[rows.index(body)]
-    draw.rect(cell, METAL[2], vss_x - 0.15, low, vss_x + 0.15, pads[body][1].top)
-    draw.rect(cell, METAL[2], vss_x - 0.15, low, pad_x + 0.15, low + 0.3)
-    draw.rect(cell, METAL[2], pad_x - 0.15, low, pad_x + 0.15, tie_pad.top)
-    if resistors[body][0] != "vss":
-        raise RuntimeError("rietra_sw: the p-well resistor does not end on vss")
-
-    info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, bottom - reach)}, "control": control,
-            "inner": inner,
-            "vias": counts, "fingers": fingers, "bus": (x1 - x0, (top - bottom) / 2 - 0.15)}
-    draw.cells[name] = info
-    return info
-
-
-def resistor_cell(draw, w, l):
-    """One rppd standing, with a via stack to TopMetal1 beyond each end."""
-    name = f"rppd_{um(w)}_{um(l)}".replace(".", "p")
-    if name in draw.cells:
-        return draw.cells[name]
-    cell = draw.layout.create_cell(name)
-    resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
-    draw.place(cell, resistor, 0, 0)
-    low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
-    (aa, ab), (ba, bb) = columns(low.left, low.right)
-    counts = {}
-    for key, pad, y0, y1 in (("a", high, high.top + 0.3, high.top + 2.0), ("b", low, low.bottom - 2.0, low.bottom - 0.3)):
-        counts[key] = {1: draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))}
-        draw.rect(cell, METAL[2], aa, min(pad.bottom, y0), ab, max(pad.top, y1))
-        counts[key].update(draw.stack(cell, 2, 6, aa, y0, ab, y1))
-    draw.rect(cell, METAL[6], aa, low.bottom - 2.0, bb, low.bottom - 0.3)
-    info = {"cell": cell, "rf": {"a": (aa, ab, high.top + 0.3), "b": (ba, bb, low.bottom - 2.0)}, "control": [],
-            "vias": counts}
-    draw.cells[name] = info
-    return info
-
-
-def cap_cell(draw, w, l):
-    """One cap_cmim: the top plate's TopMetal1 rises as it is, the Metal5 plate steps out to the right."""
-    name = f"cmim_{um(w)}_{um(l)}".replace(".", "p")
-    if name in draw.cells:
-        return draw.cells[name]
-    cell = draw.layout.create_cell(name)
-    cap = draw.pcell("cmim", w=um(w), l=um(l))
-    draw.place(cell, cap, 0, 0)
-    plate = draw.shapes(cap, METAL[6])[0]
-    bottom = draw.shapes(cap, METAL[5])[0]
-    b = (plate.right + TM1_SPACE, plate.right + TM1_SPACE + STUB)
-    draw.rect(cell, METAL[5], bottom.right - 0.1, bottom.bottom, b[1], bottom.top)
-    count = draw.vias(cell, 5, b[0], bottom.bottom, b[1], bottom.top)
-    info = {"cell": cell, "rf": {"a": (plate.left, plate.right, plate.bottom), "b": (b[0], b[1], bottom.bottom)},
-            "control": [], "vias": {"a": {}, "b": {5: count}}}
-    draw.cells[name] = info
-    return info
-
-
-def place_unit(draw, cell, resistor, high, low, x):
-    """One unit resistor at x, each end's pad run 0.6 um out on Metal1 with two rows of Via1; returns both pads."""
-    trans = draw.place(cell, resistor, x, 0)
-    top_pad, bottom_pad = trans * high, trans * low
-    draw.rect(cell, METAL[1], top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
-    draw.vias(cell, 1, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6, rim=(0.05, 0.035))
-    draw.rect(cell, METAL[1], bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top)
-    draw.vias(cell, 1, bottom_pad.left, bottom_pad.bottom - 0.6, bottom_pad.right, bottom_pad.top,
-              rim=(0.05, 0.035))
-    return top_pad, bottom_pad
-
-
-def unit_block(draw, name, units, inside):
-    """Equal unit resistors standing in one row, joined on Metal3 lanes and Metal4 buses above them, with one
-    TopMetal1 column for each net that leaves the block. The first net of a unit is its upper end."""
-    if len({tuple(unit[3][:2]) for unit in units}) == 1:
-        return parallel_block(draw, name, units, inside)
-    cell = draw.layout.create_cell(name)
-    w, l = units[0][2]["w"], units[0][2]["l"]
-    resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
-    low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
-    # pitch: the unit and its pSD, a 1.2 um lane from the lower end, 0.3 um of Metal3 space either side
-    lane = 1.2
-    pitch = snap(high.width() + 0.2 + 0.3 + lane + 0.3 + 0.02)
-    nets = []
-    for _, _, _, unit_nets in units:
-        for net in unit_nets[:2]:
-            if net not in nets:
-                nets.append(net)
-    bus_h, bus_gap = 1.5, 0.6
-    bus0 = high.top + 0.6 + 1.0
-    bus_y = {net: bus0 + k * (bus_h + bus_gap) for k, net in enumerate(nets)}
-    leaving = [net for net in nets if net not in inside]
-    column_w = STUB
-    width = max(len(units) * pitch, len(leaving) * (column_w + TM1_SPACE + 0.4))
-    reach = {}
-    for k, (unit_name, _, _, unit_nets) in enumerate(units):
-        if unit_nets[2] != "vss":
-            raise RuntimeError(f"{unit_name}: an rppd body on {unit_nets[2]}: only the substrate, on vss, is drawn")
-        top_pad, bottom_pad = place_unit(draw, cell, resistor, high, low, k * pitch)
-        # upper end: a lane as wide as the pad; lower end: Metal2 out to a lane beside the unit
-        upper, lower = unit_nets[0], unit_nets[1]
-        draw.vias(cell, 2, top_pad.left, top_pad.bottom, top_pad.right, top_pad.top + 0.6)
-        draw.rect(cell, METAL[3], top_pad.left, top_pad.bottom, top_pad.right, bus_y[upper] + bus_h)
-        draw.vias(cell, 3, top_pad.left, bus_y[upper], top_pad.right, bus_y[upper] + bus_h)
-        a, b = top_pad.left, top_pad.right
-        reach[upper] = (min(reach.get(upper, (a, b))[0], a), max(reach.get(upper, (a, b))[1], b))
-        lx = snap(top_pad.right + 0.2 + 0.3)
-        draw.rect(cell, METAL[2], bottom_pad.left, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
-        draw.vias(cell, 2, lx, bottom_pad.bottom - 0.6, lx + lane, bottom_pad.top)
-        draw.rect(cell, METAL[3], lx, bottom_pad.bottom - 0.6, lx + lane, bus_y[lower] + bus_h)
-        draw.vias(cell, 3, lx, bus_y[lower], lx + lane, bus_y[lower] + bus_h)
-        reach[lower] = (min(reach.get(lower, (lx, lx))[0], lx), max(reach.get(lower, (lx, lx + lane))[1], lx + lane))
-    rf, labels = [], []
-    for k, net in enumerate(nets):
-        x0, x1 = reach[net]
-        if net in leaving:
-            cx = snap(leaving.index(net) * (column_w + TM1_SPACE + 0.4))
-            x0, x1 = min(x0, cx), max(x1, cx + column_w)
-        draw.rect(cell, METAL[4], x0, bus_y[net], x1, bus_y[net] + bus_h)
-        labels.append((4, net, pya.DPoint(x0 + 0.5, bus_y[net] + bus_h / 2)))
-        if net in leaving:
-            cx = snap(leaving.index(net) * (column_w + TM1_SPACE + 0.4))
-            draw.vias(cell, 4, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
-            draw.vias(cell, 5, cx, bus_y[net], cx + column_w, bus_y[net] + bus_h)
-            rf.append((net, (cx, cx + column_w, bus_y[net])))
-    return {"cell": cell, "rf": rf, "labels": labels, "control": [], "vias": {}}
-
-
-def parallel_block(draw, name, units, inside):
-    """Equal unit resistors in parallel, standing side by side at their closest pitch, each end joined by one
-    Metal2 strap along the row, with a via stack to a TopMetal1 column for each net that leaves the block."""
-    cell = draw.layout.create_cell(name)
-    w, l = units[0][2]["w"], units[0][2]["l"]
-    resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
-    low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
-    for unit_name, _, _, unit_nets in units:
-        if unit_nets[2] != "vss":
-            raise RuntimeError(f"{unit_name}: an rppd body on {unit_nets[2]}: only the substrate, on vss, is drawn")
-    upper, lower = units[0][3][:2]
-    # pitch: the unit's pSD and the space between two of them
-    pitch = snap(high.width() + 1.0)
-    # straps as tall as a TopMetal1 landing (TM1.a) over each row of pads
-    strap = 1.7
-    for k in range(len(units)):
-        place_unit(draw, cell, resistor, high, low, k * pitch)
-    leaving = [net for net in (upper, lower) if net not in inside]
-    column_w = STUB
-    x0 = low.left
-    x1 = max((len(units) - 1) * pitch + low.right, x0 + len(leaving) * (column_w + TM1_SPACE + 0.4))
-    ends = {upper: (high.bottom, high.bottom + strap), lower: (low.top - strap, low.top)}
-    rf, labels = [], []
-    for net, (y0, y1) in ends.items():
-        draw.rect(cell, METAL[2], x0, y0, x1, y1)
-        labels.append((2, net, pya.DPoint(x0 + 0.5, (y0 + y1) / 2)))
-        if net in leaving:
-            cx = snap(x0 + leaving.index(net) * (column_w + TM1_SPACE + 0.4))
-            draw.stack(cell, 2, 6, cx, y0, cx + column_w, y1)
-            rf.append((net, (cx, cx + column_w, y0)))
-    return {"cell": cell, "rf": rf, "labels": labels, "control": [], "vias": {}}
-
-
-# Core
-#
-# Sections stand side by side in path order. In each, the devices that touch the section's input or output stand
-# in an upper row, upside down, and the others in a lower row. Between the rows run, from the bottom, a channel of
-# TopMetal2 tracks for the lower row's nets, one for the upper row's nets, and the path row, which carries each
-# section's input and output and runs on from one section to the next. Each row runs on from the same row of the
-# section before, so the path is as long as the upper rows. TopMetal1 columns reach the tracks from the devices;
-# nets whose spans do not overlap share a track, and a net of both rows joins its two tracks with one column
-# clear of all others. Control lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached
-# by Metal3 drops, and leave on Metal3 pins at the bottom edge.
-
-LEAVES = ("rietra_sw", "rppd", "cap_cmim")
-ESTIMATES = ("cparasitic", "rparasitic")
-TRACK, TRACK_PITCH = 2.0, 4.0          # TopMetal2 at its minimum width and space (TM2.a, TM2.b): one TopVia2 fits
-PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
-TM2_SPACE = 2.0                         # TM2.b
-SPINE_CLEAR = TM2_SPACE                 # between the two channels
-COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
-INNER_COLUMN = STUB                     # widest column off the path
-CONTROL, CONTROL_PITCH = 1.0, 3.0      # Metal4
-DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 9.0
-
-
-def flatten(netlist, name, nets, values, prefix, found):
-    """Leaf devices of one subcircuit: (instance path, model, sizes, nets)."""
-    ports, defaults, parts = netlist[name]
-    scope = {key: evaluate(text, {}) for key, text in defaults.items()}
-    scope.update(values)
-    bound = dict(zip(ports, nets))
-    for instance, inst_nets, model, params in parts:
-        mapped = [bound.get(net, prefix + net) for net in inst_nets]
-        sizes = {key: evaluate(text, scope) for key, text in params.items()}
-        if model in ESTIMATES:
-            continue
-        if model in LEAVES:
-            found.append((prefix + instance, model, sizes, mapped))
-        elif model in netlist:
-            flatten(netlist, model, mapped, sizes, prefix + instance + "/", found)
-        else:
-            raise RuntimeError(f"{prefix}{instance}: {model} is neither a drawn device nor a subcircuit")
-    return found
-
-
-def leaf_cell(draw, netlist, model, sizes, nets, name=None):
-    """The cell of one leaf device, with its RF and control terminals named by the core's nets."""
-    if model == "rietra_sw":
-        _, defaults, _ = netlist["rietra_sw"]
-        w = sizes.get("w", parse_value(defaults["w"]))
-        ng = int(round(sizes.get("ng", parse_value(defaults["ng"]))))
-        ports = dict(zip(netlist["rietra_sw"][0], nets))
-        info = switch_cell(draw, netlist, w, ng, bypass=ports["g"].startswith("gs"))
-        rf = [(ports[key], column) for key, column in info["rf"].items()]
-        control = [(ports[key], box) for key, box in info["control"]]
-        return info, rf, control
-    if model == "units":
-        info = unit_block(draw, name, sizes["members"], sizes["inside"])
-        return info, info["rf"], []
-    if model == "rppd":
-        if nets[2] != "vss":
-            raise RuntimeError(f"an rppd body on {nets[2]}: only the substrate, on vss, is drawn")
-        info = resistor_cell(draw, sizes["w"], sizes["l"])
-    else:
-        info = cap_cell(draw, sizes["w"], sizes["l"])
-    return info, [(nets[0], info["rf"]["a"]), (nets[1], info["rf"]["b"])], []
-
-
-def centroid_order(devices):
-    """Units of one size, placed so that each resistor they make up has its centre at the row's centre."""
-    groups = {}
-    for device in devices:
-        _, model, sizes, nets = device
-        key = (sizes.get("w"), sizes.get("l"))
-        groups.setdefault(key, []).append(device)
-    order = []
-    for key, units in groups.items():
-        if len(units) < 3 or units[0][1] != "rppd":
-            order.extend(units)
-            continue
-        # the units of one resistor share its instance name up to the unit number (xr2_0, xr2_1, ...)
-        named = {}
-        for unit in units:
-            named.setdefault(re.sub(r"_\d+$", "", unit[0]), []).append(unit)
-        pools = [list(group) for group in named.values()]
-        half, middle = [], []
-        while any(len(pool) >= 2 for pool in pools):
-            for pool in pools:
-                if len(pool) >= 2:
-                    half.append((pool.pop(0), pool.pop(0)))
-        middle = [unit for pool in pools for unit in pool]
-        order.extend([pair[0] for pair in half] + middle + [pair[1] for pair in reversed(half)])
-    return order
-
-
-def row_order(devices):
-    """Netlist order, with each set of three or more equal resistors as one common-centroid block."""
-    sizes = {}
-    for device in devices:
-        if device[1] == "rppd":
-            sizes.setdefault((device[2]["w"], device[2]["l"]), []).append(device)
-    # a resistor of three or more parallel units is a block of its own, joined by straps; the other units of
-    # one size make one common-centroid block
-    groups = []
-    for units in sizes.values():
-        families = {}
-        for unit in units:
-            families.setdefault(re.sub(r"_\d+$", "", unit[0]), []).append(unit)
-        rest = []
-        for family in families.values():
-            if len(family) >= 3 and len({tuple(unit[3][:2]) for unit in family}) == 1:
-                groups.append(family)
-            else:
-                rest.extend(family)
-        if len(rest) >= 3:
-            groups.append(rest)
-    blocks = {}
-    for units in groups:
-        members = centroid_order(units)
-        nets = sorted({net for unit in members for net in unit[3][:2]})
-        blocks[id(units[0])] = (members[0][0] + "_block", "units", {"members": members}, nets)
-    inside = {id(unit) for units in groups for unit in units}
-    order = []
-    for device in devices:
-        if id(device) in blocks:
-            order.append(blocks[id(device)])
-        elif id(device) not in inside:
-            order.append(device)
-    return order
-
-
-def shift_row(section, cells, ends):
-    """Move one row to the right, to where the nets that both rows reach run shortest: the upper row no
-    farther than the lower row's end, since the path runs along it; the lower row as far as the upper row
-    is long, a little of its growth past the upper row's end counted against it."""
-
-    def reach(which, offset):
-        spans = {}
-        for name, model, sizes, nets in section[which]:
-            info, rf, control, box, cursor, mirror = cells[name]
-            for net, (c0, c1, y) in rf:
-                if net in section["joined"] and net != "vss":
-                    x0, x1 = c0 + cursor - box.left + offset, c1 + cursor - box.left + offset
-                    old = spans.get(net, (x0, x1))
-                    spans[net] = (min(old[0], x0), max(old[1], x1))
-        return spans
-
-    def cost(move):
-        row, offset = move
-        moved = reach(row, offset)
-        fixed = reach("below" if row == "above" else "above", 0.0)
-        length = sum(max(fixed[n][1], moved[n][1]) - min(fixed[n][0], moved[n][0]) for n in moved if n in fixed)
-        growth = max(0.0, ends[row] + offset - max(ends.values()))
-        return length + 0.3 * growth
-
-    width = ends["above"] - min(cells[d[0]][4] for d in section["above"])
-    moves = [("above", snap(k * 0.5)) for k in range(int(max(0.0, ends["below"] - ends["above"]) / 0.5) + 1)]
-    moves += [("below", snap(k * 0.5)) for k in range(1, int(width / 0.5) + 1)]
-    row, best = min(moves, key=cost)
-    for name, model, sizes, nets in section[row]:
-        info, rf, control, box, cursor, mirror = cells[name]
-        cells[name] = (info, rf, control, box, cursor + best, mirror)
-    return row, best
-
-
-def column_spans(section, cells):
-    """The x range of each column of the section's rows that reaches a channel: [(row, net, x0, x1)]."""
-    found = []
-    for row in ("above", "below"):
-        for name, model, sizes, nets in section[row]:
-            info, rf, control, box, cursor, mirror = cells[name]
-            for net, (c0, c1, y) in rf:
-                if net in (section["in"], section["out"]):
-                    continue
-                x0, x1 = c0 + cursor - box.left, c1 + cursor - box.left
-                if net not in section["path_nets"] and x1 - x0 > INNER_COLUMN:
-                    x0 = (x0 + x1 - INNER_COLUMN) / 2
-                    x1 = x0 + INNER_COLUMN
-                found.append((row, net, x0, x1))
-    return found
-
-
-def pack_tracks(section, cells):
-    """Tracks of each channel shared by nets whose spans along the section do not overlap (the left-edge
-    channel router). Each net's span runs over its columns; a net on both channels gets a join clear of every
-    column, as near the middle of its two spans as may be, and both spans reach it. A row that a join
-    passes the end of grows to it."""
-    spans, blocked = {}, []
-    for row, net, x0, x1 in column_spans(section, cells):
-        old = spans.get((row, net), (x0, x1))
-        spans[(row, net)] = (min(old[0], x0), max(old[1], x1))
-        blocked.append((x0, x1))
-
-    def clear(x):
-        return all(x + STUB + TM1_SPACE <= p0 or x >= p1 + TM1_SPACE for p0, p1 in blocked)
-
-    # past the section's end if need be
-    reach = (max(start for start, end in section["rows"].values()), section["x1"] + 4 * (STUB + TM1_SPACE))
-    section["join_x"] = {}
-    for net in section["joined"]:
-        if net == "vss":
-            continue
-        (a0, a1), (b0, b1) = spans[("above", net)], spans[("below", net)]
-        middle = (max(a0, b0) + min(a1, b1) - STUB) / 2
-        trials = [snap(middle + sign * step * 0.25) for step in range(int((reach[1] - reach[0]) / 0.25) * 2 + 1)
-                  for sign in (-1, 1)]
-        x = next((t for t in trials if reach[0] <= t <= reach[1] - STUB and clear(t)), None)
-        if x is None:
-            raise RuntimeError(f"{section['name']}: no place to join the two tracks of {net}")
-        blocked.append((x, x + STUB))
-        section["join_x"][net] = x
-        spans[("above", net)] = (min(a0, x), max(a1, x + STUB))
-        spans[("below", net)] = (min(b0, x), max(b1, x + STUB))
-        for row, (start, end) in section["rows"].items():
-            section["rows"][row] = (start, max(end, x + STUB))
-
-    # the VSS link after the lower row, or after both rows where it joins the two VSS tracks
-    if "vss" in section["joined"]:
-        section["x1"] = max(end for start, end in section["rows"].values())
-        section["rows"] = {row: (start, section["x1"]) for row, (start, end) in section["rows"].items()}
-    slot = section["vss_slot"] = section["rows"]["below"][1] + 2.0
-    for row in ("above", "below"):
-        if "vss" in section[row + "_nets"] and (row == "below" or "vss" in section["joined"]):
-            old = spans.get((row, "vss"), (slot, slot + STUB))
-            spans[(row, "vss")] = (min(old[0], slot), max(old[1], slot + STUB))
-
-    for row in ("above", "below"):
-        ends, index = [], {}
-        for net in sorted(section[row + "_nets"], key=lambda n: spans.get((row, n), (0.0, 0.0))):
-            x0, x1 = spans.get((row, net), (0.0, 0.0))
-            k = next((k for k, end in enumerate(ends) if end + TM2_SPACE + 0.5 <= x0), len(ends))
-            if k == len(ends):
-                ends.append(0.0)
-            ends[k] = x1
-            index[net] = k
-        section[row + "_track"] = index
-        section[row + "_tracks"] = ends
-
-
-# Inductors
-#
-# Each series inductor is the kit's inductor2 cell at its end of the core, turned so that both terminals face the
-# core. The inner terminal stands level with the path row, and a TopMetal1 lead joins it to the row's end through
-# a field of TopVia2. The outer terminal carries the core's port on a short TopMetal1 lead, and its bleed resistor
-# hangs from that lead, away from the path, with its VSS end dropped on Metal4 to the VSS control track.
-
-INDUCTOR = "inductor2"
-IND = (27, 0)
-IND_TEXT = (27, 25)
-IND_GAP = 12.0          # from each IND marker to the core's edge: the leads and the bleed resistor
-LEAD_VIAS = 8.0         # the inner lead's TopVia2 field, under the path row
-PORT_LEAD = 10.0        # the outer lead, which carries the port label and the bleed resistor
-BLEED_CLEAR = 1.5       # from the bleed resistor to the IND marker and to the core's edge
-COIL_APART = 600.0      # least distance between the two spirals' centres
-
-
-def inductor_cell(draw, netlist, sizes):
-    """The kit's inductor2 cell at the netlist's sizes: its IND marker and its terminals {la, lb}."""
-    _, defaults, _ = netlist[INDUCTOR]
-    values = {key: evaluate(text, {}) for key, text in defaults.items()}
-    values.update(sizes)
-    w, s, d, turns = values["w"], values["s"], values["d"], int(round(values["nr_r"]))
-    cell = draw.pcell("inductor2", w=um(w), s=um(s), d=um(d), nr_r=turns)
-    # the cell widens a d below its minimum, and our model would not follow
-    outer = draw.shapes(cell, METAL[7])
-    drawn = max(box.right for box in outer) - min(box.left for box in outer)
-    wanted = (d + 2 * turns * w + 2 * (turns - 1) * s) * 1e6
-    if abs(drawn - wanted) > 0.5:
-        raise RuntimeError(f"inductor2 with d={um(d)} is drawn {drawn:.2f} um across, not {wanted:.2f} um: "
-                           f"d is below the cell's minimum for w={um(w)}, s={um(s)}, nr_r={turns}")
-    pins = draw.shapes(cell, (METAL[6][0], 2))
-    names = {}
-    texts = cell.begin_shapes_rec(draw.layer(IND_TEXT))
-    while not texts.at_end():
-        if texts.shape().is_text():
-            text = texts.shape().text
-            point = (texts.trans() * pya.Point(text.x, text.y)).to_dtype(draw.layout.dbu)
-            for pin in pins:
-                if pin.contains(point):
-                    names[text.string.lower()] = pin
-        texts.next()
-    if sorted(names) != ["la", "lb"]:
-        raise RuntimeError(f"inductor2: terminals LA and LB not found on TopMetal1 pins (found {sorted(names)})")
-    return {"cell": cell, "marker": draw.shapes(cell, IND)[0], "pins": names}
-
-
-def draw_inductor(draw, cell, info, side, inner, edge, path, tracks, bleeds, net_names):
-    """One inductor with its leads and bleed resistor. side: the core's end, "left" or "right"; inner: the
-    terminal (la or lb) on the path; edge: x of the marker's side that faces the core; path: (y, width) of the
-    path row; tracks: {"below" or "above": {net: (y, x)}}, each control track's y and the x where it ends on
-    this side; bleeds: the rppd devices on the outer net. Returns the marker, the path's end and the leads."""
-    facing = 1 if side == "left" else -1
-    # turned to face the core: terminals on +x (left end) or -x (right end)
-    turn = pya.DTrans(pya.DTrans.R90) if side == "left" else pya.DTrans(pya.DTrans.M45)
-    marker0 = turn * info["marker"]
-    pin0 = turn * info["pins"][inner]
-    shift = pya.DVector(snap(edge - (marker0.right if side == "left" else marker0.left)),
-                        snap(path[0] + path[1] / 2 - pin0.center().y))
-    trans = pya.DTrans(shift) * turn
-    cell.insert(pya.DCellInstArray(info["cell"].cell_index(), trans))
-    marker = trans * info["marker"]
-    pins = {key: trans * box for key, box in info["pins"].items()}
-    # The kit's deck numbers the terminals by place, lowest first, not by their LA and LB texts: LA stays below.
-    if pins["la"].center().y >= pins["lb"].center().y:
-        raise RuntimeError(f"inductor at the {side} end: LA stands above LB, and the kit's deck would swap them")
-    outer = "lb" if inner == "la" else "la"
-
-    # inner lead: as wide as the path row, its TopVia2 field under the row's end
-    y0, width = path
-    field = sorted((edge + facing * 1.0, edge + facing * (1.0 + LEAD_VIAS)))
-    draw.rect(cell, METAL[6], edge, y0, field[1] if side == "left" else field[0], y0 + width)
-    vias = draw.vias(cell, 6, field[0], y0, field[1], y0 + width)
-    end = (field[0] + field[1]) / 2
-    leads = [{"length": abs(end - edge), "width": width, "vias": vias}]
-
-    # outer lead with the port
-    pin = pins[outer]
-    lead = pya.DBox(min(edge, edge + facing * PORT_LEAD), pin.bottom, max(edge, edge + facing * PORT_LEAD), pin.top)
-    draw.rect(cell, METAL[6], lead.left, lead.bottom, lead.right, lead.top)
-    label_box(draw, cell, 6, net_names[outer], lead)
-    leads.append({"length": PORT_LEAD, "width": pin.height(), "vias": 0})
-
-    # bleed resistor on the side away from the path, its port end on the lead
-    if len(bleeds) > 1:
-        raise RuntimeError(f"{', '.join(b[0] for b in bleeds)}: only one bleed resistor is drawn on a port")
-    for name, model, sizes, nets in bleeds:
-        if model != "rppd" or nets[0] != net_names[outer] or nets[2] != "vss":
-            raise RuntimeError(f"{name}: a bleed resistor is an rppd from the port to a control track, on vss")
-        below = pin.center().y < path[0]
-        track_y, track_end = tracks["below" if below else "above"].get(nets[1], (None, None))
-        if track_y is None:
-            raise RuntimeError(f"{name}: no control track for {nets[1]} on its side of the core")
-        resistor = resistor_cell(draw, sizes["w"], sizes["l"])
-        box = resistor["cell"].dbbox()
-        tops = draw.shapes(resistor["cell"], METAL[6])
-        a_top = max(t.top for t in tops)
-        x = edge + BLEED_CLEAR - box.left if side == "left" else edge - BLEED_CLEAR - box.right
-        if below:
-            trans = draw.place(cell, resistor["cell"], x, lead.bottom - a_top)
-        else:
-            trans = draw.place_mirrored(cell, resistor["cell"], x, lead.top + a_top)
-        placed, core_edge = trans * box, edge + facing * (IND_GAP - BLEED_CLEAR)
-        if (placed.right > core_edge) if side == "left" else (placed.left < core_edge):
-            raise RuntimeError(f"{name}: the bleed resistor reaches into the core")
-        aa, ab, _ = resistor["rf"]["a"]
-        a = trans * pya.DBox(aa, 0, ab, 0)
-        if a.left < lead.left or a.right > lead.right:
-            raise RuntimeError(f"{name}: the bleed resistor's port end misses the lead")
-        # VSS end: the via stack's Metal4 straight to the control track, which runs on past the core's edge
-        stack = [trans * t for t in draw.shapes(resistor["cell"], METAL[4])]
-        far = min(stack, key=lambda t: t.bottom) if below else max(stack, key=lambda t: t.top)
-        draw.rect(cell, METAL[4], far.left, track_y, far.right, far.bottom if below else far.top)
-        draw.rect(cell, METAL[4], far.left if side == "left" else track_end, track_y,
-                  track_end if side == "left" else far.right, track_y + CONTROL)
-    return {"marker": marker, "end": end, "leads": leads}
-
-
-def check_markers(draw, cell, markers):
-    """Every shape of the core but the inductors' own stays out of their IND markers."""
-    inside = pya.Region()
-    for box in markers:
-        inside.insert(box.to_itype(draw.layout.dbu))
-    for index in draw.layout.layer_indexes():
-        shapes = cell.begin_shapes_rec(index)
-        shapes.unselect_cells([c.cell_index() for c in draw.pcells.values() if c.name.startswith("inductor2")])
-        overlap = pya.Region(shapes) & inside
-        if not overlap.is_empty():
-            info = draw.layout.get_info(index)
-            where = overlap.bbox().to_dtype(draw.layout.dbu).center()
-            raise RuntimeError(f"layer {info.layer}/{info.datatype} inside an IND marker at "
-                               f"({where.x:.2f}, {where.y:.2f})")
+class Floorplan(RuntimeError):
+    """The devices drawn from spice/ no longer fit the table."""
+
+
+def kind(name):
+    """An instance's name within its section, without its unit or chain number: xr1_3 -> xr1, xrep2 -> xrep."""
+    head = re.sub(r"_\d+$", "", name.split("/")[1])
+    return re.sub(r"^xrep\d+$", "xrep", head)
+
+
+def split_rows(section):
+    """Upper row: input side, the replica chain, the bypass, output side; lower row: the rest, with each set of
+    equal unit resistors as one common-centroid block."""
+    ends = (section["in"], section["out"])
+    upper = [d for d in section["devices"] if kind(d[0]) in UPPER]
+    lower = [d for d in section["devices"] if d not in upper]
+    stray = [d[0] for d in lower if set(d[3][:2]) & set(ends)]
+    if stray:
+        raise Floorplan(f"{', '.join(stray)} on the path but not in the upper row: add its name to UPPER")
+    side = lambda d: (section["out"] in d[3][:2]) - (section["in"] in d[3][:2])
+    bypass = lambda d: kind(d[0]) == "xbyp"
+    ins = row_order([d for d in upper if side(d) == -1 and not bypass(d)])
+    chain = [d for d in upper if side(d) == 0 and not bypass(d)]
+    outs = row_order([d for d in upper if side(d) == 1 and not bypass(d)])
+    through = [d for d in upper if bypass(d) and side(d) == -1] + [d for d in upper if bypass(d) and side(d) == 1]
+    through += [d for d in upper if bypass(d) and side(d) == 0]
+    # the bypass's own nets carry the reference state's current: their columns stay as wide as the device
+    section["path_nets"] = {net for d in through if d[1] == "rietra_sw" for net in d[3][:2]}
+    return ins + chain + through + outs, row_order(lower)
 
 
 def draw_core(draw, netlist):
@@ -880,96 +105,59 @@ def draw_core(draw, netlist):
     ports, _, parts = netlist["rietra_core"]
     rf_ports = ports[:2]
     control_nets = [net for net in ports if net not in rf_ports]
-    sections, loose, inductors = [], [], []
+    sections, loose, coils = [], [], {}
     for instance, nets, model, params in parts:
         if model in ESTIMATES:
             continue
+        sizes = {k: evaluate(v, {}) for k, v in params.items()}
         if model in LEAVES:
-            loose.append((instance, model, {k: evaluate(v, {}) for k, v in params.items()}, nets))
+            loose.append((instance, model, sizes, nets))
         elif model == INDUCTOR:
-            inductors.append((instance, nets, {k: evaluate(v, {}) for k, v in params.items()}))
+            coils[instance] = (nets, sizes)
         else:
-            section_ports = netlist[model][0]
             devices = flatten(netlist, model, nets, {}, instance + "/", [])
-            sections.append({"name": instance, "in": nets[0], "out": nets[1], "devices": devices,
-                             "ports": section_ports})
+            sections.append({"name": instance, "in": nets[0], "out": nets[1], "devices": devices})
+    if [s["name"] for s in sections] != list(SECTIONS):
+        raise Floorplan(f"the netlist's sections {[s['name'] for s in sections]} are not the table's {list(SECTIONS)}")
 
-    # an inductor at each end: its inner net is the first section's input or the last one's output
-    coils = {}
-    for instance, nets, sizes in inductors:
-        side = "left" if sections[0]["in"] in nets[:2] else "right" if sections[-1]["out"] in nets[:2] else None
-        inner = sections[0]["in"] if side == "left" else sections[-1]["out"] if side == "right" else None
-        outer = [net for net in nets[:2] if net != inner]
-        if side is None or side in coils or len(outer) != 1 or outer[0] not in rf_ports or nets[2] != "vss":
+    # an inductor at each end, its bleed resistor on its port
+    ends = {"left": sections[0]["in"], "right": sections[-1]["out"]}
+    sides = {}
+    for instance, (nets, sizes) in coils.items():
+        side = next((s for s, net in ends.items() if net in nets[:2]), None)
+        outer = [net for net in nets[:2] if net != ends.get(side)]
+        if side is None or side in sides or len(outer) != 1 or outer[0] not in rf_ports or nets[2] != "vss":
             raise RuntimeError(f"{instance}: an inductor runs from a port to the path's end, one at each end, "
                                f"its substrate on vss")
-        coils[side] = {"name": instance, "nets": {"la": nets[0], "lb": nets[1]}, "sizes": sizes,
-                      "inner": "la" if nets[0] == inner else "lb", "bleeds": []}
-    for device in loose:
-        home = next((sec for sec in sections if sec["in"] in device[3] or sec["out"] in device[3]), None)
-        if home is None:
-            coil = next((c for c in coils.values() if set(c["nets"].values()) & set(device[3][:2])), None)
-            if coil is None:
-                raise RuntimeError(f"{device[0]} touches no section's input or output, nor an inductor")
-            coil["bleeds"].append(device)
-            continue
-        home["devices"].append(device)
+        sides[side] = {"name": instance, "nets": {"la": nets[0], "lb": nets[1]}, "sizes": sizes,
+                       "inner": "la" if nets[0] == ends[side] else "lb", "outer": outer[0],
+                       "bleeds": [d for d in loose if outer[0] in d[3][:2]]}
+    stray = [d[0] for d in loose if not any(d in coil["bleeds"] for coil in sides.values())]
+    if stray:
+        raise RuntimeError(f"{', '.join(stray)}: a device of the core outside the sections is a port's bleed")
 
-    # rows: the series devices above the channel, mirrored to face it, the rest below
-    for section in sections:
-        ends = (section["in"], section["out"])
-        series = [d for d in section["devices"] if any(net in ends for net in d[3][:2])]
-        shunt = [d for d in section["devices"] if d not in series]
-        # input side, then the devices across the section, then the output side, each with its own
-        # common-centroid blocks, so that no input column stands among the output ones
-        side = lambda d: (section["out"] in d[3][:2]) - (section["in"] in d[3][:2])
-        # a bypass is one switch of the section, or a stack of them with its own resistors
-        owner = lambda d: d[0] if d[0].count("/") < 2 else d[0].rsplit("/", 1)[0]
-        gates = {owner(d) for d in series if d[1] == "rietra_sw" and d[3][2].startswith("gs")}
-        bypass = lambda d: owner(d) in gates
-        # the bypass's own parts nearest the middle, where the path crosses from input to output
-        ins = row_order([d for d in series if side(d) == -1 and not bypass(d)]) + \
-            [d for d in series if side(d) == -1 and bypass(d)]
-        outs = [d for d in series if side(d) == 1 and bypass(d)] + \
-            row_order([d for d in series if side(d) == 1 and not bypass(d)])
-        section["above"] = ins + [d for d in series if side(d) == 0] + outs
-        section["path_nets"] = {net for d in series if d[1] == "rietra_sw" and d[3][2].startswith("gs")
-                                for net in d[3][:2]}
-        section["below"] = row_order(shunt)
-
-    # nets of each row: a net that both rows reach gets a track in both channels, joined where pack_tracks
-    # finds room; VSS always has a lower track, which goes down to the VSS control track after the lower row
-    for section in sections:
-        ends = (section["in"], section["out"])
-        for row in ("above", "below"):
-            section[row + "_nets"] = []
-            for device in section[row]:
-                for net in device[3] if device[1] == "units" else device[3][:2]:
-                    if net not in ends and net not in section[row + "_nets"]:
-                        section[row + "_nets"].append(net)
-        if "vss" in section["above_nets"] and "vss" not in section["below_nets"]:
-            section["below_nets"].append("vss")
-        section["joined"] = [net for net in section["above_nets"] if net in section["below_nets"]]
-        # the gap holds the VSS link; the other joins stand inside the section
-        slots = 1 if "vss" in section["below_nets"] else 0
-        section["gap"] = max(SECTION_GAP, 4.0 + slots * (STUB + TM1_SPACE + 0.5))
-
-    # each row runs on from the same row of the section before, so that a long lower row leaves no gap in
-    # the path above it
-    x = len(control_nets) * 2.0 + 6.0
-    starts = {"above": x, "below": x}
-    core_left = 0.0
-    placed, rf_terms, control_terms, bottoms, tops = [], [], [], [], []
-    cells = {}
-    for section in sections:
-        ends = {}
-        for row in ("above", "below"):
-            cursor, previous = starts[row], None
-            for name, model, sizes, nets in section[row]:
+    upper_y = PATH_Y + PATH_TRACK - 1.0     # the upper row reaches 1 um over the path row
+    top_track = PATH_Y - PATH_SPACE - TRACK
+    placed, terms, pads, boxes = [], [], [], {"upper": [], "lower": []}
+    for k, section in enumerate(sections):
+        origin, tracks = SECTIONS[section["name"]]
+        # each net's track, bottom and width
+        section["tracks"] = {}
+        # from the lower row up, so that the lower row's many columns stay short
+        for index, entry in enumerate(reversed(tracks)):
+            for net in entry.split():
+                full = "vss" if net == "vss" else f"{section['name']}/{net}"
+                section["tracks"][full] = (CHANNEL_FLOOR + index * TRACK_PITCH, TRACK)
+        if CHANNEL_FLOOR + (len(tracks) - 1) * TRACK_PITCH > top_track + 1e-6:
+            raise Floorplan(f"{section['name']}: {len(tracks)} tracks do not fit under the path row at {PATH_Y:g}")
+        section["tracks"][section["in"]] = section["tracks"][section["out"]] = (PATH_Y, PATH_TRACK)
+        section["rows"] = {}
+        for row, devices in zip(("upper", "lower"), split_rows(section)):
+            cursor, previous = origin, None
+            for name, model, sizes, nets in devices:
                 if model == "units":
                     # nets that no other device of the section reaches need no column
-                    others = {net for d in section["above"] + section["below"] if d[0] != name
-                              for net in (d[3] if d[1] == "units" else d[3][:2])}
+                    others = {net for d in section["devices"] if d not in sizes["members"] for net in d[3][:2]}
                     sizes["inside"] = {net for net in nets if net not in others
                                        and net not in (section["in"], section["out"])}
                 info, rf, control = leaf_cell(draw, netlist, model, sizes, nets, name)
@@ -977,252 +165,187 @@ def draw_core(draw, netlist):
                 # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
                 if previous is not None and "rietra_sw" not in (previous, model):
                     cursor -= DEVICE_GAP - PASSIVE_GAP
-                cells[name] = (info, rf, control, box, cursor, row == "above")
+                if row == "upper":
+                    trans = draw.place_mirrored(cell, info["cell"], cursor - box.left, upper_y + box.top)
+                else:
+                    trans = draw.place(cell, info["cell"], cursor - box.left, -box.top)
+                boxes[row].append(trans * box)
                 placed.append((name, model, sizes, nets, row, info))
+                for net, point in info.get("inner", {}).items():
+                    draw.labels.append((2, f"{name}/{net}", trans * point))
+                for metal, net, point in info.get("labels", []):
+                    draw.labels.append((metal, net, trans * point))
+                for net, (c0, c1, y) in rf:
+                    a, b = trans * pya.DPoint(c0, y), trans * pya.DPoint(c1, y)
+                    if net not in section["tracks"]:
+                        raise Floorplan(f"{name}: net {net} has no track of {section['name']} in the table")
+                    terms.append((section, net, min(a.x, b.x), max(a.x, b.x), a.y, name, row))
+                for net, pad in control:
+                    if net not in control_nets:
+                        raise RuntimeError(f"{name}: control net {net} is no port of rietra_core")
+                    pads.append((net, trans * pad, row == "upper"))
                 cursor += box.width() + DEVICE_GAP
                 previous = model
-            ends[row] = cursor - DEVICE_GAP
-        row, offset = shift_row(section, cells, ends)
-        section["rows"] = {r: (starts[r] + (offset if r == row else 0.0), ends[r] + (offset if r == row else 0.0))
-                           for r in ("above", "below")}
-        section["x0"] = min(start for start, end in section["rows"].values())
-        section["x1"] = max(end for start, end in section["rows"].values())
-        pack_tracks(section, cells)
-        starts = {r: end + section["gap"] for r, (start, end) in section["rows"].items()}
-    x = max(starts.values())
+            section["rows"][row] = (origin, cursor - DEVICE_GAP)
+        section["end"] = max(end for _, end in section["rows"].values())
+        # the VSS link stands after the lower row
+        section["vss_x"] = snap(section["rows"]["lower"][1] + 2.0)
+        reach = max(section["end"], section["vss_x"] + STUB)
+        limit = origin_of(sections, k + 1)
+        if reach + SECTION_GAP > limit + 1e-6:
+            raise Floorplan(f"{section['name']} reaches {reach:.2f} um: the next origin (or CORE_WIDTH) must be "
+                            f"at least {reach + SECTION_GAP:.2f} um")
 
-    # the lower row's channel, the upper row's channel, then the path row under the edge of the upper row, whose
-    # series devices reach it with short columns; one section's output track runs on as the next one's input.
-    # The upper row reaches 1 um over the path row: deeper, the path's TopVia2 rows meet other landings. The
-    # lower channel starts 1 um above the lower row: at its edge, a column meets a landing closer than TM1.b.
-    channel = 1.0
-    lower = max(len(section["below_tracks"]) for section in sections)
-    upper_channel = channel + lower * TRACK_PITCH + SPINE_CLEAR
-    upper_count = max(len(section["above_tracks"]) for section in sections)
-    spine = upper_channel + upper_count * TRACK_PITCH - (TRACK_PITCH - TRACK) + PATH_SPACE
-    upper = spine + PATH_TRACK - 1.0
-
-    def track(section, net, row):
-        """Bottom and width of a net's track, for a column from that row."""
-        if net == section["in"] or net == section["out"]:
-            return spine, PATH_TRACK
-        if row == "above":
-            # the first track packed is the farthest from the upper row
-            return upper_channel + (upper_count - 1 - section["above_track"][net]) * TRACK_PITCH, TRACK
-        return channel + section["below_track"][net] * TRACK_PITCH, TRACK
-
-    core_right = x
+    # no column may cross another: upper-row columns end on tracks above every lower-row net's track
     for section in sections:
-        for name, model, sizes, nets in section["above"] + section["below"]:
-            info, rf, control, box, cursor, mirror = cells[name]
-            if mirror:
-                trans = draw.place_mirrored(cell, info["cell"], cursor - box.left, upper + box.top)
-            else:
-                trans = draw.place(cell, info["cell"], cursor - box.left, -box.top)
-            (tops if mirror else bottoms).append(trans * box)
-            for net, point in info.get("inner", {}).items():
-                draw.labels.append((2, f"{name}/{net}", trans * point))
-            for metal, net, point in info.get("labels", []):
-                draw.labels.append((metal, net, trans * point))
-            for net, (c0, c1, y) in rf:
-                start = trans * pya.DPoint(c0, y)
-                end = trans * pya.DPoint(c1, y)
-                rf_terms.append((section, net, (min(start.x, end.x), max(start.x, end.x), start.y), name,
-                                 "above" if mirror else "below"))
-            for net, pad in control:
-                if net not in control_nets:
-                    raise RuntimeError(f"{name}: control net {net} is no port of rietra_core")
-                control_terms.append((net, trans * pad, mirror))
-
-    # TopMetal1 columns to TopMetal2 tracks, in pieces under 30 um (Slt.c)
-    spans, columns_drawn, drawn = {}, {}, []
-
-    def column(section, net, row, c0, c1, y, name=None):
-        y0, w = track(section, net, row)
-        if net not in section["path_nets"] and c1 - c0 > INNER_COLUMN:
-            # off the path a narrow column will do, and carries less capacitance up
-            middle = (c0 + c1) / 2
-            c0, c1 = snap(middle - INNER_COLUMN / 2), snap(middle + INNER_COLUMN / 2)
-        v0, v1 = clip.get((section["name"], net), (c0, c1))
-        gap = TM1_SPACE + 0.01
-        pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
-        size = (c1 - c0 - (pieces - 1) * gap) / pieces
-        count = 0
-        for k in range(pieces):
-            p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
-            p1 = c1 if k == pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
-            draw.rect(cell, METAL[6], p0, y, p1, y0 if row == "above" else y0 + w)
-            drawn.append((p0, p1, min(y, y0), max(y, y0 + w)))
-            count += draw.vias(cell, 6, max(p0, v0), y0, min(p1, v1), y0 + w)
-        if name:
-            columns_drawn[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
-                                          "tv2": count, "track": w}
-        key = (section["name"], net, row if net not in (section["in"], section["out"]) else "path")
-        spans.setdefault(key, [c0, c1])
-        spans[key] = [min(spans[key][0], c0), max(spans[key][1], c1)]
+        mine = [(net, row) for sec, net, _, _, _, _, row in terms
+                if sec is section and net not in (section["in"], section["out"])]
+        lows = [section["tracks"][net][0] for net, row in mine if row == "lower"]
+        highs = [section["tracks"][net][0] for net, row in mine if row == "upper"]
+        if lows and highs and min(highs) < max(lows) - 1e-6:
+            raise Floorplan(f"{section['name']}: a lower-row net's track stands above an upper-row net's: order "
+                            f"the table's tracks from the upper row's nets down")
 
     # One path row: each section's input track ends at its last input column and its output track starts at
     # the first output column, so that the two never run side by side; the ends are drawn back to keep 2 um
     # of TopMetal2 (TM2.b) between them, and their TopVia2 rows stay under the track.
     clip = {}
     for section in sections:
-        ins = [t[2] for t in rf_terms if t[0] is section and t[1] == section["in"]]
-        outs = [t[2] for t in rf_terms if t[0] is section and t[1] == section["out"]]
-        in_end = max(c1 for c0, c1, y in ins)
-        out_start = min(c0 for c0, c1, y in outs)
+        ins = [(c0, c1) for sec, net, c0, c1, _, _, _ in terms if sec is section and net == section["in"]]
+        outs = [(c0, c1) for sec, net, c0, c1, _, _, _ in terms if sec is section and net == section["out"]]
+        in_end, out_start = max(c1 for _, c1 in ins), min(c0 for c0, _ in outs)
         if out_start - in_end < TM1_SPACE - 1e-6:
             raise RuntimeError(f"{section['name']}: input and output columns interleave along the path row")
         short = max(0.0, (TM2_SPACE - (out_start - in_end)) / 2)
         clip[(section["name"], section["in"])] = (-1e9, snap(in_end - short - 0.0025))
         clip[(section["name"], section["out"])] = (snap(out_start + short + 0.0025), 1e9)
 
-    for section, net, (c0, c1, y), name, row in rf_terms:
-        column(section, net, row, c0, c1, y, name)
+    # TopMetal1 columns straight to their tracks, in pieces under 30 um (Slt.c)
+    spans, columns = {}, {}
+    for section, net, c0, c1, y, name, row in terms:
+        y0, w = section["tracks"][net]
+        if net not in section["path_nets"] and c1 - c0 > INNER_COLUMN:
+            # off the path a narrow column will do, and carries less capacitance up
+            middle = (c0 + c1) / 2
+            c0, c1 = snap(middle - INNER_COLUMN / 2), snap(middle + INNER_COLUMN / 2)
+        v0, v1 = clip.get((section["name"], net), (c0, c1))
+        gap = TM1_SPACE + 0.01
+        count_pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
+        size = (c1 - c0 - (count_pieces - 1) * gap) / count_pieces
+        count = 0
+        for k in range(count_pieces):
+            p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
+            p1 = c1 if k == count_pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
+            draw.rect(cell, METAL[6], p0, y, p1, y0 if row == "upper" else y0 + w)
+            count += draw.vias(cell, 6, max(p0, v0), y0, min(p1, v1), y0 + w)
+        columns[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
+                                "tv2": count, "track": w}
+        key = (section["name"], net)
+        old = spans.get(key, (c0, c1))
+        spans[key] = (min(old[0], c0), max(old[1], c1))
 
-    def clear(x, y0, y1):
-        """Whether a join column at x clears every TopMetal1 column drawn between y0 and y1."""
-        return all(x + STUB + TM1_SPACE <= p0 or x >= p1 + TM1_SPACE or b <= y0 or a >= y1 for p0, p1, a, b in drawn)
-
-    # joins between the channels where pack_tracks placed them; VSS joins and links in the gap after the section
-    vss_link = {}
+    # each section's VSS track runs on to its link, which drops to the VSS control track after the lower row
+    control_y = {net: (CONTROL_BELOW - r * CONTROL_PITCH, CONTROL_ABOVE + r * CONTROL_PITCH)
+                 for r, net in enumerate(control_nets)}
     for section in sections:
-        slot = section["vss_slot"]
-        for net in section["joined"]:
-            top_y, _ = track(section, net, "above")
-            low_y, _ = track(section, net, "below")
-            if net != "vss":
-                x = section["join_x"][net]
-                if not clear(x, low_y, top_y + TRACK):
-                    raise RuntimeError(f"{section['name']}: the join of {net} meets a column")
-                column(section, net, "below", x, x + STUB, top_y + TRACK)
-                draw.vias(cell, 6, x, top_y, x + STUB, top_y + TRACK)
-                above_span = spans[(section["name"], net, "above")]
-                above_span[0], above_span[1] = min(above_span[0], x), max(above_span[1], x + STUB)
-                continue
-            column(section, net, "below", slot, slot + STUB, top_y + TRACK)
-            draw.vias(cell, 6, slot, top_y, slot + STUB, top_y + TRACK)
-            above_span = spans[(section["name"], net, "above")]
-            above_span[0], above_span[1] = min(above_span[0], slot), max(above_span[1], slot + STUB)
-            if net == "vss":
-                vss_link[section["name"]] = slot
-            slot += STUB + TM1_SPACE + 0.5
-        if "vss" in section["below_nets"] and section["name"] not in vss_link:
-            column(section, "vss", "below", slot, slot + STUB, track(section, "vss", "below")[0])
-            vss_link[section["name"]] = slot
+        if "vss" not in section["tracks"]:
+            continue
+        x, (y0, w) = section["vss_x"], section["tracks"]["vss"]
+        old = spans.get((section["name"], "vss"), (x, x + STUB))
+        spans[(section["name"], "vss")] = (min(old[0], x), max(old[1], x + STUB))
+        low = control_y["vss"][0]
+        draw.vias(cell, 6, x, y0, x + STUB, y0 + w)
+        draw.rect(cell, METAL[6], x, low - 0.5, x + STUB, y0 + w)
+        draw.vias(cell, 5, x, low - 0.5, x + STUB, low + CONTROL + 0.5)
+        draw.vias(cell, 4, x, low - 0.5, x + STUB, low + CONTROL + 0.5)
 
-    # the path row's ends: the core's edges, or the inductors' leads beyond them
-    edges = {"left": core_left - IND_GAP, "right": core_right + IND_GAP}
-    path_ends = [edges["left"] + 1.0 if "left" in coils else core_left,
-                 edges["right"] - 1.0 if "right" in coils else core_right]
-    for (name, net, row), span in spans.items():
-        section = next(sec for sec in sections if sec["name"] == name)
-        if row == "path":
-            span[0], span[1] = max(span[0], clip[(name, net)][0]), min(span[1], clip[(name, net)][1])
+    # tracks; the path row runs from the inductors' leads (or the core's edges) through every section
+    edges = {"left": -IND_GAP, "right": CORE_WIDTH + IND_GAP}
+    path_ends = [edges["left"] + 1.0 if "left" in sides else 0.0,
+                 edges["right"] - 1.0 if "right" in sides else CORE_WIDTH]
+    for k, section in enumerate(sections):
+        for net in (section["in"], section["out"]):
+            x0, x1 = spans[(section["name"], net)]
+            x0, x1 = max(x0, clip[(section["name"], net)][0]), min(x1, clip[(section["name"], net)][1])
             if net == section["in"]:
-                before = sections[sections.index(section) - 1]
-                span[0] = path_ends[0] if section is sections[0] else before["rows"]["above"][1] + before["gap"] / 2
-            if net == section["out"]:
-                span[1] = path_ends[1] if section is sections[-1] else \
-                    section["rows"]["above"][1] + section["gap"] / 2
-        y0, w = track(section, net, "above" if row == "above" else "below")
-        draw.rect(cell, METAL[7], span[0], y0, span[1], y0 + w)
-        draw.labels.append((7, net, pya.DPoint(span[0] + w / 2, y0 + w / 2)))
-        if net in rf_ports and row == "path":
-            end = span[0] if net == section["in"] else span[1] - w
+                x0 = path_ends[0] if k == 0 else (sections[k - 1]["rows"]["upper"][1] + origin_of(sections, k)) / 2
+            else:
+                x1 = path_ends[1] if k == len(sections) - 1 else \
+                    (section["rows"]["upper"][1] + origin_of(sections, k + 1)) / 2
+            spans[(section["name"], net)] = (x0, x1)
+    for (name, net), (x0, x1) in spans.items():
+        section = next(sec for sec in sections if sec["name"] == name)
+        y0, w = section["tracks"][net]
+        draw.rect(cell, METAL[7], x0, y0, x1, y0 + w)
+        draw.labels.append((7, net, pya.DPoint(x0 + w / 2, y0 + w / 2)))
+        if net in rf_ports:
+            end = x0 if net == section["in"] else x1 - w
             label_box(draw, cell, 7, net, (end, y0, end + w, y0 + w))
 
     # control tracks below the lower row and above the upper one, joined in the pin field at the left edge
-    low = min(b.bottom for b in bottoms) - 3.0
-    high = max(b.top for b in tops) + 3.0 if tops else None
-    below = {net: low - CONTROL - r * CONTROL_PITCH for r, net in enumerate(control_nets)}
-    above = {net: high + r * CONTROL_PITCH for r, net in enumerate(control_nets)} if tops else {}
-    pin_y = low - len(control_nets) * CONTROL_PITCH - 2.0
+    lowest = min(b.bottom for b in boxes["lower"])
+    highest = max(b.top for b in boxes["upper"])
+    if lowest < CONTROL_BELOW + CONTROL + CONTROL_CLEAR - 1e-6 or highest > CONTROL_ABOVE - CONTROL_CLEAR + 1e-6:
+        raise Floorplan(f"the rows reach from {lowest:.2f} to {highest:.2f} um: CONTROL_BELOW must be at most "
+                        f"{lowest - CONTROL - CONTROL_CLEAR:.2f} and CONTROL_ABOVE at least {highest + CONTROL_CLEAR:.2f}")
+    pin_y = CONTROL_BELOW - len(control_nets) * CONTROL_PITCH - 2.0
     track_start = {}
     for r, net in enumerate(control_nets):
-        px = core_left + 1.0 + r * 2.0
+        px = PIN_X + r * PIN_PITCH
+        if px + 0.5 + 2.0 > min(origin for origin, _ in SECTIONS.values()):
+            raise Floorplan(f"the pin field reaches {px + 0.5:.2f} um, into the first section")
         track_start[net] = px - 0.5
-        top_y = below[net] + CONTROL
-        for y0 in [below[net]] + ([above[net]] if tops else []):
-            draw.rect(cell, METAL[4], px - 0.5, y0, core_right, y0 + CONTROL)
+        for y0 in control_y[net]:
+            draw.rect(cell, METAL[4], px - 0.5, y0, CORE_WIDTH, y0 + CONTROL)
             draw.vias(cell, 3, px - 0.5, y0, px + 0.5, y0 + CONTROL)
-            top_y = max(top_y, y0 + CONTROL)
-        draw.rect(cell, METAL[3], px - 0.5, pin_y, px + 0.5, top_y)
+        draw.rect(cell, METAL[3], px - 0.5, pin_y, px + 0.5, control_y[net][1] + CONTROL)
         label_box(draw, cell, 3, net, (px - 0.5, pin_y, px + 0.5, pin_y + 1.0))
-    for net, pad, mirror in control_terms:
+    for net, pad, mirror in pads:
         cx = pad.center().x
         draw.vias(cell, 2, pad.left, pad.bottom, pad.right, pad.top)
-        y0 = (above if mirror else below)[net]
+        y0 = control_y[net][1 if mirror else 0]
         draw.rect(cell, METAL[3], cx - 0.25, min(y0, pad.bottom), cx + 0.25, max(y0 + CONTROL, pad.top))
         draw.vias(cell, 3, cx - 0.25, y0, cx + 0.25, y0 + CONTROL, rim=(0.03, 0.05))
 
-    # each section's lower VSS track down to the VSS control track
-    for section in sections:
-        if section["name"] not in vss_link or "vss" not in below:
-            continue
-        x0 = vss_link[section["name"]]
-        y_top = sum(track(section, "vss", "below"))
-        y0 = below["vss"]
-        draw.rect(cell, METAL[6], x0, y0 - 0.5, x0 + STUB, y_top)
-        draw.vias(cell, 5, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
-        draw.vias(cell, 4, x0, y0 - 0.5, x0 + STUB, y0 + CONTROL + 0.5)
-
     # inductors, with the control tracks that their bleed resistors reach: each ends at the pin field on the
     # left and at the core's edge on the right
-    tracks = {
-        "left": {"below": {net: (y, track_start[net]) for net, y in below.items()},
-                 "above": {net: (y, track_start[net]) for net, y in above.items()}},
-        "right": {"below": {net: (y, core_right) for net, y in below.items()},
-                  "above": {net: (y, core_right) for net, y in above.items()}}}
-    path_x = {"left": core_left, "right": core_right}
-    leads, markers = [], []
-    for side, coil in coils.items():
+    tracks = {"left": {"below": {net: (y[0], track_start[net]) for net, y in control_y.items()},
+                       "above": {net: (y[1], track_start[net]) for net, y in control_y.items()}},
+              "right": {"below": {net: (y[0], CORE_WIDTH) for net, y in control_y.items()},
+                        "above": {net: (y[1], CORE_WIDTH) for net, y in control_y.items()}}}
+    path_x = {"left": 0.0, "right": CORE_WIDTH}
+    markers = []
+    for side, coil in sides.items():
         info = inductor_cell(draw, netlist, coil["sizes"])
-        drawn = draw_inductor(draw, cell, info, side, coil["inner"], edges[side], (spine, PATH_TRACK),
+        drawn = draw_inductor(draw, cell, info, side, coil["inner"], edges[side], (PATH_Y, PATH_TRACK),
                               tracks[side], coil["bleeds"], coil["nets"])
         path_x[side] = drawn["end"]
-        leads.extend(drawn["leads"])
-        coil["leads"] = drawn["leads"]
+        coil["leads"], coil["marker"] = drawn["leads"], drawn["marker"]
         markers.append(drawn["marker"])
-        coil["marker"] = drawn["marker"]
     check_markers(draw, cell, markers)
     # The models carry no mutual inductance: at 600 um between centres it is about 1 pH, a 0.01 dB step error.
     apart = abs(markers[0].center().x - markers[-1].center().x)
     if len(markers) == 2 and apart < COIL_APART:
         raise RuntimeError(f"the inductors' centres are {apart:.1f} um apart, under {COIL_APART:g} um")
 
-    draw.core = {"sections": sections, "placed": placed, "columns": columns_drawn, "left": path_x["left"],
-                 "right": path_x["right"], "leads": leads, "inductors": coils}
+    draw.core = {"sections": sections, "placed": placed, "columns": columns, "left": path_x["left"],
+                 "right": path_x["right"], "inductors": sides}
     return cell
 
 
+def origin_of(sections, k):
+    """Origin of the k-th section, or the core's width past the last one."""
+    return SECTIONS[sections[k]["name"]][0] if k < len(sections) else CORE_WIDTH
+
+
 # RF path resistance
-
-def terminal_ohms(info, key):
-    """Metal and vias from a device's TopMetal1 landing down to its fingers, for one terminal."""
-    vias = info["vias"][key]
-    if not vias or not all(vias.values()):
-        raise RuntimeError(f"terminal {key} has a via level with no via: {vias}")
-    ohms = sum(VIA_OHM[level] / count for level, count in vias.items())
-    if "fingers" in info:
-        half, strips = info["fingers"]
-        span, height = info["bus"]
-        first, second = sorted(info["rf"])
-        mine = (strips + 1) // 2 if key == first else strips // 2
-        # finger strips: current runs half a strip on average to the vias on their own half
-        ohms += SHEET[1] * (half / STRIP) / 2 / mine
-        # second terminal's landing: along the device to its column standing beside it
-        if key == second:
-            (x0, x1, _), (s0, s1, _) = info["rf"][first], info["rf"][second]
-            ohms += SHEET[6] * (span / 3 + (s0 + s1) / 2 - x1) / height
-    return ohms
-
 
 def path_pieces(core, ports):
     """Metal and via resistance of the reference state's path from rfa to rfb, piece by piece where it is drawn:
     tracks, columns, vias, fingers and the inductors' leads. ports are rietra_sw's ports in netlist order
     (d s g vdd vss). Each piece runs from node a to node b of our extraction and moves onto b what the metal
     reaches through it: every device of a section on that net, one switch's terminal, or one inductor's."""
-    d, s, g = ports[:3]
+    d, s = ports[:2]
     pieces = []
 
     def flat(net):
@@ -1237,17 +360,14 @@ def path_pieces(core, ports):
     coils = core.get("inductors", {})
     for side in ("left", "right"):
         coil = coils.get(side)
-        if coil is None or "leads" not in coil:
+        if coil is None:
             continue
-        nets = coil["nets"]
-        inner = nets[coil["inner"]]
-        outer = nets["lb" if coil["inner"] == "la" else "la"]
-        name = coil["name"]
+        inner, name = coil["nets"][coil["inner"]], coil["name"]
         if side == "left":
             piece(f"Rpath_{name}_lead", flat(inner), f"{flat(inner)}__{name}",
-                  {"inductor leads": lead_ohms(coil["leads"][0])}, {"inductor": name, "port": outer})
-        piece(f"Rpath_{name}_port", flat(outer), f"{flat(outer)}__{name}",
-              {"inductor leads": lead_ohms(coil["leads"][1])}, {"inductor": name, "port": outer})
+                  {"inductor leads": lead_ohms(coil["leads"][0])}, {"inductor": name, "port": coil["outer"]})
+        piece(f"Rpath_{name}_port", flat(coil["outer"]), f"{flat(coil['outer'])}__{name}",
+              {"inductor leads": lead_ohms(coil["leads"][1])}, {"inductor": name, "port": coil["outer"]})
 
     x_now = core["left"]
     for section in core["sections"]:
@@ -1266,7 +386,6 @@ def path_pieces(core, ports):
         for name, model, sizes, nets, row, info in steps:
             terminal = {nets[0]: d, nets[1]: s}
             other = nets[1] if nets[0] == net else nets[0]
-            device = flat(name)
             for entry in (net, other):
                 column = core["columns"][(name, entry)]
                 track = SHEET[7] * abs(column["x"] - x_now) / column["track"]
@@ -1280,22 +399,19 @@ def path_pieces(core, ports):
                     a = f"{a}__{sec}"
                 else:
                     parts["tracks"] = track
-                piece(f"Rpath_{sec}_{flat(name.split('/', 1)[1])}_{role}", a, f"{flat(entry)}__{device}", parts,
-                      {"gate": device + "_gi"})
+                piece(f"Rpath_{sec}_{flat(name.split('/', 1)[1])}_{role}", a, f"{flat(entry)}__{flat(name)}",
+                      parts, {"gate": flat(name) + "_gi"})
                 x_now = column["x"]
             net = other
     end = {"tracks": SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK}
     coil = coils.get("right")
-    if coil is not None and "leads" in coil:
+    if coil is None:
+        piece("Rpath_end", "", "", end, None)
+    else:
         inner = flat(coil["nets"][coil["inner"]])
         end["inductor leads"] = lead_ohms(coil["leads"][0])
         piece(f"Rpath_{coil['name']}_lead", inner, f"{inner}__{coil['name']}", end,
-              {"inductor": coil["name"], "port": coil["nets"]["lb" if coil["inner"] == "la" else "la"]})
-    else:
-        piece("Rpath_end", "", "", end, None)
-    if not coils:
-        for k, lead in enumerate(core.get("leads", [])):
-            piece(f"Rpath_lead{k}", "", "", {"inductor leads": lead_ohms(lead)}, None)
+              {"inductor": coil["name"], "port": coil["outer"]})
     return pieces
 
 
@@ -1303,27 +419,9 @@ def path_resistance(core, ports):
     """The path's resistance summed by kind: tracks, columns, vias and device metal, inductor leads."""
     parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
     for item in path_pieces(core, ports):
-        for kind, ohms in item["parts"].items():
-            parts[kind] = parts.get(kind, 0.0) + ohms
+        for part, ohms in item["parts"].items():
+            parts[part] = parts.get(part, 0.0) + ohms
     return parts
-
-
-def label_box(draw, cell, metal, name, box):
-    x0, y0, x1, y1 = box if isinstance(box, tuple) else (box.left, box.bottom, box.right, box.top)
-    draw.label(cell, metal, name, pya.DBox(x0, y0, x1, y1))
-
-
-def draw_switch(draw, netlist):
-    """One rietra_sw at the netlist's default size, as its own top cell, for the trial of the tools."""
-    _, defaults, _ = netlist["rietra_sw"]
-    info = switch_cell(draw, netlist, parse_value(defaults["w"]), int(parse_value(defaults["ng"])))
-    top = draw.layout.create_cell("rietra_sw")
-    draw.place(top, info["cell"], 0, 0)
-    for net, (x0, x1, y) in info["rf"].items():
-        label_box(draw, top, 6, net, (x0, y, x1, y + 1.64))
-    for net, box in info["control"]:
-        label_box(draw, top, 2, net, box)
-    return top
 
 
 def main():
@@ -1333,6 +431,7 @@ def main():
     # the inductor's model is loaded by the signoff configurations, not included by the core
     read_netlist(os.path.join(ROOT, "spice", "inductor2.spice"), netlist)
     draw = Drawer()
+    pieces = []
     if cell_name == "rietra_sw":
         top = draw_switch(draw, netlist)
     else:
@@ -1345,8 +444,8 @@ def main():
             print(f"  {part}: {ohms:.3f} ohm")
         for item in pieces:
             print(f"  {item['name']}: {item['ohms']:.3f} ohm")
-        total = sum(parts.values())
-        print(f"path_ohm = {total:.3f} (budget {PATH_BUDGET_OHM:g}), carried piece by piece by our extraction")
+        print(f"path_ohm = {sum(parts.values()):.3f} (budget {PATH_BUDGET_OHM:g}), carried piece by piece by our "
+              f"extraction")
         coils = draw.core["inductors"]
         for side, coil in coils.items():
             marker = coil["marker"]

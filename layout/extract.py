@@ -248,7 +248,7 @@ def main():
     os.makedirs(work, exist_ok=True)
     try:
         import klayout.db  # noqa: F401  (the deck runs in KLayout; this checks the interpreter)
-        from core import read_netlist, flatten
+        from cells import read_netlist, flatten
         netlist = read_netlist(os.path.join(ROOT, "spice", "rietra_core.spice"))
         ports = netlist["rietra_core"][0]
         # fingers of each switch, by the name of its gate's inner net

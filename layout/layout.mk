@@ -12,7 +12,7 @@ KLVS := build/klvs
 layout: build/gds/rietra_core.gds build/own/rietra_core.spice
 
 # the GDS, and a copy with every net named and the path's pieces for our own extraction
-build/gds/rietra_core.gds build/own/rietra_core.gds build/own/rietra_core.path.json &: layout/core.py $(SPICE)
+build/gds/rietra_core.gds build/own/rietra_core.gds build/own/rietra_core.path.json &: layout/core.py layout/cells.py $(SPICE)
 	$(KLAYOUT) -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rietra_core.gds \
 	  -rd labelled=build/own/rietra_core.gds
 
@@ -25,7 +25,7 @@ build/own/rietra_core.spice: build/own/rietra_core.gds build/own/rietra_core.pat
 # one switch, for the trial configuration layout/trial/rietra_sw.toml
 layout-sw: build/gds/rietra_sw.gds
 
-build/gds/rietra_sw.gds: layout/core.py $(SPICE)
+build/gds/rietra_sw.gds: layout/core.py layout/cells.py $(SPICE)
 	$(KLAYOUT) -r layout/core.py -rd cell=rietra_sw -rd out=$@
 
 layout-png: doc/layout.png

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import cells  # noqa: E402
 import core  # noqa: E402
 import extract  # noqa: E402
 
@@ -35,14 +36,14 @@ def test_garbled_number_fails(text):
 def test_terminal_vias_in_parallel_and_in_series():
     # 9/10 + 3 x 9/20 + 2.2/4
     info = {"vias": {"d": {1: 10, 2: 20, 3: 20, 4: 20, 5: 4}}}
-    assert core.terminal_ohms(info, "d") == pytest.approx(2.8, abs=1e-12)
+    assert cells.terminal_ohms(info, "d") == pytest.approx(2.8, abs=1e-12)
 
 
 def test_terminal_with_a_level_of_no_vias_fails():
     with pytest.raises(RuntimeError):
-        core.terminal_ohms({"vias": {"d": {1: 10, 5: 0}}}, "d")
+        cells.terminal_ohms({"vias": {"d": {1: 10, 5: 0}}}, "d")
     with pytest.raises(RuntimeError):
-        core.terminal_ohms({"vias": {"d": {}}}, "d")
+        cells.terminal_ohms({"vias": {"d": {}}}, "d")
 
 
 def test_finger_strips_and_landing_fall_on_their_own_terminal():
@@ -52,8 +53,8 @@ def test_finger_strips_and_landing_fall_on_their_own_terminal():
     base = 9.0 + 2.2
     strips = 0.110 * (2.5 / 0.21) / 2 / 2
     landing = 0.018 * (2.0 / 3 + 4.64 - 2.0) / 2.35
-    assert core.terminal_ohms(info, "d") == pytest.approx(base + strips, abs=1e-12)
-    assert core.terminal_ohms(info, "s") == pytest.approx(base + strips + landing, abs=1e-12)
+    assert cells.terminal_ohms(info, "d") == pytest.approx(base + strips, abs=1e-12)
+    assert cells.terminal_ohms(info, "s") == pytest.approx(base + strips + landing, abs=1e-12)
 
 
 def section_core(placed, columns, sections=None):
@@ -89,14 +90,24 @@ def test_path_through_a_stack_in_either_listed_order(order):
 
 def test_path_counts_the_inductor_leads():
     info = {"vias": {"d": {5: 2}, "s": {5: 4}}}
-    placed = [("xa/xbyp", "rietra_sw", {}, ["rfa", "rfb", "gs0", "vdd", "vss"], "above", info)]
-    columns = {("xa/xbyp", "rfa"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
-               ("xa/xbyp", "rfb"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
-    core_dict = section_core(placed, columns)
-    # an inner lead with its TopVia2 field, and a port lead with none
-    core_dict["leads"] = [{"length": 5.0, "width": 10.0, "vias": 20}, {"length": 10.0, "width": 7.0, "vias": 0}]
+    placed = [("xa/xbyp", "rietra_sw", {}, ["n0", "n1", "gs0", "vdd", "vss"], "upper", info)]
+    columns = {("xa/xbyp", "n0"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
+               ("xa/xbyp", "n1"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
+    core_dict = section_core(placed, columns, [{"name": "xa", "in": "n0", "out": "n1"}])
+    # an inner lead with its TopVia2 field, and a port lead with none, at each end
+    leads = [{"length": 5.0, "width": 10.0, "vias": 20}, {"length": 10.0, "width": 7.0, "vias": 0}]
+    core_dict["inductors"] = {
+        "left": {"name": "xla", "nets": {"la": "rfa", "lb": "n0"}, "inner": "lb", "outer": "rfa", "leads": leads},
+        "right": {"name": "xlb", "nets": {"la": "n1", "lb": "rfb"}, "inner": "la", "outer": "rfb", "leads": leads}}
+    pieces = {p["name"]: p for p in core.path_pieces(core_dict, PORTS)}
+    inner, outer = 0.018 * 5 / 10 + 1.1 / 20, 0.018 * 10 / 7
+    assert pieces["Rpath_xla_lead"]["ohms"] == pytest.approx(inner, abs=1e-12)
+    assert pieces["Rpath_xla_lead"]["move"] == {"inductor": "xla", "port": "rfa"}
+    assert pieces["Rpath_xla_port"]["ohms"] == pytest.approx(outer, abs=1e-12)
+    # the path row from the last column to the right end goes with the right inductor's inner lead
+    assert pieces["Rpath_xlb_lead"]["ohms"] == pytest.approx(inner + 0.011 * 180 / 10, abs=1e-12)
     parts = core.path_resistance(core_dict, PORTS)
-    assert parts["inductor leads"] == pytest.approx(0.018 * 5 / 10 + 1.1 / 20 + 0.018 * 10 / 7, abs=1e-12)
+    assert parts["inductor leads"] == pytest.approx(2 * (inner + outer), abs=1e-12)
     assert parts["tracks"] == pytest.approx(0.011 * (100 + 20 + 180) / 10, abs=1e-12)
 
 
@@ -235,88 +246,62 @@ def test_extraction_without_the_deck_fails(tmp_path, monkeypatch):
         extract.klayout_devices(str(tmp_path / "x.gds"), str(tmp_path))
 
 
-# Floorplan helpers
-
-def box(left=0.0):
-    return SimpleNamespace(left=left)
-
-
-def floor_section(above, below, joined=()):
-    """A section whose devices are given as {name: [(net, x0, x1)]} for each row, each cell placed at 0."""
-    section = {"name": "xa", "in": "rfa", "out": "rfb", "path_nets": {"rfa", "rfb"}, "joined": list(joined)}
-    cells = {}
-    for row, devices in (("above", above), ("below", below)):
-        section[row] = [(name, "rppd", {}, [net for net, _, _ in columns]) for name, columns in devices.items()]
-        section[row + "_nets"] = sorted({net for columns in devices.values() for net, _, _ in columns})
-        for name, columns in devices.items():
-            cells[name] = ({}, [(net, (x0, x1, 0.0)) for net, x0, x1 in columns], [], box(), 0.0, row == "above")
-    ends = [x1 for columns in list(above.values()) + list(below.values()) for _, _, x1 in columns]
-    section["rows"] = {"above": (0.0, max(ends)), "below": (0.0, max(ends))}
-    section["x0"], section["x1"] = 0.0, max(ends)
-    return section, cells
-
+# Floorplan
 
 def test_second_column_as_wide_as_the_first_or_its_share():
-    a, b = core.columns(0.0, 12.0, wide=True)
+    a, b = cells.columns(0.0, 12.0, wide=True)
     assert a == (0.0, 12.0) and b == pytest.approx((13.64, 25.64))
-    a, b = core.columns(0.0, 12.0, wide=True, share=1 / 3)
+    a, b = cells.columns(0.0, 12.0, wide=True, share=1 / 3)
     assert b == pytest.approx((13.64, 17.64))
     # never under one via's column
-    a, b = core.columns(0.0, 3.0, wide=True, share=1 / 3)
-    assert b[1] - b[0] == pytest.approx(core.STUB)
+    a, b = cells.columns(0.0, 3.0, wide=True, share=1 / 3)
+    assert b[1] - b[0] == pytest.approx(cells.STUB)
 
 
-def test_tracks_shared_by_nets_that_do_not_overlap():
-    below = {"x1": [("p", 0.0, 2.4)], "x2": [("p", 7.6, 10.0), ("r", 5.0, 7.4)],
-             "x3": [("q", 20.0, 22.4), ("q", 27.6, 30.0)], "x4": [("r", 22.6, 25.0)]}
-    section, cells = floor_section({}, below)
-    core.pack_tracks(section, cells)
-    # p (0..10) first, r (5..25) overlaps it, q (20..30) starts 10 um after p ends
-    assert section["below_track"] == {"p": 0, "r": 1, "q": 0}
-    assert section["below_tracks"] == [30.0, 25.0]
+@pytest.mark.parametrize("name, kind", [("xa8/xr1_17", "xr1"), ("xa8/xrep2", "xrep"), ("xa8/xbyp/xsw1", "xbyp"),
+                                        ("xa05/xr1", "xr1"), ("xa4/xrl0_3", "xrl0"), ("xa4/xst/xrds1", "xst")])
+def test_instance_kind_without_unit_or_chain_number(name, kind):
+    assert core.kind(name) == kind
 
 
-def test_tracks_apart_when_nets_are_closer_than_the_space():
-    below = {"x1": [("p", 0.0, 2.4)], "x2": [("q", 4.0, 6.4)]}
-    section, cells = floor_section({}, below)
-    core.pack_tracks(section, cells)
-    # 1.6 um apart: under TM2.b and its margin, so two tracks
-    assert section["below_track"] == {"p": 0, "q": 1}
+def bridged_tee():
+    unit = {"w": 2e-6, "l": 1.79e-6}
+    sw = {"w": 20e-6, "ng": 4}
+    devices = [(f"xa/xr3a_{k}", "rppd", unit, ["n1", "xa/c", "vss"]) for k in range(3)]
+    devices += [(f"xa/xr3b_{k}", "rppd", unit, ["xa/c", "n2", "vss"]) for k in range(3)]
+    devices += [(f"xa/xr1_{k}", "rppd", unit, ["n1", "xa/b", "vss"]) for k in range(3)]
+    devices += [("xa/xrep0", "rietra_sw", sw, ["xa/b", "xa/rep_1", "vdd", "vdd", "vss"]),
+                ("xa/xrep1", "rietra_sw", sw, ["xa/rep_1", "n2", "vdd", "vdd", "vss"]),
+                ("xa/xbyp", "rietra_sw", sw, ["n1", "n2", "gs4", "vdd", "vss"]),
+                ("xa/xcph", "cap_cmim", unit, ["xa/c", "xa/m"]),
+                ("xa/xst/xsw1", "rietra_sw", sw, ["xa/m", "xa/xst/mid", "gp4", "vdd", "vss"])]
+    return {"name": "xa", "in": "n1", "out": "n2", "devices": devices}
 
 
-def test_join_clear_of_every_column_and_both_spans_reach_it():
-    above = {"x1": [("c", 0.0, 2.4)], "x2": [("c", 40.0, 42.4)]}
-    below = {"x3": [("c", 10.0, 12.4)], "x4": [("d", 18.0, 20.4)]}
-    section, cells = floor_section(above, below, joined=["c"])
-    core.pack_tracks(section, cells)
-    x = section["join_x"]["c"]
-    for p0, p1 in ((0.0, 2.4), (40.0, 42.4), (10.0, 12.4), (18.0, 20.4)):
-        assert x + core.STUB + core.TM1_SPACE <= p0 or x >= p1 + core.TM1_SPACE
-    # the overlap (10..12.4) is taken; the nearest free place on the 0.25 um search grid is below it,
-    # at most 10 - 2.4 - 1.64 = 5.96
-    assert x == pytest.approx(5.75)
-    assert section["rows"]["below"][1] == pytest.approx(42.4)
+def test_upper_row_input_side_replica_chain_bypass_output_side():
+    section = bridged_tee()
+    upper, lower = core.split_rows(section)
+    # each side in netlist order, its unit resistors as one block
+    assert [d[0] for d in upper] == ["xa/xr3a_0_block", "xa/xr1_0_block", "xa/xrep0", "xa/xbyp", "xa/xr3b_0_block",
+                                     "xa/xrep1"]
+    assert [d[0] for d in lower] == ["xa/xcph", "xa/xst/xsw1"]
+    # only the bypass's columns stay as wide as the device
+    assert section["path_nets"] == {"n1", "n2"}
 
 
-def test_join_with_no_place_fails():
-    # columns 2.4 um wide at a 4 um pitch along the whole section and past its end
-    below = {f"x{k}": [("c", 4.0 * k, 4.0 * k + 2.4)] for k in range(12)}
-    above = {"y": [("c", 0.0, 2.4)]}
-    section, cells = floor_section(above, below, joined=["c"])
-    section["rows"] = {"above": (0.0, 10.0), "below": (0.0, 10.0)}
-    section["x1"] = 10.0
-    with pytest.raises(RuntimeError):
-        core.pack_tracks(section, cells)
+def test_path_device_left_out_of_the_upper_row_fails():
+    section = bridged_tee()
+    section["devices"].append(("xa/xshunt", "rppd", {"w": 2e-6, "l": 1.79e-6}, ["n1", "vss", "vss"]))
+    with pytest.raises(core.Floorplan):
+        core.split_rows(section)
 
 
-@pytest.mark.parametrize("upper_x, best", [(50.0, 50.0), (20.0, 20.0)])
-def test_lower_row_moves_under_the_upper_columns_of_its_joined_net(upper_x, best):
-    above = {"a1": [("c", upper_x, upper_x + 2.4)], "a2": [("e", 80.0, 82.4)]}
-    below = {"b1": [("c", 0.0, 2.4)], "b2": [("f", 10.0, 12.4)]}
-    section, cells = floor_section(above, below, joined=["c"])
-    row, offset = core.shift_row(section, cells, {"above": 82.4, "below": 12.4})
-    assert (row, offset) == ("below", best)
-    assert cells["b1"][4] == pytest.approx(best) and cells["a1"][4] == 0.0
+def test_table_holds_every_section_in_path_order():
+    netlist = cells.read_netlist(str(ROOT / "spice" / "rietra_core.spice"))
+    sections = [instance for instance, nets, model, _ in netlist["rietra_core"][2] if model.startswith("rietra_")]
+    assert sections == list(core.SECTIONS)
+    origins = [origin for origin, _ in core.SECTIONS.values()]
+    assert origins == sorted(origins) and origins[-1] < core.CORE_WIDTH
 
 
 def test_parallel_units_their_own_block_the_rest_one_block():
