@@ -176,6 +176,8 @@ def um(value):
 STRIP = 0.21     # Metal1 over each finger strip: one Via1 (0.19 um) in 0.01 um (V1.c)
 STUB = 2.4       # TopMetal1 column: one TopVia2 (0.9 um) in 0.5 um of both metals, and 0.5 um to spare
 TM1_SPACE = 1.64  # TM1.b
+STACK_GROW = 1.6  # a bypass's via stacks past its fingers, inside the isolbox's outline
+SOURCE_LANDING = 4.0  # a bypass's source landing below its fingers
 
 
 def columns(x0, x1, wide=False, share=None):
@@ -263,17 +265,26 @@ def switch_cell(draw, netlist, w, ng, bypass=True):
         counts[net][1] += draw.vias(cell, 1, cx - STRIP / 2, halves[net][0], cx + STRIP / 2, halves[net][1],
                                     rim=(0.01, 0.05))
     x0, x1 = strips[0].center().x - 0.13, strips[-1].center().x + 0.13
-    for net, (y0, y1) in halves.items():
-        counts[net].update(draw.stack(cell, 2, 5, x0, y0, x1, y1))
+    # A bypass carries the reference state's current, so its stacks run on past the fingers to the isolbox's
+    # outline: the drain's over the gate bar, right of the gate lead's Metal2, and the source's over the
+    # p-well tie from Metal3 up, since the p-well lead crosses there on Metal2.
+    grow = STACK_GROW if bypass else 0.0
+    draw.rect(cell, METAL[2], x0, middle + 0.15, x1, top)
+    counts[d][2] = draw.vias(cell, 2, polys[0].left + 0.48 if grow else x0, middle + 0.15, x1, top + grow)
+    counts[d].update(draw.stack(cell, 3, 5, x0, middle + 0.15, x1, top + grow))
+    counts[s][2] = draw.vias(cell, 2, x0, bottom, x1, middle - 0.15)
+    counts[s].update(draw.stack(cell, 3, 5, x0, bottom - grow, x1, middle - 0.15))
 
     # TopMetal1 landings 1.64 um apart (TM1.b), one row of TopVia1 each; the source's column stands to the right
     (da, db), (sa, sb) = columns(x0, x1, wide=True, share=None if bypass else 1 / 3)
     # Metal5 runs 0.5 um past the fingers under each landing, so that narrow fingers keep a row of TopVia1
-    reach = max(0.5, 1.7 - (top - middle - 0.82))
+    reach = max(0.5, 1.7 - (top - middle - 0.82), grow)
     counts[d][5] = draw.vias(cell, 5, da, middle + 0.82, db, top + reach)
     counts[s][5] = draw.vias(cell, 5, da, bottom - reach, db, middle - 0.82)
     draw.rect(cell, METAL[6], da, middle + 0.82, db, top + reach)
-    draw.rect(cell, METAL[6], da, bottom - reach, sb, middle - 0.82)
+    # the source's landing carries its current along the device to its column: a bypass's runs on below
+    land = bottom - (SOURCE_LANDING if bypass else reach)
+    draw.rect(cell, METAL[6], da, land, sb, middle - 0.82)
     fingers = (active.height() / 2, len(strips))
 
     # substrate tie on VSS under the isolbox (LU.b), then the resistors standing below it
@@ -346,9 +357,8 @@ def switch_cell(draw, netlist, w, ng, bypass=True):
     if resistors[body][0] != "vss":
         raise RuntimeError("rietra_sw: the p-well resistor does not end on vss")
 
-    info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, bottom - reach)}, "control": control,
-            "inner": inner,
-            "vias": counts, "fingers": fingers, "bus": (x1 - x0, (top - bottom) / 2 - 0.15)}
+    info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, land)}, "control": control,
+            "inner": inner, "vias": counts, "fingers": fingers, "bus": (x1 - x0, middle - 0.82 - land)}
     draw.cells[name] = info
     return info
 

@@ -93,10 +93,26 @@ def split_rows(section):
     ins = row_order([d for d in upper if side(d) == -1 and not bypass(d)])
     chain = [d for d in upper if side(d) == 0 and not bypass(d)]
     outs = row_order([d for d in upper if side(d) == 1 and not bypass(d)])
-    through = [d for d in upper if bypass(d) and side(d) == -1] + [d for d in upper if bypass(d) and side(d) == 1]
+    # the bypass's switches side by side, its own resistors outside them, so that the path row carries its
+    # inner nets too
+    switch = lambda d: d[1] == "rietra_sw"
+    through = [d for d in upper if bypass(d) and side(d) == -1 and not switch(d)]
+    through += [d for d in upper if bypass(d) and side(d) == -1 and switch(d)]
     through += [d for d in upper if bypass(d) and side(d) == 0]
+    through += [d for d in upper if bypass(d) and side(d) == 1 and switch(d)]
+    through += [d for d in upper if bypass(d) and side(d) == 1 and not switch(d)]
+    # the path row's nets in order: the input, the bypass's inner nets, the output
+    net, section["chain"] = section["in"], [section["in"]]
+    steps = [d for d in through if switch(d)]
+    while net != section["out"]:
+        step = next((d for d in steps if net in d[3][:2] and d[3][0 if d[3][1] == net else 1] not in
+                     section["chain"]), None)
+        if step is None:
+            raise Floorplan(f"{section['name']}: no path of bypass switches from {section['in']} to {section['out']}")
+        net = step[3][1] if step[3][0] == net else step[3][0]
+        section["chain"].append(net)
     # the bypass's own nets carry the reference state's current: their columns stay as wide as the device
-    section["path_nets"] = {net for d in through if d[1] == "rietra_sw" for net in d[3][:2]}
+    section["path_nets"] = set(section["chain"])
     return ins + chain + through + outs, row_order(lower)
 
 
@@ -150,7 +166,6 @@ def draw_core(draw, netlist):
                 section["tracks"][full] = (CHANNEL_FLOOR + index * TRACK_PITCH, TRACK)
         if CHANNEL_FLOOR + (len(tracks) - 1) * TRACK_PITCH > top_track + 1e-6:
             raise Floorplan(f"{section['name']}: {len(tracks)} tracks do not fit under the path row at {PATH_Y:g}")
-        section["tracks"][section["in"]] = section["tracks"][section["out"]] = (PATH_Y, PATH_TRACK)
         section["rows"] = {}
         for row, devices in zip(("upper", "lower"), split_rows(section)):
             cursor, previous = origin, None
@@ -177,9 +192,15 @@ def draw_core(draw, netlist):
                     draw.labels.append((metal, net, trans * point))
                 for net, (c0, c1, y) in rf:
                     a, b = trans * pya.DPoint(c0, y), trans * pya.DPoint(c1, y)
-                    if net not in section["tracks"]:
+                    # the bypass's switches reach the path row, and a channel track as well where the table
+                    # gives one; the other devices reach the path row on the section's ends only
+                    targets = [(PATH_Y, PATH_TRACK)] if net in (section["in"], section["out"]) or \
+                        (net in section["chain"] and kind(name) == "xbyp" and model == "rietra_sw") else []
+                    if net in section["tracks"] and net not in (section["in"], section["out"]):
+                        targets.append(section["tracks"][net])
+                    if not targets:
                         raise Floorplan(f"{name}: net {net} has no track of {section['name']} in the table")
-                    terms.append((section, net, min(a.x, b.x), max(a.x, b.x), a.y, name, row))
+                    terms.append((section, net, min(a.x, b.x), max(a.x, b.x), a.y, name, row, targets))
                 for net, pad in control:
                     if net not in control_nets:
                         raise RuntimeError(f"{name}: control net {net} is no port of rietra_core")
@@ -198,51 +219,56 @@ def draw_core(draw, netlist):
 
     # no column may cross another: upper-row columns end on tracks above every lower-row net's track
     for section in sections:
-        mine = [(net, row) for sec, net, _, _, _, _, row in terms
-                if sec is section and net not in (section["in"], section["out"])]
-        lows = [section["tracks"][net][0] for net, row in mine if row == "lower"]
-        highs = [section["tracks"][net][0] for net, row in mine if row == "upper"]
+        lows = [y for sec, _, _, _, _, _, row, targets in terms if sec is section and row == "lower"
+                for y, w in targets]
+        highs = [y for sec, _, _, _, _, _, row, targets in terms if sec is section and row == "upper"
+                 for y, w in targets]
         if lows and highs and min(highs) < max(lows) - 1e-6:
             raise Floorplan(f"{section['name']}: a lower-row net's track stands above an upper-row net's: order "
                             f"the table's tracks from the upper row's nets down")
 
-    # One path row: each section's input track ends at its last input column and its output track starts at
-    # the first output column, so that the two never run side by side; the ends are drawn back to keep 2 um
-    # of TopMetal2 (TM2.b) between them, and their TopVia2 rows stay under the track.
+    # One path row: each net of a section's chain (input, the bypass's inner nets, output) has its piece of the
+    # row from its first column to its last, so that no two run side by side; the ends are drawn back to keep
+    # 2 um of TopMetal2 (TM2.b) between them, and their TopVia2 rows stay under the row.
     clip = {}
     for section in sections:
-        ins = [(c0, c1) for sec, net, c0, c1, _, _, _ in terms if sec is section and net == section["in"]]
-        outs = [(c0, c1) for sec, net, c0, c1, _, _, _ in terms if sec is section and net == section["out"]]
-        in_end, out_start = max(c1 for _, c1 in ins), min(c0 for c0, _ in outs)
-        if out_start - in_end < TM1_SPACE - 1e-6:
-            raise RuntimeError(f"{section['name']}: input and output columns interleave along the path row")
-        short = max(0.0, (TM2_SPACE - (out_start - in_end)) / 2)
-        clip[(section["name"], section["in"])] = (-1e9, snap(in_end - short - 0.0025))
-        clip[(section["name"], section["out"])] = (snap(out_start + short + 0.0025), 1e9)
+        reach = {net: [(c0, c1) for sec, n, c0, c1, _, _, _, targets in terms
+                       if sec is section and n == net and (PATH_Y, PATH_TRACK) in targets]
+                 for net in section["chain"]}
+        for a, b in zip(section["chain"], section["chain"][1:]):
+            a_end, b_start = max(c1 for _, c1 in reach[a]), min(c0 for c0, _ in reach[b])
+            if b_start - a_end < TM1_SPACE - 1e-6:
+                raise RuntimeError(f"{section['name']}: columns of {a} and {b} interleave along the path row")
+            short = max(0.0, (TM2_SPACE - (b_start - a_end)) / 2)
+            clip[(section["name"], a)] = (clip.get((section["name"], a), (-1e9, 0))[0], snap(a_end - short - 0.0025))
+            clip[(section["name"], b)] = (snap(b_start + short + 0.0025), 1e9)
 
     # TopMetal1 columns straight to their tracks, in pieces under 30 um (Slt.c)
     spans, columns = {}, {}
-    for section, net, c0, c1, y, name, row in terms:
-        y0, w = section["tracks"][net]
+    for section, net, c0, c1, y, name, row, targets in terms:
         if net not in section["path_nets"] and c1 - c0 > INNER_COLUMN:
             # off the path a narrow column will do, and carries less capacitance up
             middle = (c0 + c1) / 2
             c0, c1 = snap(middle - INNER_COLUMN / 2), snap(middle + INNER_COLUMN / 2)
-        v0, v1 = clip.get((section["name"], net), (c0, c1))
+        far = min(targets)[0] if row == "upper" else max(y0 + w for y0, w in targets)
         gap = TM1_SPACE + 0.01
         count_pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
         size = (c1 - c0 - (count_pieces - 1) * gap) / count_pieces
-        count = 0
-        for k in range(count_pieces):
-            p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
-            p1 = c1 if k == count_pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
-            draw.rect(cell, METAL[6], p0, y, p1, y0 if row == "upper" else y0 + w)
-            count += draw.vias(cell, 6, max(p0, v0), y0, min(p1, v1), y0 + w)
-        columns[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
-                                "tv2": count, "track": w}
-        key = (section["name"], net)
-        old = spans.get(key, (c0, c1))
-        spans[key] = (min(old[0], c0), max(old[1], c1))
+        for y0, w in targets:
+            path = (y0, w) == (PATH_Y, PATH_TRACK)
+            v0, v1 = clip.get((section["name"], net), (c0, c1)) if path else (c0, c1)
+            count = 0
+            for k in range(count_pieces):
+                p0 = c0 if k == 0 else math.ceil((c0 + k * (size + gap)) / GRID) * GRID
+                p1 = c1 if k == count_pieces - 1 else math.floor((c0 + k * (size + gap) + size) / GRID) * GRID
+                draw.rect(cell, METAL[6], p0, y, p1, far)
+                count += draw.vias(cell, 6, max(p0, v0), y0, min(p1, v1), y0 + w)
+            if path or len(targets) == 1:
+                columns[(name, net)] = {"x": (c0 + c1) / 2, "width": c1 - c0, "length": abs(y0 + w / 2 - y),
+                                        "tv2": count, "track": w}
+            key = (section["name"], net, "path" if path else "channel")
+            old = spans.get(key, (c0, c1))
+            spans[key] = (min(old[0], c0), max(old[1], c1))
 
     # each section's VSS track runs on to its link, which drops to the VSS control track after the lower row
     control_y = {net: (CONTROL_BELOW - r * CONTROL_PITCH, CONTROL_ABOVE + r * CONTROL_PITCH)
@@ -251,8 +277,8 @@ def draw_core(draw, netlist):
         if "vss" not in section["tracks"]:
             continue
         x, (y0, w) = section["vss_x"], section["tracks"]["vss"]
-        old = spans.get((section["name"], "vss"), (x, x + STUB))
-        spans[(section["name"], "vss")] = (min(old[0], x), max(old[1], x + STUB))
+        old = spans.get((section["name"], "vss", "channel"), (x, x + STUB))
+        spans[(section["name"], "vss", "channel")] = (min(old[0], x), max(old[1], x + STUB))
         low = control_y["vss"][0]
         draw.vias(cell, 6, x, y0, x + STUB, y0 + w)
         draw.rect(cell, METAL[6], x, low - 0.5, x + STUB, y0 + w)
@@ -264,18 +290,18 @@ def draw_core(draw, netlist):
     path_ends = [edges["left"] + 1.0 if "left" in sides else 0.0,
                  edges["right"] - 1.0 if "right" in sides else CORE_WIDTH]
     for k, section in enumerate(sections):
-        for net in (section["in"], section["out"]):
-            x0, x1 = spans[(section["name"], net)]
+        for net in section["chain"]:
+            x0, x1 = spans[(section["name"], net, "path")]
             x0, x1 = max(x0, clip[(section["name"], net)][0]), min(x1, clip[(section["name"], net)][1])
             if net == section["in"]:
                 x0 = path_ends[0] if k == 0 else (sections[k - 1]["rows"]["upper"][1] + origin_of(sections, k)) / 2
-            else:
+            if net == section["out"]:
                 x1 = path_ends[1] if k == len(sections) - 1 else \
                     (section["rows"]["upper"][1] + origin_of(sections, k + 1)) / 2
-            spans[(section["name"], net)] = (x0, x1)
-    for (name, net), (x0, x1) in spans.items():
+            spans[(section["name"], net, "path")] = (x0, x1)
+    for (name, net, where), (x0, x1) in spans.items():
         section = next(sec for sec in sections if sec["name"] == name)
-        y0, w = section["tracks"][net]
+        y0, w = (PATH_Y, PATH_TRACK) if where == "path" else section["tracks"][net]
         draw.rect(cell, METAL[7], x0, y0, x1, y0 + w)
         draw.labels.append((7, net, pya.DPoint(x0 + w / 2, y0 + w / 2)))
         if net in rf_ports:

@@ -289,6 +289,22 @@ def test_upper_row_input_side_replica_chain_bypass_output_side():
     assert section["path_nets"] == {"n1", "n2"}
 
 
+def test_stacked_bypass_switches_side_by_side_and_its_inner_net_on_the_path_row():
+    section = bridged_tee()
+    sw = {"w": 20e-6, "ng": 4}
+    rds = {"w": 0.5e-6, "l": 38e-6}
+    section["devices"] = [d for d in section["devices"] if d[0] != "xa/xbyp"]
+    section["devices"] += [("xa/xbyp/xsw1", "rietra_sw", sw, ["n1", "xa/xbyp/mid", "gs4", "vdd", "vss"]),
+                           ("xa/xbyp/xsw2", "rietra_sw", sw, ["xa/xbyp/mid", "n2", "gs4", "vdd", "vss"]),
+                           ("xa/xbyp/xrds1", "rppd", rds, ["n1", "xa/xbyp/mid", "vss"]),
+                           ("xa/xbyp/xrds2", "rppd", rds, ["xa/xbyp/mid", "n2", "vss"])]
+    upper, lower = core.split_rows(section)
+    names = [d[0] for d in upper]
+    assert names[names.index("xa/xbyp/xrds1"):names.index("xa/xbyp/xrds2") + 1] == \
+        ["xa/xbyp/xrds1", "xa/xbyp/xsw1", "xa/xbyp/xsw2", "xa/xbyp/xrds2"]
+    assert section["chain"] == ["n1", "xa/xbyp/mid", "n2"]
+
+
 def test_path_device_left_out_of_the_upper_row_fails():
     section = bridged_tee()
     section["devices"].append(("xa/xshunt", "rppd", {"w": 2e-6, "l": 1.79e-6}, ["n1", "vss", "vss"]))
