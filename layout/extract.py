@@ -157,6 +157,7 @@ def place_path(devices, pieces):
     """The drawn path's metal and via resistance where it is drawn: each piece (from core.py) becomes one resistor
     from node a to node b, and what its metal reaches moves onto b. Returns the devices and the resistor lines."""
     devices = [(name, letter, list(nets), model, params) for name, letter, nets, model, params in devices]
+    first = {name: tuple(nets) for name, _, nets, _, _ in devices}
     # each inductor by the port that it reaches, before any of its terminals moves
     coils = {}
     lines = []
@@ -174,6 +175,10 @@ def place_path(devices, pieces):
             elif "gate" in move:
                 # the switch's drain or source on that net
                 where = [k for k in (0, 2) if nets[k] == a] if letter == "M" and nets[1] == move["gate"] else []
+            elif "resistor" in move:
+                # the resistor between those two nets, as the deck extracted it
+                mine = letter == "R" and set(first[name][:2]) == set(move["resistor"])
+                where = [k for k in (0, 1) if nets[k] == a] if mine else []
             else:
                 if move["inductor"] not in coils and letter == "L" and move["port"] in nets[:2]:
                     coils[move["inductor"]] = name
@@ -193,6 +198,8 @@ def write(devices, caps, ports, fingers, out, path=()):
         return "net" + name[1:] if name.startswith("$") else name
 
     names = {net(n) for _, _, nets, _, _ in devices for n in nets}
+    # a node that the path's pieces have left without devices keeps its wiring
+    names |= {node for line in path for node in line.split()[1:3]}
     lines = [f".subckt rietra_core {' '.join(ports)}"]
     for name, letter, nets, model, params in devices:
         nets = [net(n) for n in nets]

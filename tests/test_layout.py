@@ -214,6 +214,13 @@ def test_path_pieces_move_what_their_metal_reaches():
     assert lines[3] == "Rpath_xa_xbyp_in n0__xa n0__xa_xbyp 0.4 tc1=3.53e-3"
 
 
+def test_wiring_stays_on_a_node_that_the_pieces_leave_without_devices(tmp_path):
+    devices = [("R$2", "R", ["n0__xa", "xa_c", "vss"], "rppd", {"w": "2u", "l": "1.79u"})]
+    out = tmp_path / "core.spice"
+    extract.write(devices, [("n0", "vss", 5e-15)], ["vss"], {}, str(out), ["Rpath_xa_in n0 n0__xa 0.2 tc1=3.53e-3"])
+    assert "cw0 n0 vss 5f" in out.read_text()
+
+
 @pytest.mark.parametrize("move", [{"section": "xz"}, {"gate": "xz_gi"}, {"inductor": "xlz", "port": "rfz"}, None])
 def test_path_piece_that_reaches_nothing_fails(move):
     piece = {"name": "Rpath_xz_in", "a": "n0", "b": "n0__xz", "ohms": 0.1, "move": move}
@@ -316,7 +323,7 @@ def test_table_holds_every_section_in_path_order():
     netlist = cells.read_netlist(str(ROOT / "spice" / "rietra_core.spice"))
     sections = [instance for instance, nets, model, _ in netlist["rietra_core"][2] if model.startswith("rietra_")]
     assert sections == list(core.SECTIONS)
-    origins = [origin for origin, _ in core.SECTIONS.values()]
+    origins = [entry[0] for entry in core.SECTIONS.values()]
     assert origins == sorted(origins) and origins[-1] < core.CORE_WIDTH
 
 
