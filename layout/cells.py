@@ -194,8 +194,9 @@ def columns(x0, x1, wide=False, share=None):
 
 def switch_cell(draw, netlist, w, ng, bypass=True):
     """One rietra_sw: the device in its isolbox, a substrate tie below it and the three resistors under that.
-    Off the reference path the source's column is a third as wide as the drain's, which keeps the row short
-    and adds under 0.5% to the switch's on-resistance."""
+    bypass: in series with the path (a bypass or a series arm's replica), drawn for low resistance. Off it the
+    source's column is a third as wide as the drain's, which keeps the row short and adds under 0.5% to the
+    switch's on-resistance."""
     name = f"rietra_sw_{um(w)}_{ng}{'' if bypass else '_arm'}".replace(".", "p")
     if name in draw.cells:
         return draw.cells[name]
@@ -372,15 +373,18 @@ def resistor_cell(draw, w, l):
     resistor = draw.pcell("rppd", w=um(w), l=um(l), b="0")
     draw.place(cell, resistor, 0, 0)
     low, high = draw.shapes(resistor, METAL[1])[0], draw.shapes(resistor, METAL[1])[-1]
-    (aa, ab), (ba, bb) = columns(low.left, low.right)
+    # A wide resistor carries a tee's series current: the lower end's column is a third as wide as the upper
+    # end's, and its landing grows with the width, which it crosses to reach that column.
+    (aa, ab), (ba, bb) = columns(low.left, low.right, wide=True, share=1 / 3)
+    land = max(1.7, min(8.0, (ab - aa) / 8))
     counts = {}
     for key, pad, y0, y1 in (("a", high, high.top + 0.3, high.top + 2.0), ("b", low, low.bottom - 2.0, low.bottom - 0.3)):
         counts[key] = {1: draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))}
         draw.rect(cell, METAL[2], aa, min(pad.bottom, y0), ab, max(pad.top, y1))
         counts[key].update(draw.stack(cell, 2, 6, aa, y0, ab, y1))
-    draw.rect(cell, METAL[6], aa, low.bottom - 2.0, bb, low.bottom - 0.3)
-    info = {"cell": cell, "rf": {"a": (aa, ab, high.top + 0.3), "b": (ba, bb, low.bottom - 2.0)}, "control": [],
-            "vias": counts}
+    draw.rect(cell, METAL[6], aa, low.bottom - 0.3 - land, bb, low.bottom - 0.3)
+    info = {"cell": cell, "rf": {"a": (aa, ab, high.top + 0.3), "b": (ba, bb, low.bottom - 0.3 - land)},
+            "control": [], "vias": counts, "bus": (ab - aa, land)}
     draw.cells[name] = info
     return info
 
@@ -530,14 +534,15 @@ def flatten(netlist, name, nets, values, prefix, found):
     return found
 
 
-def leaf_cell(draw, netlist, model, sizes, nets, name=None):
-    """The cell of one leaf device, with its RF and control terminals named by the core's nets."""
+def leaf_cell(draw, netlist, model, sizes, nets, name=None, series=None):
+    """The cell of one leaf device, with its RF and control terminals named by the core's nets. A switch in
+    series with the path (a bypass, or by default any switch on a gs line) is drawn for low resistance."""
     if model == "rietra_sw":
         _, defaults, _ = netlist["rietra_sw"]
         w = sizes.get("w", parse_value(defaults["w"]))
         ng = int(round(sizes.get("ng", parse_value(defaults["ng"]))))
         ports = dict(zip(netlist["rietra_sw"][0], nets))
-        info = switch_cell(draw, netlist, w, ng, bypass=ports["g"].startswith("gs"))
+        info = switch_cell(draw, netlist, w, ng, bypass=ports["g"].startswith("gs") if series is None else series)
         rf = [(ports[key], column) for key, column in info["rf"].items()]
         control = [(ports[key], box) for key, box in info["control"]]
         return info, rf, control
@@ -760,17 +765,17 @@ def terminal_ohms(info, key):
     if not vias or not all(vias.values()):
         raise RuntimeError(f"terminal {key} has a via level with no via: {vias}")
     ohms = sum(VIA_OHM[level] / count for level, count in vias.items())
+    first, second = sorted(info["rf"]) if "bus" in info else (key, None)
     if "fingers" in info:
         half, strips = info["fingers"]
-        span, height = info["bus"]
-        first, second = sorted(info["rf"])
         mine = (strips + 1) // 2 if key == first else strips // 2
         # finger strips: current runs half a strip on average to the vias on their own half
         ohms += SHEET[1] * (half / STRIP) / 2 / mine
+    if key == second:
         # second terminal's landing: along the device to its column standing beside it
-        if key == second:
-            (x0, x1, _), (s0, s1, _) = info["rf"][first], info["rf"][second]
-            ohms += SHEET[6] * (span / 3 + (s0 + s1) / 2 - x1) / height
+        span, height = info["bus"]
+        (x0, x1, _), (s0, s1, _) = info["rf"][first], info["rf"][second]
+        ohms += SHEET[6] * (span / 3 + (s0 + s1) / 2 - x1) / height
     return ohms
 
 

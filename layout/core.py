@@ -35,33 +35,37 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Floorplan, um: x from the core's left edge, y from the top of the lower row.
 #
-# section: origin x of both rows, and the channel's tracks from the path row down (nets of the section's
-# subcircuit; two nets on one track when their spans lie apart)
+# section: origin x of both rows; the channel's tracks from the path row down (nets of the section's subcircuit;
+# two nets on one track when their spans lie apart); and the nets that carry an attenuating state's series
+# current, on wide tracks with columns as wide as their upper-row terminals
 SECTIONS = {
-    "xa05": (42.0, ["c", "m", "xst/mid", "vss"]),
-    "xa8": (208.0, ["xbyp/mid", "b", "rep_1", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"]),
-    "xa2": (422.0, ["c", "m", "xst/mid", "vss"]),
-    "xa4": (522.0, ["b", "rep_1", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"]),
-    "xa1": (696.0, ["c", "m", "xst/mid", "vss"]),
+    "xa05": (42.0, ["c", "m", "xst/mid", "vss"], ["c"]),
+    "xa8": (240.0, ["xbyp/mid", "b", "rep_1", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"],
+            ["b", "rep_1", "rep_2", "c"]),
+    "xa2": (456.0, ["c", "m", "xst/mid", "vss"], ["c"]),
+    "xa4": (562.0, ["b", "rep_1", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"], ["b", "rep_1", "c"]),
+    "xa1": (738.0, ["c", "m", "xst/mid", "vss"], ["c"]),
 }
-CORE_WIDTH = 826.0
-PATH_Y = 50.0                   # bottom of the path row, 10 um of TopMetal2
+CORE_WIDTH = 884.0
+PATH_Y = 60.0                   # bottom of the path row, 10 um of TopMetal2
 CHANNEL_FLOOR = 1.0             # lowest track's bottom: nearer, a column meets a landing closer than TM1.b
 # control tracks, Metal4 1 um wide: the top one below the lower row and the bottom one above the upper row, in
 # the order of rietra_core's ports, 3 um apart; Metal3 pins at the left edge, 2 um apart
 CONTROL_BELOW = -56.0
-CONTROL_ABOVE = 114.0
+CONTROL_ABOVE = 124.0
 CONTROL_PITCH = 3.0
 PIN_X, PIN_PITCH = 1.0, 2.0
 
 # instances of a section that stand in the upper row, by name without their unit or chain number
 UPPER = ("xbyp", "xr1", "xr3a", "xr3b", "xrep")
 
-TRACK, TRACK_PITCH = 2.0, 4.0          # TopMetal2 at its minimum width and space (TM2.a, TM2.b): one TopVia2 fits
+TRACK = 2.0                             # TopMetal2 at its minimum width (TM2.a): one TopVia2 fits
+ARM_TRACK = 4.8                         # two rows of TopVia2, and under TM2.bR's 5 um of a wide line
 PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
 TM2_SPACE = 2.0                         # TM2.b
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
 INNER_COLUMN = STUB                     # widest column off the path
+ARM_COLUMN = 8.0                        # widest column of a series arm: 0.3 ohm over 60 um with its TopVia2
 DEVICE_GAP, PASSIVE_GAP, SECTION_GAP = 4.0, 2.0, 6.0
 CONTROL_CLEAR = 2.0                     # from a row's devices to the nearest control track
 
@@ -156,16 +160,19 @@ def draw_core(draw, netlist):
     top_track = PATH_Y - PATH_SPACE - TRACK
     placed, terms, pads, boxes = [], [], [], {"upper": [], "lower": []}
     for k, section in enumerate(sections):
-        origin, tracks = SECTIONS[section["name"]]
-        # each net's track, bottom and width
-        section["tracks"] = {}
-        # from the lower row up, so that the lower row's many columns stay short
-        for index, entry in enumerate(reversed(tracks)):
+        origin, tracks, arms = SECTIONS[section["name"]]
+        # each net's track, bottom and width, from the lower row up, so that the lower row's many columns
+        # stay short
+        section["tracks"], section["arms"] = {}, {f"{section['name']}/{net}" for net in arms}
+        y = CHANNEL_FLOOR
+        for entry in reversed(tracks):
+            width = ARM_TRACK if any(net in arms for net in entry.split()) else TRACK
             for net in entry.split():
-                full = "vss" if net == "vss" else f"{section['name']}/{net}"
-                section["tracks"][full] = (CHANNEL_FLOOR + index * TRACK_PITCH, TRACK)
-        if CHANNEL_FLOOR + (len(tracks) - 1) * TRACK_PITCH > top_track + 1e-6:
-            raise Floorplan(f"{section['name']}: {len(tracks)} tracks do not fit under the path row at {PATH_Y:g}")
+                section["tracks"]["vss" if net == "vss" else f"{section['name']}/{net}"] = (y, width)
+            y += width + TM2_SPACE
+        if y - TM2_SPACE > top_track + TRACK + 1e-6:
+            raise Floorplan(f"{section['name']}: its tracks reach {y - TM2_SPACE:.2f} um, closer than "
+                            f"{PATH_SPACE:g} um to the path row at PATH_Y = {PATH_Y:g}")
         section["rows"] = {}
         for row, devices in zip(("upper", "lower"), split_rows(section)):
             cursor, previous = origin, None
@@ -175,7 +182,8 @@ def draw_core(draw, netlist):
                     others = {net for d in section["devices"] if d not in sizes["members"] for net in d[3][:2]}
                     sizes["inside"] = {net for net in nets if net not in others
                                        and net not in (section["in"], section["out"])}
-                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets, name)
+                # the upper row's switches carry a state's series current
+                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets, name, series=row == "upper")
                 box = info["cell"].dbbox()
                 # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
                 if previous is not None and "rietra_sw" not in (previous, model):
@@ -217,15 +225,19 @@ def draw_core(draw, netlist):
             raise Floorplan(f"{section['name']} reaches {reach:.2f} um: the next origin (or CORE_WIDTH) must be "
                             f"at least {reach + SECTION_GAP:.2f} um")
 
-    # no column may cross another: upper-row columns end on tracks above every lower-row net's track
+    # no column may cross another: every upper-row column ends TM1.b above every lower-row column of another net
     for section in sections:
-        lows = [y for sec, _, _, _, _, _, row, targets in terms if sec is section and row == "lower"
-                for y, w in targets]
-        highs = [y for sec, _, _, _, _, _, row, targets in terms if sec is section and row == "upper"
-                 for y, w in targets]
-        if lows and highs and min(highs) < max(lows) - 1e-6:
-            raise Floorplan(f"{section['name']}: a lower-row net's track stands above an upper-row net's: order "
-                            f"the table's tracks from the upper row's nets down")
+        ends = {}
+        for sec, net, _, _, _, _, row, targets in terms:
+            if sec is section and net not in section["chain"]:
+                for y0, w in targets:
+                    ends.setdefault((row, net), []).append(y0 if row == "upper" else y0 + w)
+        for (row, net), ys in ends.items():
+            for (other, low), lows in ends.items():
+                if row == "upper" and other == "lower" and low != net and min(ys) < max(lows) + TM1_SPACE - 1e-6:
+                    raise Floorplan(f"{section['name']}: the track of {low} (lower row) stands too close under or "
+                                    f"above that of {net} (upper row): order the table's tracks from the upper "
+                                    f"row's nets down")
 
     # One path row: each net of a section's chain (input, the bypass's inner nets, output) has its piece of the
     # row from its first column to its last, so that no two run side by side; the ends are drawn back to keep
@@ -246,10 +258,13 @@ def draw_core(draw, netlist):
     # TopMetal1 columns straight to their tracks, in pieces under 30 um (Slt.c)
     spans, columns = {}, {}
     for section, net, c0, c1, y, name, row, targets in terms:
-        if net not in section["path_nets"] and c1 - c0 > INNER_COLUMN:
-            # off the path a narrow column will do, and carries less capacitance up
+        # off the path a narrow column will do, and carries less capacitance up; a series arm's columns from
+        # the upper row are wider, since they carry an attenuating state's current
+        widest = None if net in section["path_nets"] else \
+            ARM_COLUMN if net in section["arms"] and row == "upper" else INNER_COLUMN
+        if widest and c1 - c0 > widest:
             middle = (c0 + c1) / 2
-            c0, c1 = snap(middle - INNER_COLUMN / 2), snap(middle + INNER_COLUMN / 2)
+            c0, c1 = snap(middle - widest / 2), snap(middle + widest / 2)
         far = min(targets)[0] if row == "upper" else max(y0 + w for y0, w in targets)
         gap = TM1_SPACE + 0.01
         count_pieces = max(1, math.ceil((c1 - c0 + gap) / (COLUMN_MAX + gap)))
@@ -318,7 +333,7 @@ def draw_core(draw, netlist):
     track_start = {}
     for r, net in enumerate(control_nets):
         px = PIN_X + r * PIN_PITCH
-        if px + 0.5 + 2.0 > min(origin for origin, _ in SECTIONS.values()):
+        if px + 0.5 + 2.0 > min(entry[0] for entry in SECTIONS.values()):
             raise Floorplan(f"the pin field reaches {px + 0.5:.2f} um, into the first section")
         track_start[net] = px - 0.5
         for y0 in control_y[net]:
@@ -430,6 +445,8 @@ def path_pieces(core, ports):
                 x_now = column["x"]
             net = other
     end = {"tracks": SHEET[7] * abs(core["right"] - x_now) / PATH_TRACK}
+    for section in core["sections"]:
+        pieces.extend(arm_pieces(core, section, flat))
     coil = coils.get("right")
     if coil is None:
         piece("Rpath_end", "", "", end, None)
@@ -441,12 +458,44 @@ def path_pieces(core, ports):
     return pieces
 
 
-def path_resistance(core, ports):
-    """The path's resistance summed by kind: tracks, columns, vias and device metal, inductor leads."""
+def arm_pieces(core, section, flat):
+    """The series arms' metal, which carries an attenuating state's current: for each switch and single resistor
+    of the upper row off the bypass, each terminal's vias, landing and column, and its share of its arm net's
+    track (from its column to the middle of that net's columns). Unit blocks are left out: their arms are of
+    50 ohm and more, and their metal is in parallel over many units."""
+    sec = section["name"]
+    arms = [p for p in core["placed"] if p[0].startswith(sec + "/") and p[4] == "upper" and kind(p[0]) != "xbyp"
+            and p[1] in ("rietra_sw", "rppd")]
+    pieces = []
+    for name, model, sizes, nets, row, info in arms:
+        keys = list(info["rf"])
+        for key, net in zip(keys, nets[:2]):
+            column = core["columns"][(name, net)]
+            parts = {"columns": SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"],
+                     "vias and device metal": terminal_ohms(info, key)}
+            if net not in (section["in"], section["out"]):
+                xs = [c["x"] for (n, c_net), c in core["columns"].items() if c_net == net and n.startswith(sec + "/")
+                      and next(p for p in core["placed"] if p[0] == n)[4] == "upper"]
+                parts["tracks"] = SHEET[7] * abs(column["x"] - sum(xs) / len(xs)) / column["track"]
+            # the section's devices on its input stand behind its input piece
+            a = flat(net) + (f"__{sec}" if net == section["in"] else "")
+            role = "in" if net == section["in"] else "out" if net == section["out"] else net.rsplit("/", 1)[1]
+            move = {"gate": flat(name) + "_gi"} if model == "rietra_sw" else \
+                {"resistor": [flat(n) for n in nets[:2]]}
+            pieces.append({"name": f"Rpath_{sec}_{flat(name.split('/', 1)[1])}_{role}", "a": a,
+                           "b": f"{flat(net)}__{flat(name)}", "parts": parts, "ohms": sum(parts.values()),
+                           "move": move, "arm": True})
+    return pieces
+
+
+def path_resistance(core, ports, arms=False):
+    """The reference state's path resistance (or the series arms') summed by kind: tracks, columns, vias and
+    device metal, inductor leads."""
     parts = {"tracks": 0.0, "columns": 0.0, "vias and device metal": 0.0}
     for item in path_pieces(core, ports):
-        for part, ohms in item["parts"].items():
-            parts[part] = parts.get(part, 0.0) + ohms
+        if item.get("arm", False) == arms:
+            for part, ohms in item["parts"].items():
+                parts[part] = parts.get(part, 0.0) + ohms
     return parts
 
 
@@ -469,9 +518,16 @@ def main():
         for part, ohms in parts.items():
             print(f"  {part}: {ohms:.3f} ohm")
         for item in pieces:
-            print(f"  {item['name']}: {item['ohms']:.3f} ohm")
+            if not item.get("arm"):
+                print(f"  {item['name']}: {item['ohms']:.3f} ohm")
         print(f"path_ohm = {sum(parts.values()):.3f} (budget {PATH_BUDGET_OHM:g}), carried piece by piece by our "
               f"extraction")
+        print("Series arms of the tees, attenuating states:")
+        for item in pieces:
+            if item.get("arm"):
+                print(f"  {item['name']}: {item['ohms']:.3f} ohm")
+        arms = path_resistance(draw.core, netlist["rietra_sw"][0], arms=True)
+        print(f"arm_ohm = {sum(arms.values()):.3f}, not in our extraction")
         coils = draw.core["inductors"]
         for side, coil in coils.items():
             marker = coil["marker"]
@@ -496,7 +552,7 @@ def main():
         draw.layout.write(labelled)
         # the path's pieces, which layout/extract.py writes into our extracted netlist where they are drawn
         with open(os.path.splitext(labelled)[0] + ".path.json", "w") as handle:
-            json.dump(pieces, handle, indent=1)
+            json.dump([item for item in pieces if not item.get("arm")], handle, indent=1)
         print(f"wrote {labelled} with {len(draw.labels)} net names")
 
 

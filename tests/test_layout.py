@@ -111,6 +111,35 @@ def test_path_counts_the_inductor_leads():
     assert parts["tracks"] == pytest.approx(0.011 * (100 + 20 + 180) / 10, abs=1e-12)
 
 
+def test_series_arm_pieces_for_its_switches_and_single_resistors():
+    sw = {"vias": {"d": {5: 2}, "s": {5: 4}}, "rf": {"d": (0.0, 1.0, 0.0), "s": (2.0, 3.0, 0.0)}}
+    res = {"vias": {"a": {5: 5}, "b": {5: 10}}, "rf": {"a": (0.0, 10.0, 0.0), "b": (11.64, 15.0, 0.0)},
+           "bus": (10.0, 2.0)}
+    placed = [("xa/xr1", "rppd", {}, ["n0", "xa/c", "vss"], "upper", res),
+              ("xa/xbyp", "rietra_sw", {}, ["n0", "n1", "gs0", "vdd", "vss"], "upper", sw),
+              ("xa/xrep", "rietra_sw", {}, ["xa/c", "n1", "vdd", "vdd", "vss"], "upper", sw),
+              ("xa/xr2", "rppd", {}, ["xa/c", "xa/m", "vss"], "lower", res)]
+    column = {"width": 10.0, "length": 0.0, "tv2": 1, "track": 10.0}
+    columns = {("xa/xr1", "n0"): dict(column, x=10.0), ("xa/xr1", "xa/c"): dict(column, x=20.0),
+               ("xa/xbyp", "n0"): dict(column, x=40.0), ("xa/xbyp", "n1"): dict(column, x=50.0),
+               ("xa/xrep", "xa/c"): dict(column, x=60.0), ("xa/xrep", "n1"): dict(column, x=70.0),
+               ("xa/xr2", "xa/c"): dict(column, x=0.0), ("xa/xr2", "xa/m"): dict(column, x=5.0)}
+    core_dict = section_core(placed, columns, [{"name": "xa", "in": "n0", "out": "n1"}])
+    arms = {p["name"]: p for p in core.path_pieces(core_dict, PORTS) if p.get("arm")}
+    assert sorted(arms) == ["Rpath_xa_xr1_c", "Rpath_xa_xr1_in", "Rpath_xa_xrep_c", "Rpath_xa_xrep_out"]
+    # the resistor's input stands behind the section's input piece; the lower row's resistor is no arm
+    assert arms["Rpath_xa_xr1_in"]["a"] == "n0__xa" and arms["Rpath_xa_xr1_in"]["b"] == "n0__xa_xr1"
+    assert arms["Rpath_xa_xr1_in"]["move"] == {"resistor": ["n0", "xa_c"]}
+    assert arms["Rpath_xa_xrep_out"]["move"] == {"gate": "xa_xrep_gi"}
+    # the centre's track from each upper-row column to the middle of them (20 and 60)
+    assert arms["Rpath_xa_xr1_c"]["parts"]["tracks"] == pytest.approx(0.011 * 20 / 10, abs=1e-12)
+    landing = 0.018 * (10 / 3 + 13.32 - 10.0) / 2.0
+    assert arms["Rpath_xa_xr1_c"]["parts"]["vias and device metal"] == pytest.approx(0.22 + landing, abs=1e-12)
+    # the reference path's sum leaves the arms out
+    assert sum(core.path_resistance(core_dict, PORTS).values()) == pytest.approx(
+        sum(p["ohms"] for p in core.path_pieces(core_dict, PORTS) if not p.get("arm")), abs=1e-12)
+
+
 def test_path_with_no_bypass_fails():
     info = {"vias": {"d": {5: 1}, "s": {5: 1}}}
     # a shunt switch (gate gp0) does not make the path
