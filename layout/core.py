@@ -527,7 +527,7 @@ def main():
             if item.get("arm"):
                 print(f"  {item['name']}: {item['ohms']:.3f} ohm")
         arms = path_resistance(draw.core, netlist["rietra_sw"][0], arms=True)
-        print(f"arm_ohm = {sum(arms.values()):.3f}, not in our extraction")
+        print(f"arm_ohm = {sum(arms.values()):.3f}, carried piece by piece by our extraction as well")
         coils = draw.core["inductors"]
         for side, coil in coils.items():
             marker = coil["marker"]
@@ -552,7 +552,7 @@ def main():
         draw.layout.write(labelled)
         # the path's pieces, which layout/extract.py writes into our extracted netlist where they are drawn
         with open(os.path.splitext(labelled)[0] + ".path.json", "w") as handle:
-            json.dump([item for item in pieces if not item.get("arm")], handle, indent=1)
+            json.dump(pieces, handle, indent=1)
         print(f"wrote {labelled} with {len(draw.labels)} net names")
 
 
