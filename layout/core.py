@@ -7,11 +7,13 @@ layout/extract.py; -rd cell=rietra_sw draws one switch at its default size.)
 
 Sections stand side by side in path order, each from its origin. In each, the series devices (those on the
 section's input or output, and the bridge's replica chain) stand in an upper row, upside down over the path row,
-and the shunt devices in a lower row. Between the rows runs one channel of TopMetal2 tracks, one net a track,
+and the shunt devices in a lower row. The path row carries each section's input, its bypass's inner net where
+the bypass is a stack, and its output. Between the rows runs one channel of TopMetal2 tracks, one net a track,
 in the order that the table gives from the path row down: the upper row's inner nets, then the net that both
-rows reach (the tee's centre c), then the lower row's nets. Every TopMetal1 column runs straight from its device
-to its net's track, and no column crosses another: the upper row's columns end above the lower row's tracks, and
-the centre's track is the lowest that the upper row reaches and the highest that the lower row reaches. Control
+rows reach (the tee's centre c), then the lower row's nets; the nets of the series arms run on wider tracks.
+Every TopMetal1 column runs straight from its device to its net's track, and no column crosses another: the
+upper row's columns end above the lower row's tracks, and the centre's track is the lowest that the upper row
+reaches and the highest that the lower row reaches. Control
 lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached by Metal3 drops, and
 leave on Metal3 pins at the bottom edge. The port inductors stand beyond the core's edges.
 """
@@ -28,8 +30,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from cells import (CONTROL, ESTIMATES, GRID, IND_GAP, INDUCTOR, LEAVES, METAL, SHEET, STUB, TM1_SPACE,  # noqa: E402
                    VIA_OHM, COIL_APART, Drawer, check_markers, draw_inductor, draw_switch, evaluate, flatten,
-                   inductor_cell, label_box, leaf_cell, parse_value, read_netlist, row_order, snap,
-                   terminal_ohms)
+                   inductor_cell, label_box, leaf_cell, read_netlist, row_order, snap, terminal_ohms)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -37,7 +38,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 #
 # section: origin x of both rows; the channel's tracks from the path row down (nets of the section's subcircuit;
 # two nets on one track when their spans lie apart); and the nets that carry an attenuating state's series
-# current, on wide tracks with columns as wide as their upper-row terminals
+# current, on wide tracks with wide columns from the upper row
 SECTIONS = {
     "xa05": (42.0, ["c", "m", "xst/mid", "vss"], ["c"]),
     "xa8": (240.0, ["xbyp/mid", "b", "rep_1", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"],
