@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import cells  # noqa: E402
 import core  # noqa: E402
 import extract  # noqa: E402
 
@@ -35,14 +36,14 @@ def test_garbled_number_fails(text):
 def test_terminal_vias_in_parallel_and_in_series():
     # 9/10 + 3 x 9/20 + 2.2/4
     info = {"vias": {"d": {1: 10, 2: 20, 3: 20, 4: 20, 5: 4}}}
-    assert core.terminal_ohms(info, "d") == pytest.approx(2.8, abs=1e-12)
+    assert cells.terminal_ohms(info, "d") == pytest.approx(2.8, abs=1e-12)
 
 
 def test_terminal_with_a_level_of_no_vias_fails():
     with pytest.raises(RuntimeError):
-        core.terminal_ohms({"vias": {"d": {1: 10, 5: 0}}}, "d")
+        cells.terminal_ohms({"vias": {"d": {1: 10, 5: 0}}}, "d")
     with pytest.raises(RuntimeError):
-        core.terminal_ohms({"vias": {"d": {}}}, "d")
+        cells.terminal_ohms({"vias": {"d": {}}}, "d")
 
 
 def test_finger_strips_and_landing_fall_on_their_own_terminal():
@@ -52,8 +53,8 @@ def test_finger_strips_and_landing_fall_on_their_own_terminal():
     base = 9.0 + 2.2
     strips = 0.110 * (2.5 / 0.21) / 2 / 2
     landing = 0.018 * (2.0 / 3 + 4.64 - 2.0) / 2.35
-    assert core.terminal_ohms(info, "d") == pytest.approx(base + strips, abs=1e-12)
-    assert core.terminal_ohms(info, "s") == pytest.approx(base + strips + landing, abs=1e-12)
+    assert cells.terminal_ohms(info, "d") == pytest.approx(base + strips, abs=1e-12)
+    assert cells.terminal_ohms(info, "s") == pytest.approx(base + strips + landing, abs=1e-12)
 
 
 def section_core(placed, columns, sections=None):
@@ -89,15 +90,54 @@ def test_path_through_a_stack_in_either_listed_order(order):
 
 def test_path_counts_the_inductor_leads():
     info = {"vias": {"d": {5: 2}, "s": {5: 4}}}
-    placed = [("xa/xbyp", "rietra_sw", {}, ["rfa", "rfb", "gs0", "vdd", "vss"], "above", info)]
-    columns = {("xa/xbyp", "rfa"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
-               ("xa/xbyp", "rfb"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
-    core_dict = section_core(placed, columns)
-    # an inner lead with its TopVia2 field, and a port lead with none
-    core_dict["leads"] = [{"length": 5.0, "width": 10.0, "vias": 20}, {"length": 10.0, "width": 7.0, "vias": 0}]
+    placed = [("xa/xbyp", "rietra_sw", {}, ["n0", "n1", "gs0", "vdd", "vss"], "upper", info)]
+    columns = {("xa/xbyp", "n0"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
+               ("xa/xbyp", "n1"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
+    core_dict = section_core(placed, columns, [{"name": "xa", "in": "n0", "out": "n1"}])
+    # an inner lead with its TopVia2 field, and a port lead with none, at each end
+    leads = [{"length": 5.0, "width": 10.0, "vias": 20}, {"length": 10.0, "width": 7.0, "vias": 0}]
+    core_dict["inductors"] = {
+        "left": {"name": "xla", "nets": {"la": "rfa", "lb": "n0"}, "inner": "lb", "outer": "rfa", "leads": leads},
+        "right": {"name": "xlb", "nets": {"la": "n1", "lb": "rfb"}, "inner": "la", "outer": "rfb", "leads": leads}}
+    pieces = {p["name"]: p for p in core.path_pieces(core_dict, PORTS)}
+    inner, outer = 0.018 * 5 / 10 + 1.1 / 20, 0.018 * 10 / 7
+    assert pieces["Rpath_xla_lead"]["ohms"] == pytest.approx(inner, abs=1e-12)
+    assert pieces["Rpath_xla_lead"]["move"] == {"inductor": "xla", "port": "rfa"}
+    assert pieces["Rpath_xla_port"]["ohms"] == pytest.approx(outer, abs=1e-12)
+    # the path row from the last column to the right end goes with the right inductor's inner lead
+    assert pieces["Rpath_xlb_lead"]["ohms"] == pytest.approx(inner + 0.011 * 180 / 10, abs=1e-12)
     parts = core.path_resistance(core_dict, PORTS)
-    assert parts["inductor leads"] == pytest.approx(0.018 * 5 / 10 + 1.1 / 20 + 0.018 * 10 / 7, abs=1e-12)
+    assert parts["inductor leads"] == pytest.approx(2 * (inner + outer), abs=1e-12)
     assert parts["tracks"] == pytest.approx(0.011 * (100 + 20 + 180) / 10, abs=1e-12)
+
+
+def test_series_arm_pieces_for_its_switches_and_single_resistors():
+    sw = {"vias": {"d": {5: 2}, "s": {5: 4}}, "rf": {"d": (0.0, 1.0, 0.0), "s": (2.0, 3.0, 0.0)}}
+    res = {"vias": {"a": {5: 5}, "b": {5: 10}}, "rf": {"a": (0.0, 10.0, 0.0), "b": (11.64, 15.0, 0.0)},
+           "bus": (10.0, 2.0)}
+    placed = [("xa/xr1", "rppd", {}, ["n0", "xa/c", "vss"], "upper", res),
+              ("xa/xbyp", "rietra_sw", {}, ["n0", "n1", "gs0", "vdd", "vss"], "upper", sw),
+              ("xa/xrep", "rietra_sw", {}, ["xa/c", "n1", "vdd", "vdd", "vss"], "upper", sw),
+              ("xa/xr2", "rppd", {}, ["xa/c", "xa/m", "vss"], "lower", res)]
+    column = {"width": 10.0, "length": 0.0, "tv2": 1, "track": 10.0}
+    columns = {("xa/xr1", "n0"): dict(column, x=10.0), ("xa/xr1", "xa/c"): dict(column, x=20.0),
+               ("xa/xbyp", "n0"): dict(column, x=40.0), ("xa/xbyp", "n1"): dict(column, x=50.0),
+               ("xa/xrep", "xa/c"): dict(column, x=60.0), ("xa/xrep", "n1"): dict(column, x=70.0),
+               ("xa/xr2", "xa/c"): dict(column, x=0.0), ("xa/xr2", "xa/m"): dict(column, x=5.0)}
+    core_dict = section_core(placed, columns, [{"name": "xa", "in": "n0", "out": "n1"}])
+    arms = {p["name"]: p for p in core.path_pieces(core_dict, PORTS) if p.get("arm")}
+    assert sorted(arms) == ["Rpath_xa_xr1_c", "Rpath_xa_xr1_in", "Rpath_xa_xrep_c", "Rpath_xa_xrep_out"]
+    # the resistor's input stands behind the section's input piece; the lower row's resistor is no arm
+    assert arms["Rpath_xa_xr1_in"]["a"] == "n0__xa" and arms["Rpath_xa_xr1_in"]["b"] == "n0__xa_xr1"
+    assert arms["Rpath_xa_xr1_in"]["move"] == {"resistor": ["n0", "xa_c"]}
+    assert arms["Rpath_xa_xrep_out"]["move"] == {"gate": "xa_xrep_gi"}
+    # the centre's track from each upper-row column to the middle of them (20 and 60)
+    assert arms["Rpath_xa_xr1_c"]["parts"]["tracks"] == pytest.approx(0.011 * 20 / 10, abs=1e-12)
+    landing = 0.018 * (10 / 3 + 13.32 - 10.0) / 2.0
+    assert arms["Rpath_xa_xr1_c"]["parts"]["vias and device metal"] == pytest.approx(0.22 + landing, abs=1e-12)
+    # the reference path's sum leaves the arms out
+    assert sum(core.path_resistance(core_dict, PORTS).values()) == pytest.approx(
+        sum(p["ohms"] for p in core.path_pieces(core_dict, PORTS) if not p.get("arm")), abs=1e-12)
 
 
 def test_path_with_no_bypass_fails():
@@ -175,6 +215,61 @@ def test_magic_copy_loses_the_spiral_but_not_the_leads(tmp_path):
     assert copy.cell("top").shapes(copy.find_layer(126, 0)).size() == 1
 
 
+def path_devices():
+    return [("M$1", "M", ["n0", "xa_xbyp_gi", "n1", "xa_xbyp_bi"], "sg13_lv_nmos", {"W": "20u", "L": "0.13u"}),
+            ("R$2", "R", ["n0", "xa_c", "vss"], "rppd", {"w": "2u", "l": "1.79u"}),
+            ("R$3", "R", ["n1", "xb_c", "vss"], "rppd", {"w": "2u", "l": "1.79u"}),
+            ("L$4", "L", ["rfa", "n0", "vss"], "inductor", {})]
+
+
+def test_path_pieces_move_what_their_metal_reaches():
+    pieces = [{"name": "Rpath_xla_lead", "a": "n0", "b": "n0__xla", "ohms": 0.1,
+               "move": {"inductor": "xla", "port": "rfa"}},
+              {"name": "Rpath_xla_port", "a": "rfa", "b": "rfa__xla", "ohms": 0.02,
+               "move": {"inductor": "xla", "port": "rfa"}},
+              {"name": "Rpath_xa_in", "a": "n0", "b": "n0__xa", "ohms": 0.2, "move": {"section": "xa"}},
+              {"name": "Rpath_xa_xbyp_in", "a": "n0__xa", "b": "n0__xa_xbyp", "ohms": 0.4,
+               "move": {"gate": "xa_xbyp_gi"}},
+              {"name": "Rpath_xa_xbyp_out", "a": "n1", "b": "n1__xa_xbyp", "ohms": 0.5,
+               "move": {"gate": "xa_xbyp_gi"}}]
+    devices, lines = extract.place_path(path_devices(), pieces)
+    nets = {name: nets for name, _, nets, _, _ in devices}
+    assert nets["M$1"] == ["n0__xa_xbyp", "xa_xbyp_gi", "n1__xa_xbyp", "xa_xbyp_bi"]
+    # the section's own resistor behind its input piece, the next section's left on the node
+    assert nets["R$2"] == ["n0__xa", "xa_c", "vss"]
+    assert nets["R$3"] == ["n1", "xb_c", "vss"]
+    assert nets["L$4"] == ["rfa__xla", "n0__xla", "vss"]
+    assert lines[0] == "Rpath_xla_lead n0 n0__xla 0.1 tc1=3.53e-3"
+    assert lines[3] == "Rpath_xa_xbyp_in n0__xa n0__xa_xbyp 0.4 tc1=3.53e-3"
+
+
+def test_wiring_stays_on_a_node_that_the_pieces_leave_without_devices(tmp_path):
+    devices = [("R$2", "R", ["n0__xa", "xa_c", "vss"], "rppd", {"w": "2u", "l": "1.79u"})]
+    out = tmp_path / "core.spice"
+    extract.write(devices, [("n0", "vss", 5e-15)], ["vss"], {}, str(out), ["Rpath_xa_in n0 n0__xa 0.2 tc1=3.53e-3"])
+    assert "cw0 n0 vss 5f" in out.read_text()
+
+
+@pytest.mark.parametrize("move", [{"section": "xz"}, {"gate": "xz_gi"}, {"inductor": "xlz", "port": "rfz"}, None])
+def test_path_piece_that_reaches_nothing_fails(move):
+    piece = {"name": "Rpath_xz_in", "a": "n0", "b": "n0__xz", "ohms": 0.1, "move": move}
+    with pytest.raises(extract.CannotRun):
+        extract.place_path(path_devices(), [piece])
+
+
+def test_path_pieces_add_up_to_the_kinds():
+    info = {"vias": {"d": {5: 2}, "s": {5: 4}}}
+    placed = [("xa/xbyp", "rietra_sw", {}, ["rfa", "rfb", "gs0", "vdd", "vss"], "above", info)]
+    columns = {("xa/xbyp", "rfa"): {"x": 100.0, "width": 10.0, "length": 20.0, "tv2": 4, "track": 10.0},
+               ("xa/xbyp", "rfb"): {"x": 120.0, "width": 5.0, "length": 10.0, "tv2": 2, "track": 10.0}}
+    pieces = core.path_pieces(section_core(placed, columns), PORTS)
+    assert [p["name"] for p in pieces] == ["Rpath_xa_in", "Rpath_xa_xbyp_in", "Rpath_xa_xbyp_out", "Rpath_end"]
+    assert pieces[0]["ohms"] == pytest.approx(0.011 * 100 / 10, abs=1e-12)
+    assert pieces[1]["move"] == {"gate": "xa_xbyp_gi"} and pieces[1]["a"] == "rfa__xa"
+    assert sum(p["ohms"] for p in pieces) == pytest.approx(sum(core.path_resistance(
+        section_core(placed, columns), PORTS).values()), abs=1e-12)
+
+
 def test_extraction_of_a_transistor_whose_gate_names_no_switch_fails(tmp_path):
     devices = [("M$1", "M", ["a", "nowhere", "b", "c"], "sg13_lv_nmos", {"W": "1u", "L": "0.13u"})]
     with pytest.raises(extract.CannotRun):
@@ -187,88 +282,78 @@ def test_extraction_without_the_deck_fails(tmp_path, monkeypatch):
         extract.klayout_devices(str(tmp_path / "x.gds"), str(tmp_path))
 
 
-# Floorplan helpers
-
-def box(left=0.0):
-    return SimpleNamespace(left=left)
-
-
-def floor_section(above, below, joined=()):
-    """A section whose devices are given as {name: [(net, x0, x1)]} for each row, each cell placed at 0."""
-    section = {"name": "xa", "in": "rfa", "out": "rfb", "path_nets": {"rfa", "rfb"}, "joined": list(joined)}
-    cells = {}
-    for row, devices in (("above", above), ("below", below)):
-        section[row] = [(name, "rppd", {}, [net for net, _, _ in columns]) for name, columns in devices.items()]
-        section[row + "_nets"] = sorted({net for columns in devices.values() for net, _, _ in columns})
-        for name, columns in devices.items():
-            cells[name] = ({}, [(net, (x0, x1, 0.0)) for net, x0, x1 in columns], [], box(), 0.0, row == "above")
-    ends = [x1 for columns in list(above.values()) + list(below.values()) for _, _, x1 in columns]
-    section["rows"] = {"above": (0.0, max(ends)), "below": (0.0, max(ends))}
-    section["x0"], section["x1"] = 0.0, max(ends)
-    return section, cells
-
+# Floorplan
 
 def test_second_column_as_wide_as_the_first_or_its_share():
-    a, b = core.columns(0.0, 12.0, wide=True)
+    a, b = cells.columns(0.0, 12.0, wide=True)
     assert a == (0.0, 12.0) and b == pytest.approx((13.64, 25.64))
-    a, b = core.columns(0.0, 12.0, wide=True, share=1 / 3)
+    a, b = cells.columns(0.0, 12.0, wide=True, share=1 / 3)
     assert b == pytest.approx((13.64, 17.64))
     # never under one via's column
-    a, b = core.columns(0.0, 3.0, wide=True, share=1 / 3)
-    assert b[1] - b[0] == pytest.approx(core.STUB)
+    a, b = cells.columns(0.0, 3.0, wide=True, share=1 / 3)
+    assert b[1] - b[0] == pytest.approx(cells.STUB)
 
 
-def test_tracks_shared_by_nets_that_do_not_overlap():
-    below = {"x1": [("p", 0.0, 2.4)], "x2": [("p", 7.6, 10.0), ("r", 5.0, 7.4)],
-             "x3": [("q", 20.0, 22.4), ("q", 27.6, 30.0)], "x4": [("r", 22.6, 25.0)]}
-    section, cells = floor_section({}, below)
-    core.pack_tracks(section, cells)
-    # p (0..10) first, r (5..25) overlaps it, q (20..30) starts 10 um after p ends
-    assert section["below_track"] == {"p": 0, "r": 1, "q": 0}
-    assert section["below_tracks"] == [30.0, 25.0]
+@pytest.mark.parametrize("name, kind", [("xa8/xr1_17", "xr1"), ("xa8/xrep2", "xrep"), ("xa8/xbyp/xsw1", "xbyp"),
+                                        ("xa05/xr1", "xr1"), ("xa4/xrl0_3", "xrl0"), ("xa4/xst/xrds1", "xst")])
+def test_instance_kind_without_unit_or_chain_number(name, kind):
+    assert core.kind(name) == kind
 
 
-def test_tracks_apart_when_nets_are_closer_than_the_space():
-    below = {"x1": [("p", 0.0, 2.4)], "x2": [("q", 4.0, 6.4)]}
-    section, cells = floor_section({}, below)
-    core.pack_tracks(section, cells)
-    # 1.6 um apart: under TM2.b and its margin, so two tracks
-    assert section["below_track"] == {"p": 0, "q": 1}
+def bridged_tee():
+    unit = {"w": 2e-6, "l": 1.79e-6}
+    sw = {"w": 20e-6, "ng": 4}
+    devices = [(f"xa/xr3a_{k}", "rppd", unit, ["n1", "xa/c", "vss"]) for k in range(3)]
+    devices += [(f"xa/xr3b_{k}", "rppd", unit, ["xa/c", "n2", "vss"]) for k in range(3)]
+    devices += [(f"xa/xr1_{k}", "rppd", unit, ["n1", "xa/b", "vss"]) for k in range(3)]
+    devices += [("xa/xrep0", "rietra_sw", sw, ["xa/b", "xa/rep_1", "vdd", "vdd", "vss"]),
+                ("xa/xrep1", "rietra_sw", sw, ["xa/rep_1", "n2", "vdd", "vdd", "vss"]),
+                ("xa/xbyp", "rietra_sw", sw, ["n1", "n2", "gs4", "vdd", "vss"]),
+                ("xa/xcph", "cap_cmim", unit, ["xa/c", "xa/m"]),
+                ("xa/xst/xsw1", "rietra_sw", sw, ["xa/m", "xa/xst/mid", "gp4", "vdd", "vss"])]
+    return {"name": "xa", "in": "n1", "out": "n2", "devices": devices}
 
 
-def test_join_clear_of_every_column_and_both_spans_reach_it():
-    above = {"x1": [("c", 0.0, 2.4)], "x2": [("c", 40.0, 42.4)]}
-    below = {"x3": [("c", 10.0, 12.4)], "x4": [("d", 18.0, 20.4)]}
-    section, cells = floor_section(above, below, joined=["c"])
-    core.pack_tracks(section, cells)
-    x = section["join_x"]["c"]
-    for p0, p1 in ((0.0, 2.4), (40.0, 42.4), (10.0, 12.4), (18.0, 20.4)):
-        assert x + core.STUB + core.TM1_SPACE <= p0 or x >= p1 + core.TM1_SPACE
-    # the overlap (10..12.4) is taken; the nearest free place on the 0.25 um search grid is below it,
-    # at most 10 - 2.4 - 1.64 = 5.96
-    assert x == pytest.approx(5.75)
-    assert section["rows"]["below"][1] == pytest.approx(42.4)
+def test_upper_row_input_side_replica_chain_bypass_output_side():
+    section = bridged_tee()
+    upper, lower = core.split_rows(section)
+    # each side in netlist order, its unit resistors as one block
+    assert [d[0] for d in upper] == ["xa/xr3a_0_block", "xa/xr1_0_block", "xa/xrep0", "xa/xbyp", "xa/xr3b_0_block",
+                                     "xa/xrep1"]
+    assert [d[0] for d in lower] == ["xa/xcph", "xa/xst/xsw1"]
+    # only the bypass's columns stay as wide as the device
+    assert section["path_nets"] == {"n1", "n2"}
 
 
-def test_join_with_no_place_fails():
-    # columns 2.4 um wide at a 4 um pitch along the whole section and past its end
-    below = {f"x{k}": [("c", 4.0 * k, 4.0 * k + 2.4)] for k in range(12)}
-    above = {"y": [("c", 0.0, 2.4)]}
-    section, cells = floor_section(above, below, joined=["c"])
-    section["rows"] = {"above": (0.0, 10.0), "below": (0.0, 10.0)}
-    section["x1"] = 10.0
-    with pytest.raises(RuntimeError):
-        core.pack_tracks(section, cells)
+def test_stacked_bypass_switches_side_by_side_and_its_inner_net_on_the_path_row():
+    section = bridged_tee()
+    sw = {"w": 20e-6, "ng": 4}
+    rds = {"w": 0.5e-6, "l": 38e-6}
+    section["devices"] = [d for d in section["devices"] if d[0] != "xa/xbyp"]
+    section["devices"] += [("xa/xbyp/xsw1", "rietra_sw", sw, ["n1", "xa/xbyp/mid", "gs4", "vdd", "vss"]),
+                           ("xa/xbyp/xsw2", "rietra_sw", sw, ["xa/xbyp/mid", "n2", "gs4", "vdd", "vss"]),
+                           ("xa/xbyp/xrds1", "rppd", rds, ["n1", "xa/xbyp/mid", "vss"]),
+                           ("xa/xbyp/xrds2", "rppd", rds, ["xa/xbyp/mid", "n2", "vss"])]
+    upper, lower = core.split_rows(section)
+    names = [d[0] for d in upper]
+    assert names[names.index("xa/xbyp/xrds1"):names.index("xa/xbyp/xrds2") + 1] == \
+        ["xa/xbyp/xrds1", "xa/xbyp/xsw1", "xa/xbyp/xsw2", "xa/xbyp/xrds2"]
+    assert section["chain"] == ["n1", "xa/xbyp/mid", "n2"]
 
 
-@pytest.mark.parametrize("upper_x, best", [(50.0, 50.0), (20.0, 20.0)])
-def test_lower_row_moves_under_the_upper_columns_of_its_joined_net(upper_x, best):
-    above = {"a1": [("c", upper_x, upper_x + 2.4)], "a2": [("e", 80.0, 82.4)]}
-    below = {"b1": [("c", 0.0, 2.4)], "b2": [("f", 10.0, 12.4)]}
-    section, cells = floor_section(above, below, joined=["c"])
-    row, offset = core.shift_row(section, cells, {"above": 82.4, "below": 12.4})
-    assert (row, offset) == ("below", best)
-    assert cells["b1"][4] == pytest.approx(best) and cells["a1"][4] == 0.0
+def test_path_device_left_out_of_the_upper_row_fails():
+    section = bridged_tee()
+    section["devices"].append(("xa/xshunt", "rppd", {"w": 2e-6, "l": 1.79e-6}, ["n1", "vss", "vss"]))
+    with pytest.raises(core.Floorplan):
+        core.split_rows(section)
+
+
+def test_table_holds_every_section_in_path_order():
+    netlist = cells.read_netlist(str(ROOT / "spice" / "rietra_core.spice"))
+    sections = [instance for instance, nets, model, _ in netlist["rietra_core"][2] if model.startswith("rietra_")]
+    assert sections == list(core.SECTIONS)
+    origins = [entry[0] for entry in core.SECTIONS.values()]
+    assert origins == sorted(origins) and origins[-1] < core.CORE_WIDTH
 
 
 def test_parallel_units_their_own_block_the_rest_one_block():
