@@ -4,7 +4,9 @@
 * as a kit model (spice include) and the cell keeps its kit name. Sizes are the cell's own: width w,
 * turn spacing s, inner diameter d (flat to flat) and turns nr_r. d must not be below the cell's minimum
 * for w, s and nr_r, because the cell widens a smaller d and the model would not follow.
-.subckt inductor2 la lb vss w=12u s=2.1u d=190u nr_r=2
+* The metal's sheet resistances and via resistance are parameters, at the kit's typical values (its Magic
+* rules), so that a record can set its high-end ones; the kit's corner libraries carry no metal corner.
+.subckt inductor2 la lb vss w=12u s=2.1u d=190u nr_r=2 rsh_tm2=0.011 rsh_tm1=0.018 r_tv2=1.1
 
 * geometry
 .param dout = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
@@ -15,16 +17,16 @@
 * modified Wheeler expression, octagon (K1 2.25, K2 3.55)
 .param lself = {2.25*4e-7*3.14159265*nr_r*nr_r*davg/(1 + 3.55*fill)}
 
-* TopMetal2, 3 um at 11 mohm/sq (the kit's Magic rules, typical); at 2.45 GHz the current is taken to flow
-* in one skin depth from one face only, which overstates the loss of a strip that carries it on both faces
-.param skin2 = {sqrt(0.011*3u/(3.14159265*2.45e9*4e-7*3.14159265))}
-.param spiral = {0.011*length/w*3u/(skin2*(1 - exp(-3u/skin2)))}
+* TopMetal2, 3 um thick; at 2.45 GHz the current is taken to flow in one skin depth from one face only,
+* which overstates the loss of a strip that carries it on both faces
+.param skin2 = {sqrt(rsh_tm2*3u/(3.14159265*2.45e9*4e-7*3.14159265))}
+.param spiral = {rsh_tm2*length/w*3u/(skin2*(1 - exp(-3u/skin2)))}
 
-* TopMetal1 leads and underpasses (2 um, 18 mohm/sq), and the cell's 2*nr_r TopVia2 arrays at 1.1 ohm a via;
+* TopMetal1 leads and underpasses (2 um thick), and the cell's 2*nr_r TopVia2 arrays;
 * lead length and 4.4 squares an underpass are measured on the kit cell
-.param skin1 = {sqrt(0.018*2u/(3.14159265*2.45e9*4e-7*3.14159265))}
-.param under = {0.018*(2*(nr_r*(w + s) + 28.9u)/w + 4.4*(nr_r - 1))*2u/(skin1*(1 - exp(-2u/skin1)))}
-.param vias = {2*nr_r*1.1/pow(floor((w*1e6 + 0.06)/1.96), 2)}
+.param skin1 = {sqrt(rsh_tm1*2u/(3.14159265*2.45e9*4e-7*3.14159265))}
+.param under = {rsh_tm1*(2*(nr_r*(w + s) + 28.9u)/w + 4.4*(nr_r - 1))*2u/(skin1*(1 - exp(-2u/skin1)))}
+.param vias = {2*nr_r*r_tv2/pow(floor((w*1e6 + 0.06)/1.96), 2)}
 
 * TopMetal2 to substrate: area, and fringe on the spiral's outline only, because the edges that face another
 * turn 2.1 um away are shielded (the kit's Magic rules), half at each end
