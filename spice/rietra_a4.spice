@@ -13,7 +13,7 @@ xr3b_1 c out vss rppd w=2u l=1.79u
 xr3b_2 c out vss rppd w=2u l=1.79u
 xr3b_3 c out vss rppd w=2u l=1.79u
 xr3b_4 c out vss rppd w=2u l=1.79u
-* bridge, 18 units (13.9 ohm) and an always-on replica that tracks the bypass
+* bridge, 21 units (11.9 ohm) and an always-on replica that tracks the bypass
 xr1_0 in b vss rppd w=2u l=1.79u
 xr1_1 in b vss rppd w=2u l=1.79u
 xr1_2 in b vss rppd w=2u l=1.79u
@@ -32,6 +32,9 @@ xr1_14 in b vss rppd w=2u l=1.79u
 xr1_15 in b vss rppd w=2u l=1.79u
 xr1_16 in b vss rppd w=2u l=1.79u
 xr1_17 in b vss rppd w=2u l=1.79u
+xr1_18 in b vss rppd w=2u l=1.79u
+xr1_19 in b vss rppd w=2u l=1.79u
+xr1_20 in b vss rppd w=2u l=1.79u
 * replica as 2 devices in series, because a single one compressed the attenuation state
 * under a +10 dBm blocker (the bridge's swing across one on device)
 xrep0 b rep_1 vdd vdd vss rietra_sw w=57.12u ng=12

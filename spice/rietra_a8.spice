@@ -13,7 +13,7 @@ xr3b_1 c out vss rppd w=2u l=1.79u
 xr3b_2 c out vss rppd w=2u l=1.79u
 xr3b_3 c out vss rppd w=2u l=1.79u
 xr3b_4 c out vss rppd w=2u l=1.79u
-* bridge, 8 units (31.2 ohm) and an always-on replica that tracks the bypass
+* bridge, 9 units (27.8 ohm) and an always-on replica that tracks the bypass
 xr1_0 in b vss rppd w=2u l=1.79u
 xr1_1 in b vss rppd w=2u l=1.79u
 xr1_2 in b vss rppd w=2u l=1.79u
@@ -22,6 +22,7 @@ xr1_4 in b vss rppd w=2u l=1.79u
 xr1_5 in b vss rppd w=2u l=1.79u
 xr1_6 in b vss rppd w=2u l=1.79u
 xr1_7 in b vss rppd w=2u l=1.79u
+xr1_8 in b vss rppd w=2u l=1.79u
 * replica as 3 devices in series, because a single one compressed the attenuation state
 * under a +10 dBm blocker (the bridge's swing across one on device)
 xrep0 b rep_1 vdd vdd vss rietra_sw w=39.87u ng=9
