@@ -403,3 +403,40 @@ def test_wiring_split_differently_is_the_same_circuit(tmp_path):
     assert record.subcircuits(one) == record.subcircuits(two)
     two.write_text(".subckt core a b\nr1 a b 1\ncw7 a 0 3.1f\ncw3 b a 0.5f\n.ends core\n")
     assert record.subcircuits(one) != record.subcircuits(two)
+
+
+def metal_folder(tmp_path, losses, extraction="xr1 in out vss rppd w=2u l=1.8u"):
+    """Each metal variant as a copy with its own extraction and an sparams run at hot and cold."""
+    core = f".subckt rietra_core in out vss\n{extraction}\n.ends rietra_core\n"
+    for variant, (hot, cold) in losses.items():
+        own = tmp_path / variant / "tree" / "build" / "own" / "rietra_core.spice"
+        own.parent.mkdir(parents=True)
+        own.write_text(core)
+        for corner, loss in (("hot", hot), ("cold", cold)):
+            write_run(tmp_path / variant / "sparams", "sparams", corner, {**SPARAMS, "il_ref_db": loss},
+                      netlist=core)
+    return tmp_path
+
+
+LOSSES = {"typical": (4.1, 2.9), "sheets": (4.3, 3.0), "all": (4.7, 3.2)}
+
+
+def test_metal_block_gives_each_variant_at_each_corner(tmp_path):
+    block = record.metal_block(metal_folder(tmp_path, LOSSES), CORNERS, ["hot", "cold"], "make metal")
+    assert table_row(block, "typical sheet and via")[1:] == ["4.100", "2.900"]
+    assert table_row(block, "high-end sheet resistances")[1:] == ["4.300", "3.000"]
+    assert table_row(block, "high-end sheet and via")[1:] == ["4.700", "3.200"]
+
+
+def test_metal_block_fails_without_a_variant(tmp_path):
+    folder = metal_folder(tmp_path, {key: value for key, value in LOSSES.items() if key != "all"})
+    with pytest.raises(RecordError, match="all"):
+        record.metal_block(folder, CORNERS, ["hot", "cold"], "make metal")
+
+
+def test_metal_block_fails_on_a_run_of_another_extraction(tmp_path):
+    folder = metal_folder(tmp_path, LOSSES)
+    (folder / "sheets" / "tree" / "build" / "own" / "rietra_core.spice").write_text(
+        ".subckt rietra_core in out vss\nxr1 in out vss rppd w=2u l=3.6u\n.ends rietra_core\n")
+    with pytest.raises(RecordError, match="did not all simulate"):
+        record.metal_block(folder, CORNERS, ["hot", "cold"], "make metal")
