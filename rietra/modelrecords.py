@@ -12,7 +12,7 @@ import numpy as np
 
 from . import session, walk
 from .measure import CODES, nominal_db, worst
-from .model import compare, compile_model, fresh, parameters, run
+from .model import TRIM_CODE, compare, compile_model, compression_error, fresh, model_compression, parameters, run
 from .transient import read_wrdata, resample
 
 LEVELS_DBM = (-10.0, 10.0, 15.0)
@@ -28,6 +28,7 @@ TWO_TONE_WINDOW_S = 40e-9
 STEP_S = 1 / (TONE_HZ * 50)
 WALK_CODES = tuple(CODES)
 BLOCKERS_DBM = (-10.0, 0.0, 5.0, 10.0, 15.0)
+TRIM_PINS = "t40 t41 t42 t80 t81 t82"
 
 
 def blocker_tag(level: float) -> str:
@@ -39,12 +40,20 @@ def macro(osdi: Path, model: str, title: str) -> list[str]:
     """The model of the core between the macro's own DC blocks, fed through 50 ohm and loaded by 50 ohm."""
     return [f"* {title}", ".control", f"pre_osdi {osdi}", ".endc",
             f".include {session.environment('HEADER')}", f".include {session.environment('NETLIST')}", model,
-            "rsource source rfi 50", "xdcin rfi rfa 0 rietra_dcblk", "xmodel rfa rfb d0 d1 d2 d3 d4 0 rietra_model",
+            "rsource source rfi 50", "xdcin rfi rfa 0 rietra_dcblk",
+            f"xmodel rfa rfb d0 d1 d2 d3 d4 {TRIM_PINS} 0 rietra_model_core",
             "xdcout rfo rfb 0 rietra_dcblk", "rload rfo 0 50"]
 
 
-def header(osdi: Path, model: str) -> list[str]:
-    return [*macro(osdi, model, "rietra model records"), *(f"vd{bit} d{bit} 0 dc 0" for bit in range(5))]
+def trim_sources(supply: float) -> list[str]:
+    """The trim pins at code 4."""
+    return [f"v{pin} {pin} 0 dc {supply * ((TRIM_CODE >> bit) & 1):g}"
+            for pin, bit in zip(TRIM_PINS.split(), (0, 1, 2, 0, 1, 2))]
+
+
+def header(osdi: Path, model: str, supply: float) -> list[str]:
+    return [*macro(osdi, model, "rietra model records"), *(f"vd{bit} d{bit} 0 dc 0" for bit in range(5)),
+            *trim_sources(supply)]
 
 
 def pins(supply: float, code: int) -> list[str]:
@@ -53,7 +62,7 @@ def pins(supply: float, code: int) -> list[str]:
 
 def tone_deck(osdi: Path, model: str, supply: float) -> str:
     """One tone at each level in every state, and two tones in every state."""
-    lines = [*header(osdi, model),
+    lines = [*header(osdi, model, supply),
              f"vtone source second dc 0 sin(0 {walk.source_peak_v(LEVELS_DBM[0]):.6g} {TONE_HZ:g})",
              "vsecond second 0 dc 0 sin(0 0 2.475g)", ".control", "set wr_singlescale", "set wr_vecnames",
              "save v(rfo)"]
@@ -88,7 +97,7 @@ def code_pwl(bit: int, supply: float, codes=WALK_CODES) -> str:
 def walk_deck(osdi: Path, model: str, supply: float, blocker_dbm: float) -> str:
     """The walk's carrier and blocker through every code in turn, on the model."""
     lines = [*macro(osdi, model, "rietra model walk"),
-             *(f"vd{bit} d{bit} 0 dc 0 {code_pwl(bit, supply)}" for bit in range(5)),
+             *(f"vd{bit} d{bit} 0 dc 0 {code_pwl(bit, supply)}" for bit in range(5)), *trim_sources(supply),
              f"vcarrier source blocker dc 0 sin(0 {walk.source_peak_v(walk.CARRIER_DBM):.6g} {walk.CARRIER_HZ:g})",
              f"vblocker blocker 0 dc 0 sin(0 {walk.source_peak_v(blocker_dbm):.6g} {walk.BLOCKER_HZ:g})",
              ".control", "set wr_singlescale", "set wr_vecnames", "save v(rfo)"]
@@ -149,12 +158,14 @@ def main(argv: list[str]) -> None:
     folder = session.run_folder()
     supply, temperature = session.corner_supply(), session.corner_temperature()
     try:
-        fresh(folder, "sections", "states", "records")
+        fresh(folder, "sections", "states", "tones", "records")
         osdi = compile_model(folder)
-        model = parameters(folder, supply, temperature)
+        model, values = parameters(folder, osdi, supply, temperature)
 
         # the model's agreement with the core in this run, as the records' footing
-        values = compare(folder, model, osdi, supply, temperature)
+        values |= compare(folder, model, osdi, supply, temperature)
+        values |= model_compression(folder, model, osdi, supply)
+        values |= compression_error(values)
         run(tone_deck(osdi, model, supply), folder / "tones.log", folder, minutes=20)
         values |= tone_figures(folder / "records")
         for blocker in BLOCKERS_DBM:

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -14,22 +16,22 @@ def section_s21_db(tmp_path, card: str) -> tuple[float, float]:
         "* one model section between 50 ohm ports", ".control", f"pre_osdi {osdi}", ".endc",
         f".model pad rietra_section {card}",
         "vctl ctl 0 dc 0", "vp1 in 0 dc 0 ac 1 portnum 1 z0 50", "vp2 out 0 dc 0 ac 1 portnum 2 z0 50",
-        "npad in out ctl 0 pad", ".control", "sp lin 1 2.45g 2.45g", "wrdata pad.txt s_2_1 s_1_1", ".endc", ".end", ""]))
+        "npad in out ctl 0 0 0 0 pad", ".control", "sp lin 1 2.45g 2.45g", "wrdata pad.txt s_2_1 s_1_1", ".endc", ".end", ""]))
     model.run(deck.read_text(), tmp_path / "pad.log", tmp_path)
     data = np.loadtxt(tmp_path / "pad.txt", ndmin=2)
     return 20 * np.log10(abs(data[0, 1] + 1j * data[0, 2])), 20 * np.log10(abs(data[0, 4] + 1j * data[0, 5]))
 
 
 def test_a_matched_pad_gives_its_loss(tmp_path):
-    s21, s11 = section_s21_db(tmp_path, "loss0_db=3 phase0_deg=-1.5 s110_db=-60 s220_db=-60")
+    s21, s11 = section_s21_db(tmp_path, "loss0_db_t0=3 phase0_deg_t0=-1.5 s110_db_t0=-60 s220_db_t0=-60")
     assert s21 == pytest.approx(-3.0, abs=0.002)
     assert s11 < -50
 
 
 def test_a_mismatched_state_keeps_its_loss_and_match(tmp_path):
     # A8's attenuation state at typ
-    s21, s11 = section_s21_db(tmp_path, "loss0_db=8.92 phase0_deg=-3.18 s110_db=-29.87 s110_deg=-117.2 "
-                                        "s220_db=-28.88 s220_deg=-117.8")
+    s21, s11 = section_s21_db(tmp_path, "loss0_db_t0=8.92 phase0_deg_t0=-3.18 s110_db_t0=-29.87 "
+                                        "s110_deg_t0=-117.2 s220_db_t0=-28.88 s220_deg_t0=-117.8")
     assert s21 == pytest.approx(-8.92, abs=0.002)
     assert s11 == pytest.approx(-29.87, abs=0.01)
 
@@ -37,7 +39,7 @@ def test_a_mismatched_state_keeps_its_loss_and_match(tmp_path):
 def test_a_state_outside_the_model_stops_the_run(tmp_path):
     # a matched pad with 20 degrees of lag needs series arms as reactive as they are resistive
     with pytest.raises(session.SimulationError, match="outside the model"):
-        section_s21_db(tmp_path, "loss0_db=3 phase0_deg=-20 s110_db=-60 s220_db=-60")
+        section_s21_db(tmp_path, "loss0_db_t0=3 phase0_deg_t0=-20 s110_db_t0=-60 s220_db_t0=-60")
 
 
 # figures
@@ -73,23 +75,130 @@ def test_a_missing_code_fails():
         model.figures(core, model_s21)
 
 
-# compression search output
+# the core's chain and the attribution of its extraction
 
-def test_compression_is_read_with_its_sign():
-    assert model.read_compression("x\ncompression_db = -0.0866\ncompression_dbm = 15\n") == (-0.0866, 15.0)
+CASES = Path(__file__).parent / "cases" / "model"
 
 
-@pytest.mark.parametrize("log", ["compression_db = -0.1\n",
-                                 "compression_db = -0.1\ncompression_dbm = 15\ncompression_dbm = 15\n",
-                                 "compression_db = nothing\ncompression_dbm = 15\n", ""])
-def test_missing_doubled_or_garbled_compression_fails(log):
-    with pytest.raises(session.SimulationError):
-        model.read_compression(log)
+def test_the_chain_follows_the_schematic():
+    assert [stage.name for stage in model.CHAIN] == ["xla", "xa05", "xa8", "xa2", "xa4", "xa1", "xlb"]
+    assert model.PATH == ("rfa", "n0", "n1", "n2", "n3", "n4", "n5", "rfb")
+    assert [(stage.bit, stage.trim) for stage in model.SECTIONS] == [(0, None), (4, "t8"), (2, None), (3, "t4"),
+                                                                      (1, None)]
+
+
+def test_attribution_of_a_small_core():
+    cuts = model.attribute((CASES / "core.spice").read_text())
+    wiring = {name: round(cut.wiring_f * 1e15, 6) for name, cut in cuts.cuts.items()}
+    # n1's 10 fF shared by A0.5 and A8, the 6 fF between A0.5 and A4 split in halves, 0.5 fF between gate lines out
+    assert wiring == {"xla": 3.0, "xa05": 9.0, "xa8": 8.5, "xa2": 4.0, "xa4": 3.0, "xa1": 0.0, "xlb": 0.0}
+    assert cuts.moved_f == pytest.approx(6e-15)
+    assert cuts.fixed_f == pytest.approx(0.5e-15)
+    assert {name: cut.path_ohm for name, cut in cuts.cuts.items() if cut.path_ohm} == {"xla": 0.5, "xa8": 1.0}
+    # the bleed resistors stay out of every run, so a fault in them shows
+    assert cuts.dropped == ["xr8", "xr9"]
+    assert "cw5_a xa05_c n1 3e-15" in cuts.cuts["xa05"].lines
+    assert "cw5_b xa4_c n3 3e-15" in cuts.cuts["xa4"].lines
+    assert cuts.cuts["xa8"].nodesets == [".nodeset v(xa8_xbyp_bi)=0", ".nodeset v(xa8_xbyp_nw)=1.2"]
+    text = model.cut_subckt(cuts.cuts["xa8"], cuts.ports)
+    assert ".subckt cut_xa8 n1 n2 gs0 gp0" in text
+    assert "xm2 n1__xa8 xa8_xbyp_gi n2__xa8 xa8_xbyp_bi" in text
+
+
+def test_the_inductors_and_their_wiring_stand_in_the_model():
+    cuts = model.attribute((CASES / "core.spice").read_text())
+    subckt = model.model_subcircuit([], cuts)
+    assert "rpath_xla_in rfa rfa__xla 0.5 tc1=3.53e-3" in subckt
+    assert "xl1 rfa__xla n0 vss inductor2" in subckt
+    assert "nxa8 n1 n2 d4 t80 t81 t82 vss rietra_a8_model" in subckt
+    assert "nxa05 n0 n1 d0 vss vss vss vss rietra_a05_model" in subckt
+    assert f"rbleeda rfa vss {model.BLEED_OHM:g}" in subckt
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Rpath_xa8_in n1", "Rpath_xa9_in n1", "names no stage"),
+    ("Rpath_xa8_out n2__xa8 n2 0.16", "Rpath_xa8_out n2__xa8 n2 ohms", "not a number"),
+    ("Rpath_xa8_out n2__xa8 n2 0.16", "Rpath_xa8_out n2__xa8 n3 0.16", "outside xa8"),
+    ("cw3 vss n1 10f", "cw3 vss n1 ten", "not a number"),
+    ("xR6 n4 xa1_c", "xR6 xa4_c xa1_c", "reaches xa1 and xa4"),
+    ("xR7 xa1_c n5", "xR7 xa1_c stray", "belongs to no stage"),
+    ("xR2 n2 xa2_c vss rppd w=2u l=1.79u\nxR3 xa2_c n3 vss rppd w=2u l=1.79u\n", "", "no device of xa2"),
+    (".subckt rietra_core", ".subckt rietra_top", "0 definitions of rietra_core"),
+    (".ends rietra_core", "", "no .ends"),
+])
+def test_a_garbled_or_missing_core_fails(old, new, message):
+    text = (CASES / "core.spice").read_text()
+    assert old in text
+    with pytest.raises(model.AttributionError, match=message):
+        model.attribute(text.replace(old, new))
+
+
+# S-parameters at the macro's pins
+
+def two_port(s11, s21, s22, points=3):
+    return np.tile(np.array([[s11, s21], [s21, s22]], dtype=complex), (points, 1, 1))
+
+
+def test_a_thru_changes_nothing_and_two_pads_add():
+    pad = two_port(0, 10 ** (-3 / 20), 0)
+    assert np.allclose(model.cascade(two_port(0, 1, 0), pad), pad)
+    assert np.allclose(model.db(model.cascade(pad, pad)[:, 1, 0]), -6.0)
+
+
+def test_the_output_block_is_turned_round():
+    # a block that reflects only on its outer side must reflect at both pins
+    block = two_port(0.2, np.sqrt(1 - 0.04), 0.0)
+    pins = model.at_pins(two_port(0, 1, 0), block)
+    assert np.allclose(pins[:, 0, 0], 0.2) and np.allclose(pins[:, 1, 1], 0.2)
+
+
+# compression
+
+def test_the_law_follows_the_transistors():
+    def core(low, high):
+        return {f"transistors_c00_{model.tag(model.CHECK_DBM)}_db": low,
+                f"transistors_c00_{model.tag(model.FIT_DBM)}_db": high}
+    step = 10 ** ((model.FIT_DBM - model.CHECK_DBM) / 10)
+    assert model.law_exponent(core(0.1, 0.1 * step), 0) == pytest.approx(2.0)
+    assert model.law_exponent(core(0.05, 0.05 * step ** 2), 0) == pytest.approx(4.0)
+    # a state that does not compress, or expands, takes the cubic
+    assert model.law_exponent(core(-0.01, 0.02), 0) == 2.0
+    assert model.law_exponent(core(0.02, 0.01), 0) == 2.0
+
+
+def test_the_level_is_the_peak_the_section_sees():
+    stage = model.SECTIONS[0]
+    core = {f"{stage.name}_c00_{model.tag(model.FIT_DBM)}_db": -0.1,
+            f"{stage.name}_c00_{model.tag(model.FIT_DBM)}_peak_v": 1.0,
+            f"transistors_c00_{model.tag(model.CHECK_DBM)}_db": 0.0,
+            f"transistors_c00_{model.tag(model.FIT_DBM)}_db": 0.0}
+    # 1 V peak across 50 ohm is 10 mW, +10 dBm, for a matched section
+    change, level, exponent = model.compression_parameters(stage, "reference", 0j, core, scale=0.5)
+    assert (change, exponent) == (-0.05, 2.0)
+    assert level == pytest.approx(10.0)
+
+
+def test_each_section_takes_its_own_ratio():
+    nets = {net: 1.0 for net in model.PATH}
+    small = {"v(src)": 2.0, "v(rfo)": 1.0, **{model.probe(net): value for net, value in nets.items()}}
+    amplitudes = {}
+    for code, levels in model.COMPRESSION_RUNS.items():
+        for level in levels:
+            big = dict(small)
+            if level != model.SMALL_DBM:
+                # A8 alone loses 1 dB, and everything after it with it
+                after = model.PATH[model.PATH.index("n2"):]
+                big |= {model.probe(net): 10 ** (-1 / 20) for net in after} | {"v(rfo)": 10 ** (-1 / 20)}
+            amplitudes[code, level] = big
+    values = model.in_core(amplitudes)
+    assert values[f"xa8_c00_{model.tag(model.FIT_DBM)}_db"] == pytest.approx(-1.0)
+    assert values[f"xa2_c00_{model.tag(model.FIT_DBM)}_db"] == pytest.approx(0.0)
+    assert values[f"transistors_c31_{model.tag(model.CHECK_DBM)}_db"] == pytest.approx(1.0)
 
 
 def test_a_missing_or_short_sweep_fails(tmp_path):
     with pytest.raises(session.SimulationError):
-        model.read_pair(tmp_path / "c00.txt")
+        model.read_columns(tmp_path / "c00.txt", model.COMPARED)
     (tmp_path / "c00.txt").write_text("2.4e9 1 0 2.4e9 1 0\n")
     with pytest.raises(session.SimulationError):
-        model.read_pair(tmp_path / "c00.txt")
+        model.read_columns(tmp_path / "c00.txt", model.COMPARED)

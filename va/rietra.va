@@ -1,4 +1,4 @@
-// rietra_section: one attenuator section as an equivalent tee in each of its two states
+// rietra_section: one attenuator section as an equivalent tee in each of its two states, at each trim code
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -29,11 +29,12 @@
     rc = z12r; xc = z12i; \
 end
 
-// Cubic conductance across the shunt branch that moves S21 by cmp_db at an available power of cmp_dbm.
-// Its describing function adds 3/4 g3 |Vm|^2 to the middle node, where Vm is the linear node voltage.
-// The cubic is limited above vlim, three times Vm, because a state that expands (g3 < 0) would otherwise
-// turn into a negative resistance under a strong blocker; g3 is raised by the limit's share at Vm.
-`define CUBIC(ra, xa, rb, xb, rc, xc, cmp_db, cmp_dbm, g3, vlim) begin \
+// Compression: a conductance across the shunt branch whose current is g V |V|^e, which moves S21 by cmp_db at
+// an available power of cmp_dbm. Its describing function adds g b(e) |Vm|^e to the middle node, where Vm is the
+// linear node voltage and b(e) the fundamental of |cos|^e cos (3/4 for the cubic, e = 2). The term is limited
+// above vlim, three times Vm, because a state that expands (g < 0) would otherwise turn into a negative
+// resistance under a strong blocker; g is raised by the limit's share at Vm.
+`define COMPRESSION(ra, xa, rb, xb, rc, xc, cmp_db, cmp_dbm, e, g, vlim) begin \
     `CDIV(1, 0, z0 + ra, xa, yr, yi) \
     `CDIV(1, 0, z0 + rb, xb, tr, ti) \
     yr = yr + tr; yi = yi + ti; \
@@ -45,12 +46,15 @@ end
     q = pow(10, -(cmp_db)/10); \
     dy = (q - 1) / (wr + sqrt(wr*wr + (wr*wr + wi*wi)*(q - 1))); \
     vlim = 3*vmid; \
-    g3 = dy / (0.75*vmid*vmid) * (1 + 1.0/9); \
+    fund = 0; \
+    for (step = 0; step < 64; step = step + 1) \
+        fund = fund + pow(cos((step + 0.5)*`M_PI/128), (e) + 2)/32; \
+    g = dy / (fund*pow(vmid, e)) * (1 + pow(3, -(e))); \
 end
 
-// Series arm of impedance r + j x at w0 as a resistor rs and an inductance l, with cp across both.
-// The arm then conducts at DC, so the middle node has a defined bias, and every element stays positive
-// for either sign of x as long as x stays below about r/4; l is set to a quarter of r at w0 for that.
+// Trim weights wt0 to wt7 applied to one parameter's values at codes 0 to 7
+`define BLEND(p0, p1, p2, p3, p4, p5, p6, p7) (wt0*(p0) + wt1*(p1) + wt2*(p2) + wt3*(p3) + wt4*(p4) + wt5*(p5) + wt6*(p6) + wt7*(p7))
+
 `define ARM(r, x, rs, cp, l) begin \
     l = 0.25*(r)/w0; \
     gt = (r)/((r)*(r) + (x)*(x)); \
@@ -60,56 +64,101 @@ end
     rs = gt/(gt*gt + bl*bl); \
 end
 
-module rietra_section(in, out, ctl, vss);
-    inout in, out, ctl, vss;
-    electrical in, out, ctl, vss;
+module rietra_section(in, out, ctl, t0, t1, t2, vss);
+    inout in, out, ctl, t0, t1, t2, vss;
+    electrical in, out, ctl, t0, t1, t2, vss;
     electrical a, b, m, c;
 
     parameter real z0 = 50 from (0:inf);
     parameter real f0 = 2.45e9 from (0:inf);
-    // control: low is the reference state, high the attenuation state
+    // control and trim pins: low is the reference state and a leg out, high the attenuation state and a leg in
     parameter real vth = 0.6;
     parameter real vswing = 0.05 from (0:inf);
 
-    // Each state: loss and phase of S21, both matches, and the change of S21 (negative where the state
-    // compresses) at an available power of cmp_dbm, all at f0 from the section alone.
+    // Each state at each trim code t0 to t7 (t0 to t2 give the code's bits): loss and phase of S21 and both
+    // matches at f0. A code left out takes code 0's values, so a section without a trim gives code 0 only.
+    // Compression is one change of S21 per state (negative where the state compresses) at an available
+    // power of cmp_dbm into the section alone between z0 ports, for every trim code, with a law in which the
+    // change grows as the power to cmp_exp/2 (1 for the cubic, cmp_exp = 2).
 
     // reference state
-    parameter real loss0_db = 0.3;
-    parameter real phase0_deg = 0;
-    parameter real s110_db = -40;
-    parameter real s110_deg = 0;
-    parameter real s220_db = -40;
-    parameter real s220_deg = 0;
+    parameter real loss0_db_t0 = 0.3;
+    parameter real loss0_db_t1 = loss0_db_t0, loss0_db_t2 = loss0_db_t0, loss0_db_t3 = loss0_db_t0, loss0_db_t4 = loss0_db_t0, loss0_db_t5 = loss0_db_t0, loss0_db_t6 = loss0_db_t0, loss0_db_t7 = loss0_db_t0;
+    parameter real phase0_deg_t0 = 0;
+    parameter real phase0_deg_t1 = phase0_deg_t0, phase0_deg_t2 = phase0_deg_t0, phase0_deg_t3 = phase0_deg_t0, phase0_deg_t4 = phase0_deg_t0, phase0_deg_t5 = phase0_deg_t0, phase0_deg_t6 = phase0_deg_t0, phase0_deg_t7 = phase0_deg_t0;
+    parameter real s110_db_t0 = -40;
+    parameter real s110_db_t1 = s110_db_t0, s110_db_t2 = s110_db_t0, s110_db_t3 = s110_db_t0, s110_db_t4 = s110_db_t0, s110_db_t5 = s110_db_t0, s110_db_t6 = s110_db_t0, s110_db_t7 = s110_db_t0;
+    parameter real s110_deg_t0 = 0;
+    parameter real s110_deg_t1 = s110_deg_t0, s110_deg_t2 = s110_deg_t0, s110_deg_t3 = s110_deg_t0, s110_deg_t4 = s110_deg_t0, s110_deg_t5 = s110_deg_t0, s110_deg_t6 = s110_deg_t0, s110_deg_t7 = s110_deg_t0;
+    parameter real s220_db_t0 = -40;
+    parameter real s220_db_t1 = s220_db_t0, s220_db_t2 = s220_db_t0, s220_db_t3 = s220_db_t0, s220_db_t4 = s220_db_t0, s220_db_t5 = s220_db_t0, s220_db_t6 = s220_db_t0, s220_db_t7 = s220_db_t0;
+    parameter real s220_deg_t0 = 0;
+    parameter real s220_deg_t1 = s220_deg_t0, s220_deg_t2 = s220_deg_t0, s220_deg_t3 = s220_deg_t0, s220_deg_t4 = s220_deg_t0, s220_deg_t5 = s220_deg_t0, s220_deg_t6 = s220_deg_t0, s220_deg_t7 = s220_deg_t0;
     parameter real cmp0_db = 0;
     parameter real cmp0_dbm = 10;
+    parameter real cmp0_exp = 2 from [1:8];
 
     // attenuation state
-    parameter real loss1_db = 1.3;
-    parameter real phase1_deg = 0;
-    parameter real s111_db = -40;
-    parameter real s111_deg = 0;
-    parameter real s221_db = -40;
-    parameter real s221_deg = 0;
+    parameter real loss1_db_t0 = 1.3;
+    parameter real loss1_db_t1 = loss1_db_t0, loss1_db_t2 = loss1_db_t0, loss1_db_t3 = loss1_db_t0, loss1_db_t4 = loss1_db_t0, loss1_db_t5 = loss1_db_t0, loss1_db_t6 = loss1_db_t0, loss1_db_t7 = loss1_db_t0;
+    parameter real phase1_deg_t0 = 0;
+    parameter real phase1_deg_t1 = phase1_deg_t0, phase1_deg_t2 = phase1_deg_t0, phase1_deg_t3 = phase1_deg_t0, phase1_deg_t4 = phase1_deg_t0, phase1_deg_t5 = phase1_deg_t0, phase1_deg_t6 = phase1_deg_t0, phase1_deg_t7 = phase1_deg_t0;
+    parameter real s111_db_t0 = -40;
+    parameter real s111_db_t1 = s111_db_t0, s111_db_t2 = s111_db_t0, s111_db_t3 = s111_db_t0, s111_db_t4 = s111_db_t0, s111_db_t5 = s111_db_t0, s111_db_t6 = s111_db_t0, s111_db_t7 = s111_db_t0;
+    parameter real s111_deg_t0 = 0;
+    parameter real s111_deg_t1 = s111_deg_t0, s111_deg_t2 = s111_deg_t0, s111_deg_t3 = s111_deg_t0, s111_deg_t4 = s111_deg_t0, s111_deg_t5 = s111_deg_t0, s111_deg_t6 = s111_deg_t0, s111_deg_t7 = s111_deg_t0;
+    parameter real s221_db_t0 = -40;
+    parameter real s221_db_t1 = s221_db_t0, s221_db_t2 = s221_db_t0, s221_db_t3 = s221_db_t0, s221_db_t4 = s221_db_t0, s221_db_t5 = s221_db_t0, s221_db_t6 = s221_db_t0, s221_db_t7 = s221_db_t0;
+    parameter real s221_deg_t0 = 0;
+    parameter real s221_deg_t1 = s221_deg_t0, s221_deg_t2 = s221_deg_t0, s221_deg_t3 = s221_deg_t0, s221_deg_t4 = s221_deg_t0, s221_deg_t5 = s221_deg_t0, s221_deg_t6 = s221_deg_t0, s221_deg_t7 = s221_deg_t0;
     parameter real cmp1_db = 0;
     parameter real cmp1_dbm = 10;
+    parameter real cmp1_exp = 2 from [1:8];
 
     real s21r, s21i, s11r, s11i, s22r, s22i, sqr, sqi, pr, pi, dr, di;
     real z11r, z11i, z22r, z22i, z12r, z12i;
-    real yr, yi, tr, ti, wr, wi, vsrc, vmid, q, dy;
-    real ra0, xa0, rb0, xb0, rc0, xc0, g30, vlim0;
-    real ra1, xa1, rb1, xb1, rc1, xc1, g31, vlim1;
+    real yr, yi, tr, ti, wr, wi, vsrc, vmid, q, dy, fund;
+    integer step;
+    real ra0, xa0, rb0, xb0, rc0, xc0, g0, vlim0;
+    real ra1, xa1, rb1, xb1, rc1, xc1, g1, vlim1, vm;
     real gt, bt, bl, rsa0, cpa0, la0, rsb0, cpb0, lb0, rsa1, cpa1, la1, rsb1, cpb1, lb1;
-    real w0, k, rsa, rsb, cpa, cpb, la, lb, rc, cc, g3, vlim;
+    real w0, k, rsa, rsb, cpa, cpb, la, lb, rc, cc;
+    real b0, b1, b2, wt0, wt1, wt2, wt3, wt4, wt5, wt6, wt7;
+    real loss0_db, phase0_deg, s110_db, s110_deg, s220_db, s220_deg;
+    real loss1_db, phase1_deg, s111_db, s111_deg, s221_db, s221_deg;
 
     analog begin
         w0 = 2*`M_PI*f0;
 
+        // trim code from the pins, each code's weight smooth so that a change of code stays continuous
+        b0 = 0.5*(1 + tanh((V(t0, vss) - vth)/vswing));
+        b1 = 0.5*(1 + tanh((V(t1, vss) - vth)/vswing));
+        b2 = 0.5*(1 + tanh((V(t2, vss) - vth)/vswing));
+        wt0 = (1 - b0)*(1 - b1)*(1 - b2); wt1 = b0*(1 - b1)*(1 - b2);
+        wt2 = (1 - b0)*b1*(1 - b2); wt3 = b0*b1*(1 - b2);
+        wt4 = (1 - b0)*(1 - b1)*b2; wt5 = b0*(1 - b1)*b2;
+        wt6 = (1 - b0)*b1*b2; wt7 = b0*b1*b2;
+        // Blending the phases in degrees holds at every code; between two codes whose phases of S11 lie
+        // either side of 180 degrees it passes through a wrong phase for the length of the edge only.
+        loss0_db = `BLEND(loss0_db_t0, loss0_db_t1, loss0_db_t2, loss0_db_t3, loss0_db_t4, loss0_db_t5, loss0_db_t6, loss0_db_t7);
+        phase0_deg = `BLEND(phase0_deg_t0, phase0_deg_t1, phase0_deg_t2, phase0_deg_t3, phase0_deg_t4, phase0_deg_t5, phase0_deg_t6, phase0_deg_t7);
+        s110_db = `BLEND(s110_db_t0, s110_db_t1, s110_db_t2, s110_db_t3, s110_db_t4, s110_db_t5, s110_db_t6, s110_db_t7);
+        s110_deg = `BLEND(s110_deg_t0, s110_deg_t1, s110_deg_t2, s110_deg_t3, s110_deg_t4, s110_deg_t5, s110_deg_t6, s110_deg_t7);
+        s220_db = `BLEND(s220_db_t0, s220_db_t1, s220_db_t2, s220_db_t3, s220_db_t4, s220_db_t5, s220_db_t6, s220_db_t7);
+        s220_deg = `BLEND(s220_deg_t0, s220_deg_t1, s220_deg_t2, s220_deg_t3, s220_deg_t4, s220_deg_t5, s220_deg_t6, s220_deg_t7);
+        loss1_db = `BLEND(loss1_db_t0, loss1_db_t1, loss1_db_t2, loss1_db_t3, loss1_db_t4, loss1_db_t5, loss1_db_t6, loss1_db_t7);
+        phase1_deg = `BLEND(phase1_deg_t0, phase1_deg_t1, phase1_deg_t2, phase1_deg_t3, phase1_deg_t4, phase1_deg_t5, phase1_deg_t6, phase1_deg_t7);
+        s111_db = `BLEND(s111_db_t0, s111_db_t1, s111_db_t2, s111_db_t3, s111_db_t4, s111_db_t5, s111_db_t6, s111_db_t7);
+        s111_deg = `BLEND(s111_deg_t0, s111_deg_t1, s111_deg_t2, s111_deg_t3, s111_deg_t4, s111_deg_t5, s111_deg_t6, s111_deg_t7);
+        s221_db = `BLEND(s221_db_t0, s221_db_t1, s221_db_t2, s221_db_t3, s221_db_t4, s221_db_t5, s221_db_t6, s221_db_t7);
+        s221_deg = `BLEND(s221_deg_t0, s221_deg_t1, s221_deg_t2, s221_deg_t3, s221_deg_t4, s221_deg_t5, s221_deg_t6, s221_deg_t7);
+
+
         // tees of both states
         `TEE(loss0_db, phase0_deg, s110_db, s110_deg, s220_db, s220_deg, ra0, xa0, rb0, xb0, rc0, xc0)
         `TEE(loss1_db, phase1_deg, s111_db, s111_deg, s221_db, s221_deg, ra1, xa1, rb1, xb1, rc1, xc1)
-        `CUBIC(ra0, xa0, rb0, xb0, rc0, xc0, cmp0_db, cmp0_dbm, g30, vlim0)
-        `CUBIC(ra1, xa1, rb1, xb1, rc1, xc1, cmp1_db, cmp1_dbm, g31, vlim1)
+        `COMPRESSION(ra0, xa0, rb0, xb0, rc0, xc0, cmp0_db, cmp0_dbm, cmp0_exp, g0, vlim0)
+        `COMPRESSION(ra1, xa1, rb1, xb1, rc1, xc1, cmp1_db, cmp1_dbm, cmp1_exp, g1, vlim1)
 
         `ARM(ra0, xa0, rsa0, cpa0, la0)
         `ARM(rb0, xb0, rsb0, cpb0, lb0)
@@ -139,8 +188,6 @@ module rietra_section(in, out, ctl, vss);
         // The shunt capacitance is blended as its inverse, so that a branch without reactance (a short
         // capacitance) does not swamp the other state.
         cc = 1/max((1 - k)*(-w0*xc0) + k*(-w0*xc1), 1e-30);
-        g3 = (1 - k)*g30 + k*g31;
-        vlim = (1 - k)*vlim0 + k*vlim1;
 
         // series arms
         I(in, a) <+ V(in, a)/rsa;
@@ -153,6 +200,9 @@ module rietra_section(in, out, ctl, vss);
         // shunt branch and its compression
         I(m, c) <+ V(m, c)/rc;
         I(c, vss) <+ ddt(cc*V(c, vss));
-        I(m, vss) <+ g3*pow(V(m, vss), 3)/(1 + pow(V(m, vss)/vlim, 2));
+        // each state's law, weighted as the other elements are
+        vm = V(m, vss);
+        I(m, vss) <+ (1 - k)*g0*vm*pow(abs(vm), cmp0_exp)/(1 + pow(abs(vm)/vlim0, cmp0_exp))
+                     + k*g1*vm*pow(abs(vm), cmp1_exp)/(1 + pow(abs(vm)/vlim1, cmp1_exp));
     end
 endmodule
