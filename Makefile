@@ -60,8 +60,13 @@ mismatch: $(BIN)/python $(DRAWN)
 	$(RECORD) --command "make mismatch" mismatch --config $(CONFIG) --sparams build/mismatch \
 		--corners typ,slow --samples $(MISMATCH_SAMPLES)
 
-# the Verilog-A model, for use outside the benches (the model bench compiles its own copy)
-model: build/va/rietra.osdi
+# The model at the macro's pins at every corner, written into model/ from the model bench's runs, and the
+# Verilog-A model compiled for use outside the benches (the bench compiles its own copy)
+MODEL_CORNERS := typ,slow,fast,slow_cold,crossed
+model: $(BIN)/python $(DRAWN) build/va/rietra.osdi
+	rm -rf build/model
+	$(SIM) $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 2 --out build/model
+	$(BIN)/python -m rietra.modelgen --runs build/model --out model
 
 build/va/rietra.osdi: va/rietra.va
 	mkdir -p build/va

@@ -549,8 +549,19 @@ def compare_deck(model: str, osdi: Path, supply: float, temperature: float) -> s
         lines += [*session.alter_pins(supply, code=code), sweep,
                   f"wrdata states/c{code:02d}.txt {' '.join(COMPARED)}"]
     lines += [f"wrdata states/dcblk.txt {' '.join(DC_BLOCK)}"]
+    # the trimmed states at every other trim code of both trimmed sections
+    for trim in TRIM_CODES:
+        if trim == TRIM_CODE:
+            continue
+        lines += session.alter_pins(supply, t4=trim, t8=trim)
+        for code in TRIMMED_CODES:
+            lines += [*session.alter_pins(supply, code=code), sweep,
+                      f"wrdata states/c{code:02d}_t{trim}.txt {' '.join(COMPARED)}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
+
+# A4 alone, A8 alone and both, the states that the trim pins move
+TRIMMED_CODES = (8, 16, 24)
 
 # S of the core (ports 1, 2) and of the model (ports 3, 4), each as S11, S21, S12, S22; and of the DC block
 COMPARED = ("s_1_1", "s_2_1", "s_1_2", "s_2_2", "s_3_3", "s_4_3", "s_3_4", "s_4_4")
@@ -715,8 +726,17 @@ def compare(folder: Path, model: str, osdi: Path, supply: float, temperature: fl
     run(compare_deck(model, osdi, supply, temperature), folder / "compare.log", folder)
     pairs = {code: read_columns(folder / "states" / f"c{code:02d}.txt", COMPARED) for code in CODES}
     block, = read_columns(folder / "states" / "dcblk.txt", DC_BLOCK)
-    return both_figures({code: pair[0] for code, pair in pairs.items()}, {code: pair[1] for code, pair in pairs.items()},
-                        block)
+    values = both_figures({code: pair[0] for code, pair in pairs.items()},
+                          {code: pair[1] for code, pair in pairs.items()}, block)
+    # every trim code, alone: the model's trim pins against the core's
+    errors = []
+    for trim in TRIM_CODES:
+        for code in TRIMMED_CODES:
+            core, model_s = (pairs[code] if trim == TRIM_CODE else
+                             read_columns(folder / "states" / f"c{code:02d}_t{trim}.txt", COMPARED))
+            errors.append(db(model_s[:, 1, 0]) - db(core[:, 1, 0]))
+    values["s21_error_trims_db"], values["s21_error_trims_signed_db"] = worst(errors)
+    return values
 
 
 def model_compression_deck(model: str, osdi: Path, supply: float, levels: tuple[float, ...]) -> str:

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -202,3 +203,42 @@ def test_a_missing_or_short_sweep_fails(tmp_path):
     (tmp_path / "c00.txt").write_text("2.4e9 1 0 2.4e9 1 0\n")
     with pytest.raises(session.SimulationError):
         model.read_columns(tmp_path / "c00.txt", model.COMPARED)
+
+
+# the model files at the macro's pins
+
+def test_a_dc_block_tee_comes_back():
+    from rietra import modelgen
+    tee = {"r_outer": 0.02, "c_outer": 15e-12, "r_shunt": 0.0, "c_shunt": 71e-15, "r_inner": 3.5, "l_inner": 0.0}
+    frequencies = session.BAND.frequencies_hz()
+    s = modelgen.tee_s(tee, frequencies)
+    back = modelgen.block_tee(s[model.CENTRE], frequencies[model.CENTRE])
+    assert back == pytest.approx(tee, rel=1e-6, abs=1e-9)
+
+
+def test_a_dc_block_that_is_no_tee_fails():
+    from rietra import modelgen
+    tee = {"r_outer": 0.02, "c_outer": 15e-12, "r_shunt": 0.0, "c_shunt": 71e-15, "r_inner": 3.5, "l_inner": 0.0}
+    s = modelgen.tee_s(tee, [2.45e9])[0]
+    with pytest.raises(modelgen.ModelError):
+        modelgen.block_tee(s[::-1, ::-1], 2.45e9)
+
+
+def test_the_committed_model_loads_and_its_trim_pins_act(tmp_path):
+    osdi = model.compile_model(tmp_path)
+    netlist = session.ROOT / "model" / "rietra_typ.spice"
+    stated = float(re.search(r"Reference loss (\S+) dB", netlist.read_text()).group(1))
+    lines = ["* the committed model at typical", ".control", f"pre_osdi {osdi}", ".endc", f".include {netlist}",
+             "vh h 0 1.2", "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
+             "vd4 d4 0 dc 0", "vt0 t0 0 dc 0", "vt1 t1 0 dc 0", "vt2 t2 0 dc 1.2",
+             "xatt rfi rfo 0 0 0 0 d4 0 0 h t0 t1 t2 h 0 rietra_model", ".control"]
+    for name, d4, trim in (("ref", 0, 4), ("a8", 1.2, 4), ("a8t7", 1.2, 7)):
+        lines += [f"alter vd4 dc={d4}", *(f"alter vt{bit} dc={1.2 * ((trim >> bit) & 1)}" for bit in range(3)),
+                  "sp lin 1 2.45g 2.45g", f"wrdata {name}.txt s_2_1"]
+    lines += [".endc", ".end", ""]
+    model.run("\n".join(lines), tmp_path / "user.log", tmp_path)
+    loss = {name: -model.db(complex(*np.loadtxt(tmp_path / f"{name}.txt")[1:3])) for name in ("ref", "a8", "a8t7")}
+    assert loss["ref"] == pytest.approx(stated, abs=0.005)
+    assert loss["a8"] - loss["ref"] == pytest.approx(8.0, abs=0.3)
+    # three codes up move the 8 dB step by some 0.03 dB each (the trim sweep in the design notes)
+    assert 0.05 < loss["a8t7"] - loss["a8"] < 0.3
