@@ -78,6 +78,9 @@ model-records: $(BIN)/python $(DRAWN)
 	rm -rf build/model_records
 	-$(SIM) $(CONFIG) model_records --corner typ --samples 0 -j 1 --out build/model_records
 	$(RECORD) --command "make model-records" model --config $(CONFIG) --runs build/model_records --corner typ
+	@echo "reference state's compression, transistors and model, dB:"
+	@grep -E '^((transistors|model)_c00_p1[05]_db|compression_error_db) ' \
+		build/model_records/spec/model_records/typ/command.log
 
 pending:
 	cat signoff/pending

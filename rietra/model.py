@@ -308,6 +308,10 @@ def attribute(text: str, chain: tuple[Stage, ...] = CHAIN) -> Attribution:
         if cell == "inductor2" and len(on_path) == 2 and on_path[1] == on_path[0] + 1:
             cuts[names[on_path[0]]].lines.append(line)
             continue
+        if words[0] in cuts and cell == cuts[words[0]].stage.cell:
+            # a schematic netlist, where the stage is still its own instance
+            cuts[words[0]].lines.append(line)
+            continue
         if on_path in ([0], [len(path) - 1]):
             # the bleed resistors at the core's ports
             dropped.append(words[0])

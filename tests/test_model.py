@@ -242,3 +242,9 @@ def test_the_committed_model_loads_and_its_trim_pins_act(tmp_path):
     assert loss["a8"] - loss["ref"] == pytest.approx(8.0, abs=0.3)
     # three codes up move the 8 dB step by some 0.03 dB each (the trim sweep in the design notes)
     assert 0.05 < loss["a8t7"] - loss["a8"] < 0.3
+
+
+def test_a_schematic_core_gives_each_stage_its_instance():
+    cuts = model.attribute(model.SCHEMATIC.read_text())
+    assert [cut.lines[0].split()[0] for cut in cuts.cuts.values()] == [stage.name for stage in model.CHAIN]
+    assert cuts.dropped == ["xbla", "xblb"] and cuts.moved_f == 0
