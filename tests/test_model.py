@@ -38,9 +38,16 @@ def test_a_mismatched_state_keeps_its_loss_and_match(tmp_path):
 
 
 def test_a_state_outside_the_model_stops_the_run(tmp_path):
-    # a matched pad with 20 degrees of lag needs series arms as reactive as they are resistive
-    with pytest.raises(session.SimulationError, match="outside the model"):
-        section_s21_db(tmp_path, "loss0_db_t0=3 phase0_deg_t0=-20 s110_db_t0=-60 s220_db_t0=-60")
+    # a matched pad with 20 degrees of lead needs an inductive shunt branch
+    with pytest.raises(session.SimulationError, match="not a resistance with a capacitance"):
+        section_s21_db(tmp_path, "loss0_db_t0=3 phase0_deg_t0=20 s110_db_t0=-60 s220_db_t0=-60")
+
+
+def test_a_reactive_pad_keeps_its_loss(tmp_path):
+    # 20 degrees of lag: series arms as reactive as they are resistive
+    s21, s11 = section_s21_db(tmp_path, "loss0_db_t0=3 phase0_deg_t0=-20 s110_db_t0=-60 s220_db_t0=-60")
+    assert s21 == pytest.approx(-3.0, abs=0.002)
+    assert s11 < -50
 
 
 # figures

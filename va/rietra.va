@@ -55,19 +55,31 @@ end
 // Trim weights wt0 to wt7 applied to one parameter's values at codes 0 to 7
 `define BLEND(p0, p1, p2, p3, p4, p5, p6, p7) (wt0*(p0) + wt1*(p1) + wt2*(p2) + wt3*(p3) + wt4*(p4) + wt5*(p5) + wt6*(p6) + wt7*(p7))
 
+// Series arm of impedance r + j x at w0: a resistor rs with an inductance l in series where the arm is
+// inductive, or with a capacitance cp across it where it is capacitive. Either keeps the arm's resistance flat
+// and its reactance growing with frequency, as a section's arms do, and conducts at DC, so the middle node has
+// a defined bias.
 `define ARM(r, x, rs, cp, l) begin \
-    l = 0.25*(r)/w0; \
-    gt = (r)/((r)*(r) + (x)*(x)); \
-    bt = -(x)/((r)*(r) + (x)*(x)); \
-    bl = (-1 + sqrt(1 - 4*w0*w0*(l)*(l)*gt*gt))/(2*w0*(l)); \
-    cp = (bt - bl)/w0; \
-    rs = gt/(gt*gt + bl*bl); \
+    if ((x) >= 0) begin \
+        rs = r; l = (x)/w0; cp = 0; \
+    end else begin \
+        gt = (r)/((r)*(r) + (x)*(x)); \
+        bt = -(x)/((r)*(r) + (x)*(x)); \
+        rs = 1/gt; l = 0; cp = bt/w0; \
+    end \
+end
+
+// Shunt branch of impedance r + j x at w0, capacitive: a conductance gs with a capacitance cs across it, whose
+// frequency response follows the sections' (a resistor with the phase capacitor or wiring across it).
+`define SHUNT(r, x, gs, cs) begin \
+    gs = (r)/((r)*(r) + (x)*(x)); \
+    cs = -(x)/((r)*(r) + (x)*(x))/w0; \
 end
 
 module rietra_section(in, out, ctl, t0, t1, t2, vss);
     inout in, out, ctl, t0, t1, t2, vss;
     electrical in, out, ctl, t0, t1, t2, vss;
-    electrical a, b, m, c;
+    electrical a, b, m;
 
     parameter real z0 = 50 from (0:inf);
     parameter real f0 = 2.45e9 from (0:inf);
@@ -121,8 +133,8 @@ module rietra_section(in, out, ctl, t0, t1, t2, vss);
     integer step;
     real ra0, xa0, rb0, xb0, rc0, xc0, g0, vlim0;
     real ra1, xa1, rb1, xb1, rc1, xc1, g1, vlim1, vm;
-    real gt, bt, bl, rsa0, cpa0, la0, rsb0, cpb0, lb0, rsa1, cpa1, la1, rsb1, cpb1, lb1;
-    real w0, k, rsa, rsb, cpa, cpb, la, lb, rc, cc;
+    real gt, bt, rsa0, cpa0, la0, rsb0, cpb0, lb0, rsa1, cpa1, la1, rsb1, cpb1, lb1;
+    real w0, k, rsa, rsb, cpa, cpb, la, lb, gs0, cs0, gs1, cs1, gs, cs;
     real b0, b1, b2, wt0, wt1, wt2, wt3, wt4, wt5, wt6, wt7;
     real loss0_db, phase0_deg, s110_db, s110_deg, s220_db, s220_deg;
     real loss1_db, phase1_deg, s111_db, s111_deg, s221_db, s221_deg;
@@ -164,10 +176,12 @@ module rietra_section(in, out, ctl, t0, t1, t2, vss);
         `ARM(rb0, xb0, rsb0, cpb0, lb0)
         `ARM(ra1, xa1, rsa1, cpa1, la1)
         `ARM(rb1, xb1, rsb1, cpb1, lb1)
+        `SHUNT(rc0, xc0, gs0, cs0)
+        `SHUNT(rc1, xc1, gs1, cs1)
 
-        // The equivalent elements hold only for arms whose reactance is small against their resistance,
-        // and for a capacitive shunt branch, as in every section of the core.
-        if (ra0 <= 0 || rb0 <= 0 || ra1 <= 0 || rb1 <= 0 || cpa0 < 0 || cpb0 < 0 || cpa1 < 0 || cpb1 < 0)
+        // The equivalent elements hold only for arms with resistance and for a capacitive shunt branch, as in
+        // every section of the core.
+        if (ra0 <= 0 || rb0 <= 0 || ra1 <= 0 || rb1 <= 0)
             $fatal(1, "rietra_section: a series arm is outside the model (r %g %g %g %g, x %g %g %g %g)",
                    ra0, rb0, ra1, rb1, xa0, xb0, xa1, xb1);
         if (rc0 <= 0 || rc1 <= 0 || xc0 > 0 || xc1 > 0)
@@ -184,10 +198,8 @@ module rietra_section(in, out, ctl, t0, t1, t2, vss);
         cpb = (1 - k)*cpb0 + k*cpb1;
         la = (1 - k)*la0 + k*la1;
         lb = (1 - k)*lb0 + k*lb1;
-        rc = (1 - k)*rc0 + k*rc1;
-        // The shunt capacitance is blended as its inverse, so that a branch without reactance (a short
-        // capacitance) does not swamp the other state.
-        cc = 1/max((1 - k)*(-w0*xc0) + k*(-w0*xc1), 1e-30);
+        gs = (1 - k)*gs0 + k*gs1;
+        cs = (1 - k)*cs0 + k*cs1;
 
         // series arms
         I(in, a) <+ V(in, a)/rsa;
@@ -198,8 +210,8 @@ module rietra_section(in, out, ctl, t0, t1, t2, vss);
         I(out, m) <+ ddt(cpb*V(out, m));
 
         // shunt branch and its compression
-        I(m, c) <+ V(m, c)/rc;
-        I(c, vss) <+ ddt(cc*V(c, vss));
+        I(m, vss) <+ gs*V(m, vss);
+        I(m, vss) <+ ddt(cs*V(m, vss));
         // each state's law, weighted as the other elements are
         vm = V(m, vss);
         I(m, vss) <+ (1 - k)*g0*vm*pow(abs(vm), cmp0_exp)/(1 + pow(abs(vm)/vlim0, cmp0_exp))
