@@ -303,7 +303,8 @@ def test_main_with_no_runs_fails(tmp_path, capsys):
 # model records
 
 def model_figures():
-    figures = {"s21_error_db": 0.054, "s21_error_code": 3}
+    figures = {"s21_error_db": 0.054, "s21_error_code": 3, "transistors_c00_p10_db": 0.053,
+               "transistors_c00_p15_db": 0.445, "model_c00_p10_db": 0.064, "model_c00_p15_db": 0.449}
     for code in range(32):
         figures |= {f"gain_c{code:02d}_db": -2.5 - 0.5 * code, f"compression10_c{code:02d}_db": 0.07,
                     f"compression15_c{code:02d}_db": 0.2, f"iip3_c{code:02d}_dbm": 31.0 + code / 10}
@@ -330,6 +331,8 @@ def test_model_block_holds_every_code_and_blocker(tmp_path):
     assert "| 5 | -5.000 | +0.070 | +0.200 | 27.2 | +0.050 | -0.010 |" in block
     assert "| 31 | -18.000 | +0.070 | +0.200 | 34.1 | -0.310 | -0.062 |" in block
     assert "| +15 | 0.200 | -0.100 |" in block and "| -10 | 0.200 | -0.100 |" in block
+    assert "0.053 dB at +10 dBm and 0.445 dB at +15 dBm in the same run, the model by 0.064 and 0.449 dB" in " ".join(
+        block.split())
 
 
 def test_model_block_fails_on_a_missing_figure(tmp_path):
