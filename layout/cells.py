@@ -178,6 +178,7 @@ STUB = 2.4       # TopMetal1 column: one TopVia2 (0.9 um) in 0.5 um of both meta
 TM1_SPACE = 1.64  # TM1.b
 STACK_GROW = 1.6  # a bypass's via stacks past its fingers, inside the isolbox's outline
 SOURCE_LANDING = 4.0  # a bypass's source landing below its fingers
+SERIES_STACK = 4.0  # a series arm's resistor: its via stacks' reach beyond each end, three times the usual
 
 
 def columns(x0, x1, wide=False, share=None):
@@ -359,14 +360,16 @@ def switch_cell(draw, netlist, w, ng, bypass=True):
         raise RuntimeError("rietra_sw: the p-well resistor does not end on vss")
 
     info = {"cell": cell, "rf": {d: (da, db, middle + 0.82), s: (sa, sb, land)}, "control": control,
+            "landings": {d: pya.DBox(da, middle + 0.82, db, top + reach), s: pya.DBox(da, land, sb, middle - 0.82)},
             "inner": inner, "vias": counts, "fingers": fingers, "bus": (x1 - x0, middle - 0.82 - land)}
     draw.cells[name] = info
     return info
 
 
-def resistor_cell(draw, w, l):
-    """One rppd standing, with a via stack to TopMetal1 beyond each end."""
-    name = f"rppd_{um(w)}_{um(l)}".replace(".", "p")
+def resistor_cell(draw, w, l, series=False):
+    """One rppd standing, with a via stack to TopMetal1 beyond each end. series: in a tee's series arm, where the
+    stacks run SERIES_STACK um beyond each end, with Metal1 and Via1 under them as well."""
+    name = f"rppd_{um(w)}_{um(l)}{'_arm' if series else ''}".replace(".", "p")
     if name in draw.cells:
         return draw.cells[name]
     cell = draw.layout.create_cell(name)
@@ -377,14 +380,23 @@ def resistor_cell(draw, w, l):
     # end's, and its landing grows with the width, which it crosses to reach that column.
     (aa, ab), (ba, bb) = columns(low.left, low.right, wide=True, share=1 / 3)
     land = max(1.7, min(8.0, (ab - aa) / 8))
+    reach = SERIES_STACK if series else 2.0
     counts = {}
-    for key, pad, y0, y1 in (("a", high, high.top + 0.3, high.top + 2.0), ("b", low, low.bottom - 2.0, low.bottom - 0.3)):
+    for key, pad, y0, y1 in (("a", high, high.top + 0.3, high.top + reach),
+                             ("b", low, low.bottom - reach, low.bottom - 0.3)):
         counts[key] = {1: draw.vias(cell, 1, pad.left, pad.bottom, pad.right, pad.top, rim=(0.05, 0.035))}
+        if series:
+            # the head's Metal1 runs on under the stack, with its own Via1 field
+            draw.rect(cell, METAL[1], pad.left, min(pad.bottom, y0), pad.right, max(pad.top, y1))
+            counts[key][1] += draw.vias(cell, 1, pad.left, y0, pad.right, y1)
         draw.rect(cell, METAL[2], aa, min(pad.bottom, y0), ab, max(pad.top, y1))
         counts[key].update(draw.stack(cell, 2, 6, aa, y0, ab, y1))
-    draw.rect(cell, METAL[6], aa, low.bottom - 0.3 - land, bb, low.bottom - 0.3)
-    info = {"cell": cell, "rf": {"a": (aa, ab, high.top + 0.3), "b": (ba, bb, low.bottom - 0.3 - land)},
-            "control": [], "vias": counts, "bus": (ab - aa, land)}
+    far = min(low.bottom - 0.3 - land, low.bottom - reach)
+    draw.rect(cell, METAL[6], aa, far, bb, low.bottom - 0.3)
+    info = {"cell": cell, "rf": {"a": (aa, ab, high.top + 0.3), "b": (ba, bb, far)},
+            "control": [], "vias": counts, "bus": (ab - aa, land),
+            "landings": {"a": pya.DBox(aa, high.top + 0.3, ab, high.top + reach),
+                         "b": pya.DBox(aa, far, bb, low.bottom - 0.3)}}
     draw.cells[name] = info
     return info
 
@@ -534,16 +546,18 @@ def flatten(netlist, name, nets, values, prefix, found):
     return found
 
 
-def leaf_cell(draw, netlist, model, sizes, nets, name=None, series=None):
+def leaf_cell(draw, netlist, model, sizes, nets, name=None, series=None, flip=False):
     """The cell of one leaf device, with its RF and control terminals named by the core's nets. A switch in
-    series with the path (a bypass, or by default any switch on a gs line) is drawn for low resistance."""
+    series with the path (a bypass, or by default any switch on a gs line) is drawn for low resistance. flip: a
+    switch's drain net on the cell's source terminal and the other way round (the device is symmetric)."""
     if model == "rietra_sw":
         _, defaults, _ = netlist["rietra_sw"]
         w = sizes.get("w", parse_value(defaults["w"]))
         ng = int(round(sizes.get("ng", parse_value(defaults["ng"]))))
         ports = dict(zip(netlist["rietra_sw"][0], nets))
         info = switch_cell(draw, netlist, w, ng, bypass=ports["g"].startswith("gs") if series is None else series)
-        rf = [(ports[key], column) for key, column in info["rf"].items()]
+        swap = {"d": "s", "s": "d"} if flip else {}
+        rf = [(ports[swap.get(key, key)], column) for key, column in info["rf"].items()]
         control = [(ports[key], box) for key, box in info["control"]]
         return info, rf, control
     if model == "units":
@@ -552,7 +566,7 @@ def leaf_cell(draw, netlist, model, sizes, nets, name=None, series=None):
     if model == "rppd":
         if nets[2] != "vss":
             raise RuntimeError(f"an rppd body on {nets[2]}: only the substrate, on vss, is drawn")
-        info = resistor_cell(draw, sizes["w"], sizes["l"])
+        info = resistor_cell(draw, sizes["w"], sizes["l"], series=bool(series))
     else:
         info = cap_cell(draw, sizes["w"], sizes["l"])
     return info, [(nets[0], info["rf"]["a"]), (nets[1], info["rf"]["b"])], []
@@ -759,8 +773,9 @@ def check_markers(draw, cell, markers):
 
 # RF path resistance
 
-def terminal_ohms(info, key):
-    """Metal and vias from a device's TopMetal1 landing down to its fingers, for one terminal."""
+def terminal_ohms(info, key, strapped=False):
+    """Metal and vias from a device's TopMetal1 landing down to its fingers, for one terminal. strapped: TopVia2
+    over the whole landing, so that no current runs along it to a column beside the device."""
     vias = info["vias"][key]
     if not vias or not all(vias.values()):
         raise RuntimeError(f"terminal {key} has a via level with no via: {vias}")
@@ -771,7 +786,7 @@ def terminal_ohms(info, key):
         mine = (strips + 1) // 2 if key == first else strips // 2
         # finger strips: current runs half a strip on average to the vias on their own half
         ohms += SHEET[1] * (half / STRIP) / 2 / mine
-    if key == second:
+    if key == second and not strapped:
         # second terminal's landing: along the device to its column standing beside it
         span, height = info["bus"]
         (x0, x1, _), (s0, s1, _) = info["rf"][first], info["rf"][second]

@@ -13,7 +13,11 @@ in the order that the table gives from the path row down: the upper row's inner 
 rows reach (the tee's centre c), then the lower row's nets; the nets of the series arms run on wider tracks.
 Every TopMetal1 column runs straight from its device to its net's track, and no column crosses another: the
 upper row's columns end above the lower row's tracks, and the centre's track is the lowest that the upper row
-reaches and the highest that the lower row reaches. Control
+reaches and the highest that the lower row reaches. A series arm's nets that the table straps (a tee's centre
+between R1 and its replica, a bridge's chain net between two replicas) stay in the upper row instead: each of
+their terminals lands at the row's far side (a replica whose drain is strapped is drawn the other way round),
+and a TopMetal2 bar joins the landings over the row, PATH_SPACE above the path row; only the first terminal
+drops to the net's track, where the shunt branch reaches it. Control
 lines and supplies run on Metal4 tracks below the lower row and above the upper one, reached by Metal3 drops, and
 leave on Metal3 pins at the bottom edge. The port inductors stand beyond the core's edges.
 """
@@ -37,15 +41,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Floorplan, um: x from the core's left edge, y from the top of the lower row.
 #
 # section: origin x of both rows; the channel's tracks from the path row down (nets of the section's subcircuit;
-# two nets on one track when their spans lie apart); and the nets that carry an attenuating state's series
-# current, on wide tracks with wide columns from the upper row
+# two nets on one track when their spans lie apart); the nets that carry an attenuating state's series current
+# through the channel, on wide tracks with wide columns from the upper row; and the series arm's nets strapped
+# on TopMetal2 in the upper row itself, over the landings at the row's far side (a strapped net that other
+# devices reach drops to its track from its first terminal only, on a narrow column)
 SECTIONS = {
-    "xa05": (42.0, ["c", "m", "xst/mid", "vss"], ["c"]),
-    "xa8": (273.0, ["xbyp/mid", "b", "rep_1", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"],
-            ["b", "rep_1", "rep_2", "c"]),
-    "xa2": (490.0, ["c", "m", "xst/mid", "vss"], ["c"]),
-    "xa4": (597.0, ["b", "rep_1", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"], ["b", "rep_1", "c"]),
-    "xa1": (779.0, ["c", "m", "xst/mid", "vss"], ["c"]),
+    "xa05": (42.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
+    "xa8": (273.0, ["xbyp/mid", "b", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"],
+            ["b", "rep_2", "c"], ["rep_1"]),
+    "xa2": (490.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
+    "xa4": (597.0, ["b", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"], ["b", "c"], ["rep_1"]),
+    "xa1": (779.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
 }
 CORE_WIDTH = 939.0
 PATH_Y = 60.0                   # bottom of the path row, 10 um of TopMetal2
@@ -63,6 +69,7 @@ UPPER = ("xbyp", "xr1", "xr3a", "xr3b", "xrep")
 TRACK = 2.0                             # TopMetal2 at its minimum width (TM2.a): one TopVia2 fits
 ARM_TRACK = 4.8                         # two rows of TopVia2, and under TM2.bR's 5 um of a wide line
 PATH_TRACK, PATH_SPACE = 10.0, 5.0      # the path row: wider, 5 um from the others (TM2.bR)
+STRAP_MIN = 1.9                         # a strap's height: one TopVia2 in 0.5 um of both metals
 TM2_SPACE = 2.0                         # TM2.b
 COLUMN_MAX = 28.0                       # TopMetal1 under 30 um wide needs no slits (Slt.c)
 INNER_COLUMN = STUB                     # widest column off the path
@@ -159,9 +166,10 @@ def draw_core(draw, netlist):
 
     upper_y = PATH_Y + PATH_TRACK - 1.0     # the upper row reaches 1 um over the path row
     top_track = PATH_Y - PATH_SPACE - TRACK
-    placed, terms, pads, boxes = [], [], [], {"upper": [], "lower": []}
+    placed, terms, pads, boxes, flipped = [], [], [], {"upper": [], "lower": []}, set()
     for k, section in enumerate(sections):
-        origin, tracks, arms = SECTIONS[section["name"]]
+        origin, tracks, arms, straps = SECTIONS[section["name"]]
+        section["straps"] = {f"{section['name']}/{net}": [] for net in straps}
         # each net's track, bottom and width, from the lower row up, so that the lower row's many columns
         # stay short
         section["tracks"], section["arms"] = {}, {f"{section['name']}/{net}" for net in arms}
@@ -183,8 +191,14 @@ def draw_core(draw, netlist):
                     others = {net for d in section["devices"] if d not in sizes["members"] for net in d[3][:2]}
                     sizes["inside"] = {net for net in nets if net not in others
                                        and net not in (section["in"], section["out"])}
-                # the upper row's switches carry a state's series current
-                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets, name, series=row == "upper")
+                # the upper row's switches carry a state's series current; a switch whose drain is strapped
+                # is drawn the other way round, so that the strapped net lands at the row's far side
+                flip = row == "upper" and model == "rietra_sw" and nets[0] in section["straps"]
+                if flip:
+                    flipped.add(name)
+                info, rf, control = leaf_cell(draw, netlist, model, sizes, nets, name, series=row == "upper",
+                                              flip=flip)
+                keys = list(info["rf"]) if model in ("rietra_sw", "rppd") else [None] * len(rf)
                 box = info["cell"].dbbox()
                 # passive cells need only TopMetal1's space between them; isolboxes keep 4 um (NBL.c)
                 if previous is not None and "rietra_sw" not in (previous, model):
@@ -199,8 +213,15 @@ def draw_core(draw, netlist):
                     draw.labels.append((2, f"{name}/{net}", trans * point))
                 for metal, net, point in info.get("labels", []):
                     draw.labels.append((metal, net, trans * point))
-                for net, (c0, c1, y) in rf:
+                for key, (net, (c0, c1, y)) in zip(keys, rf):
                     a, b = trans * pya.DPoint(c0, y), trans * pya.DPoint(c1, y)
+                    if row == "upper" and net in section["straps"]:
+                        if key is None:
+                            raise Floorplan(f"{name}: only a switch's or a resistor's terminal is strapped")
+                        section["straps"][net].append((name, key, trans * info["landings"][key]))
+                        # the first terminal drops to the net's track, where other devices reach the net
+                        if len(section["straps"][net]) > 1 or net not in section["tracks"]:
+                            continue
                     # the bypass's switches reach the path row, and a channel track as well where the table
                     # gives one; the other devices reach the path row on the section's ends only
                     targets = [(PATH_Y, PATH_TRACK)] if net in (section["in"], section["out"]) or \
@@ -255,6 +276,36 @@ def draw_core(draw, netlist):
             short = max(0.0, (TM2_SPACE - (b_start - a_end)) / 2)
             clip[(section["name"], a)] = (clip.get((section["name"], a), (-1e9, 0))[0], snap(a_end - short - 0.0025))
             clip[(section["name"], b)] = (snap(b_start + short + 0.0025), 1e9)
+
+    # Straps of the series arms' nets on TopMetal2 across the upper row: a field of TopVia2 over each landing,
+    # PATH_SPACE above the path row (TM2.bR), and a bar at the height of the first landing's field, which the
+    # others reach on TopMetal2 as wide as their landing
+    straps = {}
+    floor = PATH_Y + PATH_TRACK + PATH_SPACE
+    for section in sections:
+        for net, landed in section["straps"].items():
+            if len(landed) < 2:
+                raise Floorplan(f"{section['name']}: strapped net {net} has {len(landed)} terminal in the upper "
+                                f"row: leave it out of the table's straps")
+            fields = []
+            for name, key, box in landed:
+                y0, y1 = snap(max(box.bottom, floor)), snap(max(box.top, floor + STRAP_MIN))
+                if y1 > box.top:
+                    # a short resistor's landing stays under the floor: its TopMetal1 runs on up to the field
+                    draw.rect(cell, METAL[6], box.left, box.top, box.right, y1)
+                count = draw.vias(cell, 6, box.left, y0, box.right, y1)
+                fields.append((name, box, y0, y1, count))
+            bar = fields[0][2:4]
+            for name, box, y0, y1, count in fields[1:]:
+                draw.rect(cell, METAL[7], box.left, min(y0, bar[0]), box.right, max(y1, bar[1]))
+            draw.rect(cell, METAL[7], min(f[1].left for f in fields), bar[0], max(f[1].right for f in fields), bar[1])
+            draw.labels.append((7, net, pya.DPoint(fields[0][1].center().x, sum(bar) / 2)))
+            middle = sum(f[1].center().x for f in fields) / len(fields)
+            for name, box, y0, y1, count in fields:
+                # from the field's middle to the bar's, on a riser as wide as the landing
+                rise = max(0.0, abs((y0 + y1) / 2 - sum(bar) / 2) - (y1 - y0) / 2)
+                straps[(name, net)] = {"x": box.center().x, "middle": middle, "tv2": count,
+                                       "height": bar[1] - bar[0], "riser": SHEET[7] * rise / box.width()}
 
     # TopMetal1 columns straight to their tracks, in pieces under 30 um (Slt.c)
     spans, columns = {}, {}
@@ -371,7 +422,7 @@ def draw_core(draw, netlist):
         raise RuntimeError(f"the inductors' centres are {apart:.1f} um apart, under {COIL_APART:g} um")
 
     draw.core = {"sections": sections, "placed": placed, "columns": columns, "left": path_x["left"],
-                 "right": path_x["right"], "inductors": sides}
+                 "right": path_x["right"], "inductors": sides, "straps": straps, "flipped": flipped}
     return cell
 
 
@@ -470,11 +521,20 @@ def arm_pieces(core, section, flat):
     pieces = []
     for name, model, sizes, nets, row, info in arms:
         keys = list(info["rf"])
+        if name in core.get("flipped", ()):
+            keys.reverse()
         for key, net in zip(keys, nets[:2]):
-            column = core["columns"][(name, net)]
-            parts = {"columns": SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"],
-                     "vias and device metal": terminal_ohms(info, key)}
-            if net not in (section["in"], section["out"]):
+            strap = core.get("straps", {}).get((name, net))
+            if strap:
+                # the strap from this terminal's TopVia2 field to the middle of the net's fields
+                parts = {"straps": VIA_OHM[6] / strap["tv2"] + strap.get("riser", 0.0) +
+                         SHEET[7] * abs(strap["x"] - strap["middle"]) / strap["height"],
+                         "vias and device metal": terminal_ohms(info, key, strapped=True)}
+            else:
+                column = core["columns"][(name, net)]
+                parts = {"columns": SHEET[6] * column["length"] / column["width"] + VIA_OHM[6] / column["tv2"],
+                         "vias and device metal": terminal_ohms(info, key)}
+            if not strap and net not in (section["in"], section["out"]):
                 xs = [c["x"] for (n, c_net), c in core["columns"].items() if c_net == net and n.startswith(sec + "/")
                       and next(p for p in core["placed"] if p[0] == n)[4] == "upper"]
                 parts["tracks"] = SHEET[7] * abs(column["x"] - sum(xs) / len(xs)) / column["track"]

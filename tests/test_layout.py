@@ -140,6 +140,47 @@ def test_series_arm_pieces_for_its_switches_and_single_resistors():
         sum(p["ohms"] for p in core.path_pieces(core_dict, PORTS) if not p.get("arm")), abs=1e-12)
 
 
+def test_strapped_arm_pieces_run_on_the_strap_and_a_flipped_switch_swaps_its_terminals():
+    sw = {"vias": {"d": {5: 2}, "s": {5: 4}}, "rf": {"d": (0.0, 1.0, 0.0), "s": (2.0, 3.0, 0.0)},
+          "fingers": (2.5, 4), "bus": (2.0, 2.35)}
+    res = {"vias": {"a": {5: 5}, "b": {5: 10}}, "rf": {"a": (0.0, 10.0, 0.0), "b": (11.64, 15.0, 0.0)},
+           "bus": (10.0, 2.0)}
+    placed = [("xa/xr1", "rppd", {}, ["n0", "xa/c", "vss"], "upper", res),
+              ("xa/xbyp", "rietra_sw", {}, ["n0", "n1", "gs0", "vdd", "vss"], "upper", sw),
+              ("xa/xrep", "rietra_sw", {}, ["xa/c", "n1", "vdd", "vdd", "vss"], "upper", sw)]
+    column = {"width": 10.0, "length": 0.0, "tv2": 1, "track": 10.0}
+    columns = {("xa/xr1", "n0"): dict(column, x=10.0), ("xa/xr1", "xa/c"): dict(column, x=20.0),
+               ("xa/xbyp", "n0"): dict(column, x=40.0), ("xa/xbyp", "n1"): dict(column, x=50.0),
+               ("xa/xrep", "n1"): dict(column, x=70.0)}
+    core_dict = section_core(placed, columns, [{"name": "xa", "in": "n0", "out": "n1"}])
+    core_dict["flipped"] = {"xa/xrep"}
+    core_dict["straps"] = {("xa/xr1", "xa/c"): {"x": 20.0, "middle": 45.0, "tv2": 10, "height": 5.0, "riser": 0.0},
+                           ("xa/xrep", "xa/c"): {"x": 70.0, "middle": 45.0, "tv2": 5, "height": 5.0, "riser": 0.01}}
+    arms = {p["name"]: p for p in core.path_pieces(core_dict, PORTS) if p.get("arm")}
+    strap = 0.011 * 25 / 5.0
+    # no column and no track on a strapped terminal, and no landing along the device to a column
+    assert arms["Rpath_xa_xr1_c"]["parts"] == pytest.approx(
+        {"straps": 1.1 / 10 + strap, "vias and device metal": 2.2 / 10}, abs=1e-12)
+    # the flipped replica: its drain's net (the centre) on the cell's source terminal
+    strips = 0.110 * (2.5 / 0.21) / 2 / 2
+    assert arms["Rpath_xa_xrep_c"]["parts"] == pytest.approx(
+        {"straps": 1.1 / 5 + 0.01 + strap, "vias and device metal": 2.2 / 4 + strips}, abs=1e-12)
+    assert arms["Rpath_xa_xrep_out"]["parts"]["vias and device metal"] == pytest.approx(2.2 / 2 + strips, abs=1e-12)
+    assert arms["Rpath_xa_xrep_c"]["move"] == {"gate": "xa_xrep_gi"}
+
+
+def test_strapped_terminal_has_no_landing_along_the_device():
+    vias = {1: 1, 5: 1}
+    info = {"vias": {"d": vias, "s": vias}, "fingers": (2.5, 4), "bus": (2.0, 2.35),
+            "rf": {"d": (0.0, 2.0, 0.0), "s": (3.64, 5.64, 0.0)}}
+    assert cells.terminal_ohms(info, "s", strapped=True) == pytest.approx(cells.terminal_ohms(info, "d"), abs=1e-12)
+
+
+def test_table_straps_are_no_channel_arms():
+    for name, (origin, tracks, arms, straps) in core.SECTIONS.items():
+        assert not set(straps) & set(arms), name
+
+
 def test_path_with_no_bypass_fails():
     info = {"vias": {"d": {5: 1}, "s": {5: 1}}}
     # a shunt switch (gate gp0) does not make the path
