@@ -49,11 +49,11 @@ SECTIONS = {
     "xa05": (42.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
     "xa8": (273.0, ["xbyp/mid", "b", "rep_2", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"],
             ["b", "rep_2", "c"], ["rep_1"]),
-    "xa2": (490.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
-    "xa4": (597.0, ["b", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"], ["b", "c"], ["rep_1"]),
-    "xa1": (779.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
+    "xa2": (496.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
+    "xa4": (603.0, ["b", "c", "m", "l0", "l1", "l2", "xst/mid", "vss"], ["b", "c"], ["rep_1"]),
+    "xa1": (797.0, ["c", "m", "xst/mid", "vss"], [], ["c"]),
 }
-CORE_WIDTH = 939.0
+CORE_WIDTH = 959.0
 PATH_Y = 60.0                   # bottom of the path row, 10 um of TopMetal2
 CHANNEL_FLOOR = 1.0             # lowest track's bottom: nearer, a column meets a landing closer than TM1.b
 # control tracks, Metal4 1 um wide: the top one below the lower row and the bottom one above the upper row, in

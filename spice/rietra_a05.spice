@@ -3,7 +3,7 @@
 .subckt rietra_a05 in out gs gp vdd vss
 * series arm, 2.29 ohm rppd and a 2.97 ohm replica: the rppd share balances the shunt arm's
 * against sheet resistance, and the replica carries the bypass on-resistance into the tee state
-xr1 in c vss rppd w=72u l=0.5u
+xr1 in c vss rppd w=87.3u l=0.5u
 xrep c out vdd vdd vss rietra_sw w=208.74u ng=42
 * bypass, 4.0 ohm, wide because series resistance in the reference state costs return loss as well as loss
 xbyp in out gs vdd vss rietra_sw w=154.69u ng=31

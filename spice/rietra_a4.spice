@@ -13,7 +13,7 @@ xr3b_1 c out vss rppd w=2u l=1.79u
 xr3b_2 c out vss rppd w=2u l=1.79u
 xr3b_3 c out vss rppd w=2u l=1.79u
 xr3b_4 c out vss rppd w=2u l=1.79u
-* bridge, 21 units (11.9 ohm) and an always-on replica that tracks the bypass
+* bridge, 24 units (10.4 ohm) and an always-on replica that tracks the bypass
 xr1_0 in b vss rppd w=2u l=1.79u
 xr1_1 in b vss rppd w=2u l=1.79u
 xr1_2 in b vss rppd w=2u l=1.79u
@@ -35,21 +35,23 @@ xr1_17 in b vss rppd w=2u l=1.79u
 xr1_18 in b vss rppd w=2u l=1.79u
 xr1_19 in b vss rppd w=2u l=1.79u
 xr1_20 in b vss rppd w=2u l=1.79u
+xr1_21 in b vss rppd w=2u l=1.79u
+xr1_22 in b vss rppd w=2u l=1.79u
+xr1_23 in b vss rppd w=2u l=1.79u
 * replica as 2 devices in series, because a single one compressed the attenuation state
 * under a +10 dBm blocker (the bridge's swing across one on device)
 xrep0 b rep_1 vdd vdd vss rietra_sw w=57.12u ng=12
 xrep1 rep_1 out vdd vdd vss rietra_sw w=57.12u ng=12
 * bypass, 4.1 ohm, one device
 xbyp in out gs vdd vss rietra_sw w=150u ng=30
-* shunt, 6 units (41.7 ohm) above the stack
+* shunt, 5 units (50.0 ohm) above the stack
 xr2_0 c m vss rppd w=2u l=1.79u
 xr2_1 c m vss rppd w=2u l=1.79u
 xr2_2 c m vss rppd w=2u l=1.79u
 xr2_3 c m vss rppd w=2u l=1.79u
 xr2_4 c m vss rppd w=2u l=1.79u
-xr2_5 c m vss rppd w=2u l=1.79u
 * phase correction across the shunt resistor
-xcph c m cap_cmim w=18u l=18u
+xcph c m cap_cmim w=22u l=22u
 * trim leg, 1000/500/250 ohm from the same unit, code 4 typical
 xrl0_0 c rl0_1 vss rppd w=2u l=1.79u
 xrl0_1 rl0_1 rl0_2 vss rppd w=2u l=1.79u

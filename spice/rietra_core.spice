@@ -12,10 +12,11 @@
 + tl40 tl41 tl42 tl80 tl81 tl82 vdd vss
 * series inductors at both ports turn the sections' shunt capacitance into a low-pass tee that matches
 * 50 ohm: without them the drawn core's return loss is 8 dB
-* (the kit's inductor2 cell, modelled in spice/inductor2.spice); 24 um turns for 2.26 ohm where 12 um turns
-* had 3.18 ohm, and 2.23 nH, above the 1.7 nH of a plain image match, for the least loss at crossed
-xla rfa n0 vss inductor2 w=24u s=2.1u d=260u nr_r=2
-xlb n5 rfb vss inductor2 w=24u s=2.1u d=260u nr_r=2
+* (the kit's inductor2 cell, modelled in spice/inductor2.spice); 20 um turns for 2.57 ohm where 12 um turns
+* had 3.18 ohm, and 2.23 nH, above the 1.7 nH of a plain image match, for less loss and more return loss;
+* d = 254 um keeps the IND marker under the kit's 400 um square for its fill-blocking layers (GFil.i)
+xla rfa n0 vss inductor2 w=20u s=2.1u d=254u nr_r=2
+xlb n5 rfb vss inductor2 w=20u s=2.1u d=254u nr_r=2
 
 * sections, bridged tees kept apart so their capacitances do not load each other
 xa05 n0 n1 gs0 gp0 vdd vss rietra_a05
