@@ -12,7 +12,7 @@ MISMATCH_SAMPLES := 50
 # every bench of the macro simulates the drawn core as our own extraction
 DRAWN := build/gds/rietra_core.gds build/own/rietra_core.spice
 
-.PHONY: all table test signoff pending trim-sweep crossings mismatch model model-records clean
+.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records clean
 
 include layout/layout.mk
 include rtl/logic.mk
@@ -59,6 +59,32 @@ mismatch: $(BIN)/python $(DRAWN)
 	-$(SIM) $(CONFIG) sparams --corner typ,slow --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch
 	$(RECORD) --command "make mismatch" mismatch --config $(CONFIG) --sparams build/mismatch \
 		--corners typ,slow --samples $(MISMATCH_SAMPLES)
+
+# Reference loss with the kit's high-end metal, recorded in doc/design.md. No corner library moves the metal, so
+# each variant runs in a copy of the project's files, whose layout script counts the path's pieces with the
+# variant's values (METAL) and whose inductor model takes them as its defaults. The model line is checked first,
+# because a sed that no longer matched would leave the copy at typical metal without a word.
+METAL_VARIANTS := typical sheets all
+METAL_INDUCTOR := rsh_tm2=0.011 rsh_tm1=0.018 r_tv2=1.1
+METAL_sheets := rsh_tm2=0.015 rsh_tm1=0.021 r_tv2=1.1
+METAL_all := rsh_tm2=0.015 rsh_tm1=0.021 r_tv2=2.2
+
+metal: $(BIN)/python
+	rm -rf build/metal
+	set -e; for variant in $(METAL_VARIANTS); do \
+	  copy=build/metal/$$variant/tree; mkdir -p $$copy; \
+	  git ls-files | rsync -a --files-from=- . $$copy/; \
+	  grep -q '$(METAL_INDUCTOR)$$' $$copy/spice/inductor2.spice; \
+	  case $$variant in \
+	    sheets) sed -i 's/$(METAL_INDUCTOR)$$/$(METAL_sheets)/' $$copy/spice/inductor2.spice ;; \
+	    all) sed -i 's/$(METAL_INDUCTOR)$$/$(METAL_all)/' $$copy/spice/inductor2.spice ;; \
+	  esac; \
+	  $(MAKE) -C $$copy layout METAL=$$variant > build/metal/$$variant/layout.log; \
+	  grep -A4 '^RF path resistance' build/metal/$$variant/layout.log; \
+	  (cd $$copy && $(SIM) signoff/rietra.toml sparams --corner typ,crossed --samples 0 -j 2 \
+	    --out $(abspath build/metal)/$$variant/sparams > ../sparams.log 2>&1) || true; \
+	done
+	$(RECORD) --command "make metal" metal --config $(CONFIG) --runs build/metal --corners typ,crossed
 
 # The model at the macro's pins at every corner, written into model/ from the model bench's runs, and the
 # Verilog-A model compiled for use outside the benches (the bench compiles its own copy)

@@ -25,6 +25,19 @@ VIA_RULES = [None, (0.19, 0.22, 0.05, 0.05), (0.19, 0.22, 0.05, 0.05), (0.19, 0.
 # (ihp-sg13g2 Magic technology, extract section, typical corner, taken from the kit's trtc.cor).
 SHEET = [None, 0.110, 0.088, 0.088, 0.088, 0.088, 0.018, 0.011]
 VIA_OHM = [None, 9.0, 9.0, 9.0, 9.0, 2.2, 1.1]
+# the same rules' high-resistance style, for the loss record with high-end metal (make metal)
+SHEET_HIGH = [None, 0.135, 0.103, 0.103, 0.103, 0.103, 0.021, 0.015]
+VIA_OHM_HIGH = [None, 20.0, 20.0, 20.0, 20.0, 4.0, 2.2]
+
+
+def use_metal(variant):
+    """Count the path's resistance with typical metal, high-end sheets, or high-end sheets and vias."""
+    if variant not in ("typical", "sheets", "all"):
+        raise ValueError(f"metal={variant!r}: typical, sheets or all")
+    if variant != "typical":
+        SHEET[:] = SHEET_HIGH
+    if variant == "all":
+        VIA_OHM[:] = VIA_OHM_HIGH
 
 GRID = 0.005
 

@@ -33,7 +33,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from cells import (CONTROL, ESTIMATES, GRID, IND_GAP, INDUCTOR, LEAVES, METAL, SHEET, STUB, TM1_SPACE,  # noqa: E402
-                   VIA_OHM, COIL_APART, Drawer, check_markers, draw_inductor, draw_switch, evaluate, flatten,
+                   VIA_OHM, COIL_APART, Drawer, use_metal, check_markers, draw_inductor, draw_switch, evaluate, flatten,
                    inductor_cell, label_box, leaf_cell, read_netlist, row_order, snap, terminal_ohms)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -432,6 +432,8 @@ def origin_of(sections, k):
 
 
 # RF path resistance
+METAL_WORDS = {"typical": "typical sheet and via resistances", "sheets": "high-end sheet resistances, typical vias",
+               "all": "high-end sheet and via resistances"}
 
 def path_pieces(core, ports):
     """Metal and via resistance of the reference state's path from rfa to rfb, piece by piece where it is drawn:
@@ -562,6 +564,8 @@ def path_resistance(core, ports, arms=False):
 
 def main():
     cell_name = globals().get("cell", "rietra_core")
+    metal = globals().get("metal", "typical")
+    use_metal(metal)
     out = globals().get("out", os.path.join(ROOT, "build", "gds", cell_name + ".gds"))
     netlist = read_netlist(os.path.join(ROOT, "spice", "rietra_core.spice"))
     # the inductor's model is loaded by the signoff configurations, not included by the core
@@ -574,8 +578,8 @@ def main():
         top = draw_core(draw, netlist)
         pieces = path_pieces(draw.core, netlist["rietra_sw"][0])
         parts = path_resistance(draw.core, netlist["rietra_sw"][0])
-        print("RF path resistance, reference state, typical sheet and via resistances (Magic technology of "
-              "SG13G2, section extract):")
+        print(f"RF path resistance, reference state, {METAL_WORDS[metal]} (Magic technology of SG13G2, section "
+              "extract):")
         for part, ohms in parts.items():
             print(f"  {part}: {ohms:.3f} ohm")
         for item in pieces:

@@ -6,6 +6,8 @@ KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs
 SPICE := $(wildcard spice/*.spice)
 KLVS := build/klvs
+# metal resistance that the path's pieces are counted with: typical, sheets or all at their high end (make metal)
+METAL ?= typical
 
 .PHONY: layout layout-sw layout-png rules klvs klvs-deck
 
@@ -14,7 +16,7 @@ layout: build/gds/rietra_core.gds build/own/rietra_core.spice
 # the GDS, and a copy with every net named and the path's pieces for our own extraction
 build/gds/rietra_core.gds build/own/rietra_core.gds build/own/rietra_core.path.json &: layout/core.py layout/cells.py $(SPICE)
 	$(KLAYOUT) -r layout/core.py -rd cell=rietra_core -rd out=build/gds/rietra_core.gds \
-	  -rd labelled=build/own/rietra_core.gds
+	  -rd labelled=build/own/rietra_core.gds -rd metal=$(METAL)
 
 # Magic's IHP technology has no isolbox, so signoff extracts nothing from the core: our own extraction takes
 # the devices from the kit's KLayout deck, the wiring capacitance from Magic and the path's resistance from

@@ -406,3 +406,27 @@ def test_parallel_units_their_own_block_the_rest_one_block():
     assert [(name, model) for name, model, _, _ in order] == [("xa/xr2_0_block", "units"),
                                                               ("xa/xrl0_0_block", "units")]
     assert len(order[0][2]["members"]) == 4 and len(order[1][2]["members"]) == 3
+
+
+@pytest.fixture
+def metal_tables():
+    sheet, via = list(cells.SHEET), list(cells.VIA_OHM)
+    yield
+    cells.SHEET[:], cells.VIA_OHM[:] = sheet, via
+
+
+def test_metal_variants_set_the_high_end_values(metal_tables):
+    cells.use_metal("sheets")
+    assert cells.SHEET[7] == 0.015 and cells.SHEET[1] == 0.135 and cells.VIA_OHM[1] == 9.0
+    cells.use_metal("all")
+    assert cells.VIA_OHM[1] == 20.0 and cells.VIA_OHM[6] == 2.2
+
+
+def test_typical_metal_leaves_the_tables(metal_tables):
+    cells.use_metal("typical")
+    assert cells.SHEET[7] == 0.011 and cells.VIA_OHM[6] == 1.1
+
+
+def test_unknown_metal_variant_fails(metal_tables):
+    with pytest.raises(ValueError, match="typical, sheets or all"):
+        cells.use_metal("low")
