@@ -45,6 +45,7 @@ GAP_PERIODS = 0.1
 DRIFT_DB = 0.05
 LOAD_OHM = 50.0
 WAVEFORM = "walk/rfo.txt"
+SMALL = "small"
 PINS = tuple(f"v(d{bit})" for bit in range(BITS))
 
 # Control: rietra_ctrl under Icarus in d_cosim, on the pins of its port table
@@ -239,6 +240,11 @@ def deck(supply: float, temperature: float) -> str:
         lines += session.state_alter("trim", name, code, TRIM_TEMPERATURE, TRIM_SUPPLY, t4, t8)
     lines += ["shell python3 -m rietra.sparams trim"]
 
+    # small-signal S-parameters of the walked states with the chosen codes, at the corner, for the blocker's shift
+    lines += [f"alter vdd dc={supply:g}", "source trim_corner.cmd"]
+    for code in WALK:
+        lines += session.state_alter(SMALL, f"c{code:02d}", code, temperature, supply)
+
     # d_cosim gives no output at an operating point, so the trim keeps static pins and the walk is a circuit of
     # its own, loaded in place of the trim's. An XSPICE device lowers trtol from 7 to 1 for the whole circuit,
     # which doubled the time points in a trial; xtrtol keeps the time-step control of the walk with PWL pins.
@@ -373,6 +379,39 @@ def walk_errors(amplitudes, codes: Sequence[int] = WALK) -> tuple[np.ndarray, np
     return steps, steps - np.array([nominal_db(code) for code in codes])
 
 
+def small_signal_steps(s21, codes: Sequence[int] = WALK) -> np.ndarray:
+    """Step of each walked state relative to code 0 from its small-signal S21 at the carrier."""
+    s21 = np.asarray(s21, dtype=complex)
+    if s21.shape != (len(codes),) or codes[0] != 0:
+        raise ValueError(f"{s21.shape} values of S21 for codes {list(codes)}, the first of which must be 0")
+    magnitudes = np.abs(s21)
+    if not np.all(np.isfinite(magnitudes)) or np.any(magnitudes <= 0):
+        raise ValueError(f"S21 must be non-zero and finite, got {s21}")
+    return 20 * np.log10(magnitudes[0] / magnitudes)
+
+
+def blocker_shifts(walked_steps, small_s21, codes: Sequence[int] = WALK) -> dict[str, float]:
+    """Walked step under the blocker less the same state's small-signal step, worst over the codes, and the
+    reference state's small-signal loss."""
+    small = small_signal_steps(small_s21, codes)
+    walked_steps = np.asarray(walked_steps, dtype=float)
+    if walked_steps.shape != small.shape:
+        raise ValueError(f"{walked_steps.shape} walked steps against {small.shape} small-signal ones")
+    shifts = walked_steps[1:] - small[1:]
+    shift, signed = worst(shifts)
+    return {"shift_db": shift, "shift_signed_db": signed,
+            "shift_code": codes[1 + int(np.argmax(np.abs(shifts)))],
+            "il_ref_sparams_db": float(-20 * np.log10(abs(complex(np.asarray(small_s21)[0]))))}
+
+
+def read_small_signal(folder: Path, codes: Sequence[int] = WALK) -> np.ndarray:
+    """S21 at the carrier of each walked state, from the session's small-signal sweeps."""
+    centre = int(np.argmin(np.abs(session.BAND.frequencies_hz() - CARRIER_HZ)))
+    if abs(session.BAND.frequencies_hz()[centre] - CARRIER_HZ) > 1.0:
+        raise ValueError(f"the band's grid holds no point at the carrier, {CARRIER_HZ:g} Hz")
+    return np.array([session.read_sweep(folder / f"c{code:02d}.txt")[centre, 1, 0] for code in codes])
+
+
 def figures(phasors, beats, codes: Sequence[int] = WALK) -> dict[str, float]:
     """Step errors of the wanted carrier, with the blocker's own steps and the third-order products beside them."""
     amplitudes = np.abs(np.asarray(phasors))
@@ -412,9 +451,10 @@ def main(argv: list[str]) -> None:
         if os.environ.get("SIGNOFF_SEED"):
             raise ValueError("the walk runs no mismatch sample: its trim and walk circuits could draw apart")
         supply = session.corner_supply()
-        for name in ("trim", "walk"):
+        for name in ("trim", SMALL, "walk"):
             (folder / name).mkdir(exist_ok=True)
-        for name in ("trim_corner.cmd", "trim.txt", WAVEFORM, LOGIC, CIRCUIT):
+        for name in ("trim_corner.cmd", "trim.txt", WAVEFORM, LOGIC, CIRCUIT,
+                     *(f"{SMALL}/c{code:02d}.txt" for code in WALK)):
             (folder / name).unlink(missing_ok=True)
         compile_logic(folder)
         (folder / CIRCUIT).write_text(walk_circuit(supply))
@@ -427,6 +467,8 @@ def main(argv: list[str]) -> None:
         time, voltage, pins = read_waveform(folder / WAVEFORM, STOP_S)
         switch = check_codes(time, pins, supply)
         values = figures(*slot_fits(time, voltage))
+        walked = [0.0, *(values[f"step_c{code:02d}_db"] for code in WALK[1:])]
+        values.update(blocker_shifts(walked, read_small_signal(folder / SMALL)))
     except (session.SimulationError, TouchstoneError, ValueError) as error:
         session.fail(str(error))
     values["switch_ps"] = switch * 1e12

@@ -13,6 +13,19 @@ LOW_PRODUCT_HZ, HIGH_PRODUCT_HZ = walk.PRODUCTS_HZ
 CARRIER_DB = {1: 0.0, 2: 0.05, 4: -0.2, 8: 0.0, 16: 0.3, 15: 0.0, 31: -0.1}
 # the blocker's own steps, deliberately unlike the carrier's
 BLOCKER_DB = {1: -0.3, 2: 0.0, 4: 0.4, 8: -0.6, 16: 0.0, 15: 0.2, 31: 0.5}
+# small-signal S21 of the walked states: 3.5 dB of reference loss and the nominal steps, at some phase
+SMALL_S21 = np.array([10 ** (-(3.5 + 0.5 * code) / 20) * np.exp(-1j * (0.3 + 0.01 * code)) for code in walk.WALK])
+
+
+def write_sweep(path, s21_centre):
+    """A wrdata file of the four S-parameters over the band, with the given S21 at every point."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for frequency in session.BAND.frequencies_hz():
+        values = (0.05 + 0.01j, s21_centre, s21_centre, 0.04 - 0.02j)
+        rows.append(" ".join(f"{frequency:.9e} {value.real:.9e} {value.imag:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
 
 
 def uneven_time(seed=3):
@@ -350,18 +363,27 @@ def test_deck_trims_then_walks_at_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     lines = walk.deck(1.08, 105.0).splitlines()
-    assert sum(line.startswith("sp lin") for line in lines) == len(walk.TRIM_STATES)
+    sweeps = [i for i, line in enumerate(lines) if line.startswith("sp lin")]
+    assert len(sweeps) == len(walk.TRIM_STATES) + len(walk.WALK)
     shell = lines.index("shell python3 -m rietra.sparams trim")
     circuit = lines.index("source walk.cir")
-    source = lines.index("source trim_corner.cmd")
+    source = circuit + 1
+    assert lines[source] == "source trim_corner.cmd"
     tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
-    assert max(i for i, line in enumerate(lines) if line.startswith("sp lin")) < shell < circuit < source < tran
+    assert sweeps[len(walk.TRIM_STATES) - 1] < shell < sweeps[len(walk.TRIM_STATES)]
+    assert sweeps[-1] < circuit < source < tran
     assert lines[circuit - 1] == "remcirc"
     assert "set xtrtol=7" in lines[circuit:tran]
     assert lines[tran - 2] == "option temp=105"
+    # the walked states' small-signal sweeps run at the corner with the chosen codes
+    assert lines[shell + 1:shell + 3] == ["alter vdd dc=1.08", "source trim_corner.cmd"]
+    small = [line.split()[1] for line in lines[shell:circuit] if line.startswith("wrdata")]
+    assert small == [f"small/c{code:02d}.txt" for code in walk.WALK]
+    assert sum(line == "option temp=105" for line in lines[shell:circuit]) == len(walk.WALK)
+    assert "alter vd4 dc=1.08" in lines[shell:circuit]
     # the trim's pins are static, and the walk sets no D pin: the logic does
     assert not any("pwl" in line for line in lines)
-    assert not any(line.startswith("alter") for line in lines[shell:tran])
+    assert not any(line.startswith("alter") for line in lines[circuit:tran])
     assert float(lines[tran].split()[2]) == pytest.approx(STOP_S)
     assert lines[tran + 3] == "wrdata walk/rfo.txt v(rfo) v(d0) v(d1) v(d2) v(d3) v(d4)"
 
@@ -458,7 +480,7 @@ def test_deck_puts_both_tones_on_the_input(monkeypatch):
     assert blocker.split()[1:3] == ["blocker", "0"] and "sin(0 2 2.4e+09)" in blocker
 
 
-def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None):
+def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None, small=SMALL_S21):
     """main() with iverilog left out and ngspice replaced by a writer of the trim codes and the given waveform."""
     for name, value in (("DIR", tmp_path), ("VDD", "1.2"), ("TEMP", "25"), ("HEADER", "header.spice"),
                         ("NETLIST", "cells.spice")):
@@ -470,6 +492,9 @@ def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None):
 
     def simulate(deck, log, folder):
         (folder / "trim.txt").write_text("t4 = 4\nt8 = 3\n")
+        if small is not None:
+            for code, s21 in zip(walk.WALK, small):
+                write_sweep(folder / walk.SMALL / f"c{code:02d}.txt", s21)
         if waveform is not None:
             write_waveform(folder / walk.WAVEFORM, *waveform, pins)
 
@@ -490,6 +515,12 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys, record):
     figures = dict(line.split(" = ") for line in out.splitlines())
     assert figures["t8"] == "3"
     assert float(figures["error_db"]) == pytest.approx(0.3, abs=2e-3)
+    # the record's planted errors against small-signal steps of exactly the nominal ones
+    assert float(figures["shift_db"]) == pytest.approx(0.3, abs=2e-3)
+    assert float(figures["shift_signed_db"]) == pytest.approx(0.3, abs=2e-3)
+    assert figures["shift_code"] == "16"
+    assert float(figures["il_ref_sparams_db"]) == pytest.approx(3.5, abs=1e-6)
+    assert float(figures["il_ref_db"]) == pytest.approx(-10 - walk.output_dbm(CARRIER_V), abs=2e-3)
     assert 170 < float(figures["switch_ps"]) <= 190
     assert (tmp_path / walk.CIRCUIT).read_text().count(" pwl(") == len(walk.CONTROL_INPUTS)
 
@@ -531,3 +562,73 @@ def test_second_order_products_above_the_carrier_read_as_no_drift(record):
     values = walk.figures(*walk.slot_fits(time, voltage + products))
     assert abs(values["drift_db"]) < 1e-3
     assert values["error_signed_db"] == pytest.approx(0.3, abs=2e-3)
+
+
+
+def test_blocker_shift_of_known_steps():
+    walked = [0.0, 0.45, 1.02, 1.9, 4.0, 8.05, 7.5, 15.3]
+    values = walk.blocker_shifts(walked, SMALL_S21)
+    # walked less nominal: -0.05, +0.02, -0.1, 0, +0.05, 0, -0.2 at code 31
+    assert values["shift_db"] == pytest.approx(0.2, abs=1e-9)
+    assert values["shift_signed_db"] == pytest.approx(-0.2, abs=1e-9)
+    assert values["shift_code"] == 31
+    assert values["il_ref_sparams_db"] == pytest.approx(3.5, abs=1e-9)
+    np.testing.assert_allclose(walk.small_signal_steps(SMALL_S21), [0.5 * code for code in walk.WALK], atol=1e-9)
+
+
+@pytest.mark.parametrize("planted, signed, code", [({4: 0.06, 31: -0.09}, -0.09, 31), ({4: -0.09, 31: 0.06}, -0.09, 4),
+                                                   ({4: 0.09, 31: -0.06}, 0.09, 4), ({4: -0.06, 31: 0.09}, 0.09, 31)])
+def test_blocker_shift_picks_the_worst_code_in_either_order(planted, signed, code):
+    walked = [0.5 * each + planted.get(each, 0.0) for each in walk.WALK]
+    values = walk.blocker_shifts(walked, SMALL_S21)
+    assert values["shift_signed_db"] == pytest.approx(signed, abs=1e-9)
+    assert values["shift_db"] == pytest.approx(abs(signed), abs=1e-9)
+    assert values["shift_code"] == code
+
+
+def test_shift_reads_the_small_signal_step_not_the_nominal_one():
+    # a reference state 0.2 dB lossier under small signal shortens every small-signal step by 0.2 dB
+    small = SMALL_S21 * np.where(np.arange(len(walk.WALK)) == 0, 10 ** (-0.2 / 20), 1.0)
+    walked = [0.5 * code for code in walk.WALK]
+    values = walk.blocker_shifts(walked, small)
+    assert values["shift_db"] == pytest.approx(0.2, abs=1e-9)
+    assert values["shift_signed_db"] == pytest.approx(0.2, abs=1e-9)
+    assert values["il_ref_sparams_db"] == pytest.approx(3.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("small, walked", [
+    (SMALL_S21[:-1], None),
+    (np.where(np.arange(len(walk.WALK)) == 3, 0.0, SMALL_S21), None),
+    (np.where(np.arange(len(walk.WALK)) == 5, np.nan, SMALL_S21), None),
+    (SMALL_S21, [0.0, 0.5, 1.0]),
+    (SMALL_S21, [0.0, 0.5, 1.0, 2.0, np.nan, 8.0, 7.5, 15.5]),
+])
+def test_blocker_shift_refuses_what_it_cannot_judge(small, walked):
+    walked = [0.5 * code for code in walk.WALK] if walked is None else walked
+    with pytest.raises(ValueError):
+        walk.blocker_shifts(walked, small)
+
+
+def test_small_signal_sweeps_read_at_the_carrier(tmp_path):
+    for code, s21 in zip(walk.WALK, SMALL_S21):
+        write_sweep(tmp_path / f"c{code:02d}.txt", s21)
+    np.testing.assert_allclose(walk.read_small_signal(tmp_path), SMALL_S21, rtol=1e-8)
+
+
+def test_missing_or_garbled_small_signal_sweep_fails(tmp_path):
+    for code, s21 in zip(walk.WALK, SMALL_S21):
+        write_sweep(tmp_path / f"c{code:02d}.txt", s21)
+    (tmp_path / "c08.txt").unlink()
+    with pytest.raises(session.SimulationError, match="c08.txt: ngspice wrote no sweep"):
+        walk.read_small_signal(tmp_path)
+    text = (tmp_path / "c04.txt").read_text().splitlines()
+    (tmp_path / "c08.txt").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(session.SimulationError, match="numbers"):
+        walk.read_small_signal(tmp_path)
+
+
+def test_main_without_small_signal_sweeps_fails(monkeypatch, tmp_path, capsys, record):
+    code, out, err = run_main(monkeypatch, tmp_path, capsys, record, small=None)
+    assert code != 0
+    assert "ngspice wrote no sweep" in err
+    assert "shift_db" not in out
