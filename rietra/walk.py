@@ -399,9 +399,8 @@ def blocker_shifts(walked_steps, small_s21, codes: Sequence[int] = WALK) -> dict
         raise ValueError(f"{walked_steps.shape} walked steps against {small.shape} small-signal ones")
     shifts = walked_steps[1:] - small[1:]
     shift, signed = worst(shifts)
-    return {"shift_db": shift, "shift_signed_db": signed,
-            "shift_code": codes[1 + int(np.argmax(np.abs(shifts)))],
-            "il_ref_sparams_db": float(-20 * np.log10(abs(complex(np.asarray(small_s21)[0]))))}
+    return {"il_ref_sparams_db": float(-20 * np.log10(abs(complex(np.asarray(small_s21)[0])))),
+            "shift_db": shift, "shift_signed_db": signed, "shift_code": codes[1 + int(np.argmax(np.abs(shifts)))]}
 
 
 def read_small_signal(folder: Path, codes: Sequence[int] = WALK) -> np.ndarray:
@@ -468,7 +467,12 @@ def main(argv: list[str]) -> None:
         switch = check_codes(time, pins, supply)
         values = figures(*slot_fits(time, voltage))
         walked = [0.0, *(values[f"step_c{code:02d}_db"] for code in WALK[1:])]
-        values.update(blocker_shifts(walked, read_small_signal(folder / SMALL)))
+        shifts = blocker_shifts(walked, read_small_signal(folder / SMALL))
+        # printed beside the reference state's loss under the blocker
+        names = list(values)
+        after = names.index("il_ref_db") + 1
+        values = {**{name: values[name] for name in names[:after]}, **shifts,
+                  **{name: values[name] for name in names[after:]}}
     except (session.SimulationError, TouchstoneError, ValueError) as error:
         session.fail(str(error))
     values["switch_ps"] = switch * 1e12

@@ -521,6 +521,8 @@ def test_main_prints_the_figures(monkeypatch, tmp_path, capsys, record):
     assert figures["shift_code"] == "16"
     assert float(figures["il_ref_sparams_db"]) == pytest.approx(3.5, abs=1e-6)
     assert float(figures["il_ref_db"]) == pytest.approx(-10 - walk.output_dbm(CARRIER_V), abs=2e-3)
+    names = list(figures)
+    assert names[names.index("il_ref_db") + 1] == "il_ref_sparams_db"
     assert 170 < float(figures["switch_ps"]) <= 190
     assert (tmp_path / walk.CIRCUIT).read_text().count(" pwl(") == len(walk.CONTROL_INPUTS)
 
