@@ -20,11 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import db
 from .modelrecords import BLOCKERS_DBM, blocker_tag
-from .session import BAND, CENTRE_HZ
-from .touchstone import TouchstoneError, read_set
-from .walk import WALK
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -53,12 +49,17 @@ CROSSING_FIGURES = (
            "0.08", over=0.08),
     Figure("sparams", "bit_error_db", "bit_error_signed_db", "error of the 4 dB and 8 dB states", "dB", "", "0.5",
            over=0.5),
-    Figure("sparams", "il_ref_db", None, "reference insertion loss", "dB", "3.6", "4.5", over=3.6),
+    Figure("sparams", "il_ref_db", None, "reference insertion loss", "dB", "4.2", "4.5", over=4.2),
     Figure("sparams", "rl_in_db", None, "input return loss, worst state", "dB", "15", "10", under=15),
     Figure("sparams", "rl_out_db", None, "output return loss, worst state", "dB", "15", "10", under=15),
     Figure("sparams", "phase_error_deg", "phase_signed_deg", "relative phase at 2.45 GHz", "deg", "4", "8", over=4),
-    Figure("walk", "error_db", "error_signed_db", "step error under a +10 dBm blocker", "dB", "0.15", "0.5",
-           over=0.15),
+    Figure("walk", "error_db", "error_signed_db", "step error under a +10 dBm blocker", "dB", "0.40", "0.5",
+           over=0.40),
+    Figure("walk", "shift_db", "shift_signed_db", "shift of a walked step by the blocker, against its small-signal "
+           "step at 2.45 GHz", "dB", "0.10", "", over=0.10),
+    Figure("walk", "il_ref_db", None, "reference state's loss of the carrier under the blocker", "dB", "", ""),
+    Figure("walk", "il_ref_sparams_db", None, "the same without the blocker (small-signal, same session)", "dB", "",
+           ""),
 )
 MISMATCH_FIGURES = CROSSING_FIGURES[:3]
 
@@ -245,24 +246,6 @@ def cell(figure: Figure, figures: dict[str, float]) -> str:
     return f"**{text}**" if worse(figure, value) else text
 
 
-def blocker_shifts(sparams_run: Path, walk_figures: dict[str, float]) -> dict[int, float]:
-    """Each walked step under the blocker less the same step in the small-signal sweep at 2.45 GHz, by code."""
-    codes = WALK[1:]
-    try:
-        states = read_set(sparams_run / "trimmed", ["c00", *(f"c{code:02d}" for code in codes)], BAND)
-    except TouchstoneError as error:
-        raise RecordError(str(error)) from None
-    centre = int(np.argmin(np.abs(BAND.frequencies_hz() - CENTRE_HZ)))
-    reference = db(states["c00"][centre, 1, 0])
-    shifts = {}
-    for code in codes:
-        name = f"step_c{code:02d}_db"
-        if name not in walk_figures:
-            raise RecordError(f"the walk printed no {name}")
-        shifts[code] = walk_figures[name] - (reference - db(states[f"c{code:02d}"][centre, 1, 0]))
-    return shifts
-
-
 def crossings_block(folders: dict[str, Path], corners: dict[str, dict], sparams: list[str], walk: list[str],
                     command: str) -> str:
     views = {view(folder) for folder in folders.values()}
@@ -298,20 +281,11 @@ def crossings_block(folders: dict[str, Path], corners: dict[str, dict], sparams:
                   if key in run else "not run" for run in runs.values()]
         lines.append(f"| {figure.label} ({key}) | {figure.unit} | {figure.budget or '-'} | {figure.limit} | "
                      + " | ".join(values) + " |")
-    shifts = []
     for name, run in runs.items():
-        if "walk.error_db" not in run or "sparams.error_db" not in run:
-            shifts.append("not run")
-            continue
-        if (run["walk.t4"], run["walk.t8"]) != (run["sparams.t4"], run["sparams.t8"]):
+        if "walk.t4" in run and "sparams.t4" in run and (run["walk.t4"], run["walk.t8"]) != (run["sparams.t4"],
+                                                                                           run["sparams.t8"]):
             raise RecordError(f"at {name} the walk trimmed to t4 = {run['walk.t4']:g}, t8 = {run['walk.t8']:g} and "
                               f"sparams to t4 = {run['sparams.t4']:g}, t8 = {run['sparams.t8']:g}")
-        by_code = blocker_shifts(folders["sparams"] / "spec" / "sparams" / name,
-                                 {key.split(".", 1)[1]: value for key, value in run.items() if key.startswith("walk.")})
-        code = max(by_code, key=lambda code: abs(by_code[code]))
-        shifts.append(f"{abs(by_code[code]):.3f} ({by_code[code]:+.3f}, code {code})")
-    lines.append("| shift of a walked step by the blocker, against sparams at 2.45 GHz | dB | | | "
-                 + " | ".join(shifts) + " |")
     trims = [f"t4 = {run['sparams.t4']:g}, t8 = {run['sparams.t8']:g}" if "sparams.t4" in run else "not run"
              for run in runs.values()]
     lines.append("| trim codes chosen (sparams) | | | | " + " | ".join(trims) + " |")

@@ -5,8 +5,6 @@ import pytest
 
 from rietra import record
 from rietra.record import RecordError
-from rietra.session import BAND
-from rietra.touchstone import write_s2p
 from rietra.walk import WALK as WALKED
 
 CROSSINGS_CONFIG = Path("signoff/crossings/rietra_crossings.toml")
@@ -18,7 +16,8 @@ CORNERS = {
 SPARAMS = {"t4": 4, "t8": 3, "error_db": 0.21, "error_signed_db": -0.21, "tee_error_db": 0.05,
            "tee_error_signed_db": 0.05, "bit_error_db": 0.12, "bit_error_signed_db": -0.12, "il_ref_db": 2.5,
            "rl_in_db": 14.2, "rl_out_db": 16.0, "phase_error_deg": 3.5, "phase_signed_deg": 3.5}
-WALK = {"t4": 4, "t8": 3, "error_db": 0.11, "error_signed_db": -0.11, "cpu_s": 150.0,
+WALK = {"t4": 4, "t8": 3, "error_db": 0.11, "error_signed_db": -0.11, "cpu_s": 150.0, "shift_db": 0.05,
+        "shift_signed_db": -0.05, "il_ref_db": 3.2, "il_ref_sparams_db": 3.15,
         **{f"step_c{code:02d}_db": 0.5 * code for code in WALKED[1:]}}
 NETLIST = """* The cells of bench {bench}
 * rietra_core
@@ -33,23 +32,12 @@ def write_run(folder, bench, run, figures, view="schematic", netlist=NETLIST):
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
     (log.parent / "cells.spice").write_text(netlist.format(bench=bench))
-    if bench == "sparams":
-        write_states(log.parent)
     values = folder / "spec" / "values.csv"
     if not values.exists():
         values.write_text("row,where,value,unit,netlist\n")
     with values.open("a") as stream:
         stream.write(f"accuracy,{run.replace('_sample_', ' sample ')},{figures['error_db']},dB,{view}\n")
     return log
-
-
-def write_states(run, planted=None):
-    """Trimmed sweeps of the walked codes: 2 dB reference loss, each step nominal plus its planted error."""
-    (run / "trimmed").mkdir(exist_ok=True)
-    for code in WALKED:
-        s = np.zeros((BAND.points, 2, 2), complex)
-        s[:, 1, 0] = s[:, 0, 1] = 10 ** (-(2.0 + 0.5 * code + (planted or {}).get(code, 0.0)) / 20)
-        write_s2p(run / "trimmed" / f"c{code:02d}.s2p", BAND.frequencies_hz(), s)
 
 
 def crossings_folders(tmp_path, hot=SPARAMS, cold=SPARAMS, walk=WALK):
@@ -81,21 +69,15 @@ def test_crossings_block_holds_every_figure(tmp_path):
     assert table_row(block, "sparams.rl_in_db")[4:] == ["**14.200**"] * 2
     assert table_row(block, "sparams.rl_out_db")[4:] == ["16.000"] * 2
     assert table_row(block, "sparams.phase_error_deg")[4:] == ["3.500 (+3.500)"] * 2
-    assert table_row(block, "walk.error_db")[2:] == ["0.15", "0.5", "0.110 (-0.110)", "not run"]
+    assert table_row(block, "walk.error_db")[2:] == ["0.40", "0.5", "0.110 (-0.110)", "not run"]
+    assert table_row(block, "walk.il_ref_sparams_db")[4:] == ["3.150", "not run"]
     assert "t4 = 4, t8 = 3" in block
 
 
-@pytest.mark.parametrize("walked, small_signal, shift", [
-    ({16: 0.12, 31: -0.15}, {}, "0.150 (-0.150, code 31)"),
-    ({16: 0.15, 31: -0.12}, {}, "0.150 (+0.150, code 16)"),
-    ({}, {16: 0.15, 31: -0.12}, "0.150 (-0.150, code 16)"),
-    ({4: 0.3}, {4: 0.3, 8: -0.05}, "0.050 (+0.050, code 8)"),
-])
-def test_blocker_shift_against_the_sweep(tmp_path, walked, small_signal, shift):
-    walk = WALK | {f"step_c{code:02d}_db": 0.5 * code + error for code, error in walked.items()}
-    folders = crossings_folders(tmp_path, walk=walk)
-    write_states(folders["sparams"] / "spec" / "sparams" / "hot", small_signal)
-    assert table_row(crossings(folders), "against sparams at 2.45 GHz")[4:] == [shift, "not run"]
+def test_blocker_shift_comes_from_the_walk(tmp_path):
+    walk = WALK | {"shift_db": 0.15, "shift_signed_db": -0.15}
+    row = table_row(crossings(crossings_folders(tmp_path, walk=walk)), "walk.shift_db")
+    assert row[2:] == ["0.10", "", "**0.150 (-0.150)**", "not run"]
 
 
 def test_blocker_shift_needs_the_same_trim(tmp_path):
@@ -104,11 +86,10 @@ def test_blocker_shift_needs_the_same_trim(tmp_path):
 
 
 @pytest.mark.parametrize("folder, path, message", [
-    ("sparams", "spec/sparams/hot/trimmed/c31.s2p", "c31"),
     ("walk", "spec/walk/hot/command.log", "not found"),
     ("sparams", "spec/values.csv", "values.csv: not found"),
     ("sparams", "spec/sparams/cold/cells.spice", "without its netlist"),
-], ids=["sweep", "run log", "values table", "netlist"])
+], ids=["run log", "values table", "netlist"])
 def test_crossings_missing_file_fails(tmp_path, folder, path, message):
     folders = crossings_folders(tmp_path)
     (folders[folder] / path).unlink()
