@@ -52,11 +52,10 @@ xr2_3 c m vss rppd w=2u l=1.79u
 xr2_4 c m vss rppd w=2u l=1.79u
 * phase correction across the shunt resistor
 xcph c m cap_cmim w=22u l=22u
-* trim leg, 1000/500/250 ohm from the same unit, code 4 typical
+* trim leg, 750/500/250 ohm from the same unit, code 4 typical
 xrl0_0 c rl0_1 vss rppd w=2u l=1.79u
 xrl0_1 rl0_1 rl0_2 vss rppd w=2u l=1.79u
-xrl0_2 rl0_2 rl0_3 vss rppd w=2u l=1.79u
-xrl0_3 rl0_3 l0 vss rppd w=2u l=1.79u
+xrl0_2 rl0_2 l0 vss rppd w=2u l=1.79u
 xsl0 l0 m t0 vdd vss rietra_sw w=5u ng=1
 xrl1_0 c rl1_1 vss rppd w=2u l=1.79u
 xrl1_1 rl1_1 l1 vss rppd w=2u l=1.79u

@@ -8,7 +8,7 @@ from pathlib import Path
 UNIT = "rppd w=2u l=1.79u"
 UNIT_OHM = 250.0
 
-A4 = dict(name="rietra_a4", step=4, arms=5, bridge=24, shunt=5, legs=((0, "series", 4), (1, "series", 2), (2, "parallel", 1)),
+A4 = dict(name="rietra_a4", step=4, arms=5, bridge=24, shunt=5, legs=((0, "series", 3), (1, "series", 2), (2, "parallel", 1)),
           leg_switches=(5, 10, 20), replica=(57.12, 12, 2), bypass="rietra_sw w=150u ng=30", bypass_ohm="4.1 ohm, one device",
           stack=(26, 5), cph=22)
 A8 = dict(name="rietra_a8", step=8, arms=5, bridge=11, shunt=12, legs=((0, "series", 2), (1, "parallel", 1), (2, "parallel", 2)),
