@@ -457,7 +457,9 @@ def main(argv: list[str]) -> None:
             (folder / name).unlink(missing_ok=True)
         compile_logic(folder)
         (folder / CIRCUIT).write_text(walk_circuit(supply))
-        session.run(deck(supply, session.corner_temperature()), folder / "session.log", folder)
+        # the walk takes 7 to 8 minutes on the drawn core when eight runs share the machine, so its own limit
+        # sits under the bench's 12 minutes, not at the session's default of 8
+        session.run(deck(supply, session.corner_temperature()), folder / "session.log", folder, minutes=11)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         codes = folder / "trim.txt"
         if not codes.is_file():

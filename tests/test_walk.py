@@ -490,7 +490,7 @@ def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None, smal
     else:
         monkeypatch.setenv("SIGNOFF_SEED", seed)
 
-    def simulate(deck, log, folder):
+    def simulate(deck, log, folder, minutes=8):
         (folder / "trim.txt").write_text("t4 = 4\nt8 = 3\n")
         if small is not None:
             for code, s21 in zip(walk.WALK, small):
