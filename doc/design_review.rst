@@ -55,7 +55,8 @@ yet say so, and stand in ``signoff/pending``.
      - medium
      - 25 dB per section and an interaction term; sections centred in the macro.
      - sparams error_db; model bench (model_s21), which compares the cascade of sections measured alone with
-       the whole core in all 32 states: 0.234 dB at typ on the drawn core (CI run of 25 December 2026)
+       the whole core in all 32 states: 0.014 dB at typ on the drawn core (CI run of 25 December 2026, commit
+       77f69a1)
    * - DR8
      - The phase budget counted only the bridge switch; the off stack adds lag of the same sign.
      - medium
@@ -148,26 +149,30 @@ the plan read the specification and the revised plan. Each finding below is cove
      - high
      - Balanced tees: transistor shares of both arms set so that each step's derivatives to log on-resistance
        and log sheet resistance are near zero (doc/design.md, Balanced arms); the crossed corner joins the lock.
-     - sparams tee_error_db at the five corners (0.004 to 0.042 dB, CI run); ``make crossings`` for the other two;
+     - sparams tee_error_db at the five corners (0.015 to 0.070 dB, CI run of commit 77f69a1); ``make crossings``
+       for the other two;
        ``python3 -m rietra.balance`` for the derivatives
    * - R2.2
      - Return loss 12.3 to 12.8 dB against a 15 dB budget, and the DC blocks carried no bottom plate.
      - high
-     - rietra_dcblk carries 71 fF of bottom plate and 2 ohm of path metal; wider tee bypasses for less series
-       resistance. The 15 dB budget is missed after three attempts, with the analysis in doc/failures.md.
-     - sparams rl_in_db and rl_out_db at the five corners on the drawn core with its port inductors (15.09 to
-       18.49 dB, CI run of 25 December 2026); core_match (15.11 to 18.34 dB). Before the inductors the drawn core
-       gave 7.86 to 8.01 dB (doc/failures.md)
+     - rietra_dcblk carries 71 fF of bottom plate; wider tee bypasses for less series resistance; port inductors
+       once the core was drawn. The 15 dB budget was missed on the schematic after three attempts, with the
+       analysis in doc/failures.md, and is met on the drawn core with the inductors.
+     - sparams rl_in_db and rl_out_db at the five corners on the drawn core with its port inductors (15.84 to
+       17.97 dB, CI run of 25 December 2026, commit 77f69a1); core_match (15.85 to 17.34 dB). Before the inductors
+       the drawn core gave 7.86 to 8.01 dB (doc/failures.md)
    * - R2.3
      - Relative phase 5.7 to 6.5 degrees against a 4 degree budget.
      - medium
      - Phase capacitors re-tuned in the bridged tees and added across the tees' shunt resistors.
-     - sparams phase_error_deg at the five corners (1.10 to 2.41 degrees, CI run)
+     - sparams phase_error_deg at the five corners (0.52 to 3.95 degrees on the drawn core, CI run of commit
+       77f69a1)
    * - R2.4
      - No bench measured the main figure while a transmitter drives the input.
      - medium
      - The walk carries a -10 dBm carrier at 2.45 GHz and a +10 dBm blocker at 2.40 GHz.
-     - walk at every corner (0.085 to 0.224 dB in the CI run, doc/design.md, Blocker)
+     - walk at every corner (0.199 to 0.301 dB on the drawn core in the CI run of commit 77f69a1, doc/design.md,
+       Blocker)
    * - R2.5
      - Every switch sits in an isolbox, which Magic's IHP extraction may not know.
      - medium
@@ -192,10 +197,10 @@ the plan read the specification and the revised plan. Each finding below is cove
    * - R2.8
      - Insertion loss judged on a capacitance-only extraction misses 2 to 4 ohm of path metal.
      - medium
-     - rietra_dcblk carries the drawn path's 7.01 ohm, which the layout script prints, and make layout stops if
-       the DC blocks carry less.
-     - sparams il_ref_db (3.06 to 4.41 dB at the five corners, CI run of 25 December 2026); the 2 ohm budget is
-       missed (doc/failures.md)
+     - The layout script counts the drawn path's metal, and our extraction writes it where it is drawn (R4.5);
+       rietra_dcblk carried it until then.
+     - sparams il_ref_db (2.78 to 3.92 dB at the five corners, CI run of 25 December 2026, commit 77f69a1); the
+       2 ohm budget is missed, with 5.47 ohm on the reference path (doc/failures.md)
    * - R2.9
      - The return-loss budget left out the DC blocks and the reference states' series resistance.
      - medium
@@ -215,7 +220,8 @@ the plan read the specification and the revised plan. Each finding below is cove
      - low
      - The range is stated as four steps down and three up, and must cover the wcs-to-bcs spread with a code
        spare each way.
-     - trim_sweep at typ and the codes chosen at the five corners (3 to 6), doc/design.md, Trim
+     - trim_sweep at typ and the codes chosen at the five corners (T4 1 to 5, T8 3 to 4, CI run of commit
+       77f69a1), doc/design.md, Trim
 
 Port inductors
 --------------
@@ -299,6 +305,90 @@ Magic extraction, KLayout LVS and DRC on it. Each finding below is covered by th
        crossings were not run again after the change (doc/design.md says so).
      - p1db, iip3 and walk at the five corners
 
+Margin on the drawn core
+------------------------
+
+Once every row held on the drawn core, the core, the model, the control logic and the datasheet were run at
+sign-off and at the crossings, and a reviewer who had no part in the plan read the specification with the plan's
+sections on margin and on the later views. R4.1 to R4.3 come from those runs, R4.4 onward from the reading. Each
+finding below is covered by the named run or test, or by the later step named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4.1
+     - The kit's KLayout LVS deck stands in for signoff's lvs, but CI never ran it on the clean core, so a drawn
+       core that stopped matching would pass.
+     - high
+     - .ci/run runs ``make klvs`` after ``make layout`` and stops on a mismatch.
+     - .ci/run (matches in the CI run of 25 December 2026; the planted fault a8_bridge_short_klvs shows that a
+       core drawn one unit short fails it)
+   * - R4.2
+     - Under the +10 dBm blocker the step error was 0.465 dB at ff, 1.08 V, 105 C, and the reference state lost
+       0.12 dB of the carrier at typ, several times what its IIP3 predicts.
+     - high
+     - The mechanism was found by single-section runs and runs of the macro: the off shunt stacks' floating
+       gates reach the threshold of a hot device at the blocker's peaks (doc/design.md, Blocker). Eight recorded
+       attempts within and beyond the topology did not remove it without a gate bias below the channel; the walk
+       error meets the 0.40 dB budget, and the shift's 0.10 dB target is missed and printed as a stretch row.
+     - walk at the five corners (shift_db, il_ref_db against il_ref_sparams_db); walk at ff, 1.08 V, 105 C in
+       ``make crossings``; the blocker decks of each section (benches/blocker_*.sp). Walk error 0.199 to
+       0.301 dB at the five corners and 0.383 dB at the crossing; shift 0.104 to 0.216 dB and 0.294 dB (CI run
+       and ``make crossings``, 25 December 2026)
+   * - R4.3
+     - The model's section runs carried none of the drawn core's wiring: 0.234 dB from the core in S21, 19.7 deg
+       in phase, and 0.27 dB of compression at +15 dBm against the transistors' 0.44 dB.
+     - medium
+     - The model bench cuts each section out of the extracted core with its wiring and path metal, compares the
+       model with the core alone and between the macro's DC blocks, and fits compression to the transistor core
+       at +10 and +15 dBm.
+     - model bench at typ (model_s21 and the project row model_phase); ``make model-records`` for compression.
+       S21 0.014 dB and phase 0.10 deg at typ (CI run); compression 0.076 and 0.495 dB against the
+       transistors' 0.063 and 0.490 dB at +10 and +15 dBm
+   * - R4.4
+     - A glitch-safe mode timed by the logic has no timebase: the die has no clock, SCLK may be idle, and no bench
+       changes a bit out.
+     - high
+     - Each bit's driver delays a falling D by an RC that tracks the switches' gates, behind a mode pin.
+     - not built yet: the step that draws the whole macro adds the mode, its transition bench in both modes and
+       its rows
+   * - R4.5
+     - Drawing the DC blocks would take the path metal, which existed only as a resistor in rietra_dcblk, out of
+       every loss figure.
+     - high
+     - Our extraction of the core writes the path's metal where it is drawn, as resistors at each section's
+       ends, each bypass terminal, the series arms and the inductors' leads; rietra_dcblk lost its resistor.
+     - sparams il_ref_db at the five corners; tests/test_layout.py (the pieces and their nodes). Drawing
+       rietra_dcblk itself is the next step. The move changed the reference loss at typ from 3.525 to
+       3.245 dB, not within 0.02 dB, because the metal now sits where it is drawn (doc/failures.md)
+   * - R4.6
+     - The loss targets first written (3.6 dB worst, 2 ohm of path) were out of reach, and crossed would read
+       about 4.68 dB with high-end metal.
+     - high
+     - Targets of 4.2 dB at crossed with typical metal and 4.5 dB with high-end metal; wider inductor turns,
+       bypass via stacks run to the isolbox's outline, and the series arms strapped in their row.
+     - sparams il_ref_db at the five corners and the project row insertion_loss_margin (3.92 dB at crossed,
+       CI run); ``make metal`` (doc/design.md, Loss with high-end metal: 4.10 dB with high-end sheets, 4.33 dB with
+       high-end sheets and vias)
+   * - R4.7
+     - A 0.25 dB sixth bit adds about 0.3 dB of loss at crossed and over 100 fF on the path.
+     - medium
+     - The sixth bit starts only once the five-bit reference loss at crossed is at most 4.1 dB.
+     - not built yet: the sixth-bit variant, after the whole macro is drawn; the five-bit loss at crossed is now
+       3.92 dB, within the 4.1 dB that the variant waits for
+   * - R4.8
+     - Four separate MIM squares in each DC block have 22 fF more bottom-plate edge than the estimate, outside
+       the inductors' tee.
+     - low
+     - One Metal5 plate under the four squares, and the inductors re-centred on the extracted blocks.
+     - not built yet: the step that draws rietra_dcblk
+
 Planted faults
 --------------
 
@@ -316,12 +406,14 @@ make, and each must fail the row named.
    * - a1_shunt_on_series_line
      - A1's shunt stack wired to the series gate line, so both switches of the bit are on together.
      - function_tt (walk at typ)
-     - 1.128 dB against 0.5 (CI run of 25 December 2026, drawn and extracted again in the fault's copy)
+     - 1.176 dB against 0.5 (CI run of 25 December 2026, commit 77f69a1, drawn and extracted again in the fault's
+       copy)
    * - bleed_ohms
-     - The core's input bleed resistor typed as 100 ohm for 10 kohm. The section runs do not contain it, so the
-       model, built from them, disagrees with the core.
+     - The core's input bleed resistor typed as 100 ohm for 10 kohm. The section runs cut from the core leave the
+       bleed resistors out, so the model, built from them, disagrees with the core.
      - model_s21 (model bench at typ)
-     - 1.905 dB against 0.3 (CI run of 25 December 2026, drawn and extracted again in the fault's copy)
+     - 1.719 dB against 0.3 (CI run of 25 December 2026, commit 77f69a1, drawn and extracted again in the fault's
+       copy)
    * - a8_bridge_short
      - One of A8's bridge resistors drawn one unit short.
      - lvs of rietra_core; ``make klvs`` (fault a8_bridge_short_klvs)

@@ -9,7 +9,7 @@ resistors hold it at 0 V. Every switch is an sg13_lv_nmos of 0.13 um length in i
 rppd resistors to its gate line, its p-well and its N-well. An on switch has its gate at VDD and its source and
 drain at 0 V, an off switch has all three at 0 V, so no negative supply is needed.
 
-Two series inductors, the kit's inductor2 cell (two turns of 12 um TopMetal2, 1.71 nH), sit at the core's ports
+Two series inductors, the kit's inductor2 cell (two turns of 20 um TopMetal2, 2.23 nH), sit at the core's ports
 between the pins' DC blocks and the first and last section. The core's shunt capacitance, some 1.5 pF on the path
 and the sections' inner nodes once drawn, then forms a low-pass tee with them whose image impedance is close to
 50 ohm in the band. Without them the drawn core's return loss was 8 dB.
@@ -35,17 +35,19 @@ resistors), so the number of switches on the path matters as much as their width
 ## Sections
 
 Each section is sized for its step plus its own reference-state loss, and then re-centred in the macro on the
-drawn and extracted core with its port inductors. The match that the inductors give the reference state took
-0.3 to 0.6 dB of mismatch loss out of it and none out of the attenuation states, so every step read up to 0.6 dB
-large until the shunt resistors, A4's bridge and A8's shunt were re-centred (Port inductors, below).
+drawn and extracted core with its port inductors. The extraction carries the drawn path's metal and the series
+arms' metal where they are drawn (Drawn core, below), which the steps see: the metal in a tee's series arm adds to
+its attenuation state only, and the reference state's better match with the wider inductors took mismatch loss
+out of it. Every step read 0.04 to 0.2 dB large, and both trims sat on code 0, until the tees' series resistors,
+A4's bridge and shunt and A8's bridge and shunt were re-centred (sparams at the five corners, 25 December 2026).
 
 | section | topology | R1 | R2 | bypass | replica | stack | other |
 |---|---|---|---|---|---|---|---|
-| A0.5 | embedded-switch tee | 2.29 ohm | 669 ohm | 4.0 ohm, 155 um | 2.97 ohm, 209 um | 2 x 3.9 um (320 ohm) | 14 fF phase capacitor |
-| A1 | embedded-switch tee | 3.86 ohm | 335 ohm | 4.0 ohm, 155 um | 4.10 ohm, 151 um | 2 x 10.8 um (114 ohm) | 24 fF phase capacitor |
-| A2 | embedded-switch tee | 8.67 ohm | 168 ohm | 4.0 ohm, 155 um | 5.57 ohm, 111 um | 2 x 27.8 um (45 ohm) | 38 fF phase capacitor |
-| A4 | bridged tee, R3 = 50 ohm | 18 units (13.9 ohm) | 6 units (41.7 ohm) | 4.1 ohm, 150 um | 2 x 57 um | 2 x 26 um | 486 fF phase capacitor, legs 1000/500/250 ohm |
-| A8 | bridged tee, R3 = 50 ohm | 8 units (31.3 ohm) | 13 units (19.2 ohm) | 8 ohm, stack of 2 x 155 um | 3 x 41 um | 2 x 114 um | 1350 fF phase capacitor, legs 500/250/125 ohm |
+| A0.5 | embedded-switch tee | 1.89 ohm | 669 ohm | 4.0 ohm, 155 um | 2.97 ohm, 209 um | 2 x 3.9 um (320 ohm) | 14 fF phase capacitor |
+| A1 | embedded-switch tee | 3.02 ohm | 335 ohm | 4.0 ohm, 155 um | 4.10 ohm, 151 um | 2 x 10.8 um (114 ohm) | 24 fF phase capacitor |
+| A2 | embedded-switch tee | 7.82 ohm | 168 ohm | 4.0 ohm, 155 um | 5.57 ohm, 111 um | 2 x 27.8 um (45 ohm) | 38 fF phase capacitor |
+| A4 | bridged tee, R3 = 50 ohm | 24 units (10.4 ohm) | 5 units (50 ohm) | 4.1 ohm, 150 um | 2 x 57 um | 2 x 26 um | 726 fF phase capacitor, legs 750/500/250 ohm |
+| A8 | bridged tee, R3 = 50 ohm | 11 units (22.7 ohm) | 12 units (20.8 ohm) | 8 ohm, stack of 2 x 155 um | 3 x 40 um | 2 x 114 um | 1940 fF phase capacitor, legs 500/250/125 ohm |
 
 The tees (A0.5, A1, A2) and the bridged tees (A4, A8) are drawn below. Each switch is a rietra_sw, and each
 stack is two of them in series with a drain-source resistor across each.
@@ -87,11 +89,19 @@ on-resistance: a single replica carried most of the bridge's swing and compresse
 
 ## Port inductors
 
-Each inductor is the kit's inductor2 cell with w = 12 um, s = 2.1 um, d = 190 um and two turns, 242 um across
-on TopMetal2 with a TopMetal1 underpass, inside a 302 um square IND marker. They sit at the two ends of the
-core, their centres about 1.1 mm apart, so the mutual inductance that no model carries is well below 1 pH. The
+Each inductor is the kit's inductor2 cell with w = 20 um, s = 2.1 um, d = 254 um and two turns, 338 um across
+on TopMetal2 with a TopMetal1 underpass, inside a 398 um square IND marker. They sit at the two ends of the
+core, their centres about 1.4 mm apart, so the mutual inductance that no model carries is well below 1 pH. The
 path is then L, the five sections with their shunt capacitance, and L again: a low-pass tee, matched to 50 ohm
 when L is about Z0 squared times half the capacitance.
+
+The cell's size was chosen for loss. Two 12 um turns (1.71 nH, 3.18 ohm) matched the core, but left 4.41 dB of
+reference loss at crossed with typical metal and 4.70 dB with the kit's high-end metal. Wider turns lower the
+resistance, and a little more inductance than the image match (1.7 nH) raised both the return loss and the
+loss: on the earlier drawing, 20 um turns gave 14.8 dB of return loss at slow at 1.7 nH, 15.8 dB at 1.9 nH and
+18.0 dB at 2.3 nH (sparams, five corners, scratch runs). The marker must stay under the kit's 400 um square for
+its fill-blocking layers (GFil.i), which caps d at about 254 um for 20 um turns; 24 um turns at d = 260 um drew a
+420 um marker and failed DRC.
 
 The kit has the cell's layout and its KLayout LVS device but no simulation model, so spice/inductor2.spice is
 ours. The signoff configurations load it as a kit model (`[spice] include`), and the schematic, the CDL copy
@@ -99,15 +109,16 @@ for `make klvs` and our extraction all name the cell `inductor2` with its own pa
 
 | element | expression | value for the core's cells |
 |---|---|---|
-| inductance | modified Wheeler expression for an octagonal spiral (S. S. Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC, 1999), K1 = 2.25, K2 = 3.55 | 1.71 nH |
-| TopMetal2 | 11 mohm/sq, 3 um thick, current in one skin depth of one face at 2.45 GHz (the form of C. P. Yue and S. S. Wong) | 2.65 ohm |
-| TopMetal1 leads and underpass | 18 mohm/sq, 2 um, the same skin-effect form; lead length and underpass squares measured on the kit cell | 0.40 ohm |
-| TopVia2 | 2 x turns arrays of 1.1 ohm vias, as many a row as the cell draws | 0.12 ohm |
-| capacitance to substrate | TopMetal2 area at 3.233 aF/um2 and the spiral's outline at 31.175 aF/um (the kit's Magic rules), half at each end | 100 fF |
+| inductance | modified Wheeler expression for an octagonal spiral (S. S. Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC, 1999), K1 = 2.25, K2 = 3.55 | 2.23 nH |
+| TopMetal2 | 11 mohm/sq, 3 um thick, current in one skin depth of one face at 2.45 GHz (the form of C. P. Yue and S. S. Wong) | 2.18 ohm |
+| TopMetal1 leads and underpass | 18 mohm/sq, 2 um, the same skin-effect form; lead length and underpass squares measured on the kit cell | 0.34 ohm |
+| TopVia2 | 2 x turns arrays of 1.1 ohm vias, as many a row as the cell draws | 0.04 ohm |
+| capacitance to substrate | TopMetal2 area at 3.233 aF/um2 and the spiral's outline at 31.175 aF/um (the kit's Magic rules), half at each end | 188 fF |
 
 The resistance is held at its 2.45 GHz value at every frequency and carries aluminium's TC1 of 3.53e-3. The
-sheet resistances are the kit's typical ones; the kit's corner libraries have no metal corner, and its Magic
-rules give 15 mohm/sq for TopMetal2 at the high end. Fringe is counted on the outline only, because the edges
+sheet and via resistances are parameters of the model, at the kit's typical values; the kit's corner libraries
+have no metal corner, and its Magic rules give 15 mohm/sq for TopMetal2 at the high end, which `make metal`
+sets (Loss with high-end metal, at the end of these notes). Fringe is counted on the outline only, because the edges
 that face another turn 2.1 um away are shielded. For the kit cell's own default sizes the expression gives
 35 pH (inductor2) and 216 pH (inductor3), against the estimates of 33.3 and 221.5 pH that the kit's PCells show,
 and tests/test_inductor.py holds both. A filament sum over the drawn rings of the earlier three-turn cell gave 7%
@@ -118,8 +129,9 @@ without the spirals' metal, because the model already holds that capacitance and
 terminals through the spiral. layout/inductor.lvs tells the kit's deck that its extracted class `inductor` and
 the schematic's `inductor2` are one device, and keeps the cell's LA and LB texts off the nets.
 
-The match is not sensitive to the model's values. core_match at typ on the drawn core, with one element of the
-model scaled at a time (scratch copies of the run folder, 25 December 2026):
+The match is not sensitive to the model's values. core_match at typ on the drawn core with the earlier
+two-turn 12 um cell, with one element of the model scaled at a time (scratch copies of the run folder,
+25 December 2026):
 
 | model change | return loss, dB |
 |---|---:|
@@ -130,11 +142,6 @@ model scaled at a time (scratch copies of the run folder, 25 December 2026):
 | R x 2 | 16.75 |
 | C x 0.5 | 18.38 |
 | C x 2 | 15.54 |
-
-The resistance matters for loss. At crossed, with the inductors' resistance at the kit's high-end metal (1.42
-times), the reference loss rises from 4.41 to 4.70 dB, above the specification's 4.5 dB (sparams on the drawn
-core in a scratch copy, with the DC blocks' 7.02 ohm of path metal). The metal corner is not one of the locked
-corners, so no row sees it; it is recorded in doc/failures.md.
 
 A first cut used three 7 um turns (2.09 nH, 5.8 ohm). It matched as well (18.0 dB at typ) but cost 0.5 dB more
 loss at every corner, so we moved to two wider turns and re-centred the sections again.
@@ -156,17 +163,19 @@ the present netlist.
 
 | section | d step / d ln Ron, before | after | d step / d ln rsh, before | after |
 |---|---:|---:|---:|---:|
-| A0.5 | +0.060 | +0.023 | -0.200 | -0.015 |
-| A1 | +0.142 | +0.038 | -0.442 | -0.094 |
-| A2 | +0.067 | +0.033 | -0.570 | -0.162 |
-| A4 | -0.098 | -0.164 | -0.727 | +0.090 |
-| A8 | -0.095 | +0.096 | -0.550 | -0.688 |
+| A0.5 | +0.060 | +0.027 | -0.200 | -0.037 |
+| A1 | +0.142 | +0.046 | -0.442 | -0.143 |
+| A2 | +0.067 | +0.040 | -0.570 | -0.210 |
+| A4 | -0.098 | -0.002 | -0.727 | -0.091 |
+| A8 | -0.095 | +0.332 | -0.550 | -0.974 |
 
 Figures are in dB per unit change of the log. The linear model leaves out the switches' capacitance and the
 change of on-resistance with temperature, which the transistor-level search includes, so A1 and A2 keep a
-sheet-resistance term of -0.09 and -0.16 dB that the search balanced against those. The search ran on the
-shunt resistors before they were re-centred for the port inductors (A0.5, A1 and A2 longer by 19%, 23% and 3%);
-the after column is the present netlist. A4 and A8 are trimmed at
+sheet-resistance term of -0.14 and -0.21 dB that the search balanced against those. The search ran before
+the tees were re-centred twice, first for the port inductors (shunt resistors longer by 19%, 23% and 3%), then for
+the drawn arms' metal (series resistors 18%, 22% and 10% lower); the after column is the present netlist, and
+the linear model leaves out that metal too. On the drawn core the error of codes 1 to 7 stays within 0.070 dB at
+the five corners (tee_error, sparams). A4 and A8 are trimmed at
 each die's process, so their process terms do not count; their drift over supply and temperature does, and
 their replicas and stacks were chosen for it (next section).
 
@@ -177,10 +186,14 @@ of the step from its trim point (the same process at 25 C and 1.2 V) over the se
 at its in-circuit value. Of the nine combinations of unit counts tried, we took the one with the least
 reference-state capacitance whose drift stayed within about 0.07 dB. With the replica stacks in place, A4 drifts
 from -0.067 to +0.046 dB and A8 from -0.057 to +0.024 dB over the seven corners (section runs, schematic, worst
-at crossed). Larger stacks drift less (A8 down to 0.023 dB) but put up to 25 fF more on the path.
+at crossed). Larger stacks drift less (A8 down to 0.023 dB) but put up to 25 fF more on the path. The unit
+counts have since been re-centred on the drawn core (Sections), and the replica chains now carry 3.9 ohm (A4) and
+8.2 ohm (A8) of drawn via stacks, which the search did not see.
 
-The phase capacitors of the bridged tees are large (216 and 600 fF) because they sit across a shunt resistor of
-only 16 to 42 ohm. The tees carry small ones across their shunt resistor, which make the attenuation state lag
+The phase capacitors of the bridged tees are large (726 and 1940 fF) because they sit across a shunt resistor of
+only 21 to 50 ohm. They grew from 18 and 30 um squares to 22 and 36 um to bring the relative phase at crossed
+within the plan's 4 degree budget on the drawn core (5.2 to 3.95 degrees, sparams), and A4 and A8 were re-centred
+for them. The tees carry small ones across their shunt resistor, which make the attenuation state lag
 against the off bypass's lead.
 
 ## Trim
@@ -197,44 +210,47 @@ steps rise with the code.
 
 | T | reference loss dB | A4 step dB | A8 step dB |
 |---:|---:|---:|---:|
-| 0 | 3.5087 | 3.9478 | 7.8376 |
-| 1 | 3.5082 | 3.9629 | 7.8722 |
-| 2 | 3.5122 | 3.9856 | 7.9145 |
-| 3 | 3.5120 | 3.9954 | 7.9467 |
-| 4 | 3.5130 | 4.0309 | 7.9928 |
-| 5 | 3.5127 | 4.0400 | 8.0229 |
-| 6 | 3.5166 | 4.0633 | 8.0599 |
-| 7 | 3.5166 | 4.0682 | 8.0879 |
+| 0 | 3.1281 | 3.9502 | 7.8970 |
+| 1 | 3.1281 | 3.9650 | 7.9203 |
+| 2 | 3.1317 | 3.9818 | 7.9542 |
+| 3 | 3.1319 | 3.9933 | 7.9756 |
+| 4 | 3.1328 | 4.0225 | 8.0149 |
+| 5 | 3.1331 | 4.0345 | 8.0364 |
+| 6 | 3.1365 | 4.0487 | 8.0671 |
+| 7 | 3.1370 | 4.0581 | 8.0868 |
 
-The A4 trim step is 0.005 to 0.036 dB and the A8 step 0.028 to 0.046 dB, within the 0.08 and 0.12 dB that the plan
-allows, so the trim residue of each bit is below 0.02 dB. A4's steps are uneven (0.005 dB from 6 to 7, 0.036 dB
-from 3 to 4), and we did not trace why; they still rise with every code. From code 4 the legs reach 0.083 dB down
-and 0.037 dB up on A4, and 0.155 dB down and 0.095 dB up on A8. The codes chosen at the five corners in CI (T4 3 to 4, T8
-3 to 5) and in the 50 mismatch samples at typ and slow (T4 1 to 4, T8 4 to 5) leave at least one code to spare
-each way.
+The A4 trim step is 0.009 to 0.029 dB and the A8 step 0.020 to 0.039 dB, within the 0.08 and 0.12 dB that the
+plan allows, so the trim residue of each bit is below 0.02 dB. From code 4 the legs reach 0.072 dB down and
+0.036 dB up on A4, and 0.118 dB down and 0.072 dB up on A8. A4's lowest leg was 1000 ohm until its weight, with
+its switch's off capacitance across the open leg, fell to almost nothing, and code 7 read 0.7 mdB below code 6;
+at 750 ohm every code rises again (doc/failures.md). The codes chosen at the five corners in CI are T4 1 to 5 and
+T8 3 to 4. In the 50 mismatch samples at typ and slow (Mismatch, below) they are T4 0 to 4 and T8 2 to 5, so at
+slow, where A4's step reads large, some samples reach A4's lowest code with none to spare; their error after
+trim stays within 0.149 dB.
 
 ## Accuracy, residue and drift
 
 The figures below come from the sparams bench at the five corners in the CI run of 25 December 2026 (.ci/run in
-a fresh clone, commit f9ef82f), on the drawn core's extracted netlist. The bench trims at the corner's process,
+a fresh clone, commit 77f69a1), on the drawn core's extracted netlist. The bench trims at the corner's process,
 25 C and 1.2 V, measures every state there (the residue), then moves the same session to the corner's supply and
 temperature (the error after trim). Drift is the difference of the two, state by state. Figures are the largest
 magnitude over the 32 states and 2.4 to 2.5 GHz, in dB, with the sign of the worst value.
 
 | corner | T4, T8 | error after trim | residue at the trim point | drift | codes 1 to 7 (tees) | 4 and 8 dB states | before trim |
 |---|---|---:|---:|---:|---:|---:|---:|
-| typ | 3, 4 | 0.089 | -0.089 | +0.000 | -0.025 | 0.012 | 0.056 |
-| slow | 3, 5 | 0.153 | -0.068 | -0.101 | -0.056 | 0.086 | 0.136 |
-| fast | 3, 3 | 0.089 | -0.111 | +0.081 | +0.033 | 0.058 | 0.106 |
-| slow_cold | 3, 5 | 0.047 | -0.068 | +0.055 | -0.019 | 0.033 | 0.028 |
-| crossed | 4, 3 | 0.233 | -0.090 | -0.169 | -0.017 | 0.124 | 0.189 |
+| typ | 3, 4 | 0.130 | -0.130 | +0.000 | -0.015 | 0.028 | 0.102 |
+| slow | 1, 3 | 0.099 | -0.160 | +0.111 | +0.037 | 0.056 | 0.089 |
+| fast | 4, 3 | 0.245 | -0.139 | -0.117 | +0.032 | 0.096 | 0.198 |
+| slow_cold | 1, 3 | 0.220 | -0.160 | -0.062 | -0.057 | 0.054 | 0.145 |
+| crossed | 5, 3 | 0.175 | -0.134 | -0.105 | +0.070 | 0.104 | 0.143 |
 
 The budget splits 0.40 dB into trim residue 0.10, tees 0.08, drift 0.10, interaction 0.05, band slope 0.03
-and mismatch 0.04. The tees stay within 0.056 dB at every corner. Drift reaches 0.169 dB at crossed, above its
-0.10 dB share, where A4 and A8 both lose step when hot (section drift above), and the largest error after trim is
-0.233 dB there, within the 0.40 dB budget. The residue at the trim point, 0.07 to 0.11 dB, is mostly
-interaction, not trim: the trim, which by the specification sees only the 4 and 8 dB states, does not take out
-the small reflections that the sections' attenuation states leave and that add along the core.
+and mismatch 0.04. The tees stay within 0.070 dB at every corner. Drift reaches 0.117 dB at fast, a little above
+its 0.10 dB share, and the largest error after trim is 0.245 dB there, within the 0.40 dB budget. The residue at
+the trim point, 0.13 to 0.16 dB, is mostly interaction, not trim: the trim, which by the specification sees only
+the 4 and 8 dB states, does not take out the small reflections that the sections' attenuation states leave and
+that add along the core. It grew from 0.07 to 0.11 dB when the arms' metal entered the extraction and the
+sections were re-centred on it.
 
 ## Loss, return loss and phase
 
@@ -243,103 +259,137 @@ against the reference state at 2.45 GHz.
 
 | corner | reference loss, dB | input return loss, dB | output return loss, dB | phase, deg |
 |---|---:|---:|---:|---:|
-| typ | 3.53 | 17.03 | 17.14 | 3.51 |
-| slow | 4.32 | 15.11 | 15.09 | 3.36 |
-| fast | 3.06 | 18.33 | 18.49 | 3.92 |
-| slow_cold | 3.41 | 16.51 | 16.61 | 2.44 |
-| crossed | 4.41 | 15.45 | 15.57 | 5.30 |
+| typ | 3.15 | 16.92 | 17.51 | 1.68 |
+| slow | 3.82 | 15.84 | 16.32 | 0.95 |
+| fast | 2.78 | 17.34 | 17.97 | 2.24 |
+| slow_cold | 3.11 | 16.45 | 17.15 | 0.52 |
+| crossed | 3.92 | 16.20 | 16.78 | 3.95 |
 
-Return loss now meets the plan's 15 dB budget at every corner, with 0.09 dB to spare at slow. Loss misses its
-budget (2.8 dB typical, 3.6 dB worst) by 0.7 to 0.8 dB and meets the specification's 4.5 dB, 0.09 dB inside it at
-crossed. Of it, 7.01 ohm of drawn path metal in the DC blocks costs about 0.45 dB and the two inductors' 6.4 ohm
-about as much. Phase is within its 4 degree budget at four corners and 5.3 degrees at crossed. The relative phase
-comes from the bridged tees (the 8 dB state alone leads by 3.9 degrees at typ before their phase capacitors
-grew), and larger phase capacitors would take more, at the cost of re-centring A4 and A8 again.
+Return loss keeps the plan's 15 dB at every corner, with 0.84 dB to spare at slow. Loss meets the 4.2 dB target
+at crossed with 0.28 dB to spare, and the specification's 4.5 dB with high-end metal as well (Loss with high-end
+metal, below). Against the previous core (4.41 dB at crossed), the wider inductor turns (2.57 ohm a cell for
+3.18), the lower-resistance bypass terminals (5.47 ohm of reference path for 7.01) and the better match took
+0.49 dB. Phase is within its 4 degree budget at every corner, 3.95 degrees at crossed, after the bridged tees'
+phase capacitors grew; the relative phase comes mostly from the bridged tees, A8 most.
 
 ## Blocker
 
 The walk bench trims, then runs one transient of the whole macro through codes 0, 1, 2, 4, 8, 16, 15 and 31,
 with the wanted carrier at 2.45 GHz and -10 dBm and a +10 dBm blocker at 2.40 GHz on the same input. The step
-error is the wanted carrier's, over five whole beats (100 ns) from 20 ns after each code change. Figures come
-from the same CI run, on the drawn core.
+error is the wanted carrier's, over five whole beats (100 ns) from 20 ns after each code change. After the trim,
+the same ngspice session also takes the S-parameters of the eight walked states at the corner's supply and
+temperature with the chosen codes, so the walk prints the blocker's shift of each step against its small-signal
+value (shift_db) and the reference state's loss of the carrier beside its small-signal loss.
 
 The codes reach the macro through rietra_ctrl. The walk compiles the RTL with Icarus in its run folder and runs
 it in ngspice's d_cosim, fed by ADC bridges from PWL sources on SCLK, SDI, LE, PS, P[4:0] and RST_N, with DAC
 bridges into the kit buffers (sg13g2_buf_1) that drive D. RST_N is low from 1 to 3 ns, so D holds code 31 until
 code 0 is latched from P at 5 ns. Codes 1, 4, 16 and 15 are shifted in with PS low during the slot before theirs,
 and codes 2, 8 and 31 come on P with PS high, each latched by LE at its slot's start. The bench checks that D
-holds each code from 0.5 ns after its LE until the next, and prints the longest switching time (switch_ps, 164 ps
+holds each code from 0.5 ns after its LE until the next, and prints the longest switching time (switch_ps, 163 ps
 at typ). The trim still runs first, on the same macro with static pins, because d_cosim gives no output at an
 operating point.
 
-| corner | T4, T8 | step error, dB | worst code | reference loss of the carrier, dB | the same without blocker (sparams), dB |
-|---|---|---:|---:|---:|---:|
-| typ | 3, 4 | -0.175 | 15 | 3.65 | 3.53 |
-| slow | 3, 5 | -0.325 | 15 | 4.51 | 4.32 |
-| fast | 3, 3 | -0.122 | 31 | 3.16 | 3.06 |
-| slow_cold | 3, 5 | -0.151 | 15 | 3.53 | 3.41 |
-| crossed | 4, 3 | -0.334 | 15 | 4.60 | 4.41 |
+Figures from the CI run of 25 December 2026 (commit 77f69a1, drawn core), and from `make crossings` for
+ff, 1.08 V, 105 C. The shift is the walked step under the blocker less the same state's small-signal step at
+2.45 GHz, largest magnitude, with its code.
 
-The blocker compresses the reference state most, 0.10 to 0.19 dB of carrier loss against the S-parameter runs,
-and each attenuated state less, since the sections ahead of it take the blocker down. So every step comes out
-short: A0.5 reads 0.437 dB at typ against 0.499 dB in sparams, and the model records show the same shift
-(-0.044 dB at code 1 under a +10 dBm blocker). The
-error meets the specification's 0.5 dB everywhere but misses the 0.15 dB budget at typ, slow, slow_cold and
-crossed (doc/failures.md).
+| corner | T4, T8 | step error, dB | worst code | shift, dB | shift's code | carrier's reference loss under the blocker, dB | the same, small-signal, dB |
+|---|---|---:|---:|---:|---:|---:|---:|
+| typ | 3, 4 | -0.199 | 15 | -0.137 | 15 | 3.29 | 3.13 |
+| slow | 1, 3 | -0.274 | 15 | -0.190 | 15 | 4.04 | 3.80 |
+| fast | 4, 3 | -0.301 | 31 | -0.114 | 15 | 2.90 | 2.77 |
+| slow_cold | 1, 3 | -0.243 | 15 | -0.104 | 15 | 3.24 | 3.09 |
+| crossed | 5, 3 | -0.279 | 15 | -0.216 | 15 | 4.13 | 3.90 |
+| ff, 1.08 V, 105 C | 4, 3 | -0.383 | 31 | -0.294 | 31 | 4.07 | 3.75 |
 
-A4's bypass stays a single device. At ff, 1.08 V and 105 C (`make crossings`, on the drawn core with the port
-inductors) the walk gives 0.465 dB, within the specification's 0.5 dB but far over the budget, and the blocker
-shifts code 31 by 0.26 dB against its S-parameter step. Before the inductors the same crossing gave 0.230 dB. In
-the reviewer's lumped copy the inductors raise the swing at the first section in the reference state by up to 1.2
-dB (design review R3.9), which we have not measured in the macro. Single-tone section runs had shown before that a
-stacked A4 bypass leaves A4's attenuation state as it was, the movement coming from A4's on shunt stack. The case
-is listed in doc/failures.md, and the crossing stays a record outside CI.
+The blocker compresses the reference state most, and each attenuated state less, since the sections ahead of it
+take the blocker down, so every step comes out short. The cause is the off shunt stacks of the reference state,
+in every section. Their gates float at 0 V through 20 kohm and follow the drain and source through the gate
+capacitances, so at the blocker's peaks each gate stands 0.2 to 0.55 V above the lower of its two terminals,
+the top device of a stack carrying 55 to 70% of the stack's swing. That is at the threshold of a hot device, so
+the channel conducts on the peaks and loads the path. The figures below come from scratch decks of the schematic
+core with its inductors, between 50 ohm, and from the walk's macro (peaks at code 0), 25 December 2026, on the
+netlist before the last re-centring.
+
+| check | typ | ff, 1.08 V, 105 C |
+|---|---:|---:|
+| carrier's loss in the reference state under the blocker, dB | 0.085 | 0.241 |
+| the same with every off stack's gate held at -0.5 V by an ideal source, dB | 0.001 | 0.009 |
+| the same with the on gates 0.5 V higher, dB | | 0.218 |
+| the same with the path held at 0 V by ideal chokes, dB | | 0.237 |
+| A0.5's stack alone held at -0.5 V, dB less | 0.021 | 0.022 |
+| A8's stack alone, dB less | 0.012 | 0.098 |
+| A2's stack alone, dB less | 0.028 | 0.050 |
+| A4's stack alone, dB less | 0.004 | 0.028 |
+| A1's stack alone, dB less | 0.018 | 0.030 |
+
+The blocker's peak is 0.92 V at the macro's input and 1.06 V at the first section, which the inductor lifts;
+it falls to 0.81 V at the last. Each section alone, fed with the level it sees in the macro, is in a plain deck
+(benches/blocker_a05.sp and the others, `signoff sim signoff/crossings/rietra_crossings.toml blocker_a05
+--corner ff_low_hot`), which prints the carrier's gain change under the blocker in both states and the DC shift
+and peak of every switch's gate, p-well and N-well. The sections alone understate the macro's loss, which grows
+section by section along the cascade; we have not traced why.
+
+A stack of two whose gates sit at the channel's DC level leaves each gate about a quarter of the node's swing
+above its source, and none of the sizes, bias resistors, lengths or section orders that we tried moved the loss by
+more than 0.03 dB (doc/failures.md, The blocker's shift). A gate held below the channel removes it: each stack
+behind two MIM blocks, its nodes biased from the series line, took the loss to 0.036 dB at ff, 1.08 V, 105 C, but
+its states did not settle as sized. The walk's error meets the plan's 0.40 dB budget and the specification's
+0.5 dB at every corner and at the crossing; the blocker's shift misses the plan's 0.10 dB everywhere, and the
+stretch row blocker_shift prints it.
 
 The first cut's walk showed about +0.7 dB toward less attenuation for a few nanoseconds on the 4 to 8 dB change,
-because A4 leaves before A8 arrives. No row limits it, and it was not measured again on this netlist;
-glitch-free ordering of the drivers is left for a later mode.
+because A4 leaves before A8 arrives. The transition bench shows it on the present netlist (datasheet); no row
+limits it, and glitch-free ordering of the drivers is left for a later mode.
 
 ## Model
 
-va/rietra.va holds one module, rietra_section, which describes a section in its two states. Each state is the
-section's equivalent tee at 2.45 GHz: its S-parameters (loss and phase of S21, both matches) give Z11, Z22 and Z12,
-the tee's arms are Z11 - Z12 and Z22 - Z12, and its shunt branch is Z12. A series arm is a resistor and an
-inductance with a capacitance across both, which matches the arm's impedance at 2.45 GHz for either sign of its
-small reactance and keeps a DC path through the section. The shunt branch is a resistor in series with a
-capacitance. A smooth function of the control pin moves every element between the two states. Compression is a
-cubic conductance across the shunt branch, set so that S21 changes at the level where the section alone was
-measured by the amount measured there, and limited at three times that node voltage, so that a state that expands
-does not become a negative resistance under a strong blocker. The model of the core is five sections in cascade
-between the two port inductors (the same inductor2 model as the core's, with the sizes read from
-spice/rietra_core.spice) with the two 10 kohm bleed resistors, in the order of rietra_core, and its control pins
-are D[4:0] directly.
+va/rietra.va holds one module, rietra_section, which describes a section in its two states and, for A4 and A8,
+at each trim code. Each state is the section's equivalent tee at 2.45 GHz: its S-parameters (loss and phase of
+S21, both matches) give Z11, Z22 and Z12, the tee's arms are Z11 - Z12 and Z22 - Z12, and its shunt branch is
+Z12. A series arm is a resistor and an inductance where its reactance is inductive, or a resistor with a
+capacitance across it where it is capacitive, so that its resistance does not slope across the band; the shunt
+branch is a resistor with a capacitance across it. A smooth function of the control pin moves every element
+between the two states, and the trim pins choose the parameters of their code. Compression is a conductance
+g V |V|^e across the shunt branch, whose exponent and scale are fitted to the transistor core (below), limited so
+that a state that expands does not become a negative resistance under a strong blocker.
 
-The model bench (rietra/model.py, the bench `model`) compiles the model with OpenVAF in its run folder and takes
-its parameters at the corner from runs of each section alone: an S-parameter sweep of both states (the section's
-own schematic from spice/, driven by rietra_drv, trim code 4) and a short level search of each state, which
-looks for the level between 0 and +15 dBm at which S21 has moved by 0.1 dB (four bisections of 48 ns transients
-at 2.45 GHz). No state moves by 0.1 dB below +15 dBm at typ, so each state is described by its change at +15 dBm,
--0.108 dB (A8 attenuated) to +0.068 dB (A4 attenuated, which expands). The bench then runs the model and the core
-side by side in all 32 states, with trim code 4, and prints the largest difference of S21 over states and band.
-The core is taken from signoff's netlist, which is now the drawn and extracted core.
+The model bench (rietra/model.py, the bench `model`) takes the model's parameters at the corner from the drawn
+core itself. It cuts the extracted netlist that signoff gives the bench into its seven stages (the two inductors
+and the five sections, in rietra_core's order): a net belongs to a stage when its name carries the stage's
+instance, or when the stage's Rpath_ resistor reaches it, and the wiring capacitance on a path net between two
+stages is shared equally between them. Each section's run is then its own drawn devices with its wiring and its
+path metal, driven by rietra_drv, between 50 ohm, in both states and at every trim code. The bleed resistors are
+left out of every stage, so that a fault in them shows as a disagreement. The section runs carry 1.68 pF of the
+wiring on RF nets; the other 1.95 pF lies between control and supply nets, which carry no RF.
 
-| figure | value | run |
-|---|---|---|
-| S21 of model against core, all states, 2.4 to 2.5 GHz | 0.234 dB (code 3), limit 0.3 | CI run of 25 December 2026, commit f9ef82f, drawn core |
-| phase of model against core | 19.7 deg | same run |
-| planted fault, input bleed resistor typed as 100 ohm | 1.905 dB | same run, fault bleed_ohms, drawn again in its copy |
+Compression comes from the transistor macro: the bench runs it at -10, +10 and +15 dBm at codes 0 and 31 (48 ns
+at 2.45 GHz, as the p1db bench does), takes each section's share from the change of the carrier across it and
+its level from the peak it sees there, fits the exponent from the ratio of the two levels, and scales the
+sections with two runs of the model onto the transistors' total at +15 dBm. The transistors compress about as
+the fourth power of the voltage, not as a cubic.
 
-The section runs carry none of the drawn core's 4.2 pF of wiring capacitance, and we take that to be the cause of
-both the phase difference and most of the S21 difference; it was not separated. The
-long records on the model (compression and IIP3 in every state, and a walk over all 32 codes under blockers from
--10 to +15 dBm) come from `make model-records` and are in the section Model records at the end of these notes.
-The model's IIP3 in the reference state is 30.4 dBm, some 7 dB below the transistors' 37.7 dBm (iip3 bench, CI run
-of 25 December 2026, commit f9ef82f, drawn core), and its compression at +15 dBm is 0.27 dB against the
-transistors' 0.44 dB (p1db bench, same run). So the model is pessimistic on third-order products and optimistic on
-compression. We have not separated the causes. A memoryless cubic ties compression to third-order products, while
-the floating gates and wells of the switches pump with a time constant near 15 ns, which can compress a carrier
-without making products 50 MHz away; and the sections were measured alone, so the cascade's interaction is not in
-the model. The records state these figures as the model's.
+The bench compares the model with the core in all 32 states and at every trim code of the 4 and 8 dB states, both
+alone and between the macro's DC blocks (rietra_dcblk's own S-parameters, cascaded), and prints the worse of the
+two as s21_error_db (the locked row model_s21) and phase_error_deg (the project row model_phase). The figures at
+the five corners are in the README.
+
+`make model` runs the bench at the five corners and writes model/rietra_CORNER.spice: the subcircuit rietra_model
+at the macro's pins (rfi, rfo, d0 to d4, t40 to t42, t80 to t82, vdd, vss) with the corner's section cards, the
+inductors with their wiring, the bleed resistors and the DC blocks as their tee at 2.45 GHz, every element held
+at the corner's temperature. The files are generated, and say so and by what; rietra/modelgen.py is their
+generator. A scratch run at typ on all 32 states found the model within 0.15 dB and 1 degree of the drawn core from
+about 0.9 to 3.6 GHz, and within 0.06 dB and 0.3 degree from 1.9 to 2.9 GHz. Compression is fitted at 2.45 GHz
+only, each trimmed section uses the compression of its code 4 at every code, and each file defines inductor2,
+so a deck loads one corner at a time.
+
+The long records on the model (compression and IIP3 in every state, and a walk over all 32 codes under blockers
+from -10 to +15 dBm) come from `make model-records` and are in the section Model records at the end of these
+notes. The model's compression of the reference state agrees with the transistors' within 0.013 dB at +10
+and +15 dBm there, but its IIP3 (26.2 dBm) is far below the transistors' 37.7 dBm (iip3 bench, CI run): a
+memoryless law fitted to compression cannot follow the wells' and gates' slow pumping, which compresses a carrier
+without making products 50 MHz away, so the records' IIP3 column is the model's, not the macro's.
 
 ## Control register
 
@@ -396,52 +446,72 @@ own.
 
 ## Drawn core
 
-layout/core.py draws rietra_core with KLayout from the kit's device cells (`make layout`). It reads every device
-of spice/rietra_core.spice and its sections, so the drawing and the netlist cannot drift apart. The unit
-resistors of A4 and A8 are placed common-centroid by resistor name, the RF path runs on the top metals, every
-isolbox has substrate ties within 20 um, and every port is labelled on metal in the top cell. The two inductor
-cells sit at the core's ends, with nothing else inside their IND markers (the script stops otherwise), and the
-port labels rfa and rfb sit on the TopMetal1 leads at their outer terminals. The script prints the reference
-state's path resistance from squares and vias, with the kit's typical sheet and via resistances, and stops if
-the DC blocks carry less than that. doc/layout.png shows the core.
+layout/core.py draws rietra_core with KLayout from the kit's device cells (`make layout`), and layout/cells.py
+holds those cells: the isolated switch with its substrate tie and bias resistors, the unit resistor with its
+via stacks, the MIM capacitor and the inductor. The core script reads every device of spice/rietra_core.spice
+and its sections, so the drawing and the netlist cannot drift apart, and places them on a floorplan that is a
+table at its top: each section's origin, the tracks of its channel from the path row down, the nets that carry
+an attenuating state's series current (on wide tracks) and the nets strapped across the upper row, the path
+row's height and the control tracks' positions. Columns run straight from each device to its track, and the
+script stops with the entry to change when the devices outgrow the table. The unit resistors of A4 and A8 are
+placed common-centroid by resistor name, every isolbox has substrate ties within 20 um, and every port is
+labelled on metal in the top cell. The two inductor cells sit at the core's ends, with nothing else inside
+their IND markers. doc/layout.png shows the core.
+
+```
+        upper row: bypasses, series resistors, replicas, R3 units (strapped nets on TopMetal2 across it)
+  LA ==================== path row, TopMetal2, 10 um ==================== LB
+        channel tracks of each section (TopMetal2), then the lower row: shunt resistors, legs, stacks
+        control tracks (Metal4) above and below the rows, pins at the left edge
+```
+
+Each section stands in two rows on either side of the path row. The series devices (bypass, R1, replica, R3)
+stand in the upper row, the shunt branch in the lower one. A tee's centre node and a bridge's first chain net are
+strapped on TopMetal2 across the upper row, so the attenuating state's series current stays in that row and
+only the shunt branch drops to the channel.
 
 Magic's IHP technology has no isolbox device, so signoff can neither extract the core nor compare it with its
 schematic: extraction stops with "Magic can't extract the isolbox", and lvs with "isolbox ... is neither a defined
 subcircuit nor a device of the kit". The kit's KLayout LVS deck does extract the isolbox, but joins its N-well
 terminal only to the buried layer and not to the ring's contacts, so we run a copy of the deck with the ring
 joined (layout/isolbox_ring.lvs) and the inductor's two names made one (layout/inductor.lvs). `make klvs` runs
-it, and it matches the drawn core. Our own extraction (layout/extract.py) takes the devices from that deck and
-the wiring capacitance from Magic, on a copy of the layout in which every net is labelled, and both signoff
-configurations name the result as the core's extracted netlist. Every isolbox stays in it as a device, with a
-start point for its p-well (0 V) and N-well (1.2 V) as in the schematic's rietra_sw, because one operating point
-at crossed failed without them. The estimated wire loads have left the core's schematic, which no bench
-simulates any more.
+it, it matches the drawn core, and CI stops when it does not. Our own extraction (layout/extract.py) takes the
+devices from that deck and the wiring capacitance from Magic, on a copy of the layout in which every net is
+labelled, and both signoff configurations name the result as the core's extracted netlist. Every isolbox stays
+in it as a device, with a start point for its p-well (0 V) and N-well (1.2 V) as in the schematic's rietra_sw.
+
+The extraction has no resistance of its own, so the layout script counts the RF path's metal from squares and
+vias with the kit's typical sheet and via resistances (its Magic rules) and writes it piece by piece beside the
+labelled copy. Our extraction puts each piece in as a resistor where it is drawn, named Rpath_ and the section or
+inductor that owns it: at each section's input track, at each bypass terminal (both of A8's stacked switches),
+along the series arms and at the inductors' leads, with aluminium's temperature coefficient. rietra_dcblk no
+longer carries the path's metal. Moving it from the DC blocks into the core lowered the reference loss at typ
+from 3.525 to 3.245 dB on the earlier drawing, because most of the metal sits inside the inductors' tee and at
+terminals that the series arms partly bypass; a lumped check with the same metal at the inductors' inner leads
+gave the same direction (doc/failures.md).
 
 | figure | value | run |
 |---|---|---|
-| area | 1430.6 x 316.3 um | make layout |
+| area | 1779.5 x 420.3 um | make layout |
 | DRC | clean | signoff run signoff/rietra_core.toml |
 | kit KLayout LVS | matches | make klvs |
-| wiring capacitance | 4.16 pF, of which 0.52 pF inside one net is left out | make layout (layout/extract.py) |
-| path resistance, reference state | 7.01 ohm (plan's budget 2 ohm), carried by the DC blocks | make layout |
+| wiring capacitance | 4.67 pF, of which 0.53 pF inside one net is left out | make layout (layout/extract.py) |
+| path resistance, reference state | 5.47 ohm (7.01 ohm on the earlier drawing): tracks 1.07, columns 0.49, vias and device metal 3.76, inductor leads 0.15 | make layout |
+| series arms' metal, attenuating states | 15.3 ohm in all: 0.76 to 1.54 ohm a tee, 3.9 ohm in A4's replica chain, 8.2 ohm in A8's | make layout |
 | LU.b, worst distance to a substrate tie | 5.75 um (rule 20 um) | make rules |
-| wide-metal spacing, worst margin | 0.06 um (Metal2 to Metal5), 0 um (TopMetal2) | make rules |
-| return loss, all 32 states | 17.33 dB at typ | `signoff sim signoff/rietra_core.toml core_match --corner typ` |
+| wide-metal spacing, worst margin | 0.54 um (Metal1), 0.06 um (Metal2 to Metal5), 0 um (TopMetal2) | make rules |
 
-These figures come from runs on 25 December 2026 on the present layout, extracted view; the CI run's figures at
-the five corners are in the README. Without the inductors the same floorplan gave 7.86 to 8.01 dB of return
-loss, and its first version 6.2 to 6.8 dB (doc/failures.md).
-
-The extraction has no resistance, so the path's metal enters the benches only through the DC blocks, which
-carry the 7.01 ohm that the script prints. Five ohm of it is the via stacks and finger metal into the six
-bypass switches, 0.84 ohm each with every strap filled with vias at the densest pitch the rules allow, using
-the kit's Magic values of 9 ohm for one Via1 to Via4.
+These figures come from runs on 25 December 2026 on the present layout. The bypass via stacks now run past the
+fingers to the isolbox's outline, which took each bypass terminal from 0.36 and 0.48 ohm to 0.31 and 0.41 ohm;
+what is left at each terminal is set by Via1 on the 0.21 um finger strips and by the device's width. The replica
+chains' via stacks are the larger part of the arms' metal and have the same floor. The core's return loss at
+the five corners is in the README.
 
 <!-- begin crossings: generated by python3 -m rietra.record crossings -->
 ## Crossings outside CI
 
-This section is generated by rietra.record from `make crossings`, run 2026-12-25 06:20 UTC, on the extracted layout
-of rietra_core, with schematic drivers and DC blocks, of commit 6de3167. Edit the generator, not the text: the next
+This section is generated by rietra.record from `make crossings`, run 2026-12-25 10:54 UTC, on the extracted layout
+of rietra_core (drivers and DC blocks as schematics) of commit 12ffa4b. Edit the generator, not the text: the next
 run rewrites it.
 
 The crossings are the conditions of Corners and trim in the architecture that no CI corner holds. Each figure is
@@ -450,23 +520,25 @@ its budget.
 
 | figure | unit | budget | limit | ff, 1.08 V, 105 C, passives bcs | ff, 1.32 V, -40 C, passives wcs |
 |---|---|---:|---:|---:|---:|
-| error after trim, any state (sparams.error_db) | dB | 0.40 | 0.5 | 0.213 (-0.213) | 0.077 (-0.077) |
-| error of codes 1 to 7, untrimmed tees (sparams.tee_error_db) | dB | 0.08 | 0.08 | 0.014 (-0.014) | 0.028 (-0.028) |
-| error of the 4 dB and 8 dB states (sparams.bit_error_db) | dB | - | 0.5 | 0.120 (-0.120) | 0.053 (+0.053) |
-| reference insertion loss (sparams.il_ref_db) | dB | 3.6 | 4.5 | **4.257** | 2.967 |
-| input return loss, worst state (sparams.rl_in_db) | dB | 15 | 10 | 15.751 | 17.972 |
-| output return loss, worst state (sparams.rl_out_db) | dB | 15 | 10 | 15.892 | 18.053 |
-| relative phase at 2.45 GHz (sparams.phase_error_deg) | deg | 4 | 8 | **5.203 (+5.203)** | 1.790 (+1.790) |
-| step error under a +10 dBm blocker (walk.error_db) | dB | 0.15 | 0.5 | **0.465 (-0.465)** | not run |
-| shift of a walked step by the blocker, against sparams at 2.45 GHz | dB | | | 0.260 (-0.260, code 31) | not run |
-| trim codes chosen (sparams) | | | | t4 = 3, t8 = 3 | t4 = 2, t8 = 5 |
+| error after trim, any state (sparams.error_db) | dB | 0.40 | 0.5 | 0.130 (-0.130) | 0.326 (-0.326) |
+| error of codes 1 to 7, untrimmed tees (sparams.tee_error_db) | dB | 0.08 | 0.08 | 0.069 (+0.069) | 0.074 (-0.074) |
+| error of the 4 dB and 8 dB states (sparams.bit_error_db) | dB | - | 0.5 | 0.076 (-0.076) | 0.132 (-0.132) |
+| reference insertion loss (sparams.il_ref_db) | dB | 4.2 | 4.5 | 3.764 | 2.685 |
+| input return loss, worst state (sparams.rl_in_db) | dB | 15 | 10 | 16.478 | 17.075 |
+| output return loss, worst state (sparams.rl_out_db) | dB | 15 | 10 | 17.073 | 17.696 |
+| relative phase at 2.45 GHz (sparams.phase_error_deg) | deg | 4 | 8 | 3.543 (+3.543) | 1.228 (-1.228) |
+| step error under a +10 dBm blocker (walk.error_db) | dB | 0.40 | 0.5 | 0.383 (-0.383) | not run |
+| shift of a walked step by the blocker, against its small-signal step at 2.45 GHz (walk.shift_db) | dB | 0.10 |  | **0.294 (-0.294)** | not run |
+| reference state's loss of the carrier under the blocker (walk.il_ref_db) | dB | - |  | 4.074 | not run |
+| the same without the blocker (small-signal, same session) (walk.il_ref_sparams_db) | dB | - |  | 3.745 | not run |
+| trim codes chosen (sparams) | | | | t4 = 4, t8 = 3 | t4 = 1, t8 = 3 |
 <!-- end crossings -->
 
 <!-- begin mismatch: generated by python3 -m rietra.record mismatch -->
 ## Mismatch
 
-This section is generated by rietra.record from `make mismatch`, run 2026-12-25 06:22 UTC, on the extracted layout
-of rietra_core, with schematic drivers and DC blocks, of commit 6de3167, with 50 fixed-seed mismatch samples a
+This section is generated by rietra.record from `make mismatch`, run 2026-12-25 10:55 UTC, on the extracted layout
+of rietra_core (drivers and DC blocks as schematics) of commit 12ffa4b, with 50 fixed-seed mismatch samples a
 corner, each trimmed on its own. Edit the generator, not the text: the next run rewrites it.
 
 Worst is the largest magnitude over the samples, with its signed value and its sample; mean and standard deviation
@@ -474,72 +546,93 @@ are over the samples' magnitudes. Nominal is the run without mismatch.
 
 | corner | figure | nominal | worst | sample | mean | standard deviation |
 |---|---|---:|---:|---:|---:|---:|
-| tt, 1.2 V, 25 C | error after trim, any state (error_db), dB | 0.089 | 0.111 (-0.111) | 11 | 0.088 | 0.0125 |
-| tt, 1.2 V, 25 C | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.025 | 0.055 (-0.055) | 19 | 0.033 | 0.0116 |
-| tt, 1.2 V, 25 C | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.012 | 0.021 (+0.021) | 44 | 0.014 | 0.0036 |
-| tt, 1.2 V, 25 C | trim code t4 | 3 | 2 to 4 | | 2.92 | 0.49 |
-| tt, 1.2 V, 25 C | trim code t8 | 4 | 4 to 5 | | 4.18 | 0.39 |
-| ss, 1.08 V, 105 C, passives wcs | error after trim, any state (error_db), dB | 0.153 | 0.208 (-0.208) | 32 | 0.162 | 0.0175 |
-| ss, 1.08 V, 105 C, passives wcs | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.056 | 0.091 (-0.091) | 19 | 0.063 | 0.0121 |
-| ss, 1.08 V, 105 C, passives wcs | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.086 | 0.109 (-0.109) | 22 | 0.086 | 0.0118 |
-| ss, 1.08 V, 105 C, passives wcs | trim code t4 | 3 | 1 to 3 | | 2.54 | 0.65 |
-| ss, 1.08 V, 105 C, passives wcs | trim code t8 | 5 | 4 to 5 | | 4.74 | 0.44 |
+| tt, 1.2 V, 25 C | error after trim, any state (error_db), dB | 0.130 | 0.191 (-0.191) | 13 | 0.148 | 0.0154 |
+| tt, 1.2 V, 25 C | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.015 | 0.063 (-0.063) | 42 | 0.030 | 0.0139 |
+| tt, 1.2 V, 25 C | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.028 | 0.034 (-0.034) | 25 | 0.023 | 0.0055 |
+| tt, 1.2 V, 25 C | trim code t4 | 3 | 2 to 4 | | 3.12 | 0.59 |
+| tt, 1.2 V, 25 C | trim code t8 | 4 | 3 to 5 | | 3.70 | 0.51 |
+| ss, 1.08 V, 105 C, passives wcs | error after trim, any state (error_db), dB | 0.099 | 0.149 (-0.149) | 42 | 0.103 | 0.0183 |
+| ss, 1.08 V, 105 C, passives wcs | error of codes 1 to 7, untrimmed tees (tee_error_db), dB | 0.037 | 0.060 (-0.060) | 19 | 0.038 | 0.0089 |
+| ss, 1.08 V, 105 C, passives wcs | error of the 4 dB and 8 dB states (bit_error_db), dB | 0.056 | 0.090 (+0.090) | 44 | 0.065 | 0.0098 |
+| ss, 1.08 V, 105 C, passives wcs | trim code t4 | 1 | 0 to 3 | | 1.38 | 0.88 |
+| ss, 1.08 V, 105 C, passives wcs | trim code t8 | 3 | 2 to 4 | | 3.04 | 0.67 |
 <!-- end mismatch -->
 
 <!-- begin model: generated by python3 -m rietra.record model -->
 ## Model records
 
-This section is generated by rietra.record from `make model-records`, run 2026-12-25 06:18 UTC, at tt, 1.2 V, 25 C,
-with the Verilog-A model whose parameters the same run took from each section alone, on the extracted layout of
-commit 6de3167. Edit the generator, not the text: the next run rewrites it.
+This section is generated by rietra.record from `make model-records`, run 2026-12-25 10:56 UTC, at tt, 1.2 V, 25 C,
+with the Verilog-A model whose parameters the same run took from the sections cut from the drawn core's extraction,
+with their wiring and path metal, and whose compression it fitted to the transistor core at 2.45 GHz, on the
+extracted layout of commit 12ffa4b. Edit the generator, not the text: the next run rewrites it.
 
 Every figure here is the model's: the model of the core between the macro's own DC blocks and 50 ohm ports, at trim
-code 4. In the same run the model's S21 was within 0.234 dB of the core's in every state (worst at code 3).
+code 4. In the same run the model's S21 was within 0.014 dB of the core's in every state (worst at code 24).
 Compression is the fall of gain at 2.45 GHz from -10 dBm to the level named. IIP3 comes from two tones of +10 dBm
 at 2.425 and 2.475 GHz. The walk steps through all 32 codes with the walk's carrier (-10 dBm at 2.45 GHz) and a
 blocker at 2.40 GHz; its step error is against the nominal step, and the shift is the step under the blocker less
-the model's small-signal step. The table of codes is at a +10 dBm blocker.
+the model's small-signal step. The table of codes is at a +10 dBm blocker. The transistor core compresses the
+reference state by 0.063 dB at +10 dBm and 0.490 dB at +15 dBm in the same run, the model by 0.076 and 0.495 dB.
 
 | code | gain, dB | compression at +10 dBm, dB | compression at +15 dBm, dB | IIP3, dBm | walk step error, dB | shift by the blocker, dB |
 |---:|---:|---:|---:|---:|---:|---:|
-| 0 | -3.120 | +0.094 | +0.270 | 30.4 | reference | reference |
-| 1 | -3.615 | +0.071 | +0.207 | 31.5 | -0.049 | -0.044 |
-| 2 | -4.100 | +0.083 | +0.239 | 30.9 | -0.041 | -0.022 |
-| 3 | -4.597 | +0.061 | +0.180 | 32.1 | -0.089 | -0.066 |
-| 4 | -5.170 | +0.069 | +0.202 | 31.6 | +0.004 | -0.046 |
-| 5 | -5.666 | +0.049 | +0.145 | 33.0 | -0.041 | -0.088 |
-| 6 | -6.148 | +0.062 | +0.182 | 32.0 | -0.031 | -0.060 |
-| 7 | -6.645 | +0.043 | +0.128 | 33.5 | -0.074 | -0.100 |
-| 8 | -7.227 | +0.046 | +0.134 | 33.4 | +0.016 | -0.091 |
-| 9 | -7.726 | +0.029 | +0.086 | 35.2 | -0.022 | -0.128 |
-| 10 | -8.199 | +0.042 | +0.123 | 33.8 | -0.021 | -0.100 |
-| 11 | -8.698 | +0.025 | +0.076 | 35.8 | -0.056 | -0.134 |
-| 12 | -9.261 | +0.040 | +0.117 | 34.0 | +0.039 | -0.102 |
-| 13 | -9.759 | +0.024 | +0.070 | 36.1 | +0.001 | -0.138 |
-| 14 | -10.231 | +0.038 | +0.111 | 34.2 | +0.003 | -0.109 |
-| 15 | -10.730 | +0.022 | +0.065 | 36.5 | -0.032 | -0.142 |
-| 16 | -11.289 | +0.050 | +0.150 | 32.8 | +0.085 | -0.084 |
-| 17 | -11.782 | +0.036 | +0.108 | 34.2 | +0.049 | -0.114 |
-| 18 | -12.267 | +0.049 | +0.144 | 33.0 | +0.056 | -0.091 |
-| 19 | -12.760 | +0.034 | +0.103 | 34.4 | +0.022 | -0.118 |
-| 20 | -13.324 | +0.047 | +0.138 | 33.2 | +0.113 | -0.092 |
-| 21 | -13.818 | +0.033 | +0.098 | 34.6 | +0.076 | -0.122 |
-| 22 | -14.300 | +0.045 | +0.135 | 33.3 | +0.085 | -0.096 |
-| 23 | -14.794 | +0.032 | +0.095 | 34.8 | +0.051 | -0.123 |
-| 24 | -15.357 | +0.042 | +0.125 | 33.6 | +0.136 | -0.101 |
-| 25 | -15.850 | +0.029 | +0.086 | 35.2 | +0.103 | -0.128 |
-| 26 | -16.327 | +0.042 | +0.123 | 33.7 | +0.105 | -0.102 |
-| 27 | -16.821 | +0.028 | +0.085 | 35.3 | +0.072 | -0.129 |
-| 28 | -17.390 | +0.041 | +0.123 | 33.7 | +0.170 | -0.100 |
-| 29 | -17.883 | +0.028 | +0.084 | 35.3 | +0.134 | -0.130 |
-| 30 | -18.359 | +0.041 | +0.122 | 33.7 | +0.137 | -0.103 |
-| 31 | -18.853 | +0.028 | +0.083 | 35.3 | +0.101 | -0.132 |
+| 0 | -3.138 | +0.076 | +0.495 | 26.2 | reference | reference |
+| 1 | -3.644 | +0.060 | +0.389 | 27.2 | -0.036 | -0.042 |
+| 2 | -4.139 | +0.050 | +0.389 | 27.0 | -0.059 | -0.060 |
+| 3 | -4.647 | +0.038 | +0.296 | 28.1 | -0.082 | -0.091 |
+| 4 | -5.136 | +0.041 | +0.313 | 27.9 | -0.089 | -0.087 |
+| 5 | -5.640 | +0.031 | +0.231 | 29.2 | -0.116 | -0.119 |
+| 6 | -6.125 | +0.027 | +0.254 | 28.7 | -0.128 | -0.116 |
+| 7 | -6.629 | +0.019 | +0.180 | 30.1 | -0.153 | -0.144 |
+| 8 | -7.162 | +0.034 | +0.275 | 28.4 | -0.079 | -0.103 |
+| 9 | -7.667 | +0.026 | +0.202 | 29.7 | -0.099 | -0.129 |
+| 10 | -8.130 | +0.026 | +0.243 | 28.8 | -0.128 | -0.121 |
+| 11 | -8.635 | +0.019 | +0.174 | 30.2 | -0.149 | -0.147 |
+| 12 | -9.141 | +0.022 | +0.202 | 29.6 | -0.142 | -0.145 |
+| 13 | -9.644 | +0.016 | +0.139 | 31.3 | -0.153 | -0.160 |
+| 14 | -10.103 | +0.017 | +0.183 | 29.9 | -0.189 | -0.154 |
+| 15 | -10.607 | +0.011 | +0.123 | 31.6 | -0.198 | -0.167 |
+| 16 | -11.157 | +0.038 | +0.140 | 32.5 | -0.109 | -0.129 |
+| 17 | -11.648 | +0.034 | +0.105 | 34.1 | -0.127 | -0.137 |
+| 18 | -12.132 | +0.035 | +0.128 | 32.8 | -0.144 | -0.139 |
+| 19 | -12.622 | +0.031 | +0.095 | 34.5 | -0.159 | -0.144 |
+| 20 | -13.148 | +0.036 | +0.129 | 32.9 | -0.128 | -0.138 |
+| 21 | -13.638 | +0.032 | +0.096 | 34.6 | -0.147 | -0.148 |
+| 22 | -14.119 | +0.034 | +0.122 | 33.1 | -0.161 | -0.142 |
+| 23 | -14.609 | +0.030 | +0.090 | 34.9 | -0.179 | -0.150 |
+| 24 | -15.118 | +0.034 | +0.123 | 33.1 | -0.161 | -0.142 |
+| 25 | -15.609 | +0.030 | +0.092 | 34.8 | -0.178 | -0.149 |
+| 26 | -16.075 | +0.033 | +0.119 | 33.2 | -0.203 | -0.141 |
+| 27 | -16.566 | +0.029 | +0.088 | 35.0 | -0.219 | -0.148 |
+| 28 | -17.112 | +0.034 | +0.120 | 33.2 | -0.169 | -0.143 |
+| 29 | -17.602 | +0.030 | +0.089 | 35.0 | -0.188 | -0.152 |
+| 30 | -18.067 | +0.033 | +0.117 | 33.3 | -0.215 | -0.145 |
+| 31 | -18.558 | +0.029 | +0.086 | 35.1 | -0.233 | -0.153 |
 
 | blocker, dBm | walk error, all codes, dB | largest shift by the blocker, dB |
 |---:|---:|---:|
-| -10 | 0.264 | -0.006 |
-| 0 | 0.258 | -0.015 |
-| +5 | 0.237 | -0.051 |
-| +10 | 0.170 | -0.142 |
-| +15 | 0.287 | -0.387 |
+| -10 | 0.085 | -0.006 |
+| 0 | 0.082 | -0.006 |
+| +5 | 0.091 | -0.028 |
+| +10 | 0.233 | -0.167 |
+| +15 | 1.133 | -1.053 |
 <!-- end model -->
+
+<!-- begin metal: generated by python3 -m rietra.record metal -->
+## Loss with high-end metal
+
+This section is generated by rietra.record from `make metal`, run 2026-12-25 10:55 UTC, on the extracted layout of
+rietra_core (drivers and DC blocks as schematics) of commit 12ffa4b. Edit the generator, not the text: the next run
+rewrites it.
+
+The kit's corner libraries carry no metal corner, so every row of the sign-off simulates typical metal. Each
+variant below is a copy of the project in which the inductor model and the layout script's path pieces take the
+values of one style of the kit's Magic extraction rules; the first row is the same copy with typical values.
+Figures are the reference insertion loss, worst over 2.4 to 2.5 GHz, after the same trim as the accuracy rows.
+
+| metal | tt, 1.2 V, 25 C, dB | ss, 1.08 V, 105 C, passives bcs, dB |
+|---|---:|---:|
+| typical sheet and via resistances | 3.150 | 3.916 |
+| high-end sheet resistances, typical vias | 3.301 | 4.103 |
+| high-end sheet and via resistances | 3.493 | 4.327 |
+<!-- end metal -->

@@ -286,5 +286,93 @@ metal. The kit's Magic rules give TopMetal2 15 mohm/sq at the high end against 1
 resistance raised by that ratio (1.42 times) at crossed, the reference loss is 4.70 dB against the
 specification's 4.5 dB, and 4.41 dB with typical metal (sparams on the drawn core, scratch copies of the run,
 with the DC blocks' 7.01 ohm of path metal left at its typical value). The DC blocks' path metal would add more at
-that corner. Wider inductor turns or fewer, wider bypass fingers would give the margin back; neither was tried.
+that corner. Wider inductor turns and lower-resistance via fields then gave the margin back (next section).
+
+## Margin on the drawn core
+
+The faults below were met while taking margin back on the drawn core: the path's metal moved into our extraction,
+the core redrawn by a short script, wider inductor turns, the sections re-centred, the blocker studied and the
+model rebuilt. Each was found by the run named and fixed before the figures in the README were taken, except the
+blocker's shift, which stays open.
+
+### The blocker's shift
+
+The plan asks that the +10 dBm blocker shift no walked step by more than 0.10 dB from its small-signal step. The
+walk misses it at every corner it ran: 0.134 dB at typ, 0.218 dB at crossed and 0.294 dB at ff, 1.08 V, 105 C
+(walk on the drawn core, 25 December 2026, before the final CI run), always toward less attenuation, largest at
+code 15 or 31. The walk's own error, static error included, stays within the 0.40 dB budget there (0.172, 0.291
+and 0.386 dB).
+
+The cause is the off shunt stacks in the reference state, in every section. Their gates float at 0 V through
+20 kohm and follow the drain and source through the gate capacitances, so at the blocker's peaks each gate rises
+0.2 to 0.55 V above the lower of its two terminals, the top device of a stack carrying 55 to 70% of the stack's
+swing. That is at the threshold of a hot device, so the channel conducts on the peaks and loads the path.
+Holding every off stack's gate at -0.5 V from an ideal source took the carrier's loss under the blocker from
+0.243 to 0.009 dB at ff, 1.08 V, 105 C and from 0.085 to 0.001 dB at typ; on-resistance (0.243 to 0.218 dB with
+the on gates 0.5 V higher), the path's DC rise (+61 mV; 0.266 to 0.237 dB with ideal chokes) and the junctions
+are not it (scratch decks of the schematic core with its inductors). A8's wide stack takes the largest share when
+hot, the tees at typ.
+
+Eight attempts were recorded, each on the carrier's loss in the reference state under the blocker (0.241 dB at
+ff, 1.08 V, 105 C and 0.085 dB at typ before them, same scratch decks):
+
+| attempt | ff, 1.08 V, 105 C, dB |
+|---|---:|
+| A8 last in the path, and A0.5, A4, A2, A1, A8 | 0.233, 0.239 |
+| stacks with the top device 1.5 times and the bottom 0.75 times as wide | 0.242 |
+| the stacks' p-well resistors at 2 k, 200 k and 2 Mohm | 0.327, 0.274, 0.366 |
+| the stacks' N-well resistors at 200 kohm | 0.258 |
+| A8's stack at half width, not re-centred | 0.209 |
+| stack devices 0.26 um long and twice as wide | 0.537 |
+| the tees' drain-source resistors at 5 kohm for 20 kohm | 0.208 (0.048 at typ), for 0.06 to 0.07 dB more loss |
+| each stack behind two MIM blocks, its nodes biased from the series line so that its gates sit below them | 0.036 (0.025 at typ), but the attenuation states never settled (4.9 dB of drift in code 16's window) and Icarus stopped on a time reversal |
+
+A stack of two with its gates at the same DC level as its channel leaves each gate about a quarter of the node's
+swing above its source, about 0.25 V at 1 V, and no size or bias resistor of the specification's topology moves
+that. Only a gate held below the channel does, which needs the biased stack of the last attempt, with its
+blocking capacitors sized to settle within the walk's 20 ns and the settle row. We did not take it, so the row
+blocker_shift stands in signoff/pending with its best figure.
+
+Side faults met in the study:
+
+| fault | found by | fix |
+|---|---|---|
+| the path's DC rise under the blocker taken for the cause | ideal chokes holding the path at 0 V moved it 0.03 dB | the off-stack gate test |
+| the stacks' p-well forward bias (up to 0.79 V) taken for the cause | larger and smaller body resistors made it worse | the same |
+| a scratch copy of spice/ quietly loaded the project's files through the core's relative includes | two runs that should have differed gave the same figure | absolute includes in scratch decks |
+| `ac lin 2` gave one row, `v(0)` is no vector, `$path.gi` reads as a variable, and vectors vanish after the next analysis | the section decks as first written | one `ac` per frequency, ground through a 0 V source, `{$path}.gi`, vectors kept in the const plot |
+
+### Path metal, the short layout script and the series arms
+
+| fault | found by | fix |
+|---|---|---|
+| moving the DC blocks' 7.01 ohm into the core as drawn was taken to be loss-neutral; the reference loss fell from 3.525 to 3.245 dB at typ, because most of the metal now sits inside the inductors' tee and at bypass terminals that the series arms partly bypass | sparams at typ before and after; a lumped check with the same 7.01 ohm at the inductors' inner leads gave 3.492 against 3.512 dB | kept, as the more accurate netlist, and the sections re-centred on it |
+| when the path's pieces moved every device off a net, our extraction sent that net's wiring to ground and lost 108 fF at the first node | core_match after the move | the extraction keeps the nodes of the path's resistors |
+| the capacitance-only extraction had hidden the series arms' metal: about 3.3 ohm in A0.5's arm, which moved its step from 0.487 to 0.709 dB in a scratch run | reading the drawn arms' columns and vias | the arms' metal is written into the extraction; the arms were first widened (19.5 ohm in all), then strapped in their row |
+| with the arms' metal extracted, the tees' steps moved 0.21 dB between slow_cold and crossed at code 7, because aluminium's temperature coefficient has no counterpart in the balanced arms | sparams at the five corners | the tees' centre node and the bridges' first chain net strapped on TopMetal2 across the upper row (0.76 to 1.54 ohm a tee arm), then the tees re-centred: 0.07 dB |
+| the first short script drew A8's stacked bypass's inner net on 2.4 um columns, 1.36 ohm each | the printed path pieces | the stacked bypass's switches stand side by side and the inner net runs on the path row |
+| a strapped net lost its track label, and the extraction stopped with "no device of its own on xa8_rep_1" | make layout | the net is labelled on its strap |
+| the replica chains keep 3.9 (A4) and 8.2 ohm (A8) of via stacks, against 1 ohm targeted | the printed arm pieces | none: Via1 on the 0.21 um finger strips and Via2 under the source half set the floor inside the isolbox; the bridges were re-centred with it |
+
+### Port inductors and the re-centring
+
+| fault | found by | fix |
+|---|---|---|
+| 24 um turns at d = 260 um put the IND marker at 420 um, over the kit's 400 um square for its fill-blocking layers, and DRC failed on GFil.i | signoff run signoff/rietra_core.toml | 20 um turns at d = 254 um, a 398 um marker |
+| a plain image match (1.7 nH) left 14.8 dB of return loss at slow once the turns widened | sparams at the five corners | 2.2 nH, above the image match, gave 15.8 dB and less mismatch loss |
+| with the wider inductors and the path metal in the core, every step read large and both trims sat on code 0 | sparams at the five corners | the tees' series resistors widened, A4's bridge and shunt at 24 and 5 units, A8's at 11 and 12 |
+| larger phase capacitors (22 and 36 um squares) for 4 deg at crossed moved A4 and A8 up by 0.09 and 0.12 dB | the trim sweep at typ | the bridges and shunts re-centred again |
+| the walk, with its small-signal sweeps and on the larger extracted core, took 425 to 463 s of its 8 minutes (480 s) in CI, and its ngspice session had the same 8 minutes | the CI run of 25 December 2026 at commit 77f69a1, which passed | the bench's limit 12 minutes and its session's 11 |
+| A4's lowest trim leg (1000 ohm) had almost no weight once its switch's off capacitance shunted the open leg, and code 7 read 0.7 mdB below code 6 | make trim-sweep | the leg at 750 ohm: every code rises, 0.009 to 0.029 dB a code |
+
+### The model rebuilt
+
+| fault | found by | fix |
+|---|---|---|
+| compression from each section's own ratio in the core gave 0.673 and 0.249 dB at +15 and +10 dBm against the transistors' 0.445 and 0.053 dB: the ratios hold their neighbours' change, and the transistors compress as about the fourth power of the voltage, not as a cubic | model bench at typ, scratch | the law's exponent from the transistors' two levels, and one scale fitted by two runs of the model |
+| the core's ports are the macro's nets, so `v(xdut.xcore.rfa)` is no vector | the first compression deck | `v(xdut.rfa)` |
+| core and model twice in one eight-port sweep took 49 s for 2 s, and the two cores coupled through their shared gate lines | the first comparison at the macro's pins | the DC block simulated alone and cascaded in Python |
+| the first arm and shunt forms were exact at 2.45 GHz but 0.064 dB off at the band's edges | model bench at typ | a series arm is R and L where inductive, R with C across where capacitive, and the shunt branch R with C across |
+| the generated model at ngspice's default 27 C read 0.004 dB off, its metal following the simulator's temperature | the typ model file in a plain deck | every temperature-dependent element held at its corner's temperature |
+| a 0 ohm shunt resistor in the DC block's tee, which ngspice replaced by 1e-12 with a warning | the generated file | elements under 1 mohm or 1 pH are left out |
 
