@@ -73,7 +73,7 @@ metal: $(BIN)/python
 	rm -rf build/metal
 	set -e; for variant in $(METAL_VARIANTS); do \
 	  copy=build/metal/$$variant/tree; mkdir -p $$copy; \
-	  git ls-files | rsync -a --files-from=- . $$copy/; \
+	  git ls-files -z | tar --null -T - -cf - | tar -xf - -C $$copy; \
 	  grep -q '$(METAL_INDUCTOR)$$' $$copy/spice/inductor2.spice; \
 	  case $$variant in \
 	    sheets) sed -i 's/$(METAL_INDUCTOR)$$/$(METAL_sheets)/' $$copy/spice/inductor2.spice ;; \

@@ -28,7 +28,8 @@ at its pins for each corner.
 ## Results
 
 Figures from the CI run of 25 December 2026 (.ci/run in a fresh clone with an empty HOME, commit 77f69a1,
-signoff 1.6c). The macro's rows simulate the drawn core as our own extraction: rietra_core extracted, with the
+signoff 1.6c). A second CI run at commit 2cedfff, after the walk's time limit was raised and the documents were
+written, gave the same figures within 0.001 dB and passed in 1117 s. The macro's rows simulate the drawn core as our own extraction: rietra_core extracted, with the
 drawn RF path's metal resistance written where it is drawn and its port inductors' model, and the drivers and DC
 blocks as schematics, so signoff's "on the schematic" in its row text refers to those two cells. The macro's
 sign-off ends SIGNOFF PASS, and the core's SIGNOFF OPEN on its two 'tool:' rows. Every figure is the worst over
@@ -183,7 +184,7 @@ Every bench of the macro simulates the drawn core's extracted netlist.
 The whole of .ci/run, with the Debian packages, the tests, the drawn core, klvs, the rule checks and both
 sign-offs, took 1193 s of wall time on 8 cores. In the macro's sign-off the rows took 602 s and the three planted
 faults 420 s. The walk's limit was 8 minutes in that run; it was raised to 12 after it, since its runs came within
-17 s of it.
+17 s of it, and in the second run they took 388 to 392 s.
 
 ## Files
 
