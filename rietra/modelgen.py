@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import session
+from . import record, session
 from .measure import db
 from .model import CENTRE, DC_BLOCK, read_columns
 
@@ -94,14 +94,11 @@ def at_temperature(text: str, temperature: float) -> str:
 
 
 def read_figures(log: Path) -> dict[str, float]:
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                pass
+    """The bench's figures, with those that each file states."""
+    try:
+        figures = record.read_figures(log)
+    except record.RecordError as error:
+        raise ModelError(str(error)) from None
     missing = [name for name in STATED if name not in figures]
     if missing:
         raise ModelError(f"{log}: no {', '.join(missing)}; did the run fail?")
