@@ -381,13 +381,7 @@ def walk_errors(amplitudes, codes: Sequence[int] = WALK) -> tuple[np.ndarray, np
 
 def small_signal_steps(s21, codes: Sequence[int] = WALK) -> np.ndarray:
     """Step of each walked state relative to code 0 from its small-signal S21 at the carrier."""
-    s21 = np.asarray(s21, dtype=complex)
-    if s21.shape != (len(codes),) or codes[0] != 0:
-        raise ValueError(f"{s21.shape} values of S21 for codes {list(codes)}, the first of which must be 0")
-    magnitudes = np.abs(s21)
-    if not np.all(np.isfinite(magnitudes)) or np.any(magnitudes <= 0):
-        raise ValueError(f"S21 must be non-zero and finite, got {s21}")
-    return 20 * np.log10(magnitudes[0] / magnitudes)
+    return walk_errors(np.abs(np.asarray(s21, dtype=complex)), codes)[0]
 
 
 def blocker_shifts(walked_steps, small_s21, codes: Sequence[int] = WALK) -> dict[str, float]:
