@@ -19,7 +19,7 @@ rload out 0 50
 
 * bit 3 in with code 8, trim codes 4
 vd3 d3 0 {vdd*code}
-xdrv 0 0 0 d3 0 0 0 vdd 0 0 vdd gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 tl40 tl41 tl42 tl80 tl81 tl82 vdd 0
+xdrv 0 0 0 d3 0 0 0 vdd 0 0 vdd 0 gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 tl40 tl41 tl42 tl80 tl81 tl82 vdd 0
 + rietra_drv
 xsec in out gs3 gp3 tl40 tl41 tl42 vdd vss rietra_a4
 

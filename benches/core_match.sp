@@ -25,7 +25,7 @@ r1 p1 rfi 50
 v2 p2 0 dc 0 ac 0
 r2 p2 rfo 50
 
-xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra
+xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra
 
 .control
 save v(rfi) v(rfo)

@@ -12,7 +12,7 @@ rsrc src rfi 50
 rload rfo 0 50
 
 * code 0, trim codes 4
-xdut rfi rfo 0 0 0 0 0 0 0 vdd 0 0 vdd vdd 0 rietra
+xdut rfi rfo 0 0 0 0 0 0 0 vdd 0 0 vdd 0 vdd 0 rietra
 
 .control
 set wr_singlescale

@@ -20,7 +20,7 @@ xbuf3 d3 ctl bench 0 sg13g2_buf_1
 xbuf4 d4 ctl bench 0 sg13g2_buf_1
 
 * trim codes 4
-xdut rfi rfo d0 d1 d2 d3 d4 0 0 bench 0 0 bench vdd 0 rietra
+xdut rfi rfo d0 d1 d2 d3 d4 0 0 bench 0 0 bench 0 vdd 0 rietra
 
 .control
 set wr_singlescale

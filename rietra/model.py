@@ -343,7 +343,7 @@ def cut_subckt(cut: Cut, ports: list[str]) -> str:
 def driven_pins() -> list[str]:
     """Control pins, and the driver block that turns them into gate lines."""
     return [session.static_pins(),
-            "xdrv d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 "
+            "xdrv d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 "
             "tl40 tl41 tl42 tl80 tl81 tl82 vdd 0 rietra_drv"]
 
 
@@ -437,7 +437,7 @@ def transistor_compression_deck(supply: float, temperature: float) -> str:
              f"vdd vdd 0 dc {supply:g}", session.static_pins(),
              f"vsrc src 0 dc 0 sin(0 {source_peak(SMALL_DBM):.6g} {session.CENTRE_HZ:g})",
              "rsrc src rfi 50", "rload rfo 0 50",
-             "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra",
+             "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra",
              ".control", f"option temp={temperature:g}", "set wr_singlescale", "set wr_vecnames",
              f"save v(src) v(rfo) {probes}", *session.alter_pins(supply, t4=TRIM_CODE, t8=TRIM_CODE)]
     for code, levels in COMPRESSION_RUNS.items():

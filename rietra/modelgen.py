@@ -21,7 +21,7 @@ from .measure import db
 from .model import CENTRE, DC_BLOCK, read_columns
 
 CORNERS = ("typ", "slow", "fast", "slow_cold", "crossed")
-PINS = "rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd vss"
+PINS = "rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 gs vdd vss"
 # figures of the bench that each file states at its top
 STATED = ("s21_error_db", "phase_error_deg", "s21_error_trims_db", "compression_error_db", "il_ref_model_db")
 # The tee stands for the DC block over the band within this much, or the file is not written.
@@ -153,6 +153,8 @@ def corner_file(name: str, corner: dict, run: Path, revision: str) -> str:
         "xdcout rfo rfb vss rietra_model_dcblk",
         "* keeps VDD a node of the model, which draws no supply current",
         "rvdd vdd vss 1e12",
+        "* GS sets only the timing of a code change, which the static model does not carry",
+        "rgs gs vss 1e12",
         ".ends rietra_model", ""])
 
 

@@ -20,7 +20,7 @@ def deck(supply: float, temperature: float) -> str:
              session.static_pins(),
              "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50",
              "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
-             "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra",
+             "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra",
              ".control"]
 
     # trim point: corner process at 25 C and 1.2 V

@@ -193,7 +193,7 @@ def rf_lines() -> list[str]:
             f"portnum 1 z0 {LOAD_OHM:g}",
             f"vblocker blocker 0 dc 0 sin(0 {source_peak_v(BLOCKER_DBM):.6g} {BLOCKER_HZ:g})",
             f"vp2 rfo 0 dc 0 ac 1 portnum 2 z0 {LOAD_OHM:g}",
-            "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra"]
+            "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra"]
 
 
 def walk_circuit(supply: float) -> str:

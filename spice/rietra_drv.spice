@@ -1,4 +1,4 @@
-* rietra_drv: control-line drivers
+* rietra_drv: control-line drivers, with the glitch-safe delay of each bit
 
 .subckt rietra_inv a y vdd vss
 * small inverter, the gate resistors and not the driver set the switch edges
@@ -6,18 +6,45 @@ xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends rietra_inv
 
-.subckt rietra_drv d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82
+.subckt rietra_nand2 a b y vdd vss
+* two-input NAND of the same small devices, stacked NMOS twice as wide
+xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xna y a m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnb m b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends rietra_nand2
+
+.subckt rietra_gsd d y gs vdd vss
+* Glitch-safe delay: y = d OR (gs AND dly), where dly is d through an RC. A rising d reaches y at once; with
+* GS high a falling d reaches y only once dly has fallen. With GS low y is d, two gates later.
+xi d db vdd vss rietra_inv
+xb db dr vdd vss rietra_inv
+* the switch gates' own rppd and a thin-oxide gate load, so that the interval tracks the switches' RC
+xra dr rm vss rppd w=0.5u l=38u
+xrb rm dly vss rppd w=0.5u l=38u
+* 1 pF with the 40 kohm: some 28 ns to the NAND's threshold at typ, beyond the slowest switch's settling
+xmc vss dly vss vss sg13_lv_nmos w=10u l=8u ng=1
+xna gs dly na vdd vss rietra_nand2
+xny db na y vdd vss rietra_nand2
+.ends rietra_gsd
+
+.subckt rietra_drv d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 gs
 + gs0 gp0 gs1 gp1 gs2 gp2 gs3 gp3 gs4 gp4 tl40 tl41 tl42 tl80 tl81 tl82 vdd vss
 * bit drivers: series line high in the reference state, shunt line high with the bit in
-xs0 d0 gs0 vdd vss rietra_inv
+xd0 d0 dd0 gs vdd vss rietra_gsd
+xs0 dd0 gs0 vdd vss rietra_inv
 xp0 gs0 gp0 vdd vss rietra_inv
-xs1 d1 gs1 vdd vss rietra_inv
+xd1 d1 dd1 gs vdd vss rietra_gsd
+xs1 dd1 gs1 vdd vss rietra_inv
 xp1 gs1 gp1 vdd vss rietra_inv
-xs2 d2 gs2 vdd vss rietra_inv
+xd2 d2 dd2 gs vdd vss rietra_gsd
+xs2 dd2 gs2 vdd vss rietra_inv
 xp2 gs2 gp2 vdd vss rietra_inv
-xs3 d3 gs3 vdd vss rietra_inv
+xd3 d3 dd3 gs vdd vss rietra_gsd
+xs3 dd3 gs3 vdd vss rietra_inv
 xp3 gs3 gp3 vdd vss rietra_inv
-xs4 d4 gs4 vdd vss rietra_inv
+xd4 d4 dd4 gs vdd vss rietra_gsd
+xs4 dd4 gs4 vdd vss rietra_inv
 xp4 gs4 gp4 vdd vss rietra_inv
 
 * trim lines: two inverters each, so a high pin puts its leg in

@@ -411,7 +411,7 @@ def test_walk_circuit_drives_d_through_the_logic(monkeypatch):
         assert f"xbuf{bit} d{bit} a{bit} vdd 0 sg13g2_buf_1" in lines
     for name in walk.CONTROL_INPUTS:
         assert sum(line.startswith(f"vcontrol_{name} {name} 0 pwl(") for line in lines) == 1
-    assert "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd 0 rietra" in lines
+    assert "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra" in lines
     assert not any(line.startswith(("vd0", "vd1", "vd2", "vd3", "vd4")) for line in lines)
 
 
