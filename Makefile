@@ -12,7 +12,7 @@ MISMATCH_SAMPLES := 50
 # every bench of the macro simulates the drawn core as our own extraction
 DRAWN := build/gds/rietra_core.gds build/own/rietra_core.spice
 
-.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records clean
+.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records touchstone clean
 
 include layout/layout.mk
 include rtl/logic.mk
@@ -107,6 +107,15 @@ model-records: $(BIN)/python $(DRAWN)
 	@echo "reference state's compression, transistors and model, dB:"
 	@grep -E '^((transistors|model)_c00_p1[05]_db|compression_error_db) ' \
 		build/model_records/spec/model_records/typ/command.log
+
+# Touchstone files of all 32 states, trimmed, at every corner, 0.1 to 6 GHz, in build/touchstone (not committed)
+TOUCHSTONE_CORNERS := typ,slow,fast,slow_cold,crossed
+touchstone: $(BIN)/python $(DRAWN)
+	rm -rf build/touchstone build/touchstone_runs
+	$(SIM) $(CONFIG) touchstone --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/touchstone_runs
+	mkdir -p build/touchstone
+	cp build/touchstone_runs/spec/touchstone/*/wide/rietra_*.s2p build/touchstone/
+	@echo "touchstone: $$(ls build/touchstone | wc -l) files in build/touchstone"
 
 pending:
 	cat signoff/pending

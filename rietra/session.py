@@ -76,14 +76,15 @@ def alter_pins(supply: float, code: int | None = None, t4: int | None = None, t8
     return [f"alter v{name} dc={supply * high:g}" for name, high in levels.items()]
 
 
-def state_alter(folder: str, name: str, code: int, temperature: float, supply: float, t4=None, t8=None) -> list[str]:
+def state_alter(folder: str, name: str, code: int, temperature: float, supply: float, t4=None, t8=None,
+                grid: Grid = BAND) -> list[str]:
     """One state without a reset, so ngspice does not read the netlist again: sources are altered in place."""
-    return [*alter_pins(supply, code, t4, t8), f"option temp={temperature:g}", *sweep(folder, name)]
+    return [*alter_pins(supply, code, t4, t8), f"option temp={temperature:g}", *sweep(folder, name, grid)]
 
 
-def sweep(folder: str, name: str) -> list[str]:
-    """An S-parameter sweep over the band, written for read_sweep."""
-    return [f"sp lin {BAND.points} {BAND.start_hz:g} {BAND.stop_hz:g}", f"wrdata {folder}/{name}.txt {' '.join(PORTS)}"]
+def sweep(folder: str, name: str, grid: Grid = BAND) -> list[str]:
+    """An S-parameter sweep over the grid, written for read_sweep."""
+    return [f"sp lin {grid.points} {grid.start_hz:g} {grid.stop_hz:g}", f"wrdata {folder}/{name}.txt {' '.join(PORTS)}"]
 
 
 def run(deck: str, log: Path, cwd: Path, minutes: float = 8) -> str:
@@ -103,25 +104,25 @@ def run(deck: str, log: Path, cwd: Path, minutes: float = 8) -> str:
     return text
 
 
-def read_sweep(path: Path) -> np.ndarray:
-    """S (n, 2, 2) from a wrdata file of the four ports, on the band's grid."""
+def read_sweep(path: Path, grid: Grid = BAND) -> np.ndarray:
+    """S (n, 2, 2) from a wrdata file of the four ports, on the grid."""
     if not path.is_file():
         raise SimulationError(f"{path}: ngspice wrote no sweep")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape != (BAND.points, 3 * len(PORTS)):
-        raise SimulationError(f"{path}: {data.shape} numbers, expected ({BAND.points}, {3 * len(PORTS)})")
+    if data.shape != (grid.points, 3 * len(PORTS)):
+        raise SimulationError(f"{path}: {data.shape} numbers, expected ({grid.points}, {3 * len(PORTS)})")
     freq = data[:, 0]
-    if not np.allclose(freq, BAND.frequencies_hz(), rtol=1e-9, atol=1.0):
-        raise SimulationError(f"{path}: frequencies are not the band's grid")
+    if not np.allclose(freq, grid.frequencies_hz(), rtol=1e-9, atol=1.0):
+        raise SimulationError(f"{path}: frequencies are not the sweep's grid")
     values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(len(PORTS))]
     s11, s21, s12, s22 = values
     return np.stack([np.stack([s11, s12], -1), np.stack([s21, s22], -1)], -2)
 
 
-def to_touchstone(sweep_path: Path, s2p_path: Path) -> np.ndarray:
+def to_touchstone(sweep_path: Path, s2p_path: Path, grid: Grid = BAND) -> np.ndarray:
     """Write the sweep as a Touchstone file and read it back through the checked reader."""
-    write_s2p(s2p_path, BAND.frequencies_hz(), read_sweep(sweep_path))
-    return read_s2p(s2p_path, *BAND)[1]
+    write_s2p(s2p_path, grid.frequencies_hz(), read_sweep(sweep_path, grid))
+    return read_s2p(s2p_path, *grid)[1]
 
 
 def fail(message: str) -> None:
