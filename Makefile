@@ -12,7 +12,7 @@ MISMATCH_SAMPLES := 50
 # every bench of the macro simulates the drawn core as our own extraction
 DRAWN := build/gds/rietra_core.gds build/own/rietra_core.spice
 
-.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records touchstone clean
+.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records touchstone supply clean
 
 include layout/layout.mk
 include rtl/logic.mk
@@ -107,6 +107,13 @@ model-records: $(BIN)/python $(DRAWN)
 	@echo "reference state's compression, transistors and model, dB:"
 	@grep -E '^((transistors|model)_c00_p1[05]_db|compression_error_db) ' \
 		build/model_records/spec/model_records/typ/command.log
+
+# Static supply current of both modes over supply and temperature, recorded in doc/design.md
+SUPPLY_CORNERS := typ,slow,fast,slow_cold,crossed,ff_low_hot,ff_hot
+supply: $(BIN)/python $(DRAWN)
+	rm -rf build/supply
+	-$(SIM) $(CROSSINGS) idd --corner $(SUPPLY_CORNERS) --samples 0 -j 2 --out build/supply
+	$(RECORD) --command "make supply" supply --config $(CROSSINGS) --runs build/supply --corners $(SUPPLY_CORNERS)
 
 # Touchstone files of all 32 states, trimmed, at every corner, 0.1 to 6 GHz, in build/touchstone (not committed)
 TOUCHSTONE_CORNERS := typ,slow,fast,slow_cold,crossed

@@ -424,3 +424,14 @@ def test_metal_block_fails_on_a_run_of_another_extraction(tmp_path):
         ".subckt rietra_core in out vss\nxr1 in out vss rppd w=2u l=3.6u\n.ends rietra_core\n")
     with pytest.raises(RecordError, match="did not all simulate"):
         record.metal_block(folder, CORNERS, ["hot", "cold"], "make metal")
+
+
+def test_deck_figures_reads_the_echoed_lines_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("isup0               =  -6.36e-08 from=  5e-07 to=  6e-07\nidd0_ua = 0.0636\nidd31_ua = 0.2018\n")
+    assert record.deck_figures(log, ("idd0_ua", "idd31_ua")) == {"idd0_ua": 0.0636, "idd31_ua": 0.2018}
+    with pytest.raises(record.RecordError, match="no idd0_gs_ua"):
+        record.deck_figures(log, ("idd0_ua", "idd0_gs_ua"))
+    log.write_text("idd0_ua = 0.06\nidd0_ua = 0.07\n")
+    with pytest.raises(record.RecordError, match="printed twice"):
+        record.deck_figures(log, ("idd0_ua",))
