@@ -174,7 +174,7 @@ def same_circuit(*folders: Path) -> None:
         raise RecordError(f"{', '.join(map(str, folders))}: no run at all")
     for netlist in netlists:
         if not any((netlist.parent / name).is_file() for name in RUN_LOGS):
-            raise RecordError(f"{netlist.parent}: no run log; did the run fail?")
+            raise RecordError(f"{netlist.parent}: run log not found; did the run fail?")
     for log in (log for folder in folders for name in RUN_LOGS for log in (folder / "spec").glob(f"*/*/{name}")):
         if not (log.parent / "cells.spice").is_file():
             raise RecordError(f"{log.parent}: a run without its netlist")
