@@ -15,6 +15,7 @@ DRAWN := build/gds/rietra_core.gds build/own/rietra_core.spice
 .PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records clean
 
 include layout/layout.mk
+include layout/drv.mk
 include rtl/logic.mk
 include flow/flow.mk
 include benches/datasheet.mk
