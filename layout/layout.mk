@@ -59,6 +59,7 @@ klvs: build/gds/rietra_core.gds klvs-deck
 $(KLVS)/cdl/%.spice: spice/%.spice layout/layout.mk
 	@mkdir -p $(@D)
 	sed -E -e 's/^x(\S+)(.*\s)sg13_lv_nmos(\s|$$)/M\1\2sg13_lv_nmos\3/' \
+	  -e 's/^x(\S+)(.*\s)sg13_lv_pmos(\s|$$)/M\1\2sg13_lv_pmos\3/' \
 	  -e 's/^x(\S+)(.*\s)rppd(\s|$$)/R\1\2rppd\3/' \
 	  -e 's/^x(\S+)(.*\s)cap_cmim(\s|$$)/C\1\2cap_cmim\3/' \
 	  -e 's/^x(\S+)(.*\s)isolbox(\s|$$)/D\1\2isolbox\3/' \
