@@ -6,7 +6,7 @@ MACRO := build/gds/rietra.gds
 MACRO_LEF := build/lef/rietra.lef
 MACRO_V := build/rtl/rietra.v
 
-.PHONY: dcblk macro macro-views klvs-macro rules-macro macro-png
+.PHONY: dcblk macro macro-views klvs-macro rules-macro macro-png signoff-dcblk signoff-macro
 
 # every bench of the macro simulates the extracted DC block too
 DRAWN += $(DCBLK)
@@ -58,3 +58,11 @@ macro-png: doc/macro.png
 
 doc/macro.png: $(MACRO) layout/png.py
 	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=$@ -rd width=1200 -rd height=400
+
+# the sign-off of the DC block, and of the macro's top cell (its DRC and LEF; its lvs and pex stop on the
+# isolbox and the inductors as the core's do, and make klvs-macro stands in for the lvs)
+signoff-dcblk: $(BIN)/python $(DCBLK)
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/rietra_dcblk.toml
+
+signoff-macro: $(BIN)/python $(MACRO)
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/rietra_macro.toml

@@ -69,3 +69,31 @@ def test_lef_obstructs_every_metal_but_the_pins():
     assert area["Metal1"] == pytest.approx(4000)
     assert area["TopMetal1"] == pytest.approx(4000 - 200)
     assert area["Metal3"] == pytest.approx(4000 - 0.4 - 6)
+
+
+def labelled_cell():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("block")
+    for name, box in (("a", pya.DBox(0.37, 0.0, 0.63, 0.5)), ("vdd", pya.DBox(0.0, 9.1, 99.61, 11.1))):
+        metal = cells.METAL[3 if name == "a" else 4][0]
+        cell.shapes(layout.layer(metal, 0)).insert(box)
+        cell.shapes(layout.layer(metal, 2)).insert(box)
+        for purpose in (2, 25):
+            cell.shapes(layout.layer(metal, purpose)).insert(pya.DText(name, box.center().x, box.center().y))
+    return layout, cell
+
+
+def test_pins_keep_their_sub_micron_boxes():
+    layout, cell = labelled_cell()
+    pins = top.read_pins(layout, cell)
+    assert pins["a"][0] == 3 and pins["vdd"][0] == 4
+    box = pins["a"][1]
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx((0.37, 0.0, 0.63, 0.5))
+
+
+def test_unlabel_takes_the_texts_and_keeps_the_metal():
+    layout, cell = labelled_cell()
+    top.unlabel(layout, [cell])
+    assert top.read_pins(layout, cell) == {}
+    assert sum(cell.shapes(index).size() for index in layout.layer_indexes()) == 4
