@@ -5,10 +5,12 @@ Run as: klayout -zz -r layout/drv.py -rd out=build/gds/rietra_drv.gds
 One row of slices stands side by side: a bit slice for each bit (its glitch-safe delay and its two gate-line
 inverters) and a trim slice for each trim line (two inverters), in the order of rietra_core's gate-line inputs.
 From the bottom edge up every slice has the VDD rail with its N-well tie, the PMOS row, a gap that carries the
-gate contacts and the Metal2 tracks, the NMOS row, the VSS rail with its substrate tie, and above it a bit
-slice's two rppd standing side by side and its MOS gate capacitor. Each gate's PMOS stands under its NMOS on one
-poly line; a NAND2's two devices of each type share their middle diffusion. Inputs enter on Metal3 at the bottom
-edge, the gate lines leave on Metal3 at the top edge, and VDD and VSS run on Metal4 over their rails.
+gate contacts and the Metal2 tracks, the NMOS row, and the VSS rail with its substrate tie; a bit slice has its
+MOS gate capacitor over that. Each gate's PMOS stands under its NMOS on one poly line; a NAND2's two devices of
+each type share their middle diffusion. The bits' rppd lie in rows over the capacitors, a pair of rows for each
+bit, from its dr and dly lines across the next slices (to the left where the block has room there). Inputs enter
+on Metal3 at the bottom edge, the gate lines leave on Metal3 at the top edge, and VDD and VSS run on Metal4 over
+their rails.
 """
 
 import os
@@ -41,8 +43,8 @@ WIDE = 2.0                      # Metal4 supply rails
 # slice pitch: gates one after another, the bit slice's two resistors over its second and third gates
 INV_SITE, NAND_SITE = 1.6, 2.2
 FIRST = 0.6                     # first gate's Activ from the slice's left side
-RES_PITCH = 1.5                 # between the two resistors of a bit (their pSD and EXTBlock apart)
-CAP_GAP = 1.0                   # resistor's EXTBlock to the capacitor's Activ
+RES_PITCH = 1.1                 # from dr's line to dly's: their Metal2 pads 0.54 um apart
+ROW_SPACE = 0.5                 # between the resistors' outlines (EXTBlock), and from the capacitor's poly
 SLICE_END = 0.8
 GS_X = 0.5                      # the GS pin's Metal3, left of the first slice
 SLICE_X0 = 1.2
@@ -266,7 +268,7 @@ class Driver:
 
     # slices
 
-    def bit(self, x, s):
+    def bit(self, x, s, k):
         """A bit slice at x: inv (d to db), inv (db to dr), NAND2 (gs, dly to na), NAND2 (db, na to the
         delayed bit), and the two gate-line inverters; the resistors stand over dr's and dly's columns."""
         g1x = x + FIRST
@@ -317,61 +319,85 @@ class Driver:
         self.metal3(c1[0], 0.0, lv("c") + 0.145)
         self.pin(3, s["input"], (c1[0] - TRACK / 2, 0.0, c1[0] + TRACK / 2, PIN))
 
-        # resistors over dr (c2[1]) and dly, the capacitor to their right
-        (ra, rb), cap = self.drv["gsd"]["res"], self.drv["gsd"]["cap"]
-        if (ra["w"], ra["l"]) != (rb["w"], rb["l"]):
-            raise Drawing("the delay's two rppd are drawn side by side at one size")
-        res = self.draw.pcell("rppd", w=um(ra["w"]), l=um(ra["l"]), b="0")
-        body = self.draw.shapes(res, (128, 0))[0]
-        heads = self.draw.shapes(res, METAL[1])
-        head_low, head_high = heads[0], heads[-1]
-        capc = self.draw.pcell("nmos", w=um(cap["w"]), l=um(cap["l"]), ng="1")
-        cap_act = self.draw.shapes(capc, ACTIV)[-1]
-        cap_cols = self.draw.shapes(capc, METAL[1])
-        cap_poly = self.draw.shapes(capc, GATPOLY)[0]
-        cap_y = self.vss_rail[1] + CAP_CLEAR
-        contact_y = cap_y - 0.47                            # 0.39 um under the Activ (Cnt.e)
-        res_y = contact_y - head_low.center().y             # body's origin, its lower head level with the contact
-        for cx in (c2[1], dly_x):
-            self.draw.place(self.top, res, cx - body.center().x, res_y)
-        ext = self.draw.shapes(res, (111, 0))
-        ext_right = max(e.right for e in ext) - body.center().x + dly_x
-        if c2[1] + (max(e.right for e in ext) - min(e.left for e in ext)) + 0.3 > dly_x:
-            raise Drawing("the delay's resistors stand too close: raise RES_PITCH")
-        cap_x = ext_right + CAP_GAP
-        self.draw.place(self.top, capc, cap_x - cap_act.left, cap_y - cap_act.bottom)
-        # the resistors' upper heads joined (rm)
-        top_y = res_y + head_high.center().y
-        self.rect(METAL[1], c2[1] - head_high.width() / 2, res_y + head_high.bottom,
-                  dly_x + head_high.width() / 2, res_y + head_high.top)
-        # dr and dly rise on Metal3 to the lower heads
-        for cx in (c2[1], dly_x):
-            self.metal3(cx, lv("c") - 0.145, contact_y + 0.145)
-            self.rect(VIA[1], cx - VIA_SIDE / 2, contact_y - VIA_SIDE / 2, cx + VIA_SIDE / 2, contact_y + VIA_SIDE / 2)
-            self.via2(cx, contact_y, lone=cx != dly_x)
-        # capacitor: source and drain columns down to the VSS rail, gate contacts under the Activ, joined to dly
-        shift = cap_x - cap_act.left
-        for col in cap_cols:
-            self.rect(METAL[1], col.left + shift, self.vss_rail[1] - 0.01, col.right + shift, cap_y + 0.01)
-        pl, pr = cap_poly.left + shift, cap_poly.right + shift
-        self.rect(GATPOLY, pl, contact_y - 0.15, pr, cap_y)
+        # capacitor over the first gates, its gate contacts under its Activ on dly's line
+        rc = self.rc
+        cap_x = x + FIRST
+        self.draw.place(self.top, rc["cap"], cap_x - rc["cap_act"].left, rc["cap_y"] - rc["cap_act"].bottom)
+        shift = cap_x - rc["cap_act"].left
+        for col in rc["cap_cols"]:
+            self.rect(METAL[1], col.left + shift, self.vss_rail[1] - 0.01, col.right + shift, rc["cap_y"] + 0.01)
+        pl, pr = rc["cap_poly"].left + shift, rc["cap_poly"].right + shift
+        contact_y = rc["contact_y"]
+        self.rect(GATPOLY, pl, contact_y - 0.15, pr, rc["cap_y"])
         gx0, gx1 = pl + 0.5, pr - 0.5
+        if not gx0 + 0.3 <= dly_x <= gx1 - 0.3:
+            raise Drawing("dly's line misses the capacitor's gate contacts")
         cx = gx0
         while cx + 0.16 <= gx1 - 0.1:
             self.rect(CONT, cx + 0.05, contact_y - 0.08, cx + 0.21, contact_y + 0.08)
             cx += 0.36
         self.rect(METAL[1], gx0, contact_y - 0.13, gx1, contact_y + 0.13)
-        self.via1(gx0 + 0.3, contact_y)
-        self.track(contact_y, dly_x, gx0 + 0.3)
-        cap_right = cap_x + cap_act.width()
+        self.via1(dly_x, contact_y)
+        self.via2(dly_x, contact_y, lone=True)
+        # This bit's two resistors lie in their own pair of rows over the capacitors, ra (dr to rm) under rb
+        # (rm to dly), each from its line across the next slices: to the left where the block has room there.
+        span = rc["span"]
+        way = -1 if c2[1] - span - rc["far"] >= 0.0 else 1
+        rows = []
+        for cx, row in ((c2[1], 2 * k), (dly_x, 2 * k + 1)):
+            y = rc["row0"] + row * rc["pitch"]
+            turn, near = (pya.DTrans(3, False, 0, 0), rc["heads"][0]) if way > 0 else \
+                (pya.DTrans(1, False, 0, 0), rc["heads_left"][-1])
+            trans = pya.DTrans(cx - near.center().x, y - near.center().y) * turn
+            self.top.insert(pya.DCellInstArray(rc["res"].cell_index(), trans))
+            self.metal3(cx, lv("c") - 0.145, y + 0.145)
+            self.rect(VIA[1], cx - VIA_SIDE / 2, y - VIA_SIDE / 2, cx + VIA_SIDE / 2, y + VIA_SIDE / 2)
+            self.via2(cx, y, lone=True)
+            rows.append((cx + way * span, y))
+        # rm: from the far head that lies farther out, along the row whose resistor ends short of it
+        (xa, ya), (xb, yb) = rows
+        out = xb if way > 0 else xa
+        half = 0.15
+        self.rect(METAL[1], out - half, ya - half, out + half, yb + half)
+        if way > 0:
+            self.rect(METAL[1], xa - half, ya - half, xb + half, ya + half)
+        else:
+            self.rect(METAL[1], xa - half, yb - half, xb + half, yb + half)
         # gate lines up to the top edge
-        top_edge = snap(res_y + self.draw.shapes(res, PSD)[-1].top + TOP_CLEAR)
         for col, name in zip((c5[1], c6[1]), s["outputs"]):
             y0 = lv("d") if col == c5[1] else lv("c")
-            self.metal3(col, y0 - 0.145, top_edge)
-            self.pin(3, name, (col - TRACK / 2, top_edge - PIN, col + TRACK / 2, top_edge))
-        return {"end": max(cap_right, c6[1]) + SLICE_END, "gs": gs_x, "top": top_edge,
+            self.metal3(col, y0 - 0.145, self.top_edge)
+            self.pin(3, name, (col - TRACK / 2, self.top_edge - PIN, col + TRACK / 2, self.top_edge))
+        cap_right = cap_x + rc["cap_act"].width()
+        return {"end": max(cap_right, c6[1]) + SLICE_END, "gs": gs_x, "reach": max(xa, xb) + rc["far"],
                 "free": [c1[1], c4[1] + 0.3]}
+
+    def rc_frame(self, bits):
+        """The bit slices' capacitor over the VSS rail and the resistors' rows over the capacitors."""
+        (ra, rb), cap = self.drv["gsd"]["res"], self.drv["gsd"]["cap"]
+        if (ra["w"], ra["l"]) != (rb["w"], rb["l"]):
+            raise Drawing("the delay's two rppd are drawn in rows at one size")
+        res = self.draw.pcell("rppd", w=um(ra["w"]), l=um(ra["l"]), b="0")
+        turn = pya.DTrans(3, False, 0, 0)
+        heads = sorted((turn * h for h in self.draw.shapes(res, METAL[1])), key=lambda h: h.left)
+        heads_left = sorted((pya.DTrans(1, False, 0, 0) * h for h in self.draw.shapes(res, METAL[1])),
+                            key=lambda h: h.left)
+        outline = turn * res.dbbox()
+        capc = self.draw.pcell("nmos", w=um(cap["w"]), l=um(cap["l"]), ng="1")
+        cap_act = self.draw.shapes(capc, ACTIV)[-1]
+        cap_poly = self.draw.shapes(capc, GATPOLY)[0]
+        cap_y = self.vss_rail[1] + CAP_CLEAR
+        cap_top = cap_y + cap_poly.top - cap_act.bottom
+        # rows: each resistor's outline ROW_SPACE from the next, the first one ROW_SPACE over the capacitor
+        pitch = snap(outline.height() + ROW_SPACE)
+        row0 = snap(cap_top + ROW_SPACE + (heads[0].center().y - outline.bottom))
+        self.rc = {"res": res, "heads": heads, "heads_left": heads_left, "cap": capc,
+                   "span": heads[1].center().x - heads[0].center().x, "cap_act": cap_act, "cap_poly": cap_poly,
+                   "cap_cols": self.draw.shapes(capc, METAL[1]), "cap_y": cap_y,
+                   "contact_y": cap_y - 0.47,            # 0.39 um under the Activ (Cnt.e)
+                   "row0": row0, "pitch": pitch, "far": outline.right - heads[1].center().x}
+        last = row0 + (2 * bits - 1) * pitch + (outline.top - heads[0].center().y)
+        self.top_edge = snap(max(last, cap_top) + TOP_CLEAR)
 
     def trim(self, x, s):
         ca, pa = self.gate("inv", x + FIRST)
@@ -407,7 +433,8 @@ class Driver:
         rails = {"vdd": VDD_RAIL, "vss": self.vss_rail}
         for net, (y0, y1) in rails.items():
             draw.vias(self.top, 1, x0, y0, x1, y1)
-            m4 = ((y0 + y1) / 2 - WIDE / 2, (y0 + y1) / 2 + WIDE / 2)
+            # the VDD rail's Metal4 stays inside the bottom edge, where the input pins end
+            m4 = (0.0, WIDE) if net == "vdd" else ((y0 + y1) / 2 - WIDE / 2, (y0 + y1) / 2 + WIDE / 2)
             stacks = 0
             for x in free:
                 if any(abs(x - mx) < 0.3 + 0.13 + 0.3 and my0 < y1 and my1 > y0 for mx, my0, my1 in self.m3):
@@ -421,21 +448,23 @@ class Driver:
             self.pin(4, net, (x0, m4[0], x1, m4[1]))
 
     def draw_all(self):
+        bits = [s for s in self.drv["slices"] if s["kind"] == "bit"]
+        self.rc_frame(len(bits))
         x = SLICE_X0
-        free, tops, gs_ends, outs = [], [], [], []
+        free, gs_ends, outs, reach = [], [], [], 0.0
         for s in self.drv["slices"]:
-            info = self.bit(x, s) if s["kind"] == "bit" else self.trim(x, s)
-            free.extend(info["free"])
             if s["kind"] == "bit":
+                info = self.bit(x, s, bits.index(s))
                 gs_ends.append(info["gs"])
-                tops.append(info["top"])
+                reach = max(reach, info["reach"])
             else:
+                info = self.trim(x, s)
                 outs.append((info["out"], s["outputs"][0]))
+            free.extend(info["free"])
             x = info["end"]
-        top_edge = max(tops) if tops else self.vss_rail[1] + 2.0
         for col, name in outs:
-            self.metal3(col, self.level("c") - 0.145, top_edge)
-            self.pin(3, name, (col - TRACK / 2, top_edge - PIN, col + TRACK / 2, top_edge))
+            self.metal3(col, self.level("c") - 0.145, self.top_edge)
+            self.pin(3, name, (col - TRACK / 2, self.top_edge - PIN, col + TRACK / 2, self.top_edge))
         if gs_ends:
             # GS: Metal3 from the bottom edge, then one Metal2 track through every bit slice
             lv = self.level("a")
@@ -443,8 +472,8 @@ class Driver:
             self.track(lv, GS_X, max(gs_ends))
             self.metal3(GS_X, 0.0, lv + 0.145)
             self.pin(3, self.drv["gs"], (GS_X - TRACK / 2, 0.0, GS_X + TRACK / 2, PIN))
-        self.supplies(0.0, snap(x), free, top_edge)
-        self.width, self.height = snap(x), top_edge
+        # the rails run on under the last bits' resistor rows to the block's right edge
+        self.supplies(0.0, snap(max(x, reach + SLICE_END)), free, self.top_edge)
         return self.top
 
 
