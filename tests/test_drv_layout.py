@@ -1,4 +1,6 @@
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -62,3 +64,46 @@ def test_outputs_out_of_the_cores_order_are_refused(tmp_path):
     core.write_text(core.read_text().replace("gs0 gp0 gs1 gp1", "gp0 gs0 gs1 gp1", 1))
     with pytest.raises(drv.Drawing):
         drv.read_drv(str(path))
+
+
+def drawn_pins(tmp_path):
+    """Draw rietra_drv into tmp_path and read back its labelled pins: {name: (metal layer, box)}."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not shutil.which("klayout") or not kit.is_dir():
+        pytest.skip("KLayout or the kit's KLayout technology is missing")
+    gds = tmp_path / "rietra_drv.gds"
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "drv.py"), "-rd", f"out={gds}"], check=True,
+                   env={**os.environ, "KLAYOUT_PATH": str(kit)}, capture_output=True)
+    db = pytest.importorskip("klayout.db")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    pins = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25:
+            continue
+        shapes = db.Region(top.shapes(layout.layer(info.layer, 2)))
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = db.Point(shape.text.x, shape.text.y)
+                box = next(p.bbox() for p in shapes.each() if p.bbox().contains(point))
+                pins[shape.text.string] = (info.layer, box.to_dtype(layout.dbu))
+    return pins, top.dbbox()
+
+
+def test_drawn_pins_on_their_edges_in_the_cores_order(tmp_path):
+    pins, box = drawn_pins(tmp_path)
+    ports = cells.read_netlist(str(ROOT / "spice" / "rietra_drv.spice"))["rietra_drv"][0]
+    assert set(pins) == set(ports)
+    core = cells.read_netlist(str(ROOT / "spice" / "rietra_core.spice"))["rietra_core"][0]
+    outputs = [p for p in core if p not in ("rfa", "rfb", "vdd", "vss")]
+    # gate lines on Metal3 at the top edge, left to right in the core's order
+    assert all(pins[p][0] == 30 and abs(pins[p][1].top - box.top) < 1e-6 for p in outputs)
+    xs = [pins[p][1].center().x for p in outputs]
+    assert xs == sorted(xs)
+    # inputs on Metal3 at the bottom edge, supplies on Metal4
+    inputs = [p for p in ports if p not in outputs and p not in ("vdd", "vss")]
+    assert all(pins[p][0] == 30 and abs(pins[p][1].bottom - box.bottom) < 1e-6 for p in inputs)
+    assert pins["vdd"][0] == 50 and pins["vss"][0] == 50
+    assert min(pins["vdd"][1].height(), pins["vss"][1].height()) >= 2.0
