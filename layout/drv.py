@@ -435,13 +435,15 @@ class Driver:
             draw.vias(self.top, 1, x0, y0, x1, y1)
             # the VDD rail's Metal4 stays inside the bottom edge, where the input pins end
             m4 = (0.0, WIDE) if net == "vdd" else ((y0 + y1) / 2 - WIDE / 2, (y0 + y1) / 2 + WIDE / 2)
-            stacks = 0
+            # a 0.6 um stack 0.3 um from any Metal3 line or other stack
+            stacks = []
             for x in free:
-                if any(abs(x - mx) < 0.3 + 0.13 + 0.3 and my0 < y1 and my1 > y0 for mx, my0, my1 in self.m3):
+                if any(abs(x - mx) < 0.3 + 0.13 + 0.3 and my0 < y1 and my1 > y0 for mx, my0, my1 in self.m3) or \
+                        any(abs(x - other) < 0.6 + 0.3 for other in stacks):
                     continue
                 draw.vias(self.top, 2, x - 0.3, y0, x + 0.3, y1)
                 draw.vias(self.top, 3, x - 0.3, y0, x + 0.3, y1)
-                stacks += 1
+                stacks.append(x)
             if not stacks:
                 raise Drawing(f"no room for a via stack to the {net} rail on Metal4")
             self.rect(METAL[4], x0, m4[0], x1, m4[1])
