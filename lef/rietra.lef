@@ -37,7 +37,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 470.28 0 470.68 1 ;
+        RECT 466.26 0 466.66 1 ;
     END
   END D[1]
   PIN D[2]
@@ -45,7 +45,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 485.57 0 485.97 1 ;
+        RECT 477.53 0 477.93 1 ;
     END
   END D[2]
   PIN D[3]
@@ -53,7 +53,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 500.86 0 501.26 1 ;
+        RECT 488.8 0 489.2 1 ;
     END
   END D[3]
   PIN D[4]
@@ -61,7 +61,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 516.15 0 516.55 1 ;
+        RECT 500.07 0 500.47 1 ;
     END
   END D[4]
   PIN T4[0]
@@ -69,7 +69,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 531.44 0 531.84 1 ;
+        RECT 511.34 0 511.74 1 ;
     END
   END T4[0]
   PIN T4[1]
@@ -77,7 +77,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 535.1 0 535.5 1 ;
+        RECT 515 0 515.4 1 ;
     END
   END T4[1]
   PIN T4[2]
@@ -85,7 +85,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 538.76 0 539.16 1 ;
+        RECT 518.66 0 519.06 1 ;
     END
   END T4[2]
   PIN T8[0]
@@ -93,7 +93,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 542.42 0 542.82 1 ;
+        RECT 522.32 0 522.72 1 ;
     END
   END T8[0]
   PIN T8[1]
@@ -101,7 +101,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 546.08 0 546.48 1 ;
+        RECT 525.98 0 526.38 1 ;
     END
   END T8[1]
   PIN T8[2]
@@ -109,7 +109,7 @@ MACRO rietra
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 549.74 0 550.14 1 ;
+        RECT 529.64 0 530.04 1 ;
     END
   END T8[2]
   PIN GS
@@ -148,17 +148,17 @@ MACRO rietra
       RECT 443.74 0 444.74 1 ;
       RECT 450.74 0 453.54 1 ;
       RECT 453.94 0 454.99 1 ;
-      RECT 455.39 0 470.28 1 ;
-      RECT 470.68 0 485.57 1 ;
-      RECT 485.97 0 500.86 1 ;
-      RECT 501.26 0 516.15 1 ;
-      RECT 516.55 0 531.44 1 ;
-      RECT 531.84 0 535.1 1 ;
-      RECT 535.5 0 538.76 1 ;
-      RECT 539.16 0 542.42 1 ;
-      RECT 542.82 0 546.08 1 ;
-      RECT 546.48 0 549.74 1 ;
-      RECT 550.14 0 1779.48 1 ;
+      RECT 455.39 0 466.26 1 ;
+      RECT 466.66 0 477.53 1 ;
+      RECT 477.93 0 488.8 1 ;
+      RECT 489.2 0 500.07 1 ;
+      RECT 500.47 0 511.34 1 ;
+      RECT 511.74 0 515 1 ;
+      RECT 515.4 0 518.66 1 ;
+      RECT 519.06 0 522.32 1 ;
+      RECT 522.72 0 525.98 1 ;
+      RECT 526.38 0 529.64 1 ;
+      RECT 530.04 0 1779.48 1 ;
       RECT 0 1 1779.48 563.63 ;
     LAYER Metal4 ;
       RECT 0 0 1779.48 563.63 ;
