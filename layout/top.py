@@ -45,11 +45,9 @@ TRACK_W, TRACK_PITCH = 0.5, 1.0     # Metal4 channel tracks
 DROP_W = 0.4            # Metal3 drop from a driver pin, wide enough for one Via3 (0.19 um in 0.05 um)
 DRV_GAP = 2.0           # from the last channel track to the driver's top edge
 SUPPLY_W = 6.0          # wide Metal3 of VDD and VSS below the channel
-SUPPLY_GAP = 1.0        # between the two supplies' wide Metal3
 DRV_CLEAR = 2.5         # from VSS's wide Metal3 to the driver's left edge
 DCBLK_CLEAR = 5.0       # from a DC block to the core's box (the IND markers') and the core's drawn rows
 PIN_H = 1.0             # height of a pin box at the macro's edge
-STUB_W = 0.9            # Metal4 from a DC block's substrate tie
 
 
 def pin_name(net):
@@ -194,7 +192,7 @@ def draw_macro(draw, paths):
 
     # the macro's bottom edge: the input DC block's a landing
     bottom = (dc_in * dc_pins["a"][1]).bottom
-    if placed_bottom(drv_trans, drv_box) < bottom + 5.0:
+    if (drv_trans * drv_box).bottom < bottom + 5.0:
         raise RuntimeError("rietra_drv reaches below the input DC block's landing")
     for net in ("vdd", "vss"):
         pin = core_pins[net][1]
@@ -226,6 +224,9 @@ def draw_macro(draw, paths):
     # dropped on Metal4 to the core's upper vss track
     ties = [dc_in * t for t in draw.shapes(dcblk, METAL[1])]
     tie = max(ties, key=lambda t: t.width())
+    rail = drv_trans * drv_pins["vdd"][1]
+    if tie.bottom < rail.top + 0.3 and tie.top > rail.bottom - 0.3:
+        raise RuntimeError("the input DC block's tie line would cross the driver's vdd rail on Metal4")
     draw.stack(top, 1, 4, tie.right - 2.0, tie.bottom, tie.right, tie.top)
     draw.rect(top, METAL[4], tie.right - 2.0, tie.bottom, supply["vss"].right, tie.top)
     draw.vias(top, 3, supply["vss"].left, tie.bottom, supply["vss"].right, tie.top)
@@ -256,9 +257,6 @@ def drawn_top(layout, cell, x0, x1):
             top = max(top, region.bbox().to_dtype(layout.dbu).top)
     return top
 
-
-def placed_bottom(trans, box):
-    return (trans * box).bottom
 
 
 # LEF abstract and Verilog stub
