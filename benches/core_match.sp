@@ -1,7 +1,5 @@
 * rietra core match: input and output return loss of the macro around the drawn core, 32 codes at trim 4
 
-.include ../spice/rietra_dcblk.spice
-.include ../spice/rietra_drv.spice
 .include ../spice/rietra.spice
 
 vsup vdd 0 {vdd}
