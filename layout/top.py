@@ -3,7 +3,11 @@ the fixed tracks below, and write its LEF abstract and a blackbox Verilog stub w
 
 Run as: klayout -zz -r layout/top.py -rd core=build/gds/rietra_core.gds -rd drv=build/gds/rietra_drv.gds
   -rd dcblk=build/gds/rietra_dcblk.gds -rd out=build/gds/rietra.gds -rd lef=build/lef/rietra.lef
-  -rd verilog=build/rtl/rietra.v
+  -rd verilog=build/rtl/rietra.v -rd tracks=build/own/rietra.tracks.json
+
+The two TopMetal2 tracks from the DC blocks to the core's RF ports are counted piece by piece (vias and squares
+with the kit's typical values, capacitance to what lies beneath from the kit's Magic rules) into the file named
+by tracks, which layout/extract_macro.py writes into our own extraction of the macro.
 
 Floorplan, in the core's own um (the macro is moved at the end so that its lower-left corner is the origin):
 
@@ -24,6 +28,7 @@ Floorplan, in the core's own um (the macro is moved at the end so that its lower
   the output DC block's tie drops on Metal4 to the core's upper vss track.
 """
 
+import json
 import os
 import sys
 
@@ -31,7 +36,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from cells import CONTROL, METAL, Drawer, read_netlist, snap  # noqa: E402
+from cells import ACTIV, GATPOLY, METAL, SHEET, VIA_OHM, Drawer, read_netlist, snap  # noqa: E402
 from core import CONTROL_ABOVE, CONTROL_PITCH  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -145,13 +150,18 @@ def draw_macro(draw, paths):
     dx = rfb.left - b.left
     rows_top = drawn_top(layout, core, dx + dc_box.left, dx + dc_box.right)
     dc_out = draw.place_mirrored(top, dcblk, dx, rows_top + DCBLK_CLEAR + dc_box.top)
-    for trans, pin, port in ((dc_in, rfa, "rfi"), (dc_out, rfb, "rfo")):
+    rf_tracks = []
+    for trans, pin, port, block, net in ((dc_in, rfa, "rfi", "xdcin", core_ports[0]),
+                                         (dc_out, rfb, "rfo", "xdcout", core_ports[1])):
         landing = trans * b
         # TopMetal2 track from the block's b landing to the core's port lead, a field of TopVia2 at both ends
-        draw.vias(top, 6, landing.left, landing.bottom, landing.right, landing.top)
-        draw.vias(top, 6, pin.left, pin.bottom, pin.right, pin.top)
-        draw.rect(top, METAL[7], pin.left, min(landing.bottom, pin.bottom), pin.right, max(landing.top, pin.top))
+        ends = [draw.vias(top, 6, landing.left, landing.bottom, landing.right, landing.top),
+                draw.vias(top, 6, pin.left, pin.bottom, pin.right, pin.top)]
+        track = draw.rect(top, METAL[7], pin.left, min(landing.bottom, pin.bottom), pin.right,
+                          max(landing.top, pin.top))
         labels.append((6, port, trans * dc_pins["a"][1]))
+        rf_tracks.append({"name": f"track_{net}", "block": block, "net": net, "box": track, "own": [landing, pin],
+                       "vias": ends, "length": abs(landing.center().y - pin.center().y), "width": track.width()})
 
     # channel: the driver's outputs to the core's control pins, one Metal4 track a net in the core's order
     outputs = [net for net in core_ports[2:] if net in drv_ports and net not in ("vdd", "vss")]
@@ -242,7 +252,50 @@ def draw_macro(draw, paths):
     unlabel(layout, (core, drv, dcblk))
     for level, net, box in labels:
         draw.label(top, level, pin_name(net), box)
-    return top
+    return top, [count_track(layout, top, track) for track in rf_tracks]
+
+
+# Capacitance of TopMetal2 to what lies under it, area (aF/um2) and edge (aF/um): the kit's Magic extraction
+# rules (ihp-sg13g2 Magic technology, extract section, nominal values), from TopMetal1 down to the substrate
+TM2_OVER = [("TopMetal1", METAL[6], 12.965, 44.735), ("Metal5", METAL[5], 6.425, 37.206),
+            ("Metal4", METAL[4], 5.434, 35.630), ("Metal3", METAL[3], 4.708, 34.339),
+            ("Metal2", METAL[2], 4.154, 33.245), ("Metal1", METAL[1], 3.716, 32.318),
+            ("GatPoly", GATPOLY, 3.408, 30.971), ("Activ", ACTIV, 3.357, 31.484)]
+TM2_SUBSTRATE = (3.233, 31.175)
+
+
+def count_track(layout, top, track):
+    """Resistance and capacitance of one top-level RF track, piece by piece: the TopVia2 field at each end, the
+    TopMetal2 between the fields' centres, and its area and edge over each layer beneath, highest first. The
+    track's own TopMetal1 (the block's landing and the core's lead, whole) is left out, since it is the same net."""
+    dbu = layout.dbu
+    box = track["box"]
+    window = box.enlarged(1.0, 1.0)
+    ends = pya.Region()
+    for piece in track["own"]:
+        ends.insert(piece.to_itype(dbu))
+    own = pya.Region(top.begin_shapes_rec_touching(layout.layer(*METAL[6]), window)).merged().interacting(ends)
+    area = pya.Region(box.to_itype(dbu)) - own
+    edges = pya.Region(box.to_itype(dbu)).edges() - own
+    parts = {}
+    for name, number, per_area, per_edge in TM2_OVER:
+        under = pya.Region(top.begin_shapes_rec_touching(layout.layer(*number), window)).merged()
+        over = area & under
+        along = edges & under
+        farad = (over.area() * dbu * dbu * per_area + along.length() * dbu * per_edge) * 1e-18
+        if farad > 0:
+            parts[f"over {name}"] = farad
+        area -= under
+        edges -= under
+    farad = (area.area() * dbu * dbu * TM2_SUBSTRATE[0] + edges.length() * dbu * TM2_SUBSTRATE[1]) * 1e-18
+    if farad > 0:
+        parts["over substrate"] = farad
+    ohms = {"TopVia2 at the block": VIA_OHM[6] / track["vias"][0],
+            "TopMetal2": SHEET[7] * track["length"] / track["width"],
+            "TopVia2 at the core": VIA_OHM[6] / track["vias"][1]}
+    return {"name": track["name"], "block": track["block"], "net": track["net"],
+            "width_um": round(track["width"], 3), "length_um": round(track["length"], 3),
+            "ohm_parts": ohms, "ohms": sum(ohms.values()), "farad_parts": parts, "farads": sum(parts.values())}
 
 
 def drawn_top(layout, cell, x0, x1):
@@ -323,7 +376,7 @@ def main():
     paths = {key: globals()[key] for key in ("core", "drv", "dcblk")}
     out = globals()["out"]
     draw = Drawer()
-    top = draw_macro(draw, paths)
+    top, counted = draw_macro(draw, paths)
     for other in list(draw.layout.top_cells()):
         if other.cell_index() != top.cell_index():
             other.delete()
@@ -354,6 +407,19 @@ def main():
     for name in named:
         level, b = pins[name]
         print(f"  pin {name:6s} {LEF_METALS[level - 1]:9s} ({b.left:.2f}, {b.bottom:.2f}) to ({b.right:.2f}, {b.top:.2f})")
+    for item in counted:
+        print(f"  {item['name']}: {item['width_um']:.1f} um wide, {item['length_um']:.1f} um, "
+              f"{item['ohms']:.3f} ohm, {item['farads'] * 1e15:.2f} fF")
+        for part, value in list(item["ohm_parts"].items()) + list(item["farad_parts"].items()):
+            print(f"    {part}: " + (f"{value:.4f} ohm" if "TopVia2" in part or "TopMetal2" == part
+                                     else f"{value * 1e15:.3f} fF"))
+    # the tracks' count, which layout/extract_macro.py writes into our extracted netlist where they are drawn
+    path = globals().get("tracks")
+    if path:
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        with open(path, "w") as handle:
+            json.dump(counted, handle, indent=1)
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__" or "out" in globals():

@@ -97,3 +97,48 @@ def test_unlabel_takes_the_texts_and_keeps_the_metal():
     top.unlabel(layout, [cell])
     assert top.read_pins(layout, cell) == {}
     assert sum(cell.shapes(index).size() for index in layout.layer_indexes()) == 4
+
+
+def test_track_count_leaves_its_own_landings_out():
+    # a 10 by 100 um TopMetal2 track, its first 20 um over its own TopMetal1 landing, then 30 um over Metal4
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("rietra")
+    landing = pya.DBox(0, 0, 10, 20)
+    for number, box in ((cells.METAL[6], landing), (cells.METAL[4], pya.DBox(-5, 40, 15, 70)),
+                        (cells.METAL[7], pya.DBox(0, 0, 10, 100))):
+        cell.shapes(layout.layer(*number)).insert(box)
+    track = {"name": "track_rfa", "block": "xdcin", "net": "rfa", "box": pya.DBox(0, 0, 10, 100),
+             "own": [landing], "vias": [50, 40], "length": 80.0, "width": 10.0}
+    counted = top.count_track(layout, cell, track)
+    area, edge = top.TM2_SUBSTRATE
+    metal4 = next(row for row in top.TM2_OVER if row[0] == "Metal4")
+    assert counted["farad_parts"]["over Metal4"] == pytest.approx((300 * metal4[2] + 60 * metal4[3]) * 1e-18)
+    # the far end's short edge is fringe to the substrate; the landing's end is the track's own net
+    assert counted["farad_parts"]["over substrate"] == pytest.approx((500 * area + (100 + 10) * edge) * 1e-18)
+    assert counted["ohms"] == pytest.approx(cells.VIA_OHM[6] * (1 / 50 + 1 / 40) + cells.SHEET[7] * 8)
+
+
+def test_macro_extraction_puts_each_track_between_its_block_and_the_core():
+    import extract_macro
+    ports = ["rfi", "rfo", "vdd", "vss"]
+    parts = [("xdcin", ["rfi", "rfa", "vss"], "rietra_dcblk", []),
+             ("xcore", ["rfa", "rfb", "vdd", "vss"], "rietra_core", []),
+             ("xdcout", ["rfo", "rfb", "vss"], "rietra_dcblk", []),
+             ("xwa", ["rfa", "vss"], "cparasitic", ["c=9f"])]
+    tracks = [{"name": "track_rfa", "block": "xdcin", "net": "rfa", "ohms": 0.25, "farads": 18e-15}]
+    lines = extract_macro.join(ports, parts, tracks)
+    assert "xdcin rfi rfa__xdcin vss rietra_dcblk" in lines
+    assert "xcore rfa rfb vdd vss rietra_core" in lines
+    assert "xdcout rfo rfb vss rietra_dcblk" in lines
+    assert not any("cparasitic" in line for line in lines)
+    assert "Rtrack_rfa rfa__xdcin rfa 0.25 tc1=3.53e-3" in lines
+    assert "Ctrack_rfa_block rfa__xdcin vss 9f" in lines and "Ctrack_rfa_core rfa vss 9f" in lines
+
+
+def test_macro_extraction_refuses_a_track_off_its_block():
+    import extract_macro
+    parts = [("xdcin", ["rfi", "rfx", "vss"], "rietra_dcblk", [])]
+    tracks = [{"name": "track_rfa", "block": "xdcin", "net": "rfa", "ohms": 0.25, "farads": 18e-15}]
+    with pytest.raises(extract_macro.CannotRun):
+        extract_macro.join(["rfi", "vss"], parts, tracks)
