@@ -142,3 +142,16 @@ def test_macro_extraction_refuses_a_track_off_its_block():
     tracks = [{"name": "track_rfa", "block": "xdcin", "net": "rfa", "ohms": 0.25, "farads": 18e-15}]
     with pytest.raises(extract_macro.CannotRun):
         extract_macro.join(["rfi", "vss"], parts, tracks)
+
+
+def test_schematic_loads_are_the_counted_tracks():
+    counted = ROOT / "build" / "own" / "rietra.tracks.json"
+    if not counted.exists():
+        pytest.skip("the macro is not drawn (make layout)")
+    import json
+    tracks = {track["net"]: track["farads"] for track in json.loads(counted.read_text())}
+    _, _, parts = cells.read_netlist(str(ROOT / "spice" / "rietra.spice"))["rietra"]
+    loads = {nets[0]: cells.parse_value(params["c"]) for _, nets, model, params in parts if model == "cparasitic"}
+    assert set(loads) == set(tracks)
+    for net, farad in tracks.items():
+        assert loads[net] == pytest.approx(farad, abs=0.1e-15)
