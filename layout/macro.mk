@@ -57,10 +57,12 @@ $(KLVS)/cdl/rietra_macro.spice: $(patsubst spice/%,$(KLVS)/cdl/%,$(SPICE)) layou
 	  sed -E $(PIN_RENAMES) $(KLVS)/cdl/rietra.spice; } > $@
 
 # The schematic top with the layout's pin names, which signoff/rietra_macro.toml compares with the LEF: a copy
-# of spice/rietra.spice with the renames above, not a netlist of its own
+# of spice/rietra.spice with the renames above, not a netlist of its own. The tracks' estimated loads are left
+# out, as in the kit-deck copies: the drawn macro's lvs refuses them as ideal elements, and its own extraction
+# carries the tracks as drawn.
 $(MACRO_SCHEMATIC): spice/rietra.spice layout/macro.mk
 	@mkdir -p $(@D)
-	sed -E $(PIN_RENAMES) $< > $@
+	sed -E $(PIN_RENAMES) -e '/\scparasitic(\s|$$)/d' $< > $@
 
 # Our own extraction of the macro: the core's own, signoff's of the drivers and DC blocks, and the top-level RF
 # tracks as layout/top.py counts them; its ports are the layout's pin names, as signoff/rietra_macro.toml's
