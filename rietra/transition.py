@@ -1,4 +1,4 @@
-"""Attenuation through a code change, from the transition bench's waveform."""
+"""Attenuation through code changes, from the transition benches' waveforms."""
 
 from __future__ import annotations
 
@@ -9,11 +9,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import BEFORE_S, CARRIER_HZ, FINAL_S, MeasurementError, rising_edge, settling
+from .settle import BEFORE_S, CARRIER_HZ, FINAL_S, TOLERANCE_DB, MeasurementError, rising_edge, settling
 from .transient import WaveformError, read_wrdata, resample, run_post
 
+# 8 to 16 keeps the bench's first record name, which the datasheet plots.
 WAVEFORM = "transition.txt"
+CHANGES = ((7, 8), (15, 16), (8, 16), (31, 0))
+BITS = 5
+PINS = tuple(f"v(d{bit})" for bit in range(BITS))
+SERIES_LINES = tuple(f"v(xdut.gs{bit})" for bit in range(BITS))
+SHUNT_LINES = tuple(f"v(xdut.gp{bit})" for bit in range(BITS))
 POINTS_PER_PERIOD = 50
+# The leaving bits' lines start to move, and kick the RF path, some tenths of a ns before they cross half way at
+# slow, so the arriving bits' settling is read against the level this much earlier.
+GUARD_S = 1e-9
 
 
 @dataclass(frozen=True)
@@ -26,6 +35,8 @@ class Transition:
     settle_s: float  # from the edge until the attenuation stays within 0.1 dB of its final value
     time_s: np.ndarray  # window centres from BEFORE_S ahead of the edge
     attenuation_db: np.ndarray
+    fall_db: float  # largest fall below the lower state, 0 if none
+    overshoot_db: float  # largest rise above the higher state, 0 if none
 
 
 def envelope(time, values, frequency_hz: float, start: float, stop: float,
@@ -72,7 +83,61 @@ def transition(time, control, source, output, carrier_hz: float = CARRIER_HZ) ->
     at = int(np.argmax(beyond))
     excursion = max(float(beyond[at]), 0.0)
     return Transition(edge, before_db, after_db, excursion if above[at] >= below[at] else -excursion,
-                      float(centres[during][at]), settled.settle_s, centres, loss)
+                      float(centres[during][at]), settled.settle_s, centres, loss,
+                      max(float(below.max()), 0.0), max(float(above.max()), 0.0))
+
+
+def record_name(before: int, after: int) -> str:
+    return WAVEFORM if (before, after) == (8, 16) else f"transition_{before}_{after}.txt"
+
+
+def crossing(time, values, after_s: float, rising: bool) -> float | None:
+    """First 50% crossing of a waveform in the given direction after after_s, between its first and last
+    levels; None if there is none, or if the waveform ends where it starts."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if abs(values[-1] - values[0]) < 0.5 * (values.max() - values.min()) or values[-1] == values[0]:
+        return None
+    middle = (values[0] + values[-1]) / 2
+    above = values >= middle
+    edges = ~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]
+    found = np.flatnonzero(edges & (time[1:] > after_s))
+    if not found.size:
+        return None
+    i = found[0]
+    return float(time[i] + (middle - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i]))
+
+
+def interval(time, pins, series, shunt, before: int, after: int) -> tuple[float, float]:
+    """Time from a leaving bit's falling D to the first of its two gate lines crossing half way (the series line
+    rises and the shunt line falls as the bit goes out), the shortest over the leaving bits, and the instant
+    where the first line moves."""
+    leaving = [bit for bit in range(BITS) if before >> bit & 1 and not after >> bit & 1]
+    if not leaving:
+        raise MeasurementError(f"no bit leaves from code {before} to code {after}")
+    shortest, first = math.inf, math.inf
+    for bit in leaving:
+        fall = crossing(time, pins[bit], time[0], rising=False)
+        if pins[bit][-1] >= pins[bit][0] or fall is None:
+            raise MeasurementError(f"D{bit} does not fall from code {before} to code {after}")
+        moves = [found for found in (crossing(time, series[bit], fall, rising=True),
+                                     crossing(time, shunt[bit], fall, rising=False)) if found is not None]
+        if not moves:
+            raise MeasurementError(f"the gate lines of bit {bit} do not move from code {before} to code {after}")
+        shortest, first = min(shortest, min(moves) - fall), min(first, min(moves))
+    return shortest, first
+
+
+def arrival(change: Transition, moves_s: float, tolerance_db: float = TOLERANCE_DB,
+            guard_s: float = GUARD_S) -> float:
+    """Time from the edge until the attenuation stays within tolerance of its level guard_s before the leaving
+    bits' lines move: the arriving bits' settling."""
+    ahead = (change.time_s > change.edge_s) & (change.time_s <= moves_s - guard_s)
+    if not ahead.any():
+        raise MeasurementError(f"no whole period between the edge and the lines moving at {moves_s:.4g} s")
+    times, loss = change.time_s[ahead], change.attenuation_db[ahead]
+    outside = np.flatnonzero(np.abs(loss - loss[-1]) > tolerance_db)
+    return float(times[outside[-1]] - change.edge_s) if outside.size else 0.0
 
 
 def figures(folder: Path) -> list[str]:
@@ -86,5 +151,49 @@ def figures(folder: Path) -> list[str]:
             f"settle_ns = {result.settle_s * 1e9:.2f}"]
 
 
+def change_figures(folder: Path, before: int, after: int, glitch_safe: bool) -> dict[str, float]:
+    """Figures of one recorded change, with the interval and, in glitch-safe mode where bits both arrive and
+    leave, the arriving bits' settling before the leaving ones move."""
+    columns = read_wrdata(folder / record_name(before, after),
+                          ("v(ctl)", "v(src)", "v(rfo)", *PINS, *SERIES_LINES, *SHUNT_LINES))
+    time = columns["time"]
+    change = transition(time, columns["v(ctl)"], columns["v(src)"], columns["v(rfo)"])
+    gap, moves = interval(time, [columns[name] for name in PINS], [columns[name] for name in SERIES_LINES],
+                          [columns[name] for name in SHUNT_LINES], before, after)
+    values = {"step_db": change.after_db - change.before_db, "fall_db": change.fall_db,
+              "overshoot_db": change.overshoot_db, "excursion_signed_db": change.excursion_db,
+              "settle_ns": change.settle_s * 1e9, "interval_ns": gap * 1e9}
+    if glitch_safe and after & ~before:
+        settled = arrival(change, moves)
+        values |= {"arrival_ns": settled * 1e9, "margin_ns": (moves - change.edge_s - settled) * 1e9}
+    return values
+
+
+def bench_figures(folder: Path, glitch_safe: bool) -> list[str]:
+    """Every change's figures, then the worst of the four: the largest fall below the lower state, the longest
+    settling, the largest overshoot, the shortest interval and, in glitch-safe mode, the least margin of the
+    interval over the arriving bits' settling."""
+    changes = {(before, after): change_figures(folder, before, after, glitch_safe) for before, after in CHANGES}
+    lines = [f"c{before:02d}_c{after:02d}_{name} = {value:.4f}"
+             for (before, after), values in changes.items() for name, value in values.items()]
+    every = list(changes.values())
+    lines += [f"fall_db = {max(values['fall_db'] for values in every):.4f}",
+              f"settle_ns = {max(values['settle_ns'] for values in every):.2f}",
+              f"overshoot_db = {max(values['overshoot_db'] for values in every):.4f}",
+              f"interval_ns = {min(values['interval_ns'] for values in every):.3f}"]
+    if glitch_safe:
+        lines.append(f"margin_ns = {min(values['margin_ns'] for values in every if 'margin_ns' in values):.3f}")
+    # the datasheet checks its 8 to 16 plot against this figure of the run
+    lines.append(f"excursion_signed_db = {changes[8, 16]['excursion_signed_db']:+.4f}")
+    return lines
+
+
+def main(argv: list[str]) -> int:
+    if argv[1:] not in ([], ["gs"]):
+        print("usage: python3 -m rietra.transition [gs]", file=sys.stderr)
+        return 2
+    return run_post("transition", lambda folder: bench_figures(folder, glitch_safe=argv[1:] == ["gs"]))
+
+
 if __name__ == "__main__":
-    sys.exit(run_post("transition", figures))
+    sys.exit(main(sys.argv))

@@ -1,5 +1,5 @@
 """Function bench: trim, then one transient of the whole macro walked through eight codes under a blocker,
-loaded through rietra_ctrl."""
+loaded through rietra_ctrl, in direct or glitch-safe mode."""
 
 from __future__ import annotations
 
@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Collection, Sequence
 
@@ -30,6 +31,9 @@ TONES_HZ = (CARRIER_HZ, BLOCKER_HZ, *PRODUCTS_HZ)
 BEAT_S = 1 / abs(CARRIER_HZ - BLOCKER_HZ)
 WINDOW_S = 5 * BEAT_S
 SETTLE_S = 20e-9
+# In glitch-safe mode a leaving bit goes out one interval after its D falls, 31 to 41 ns over the corners (the
+# transition_gs bench), and then settles as in direct mode.
+SETTLE_GS_S = 70e-9
 GUARD_S = 1e-9
 SLOT_S = SETTLE_S + WINDOW_S + GUARD_S
 # The first slot also holds the start of both tones and of the RF path's bias, which settle for some 60 ns at
@@ -70,6 +74,30 @@ LOGIC_S = 10e-12
 LATENCY_S = BRIDGE_S + LOGIC_S
 # D must read its new code this long after LE rises, and the old one up to it.
 SWITCH_S = 0.5e-9
+
+
+@dataclass(frozen=True)
+class Mode:
+    """Direct or glitch-safe code changes (the GS pin), the settling that each window waits out, and the
+    session's own time limit."""
+    glitch_safe: bool
+    settle_s: float
+    minutes: float
+
+    @property
+    def slot_s(self) -> float:
+        return self.settle_s + WINDOW_S + GUARD_S
+
+    @property
+    def stop_s(self) -> float:
+        return LEAD_S + len(WALK) * self.slot_s
+
+
+# The direct walk takes 7 to 8 minutes on the drawn core when eight runs share the machine, so its own limit sits
+# under the bench's 12 minutes, not at the session's default of 8; the glitch-safe walk is 40% longer.
+DIRECT = Mode(False, SETTLE_S, 11)
+GLITCH_SAFE = Mode(True, SETTLE_GS_S, 16)
+MODES = {"": DIRECT, "gs": GLITCH_SAFE}
 
 
 def source_peak_v(available_dbm: float, z0: float = LOAD_OHM) -> float:
@@ -186,23 +214,23 @@ def control_pwl(events: Sequence[tuple[float, int]], supply: float, edge_s: floa
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def rf_lines() -> list[str]:
+def rf_lines(mode: Mode = DIRECT) -> list[str]:
     # A port source is a sine behind its own z0 in a transient, and port 2 is the 50 ohm load.
     # The blocker sits in series with port 1 and is a short in the S-parameter sweeps.
     return [f"vp1 rfi blocker dc 0 ac 1 sin(0 {source_peak_v(CARRIER_DBM):.6g} {CARRIER_HZ:g}) "
             f"portnum 1 z0 {LOAD_OHM:g}",
             f"vblocker blocker 0 dc 0 sin(0 {source_peak_v(BLOCKER_DBM):.6g} {BLOCKER_HZ:g})",
             f"vp2 rfo 0 dc 0 ac 1 portnum 2 z0 {LOAD_OHM:g}",
-            "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra"]
+            f"xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 {'vdd' if mode.glitch_safe else '0'} vdd 0 rietra"]
 
 
-def walk_circuit(supply: float) -> str:
+def walk_circuit(supply: float, mode: Mode = DIRECT) -> str:
     """The macro at the corner supply, its D pins driven by rietra_ctrl through kit buffers."""
     lines = [session.macro_header("rietra walk through rietra_ctrl"), f"vdd vdd 0 dc {supply:g}"]
     lines += [session.pin_source(name) for name in session.PIN_NAMES if name.startswith("t")]
 
     # control inputs
-    for name, events in control_events().items():
+    for name, events in control_events(slot_s=mode.slot_s).items():
         lines.append(f"vcontrol_{name} {name} 0 {control_pwl(events, supply)}")
     inputs = " ".join(CONTROL_INPUTS)
     logic_inputs = " ".join(f"{name}_logic" for name in CONTROL_INPUTS)
@@ -221,11 +249,11 @@ def walk_circuit(supply: float) -> str:
 
     # D pins through kit buffers on the macro's supply
     lines += [f"xbuf{bit} d{bit} a{bit} vdd 0 sg13g2_buf_1" for bit in range(BITS)]
-    lines += [*rf_lines(), ".end", ""]
+    lines += [*rf_lines(mode), ".end", ""]
     return "\n".join(lines)
 
 
-def deck(supply: float, temperature: float) -> str:
+def deck(supply: float, temperature: float, mode: Mode = DIRECT) -> str:
     """Trim with static pins, then load the walk circuit and walk it at the corner."""
     lines = [session.macro_header("rietra walk"), "vdd vdd 0 dc 1.2"]
     lines += [session.pin_source(name) for name in session.PIN_NAMES if name.startswith("t")]
@@ -233,7 +261,7 @@ def deck(supply: float, temperature: float) -> str:
     # control pins through kit buffers on the macro's supply
     for bit in range(BITS):
         lines += [session.pin_source(f"d{bit}", f"a{bit}"), f"xbuf{bit} d{bit} a{bit} vdd 0 sg13g2_buf_1"]
-    lines += [*rf_lines(), ".control"]
+    lines += [*rf_lines(mode), ".control"]
 
     # trim point: corner process at 25 C and 1.2 V, as in the sparams bench
     for name, code, t4, t8 in TRIM_STATES:
@@ -251,7 +279,7 @@ def deck(supply: float, temperature: float) -> str:
     lines += ["remcirc", f"source {CIRCUIT}", "source trim_corner.cmd", "set xtrtol=7",
               f"option temp={temperature:g}",
               f"save v(rfo) {' '.join(PINS)}",
-              f"tran {MAX_STEP_S:g} {STOP_S:.6g} 0 {MAX_STEP_S:g}",
+              f"tran {MAX_STEP_S:g} {mode.stop_s:.6g} 0 {MAX_STEP_S:g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVEFORM} v(rfo) {' '.join(PINS)}",
               "rusage all",
@@ -438,6 +466,9 @@ def figures(phasors, beats, codes: Sequence[int] = WALK) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> None:
+    if len(argv) > 2 or (argv[1:] or [""])[0] not in MODES:
+        session.fail("usage: python3 -m rietra.walk [gs]")
+    mode = MODES[(argv[1:] or [""])[0]]
     folder = session.run_folder()
     try:
         # The trim and the walk are two circuits, and each could draw a mismatch sample of its own.
@@ -450,18 +481,17 @@ def main(argv: list[str]) -> None:
                      *(f"{SMALL}/c{code:02d}.txt" for code in WALK)):
             (folder / name).unlink(missing_ok=True)
         compile_logic(folder)
-        (folder / CIRCUIT).write_text(walk_circuit(supply))
-        # the walk takes 7 to 8 minutes on the drawn core when eight runs share the machine, so its own limit
-        # sits under the bench's 12 minutes, not at the session's default of 8
-        session.run(deck(supply, session.corner_temperature()), folder / "session.log", folder, minutes=11)
+        (folder / CIRCUIT).write_text(walk_circuit(supply, mode))
+        session.run(deck(supply, session.corner_temperature(), mode), folder / "session.log", folder,
+                    minutes=mode.minutes)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         codes = folder / "trim.txt"
         if not codes.is_file():
             raise session.SimulationError("the trim step in the session gave no codes; see session.log")
         print(codes.read_text(), end="")
-        time, voltage, pins = read_waveform(folder / WAVEFORM, STOP_S)
-        switch = check_codes(time, pins, supply)
-        values = figures(*slot_fits(time, voltage))
+        time, voltage, pins = read_waveform(folder / WAVEFORM, mode.stop_s)
+        switch = check_codes(time, pins, supply, stop_s=mode.stop_s, slot_s=mode.slot_s)
+        values = figures(*slot_fits(time, voltage, slot_s=mode.slot_s, settle_s=mode.settle_s))
         walked = [0.0, *(values[f"step_c{code:02d}_db"] for code in WALK[1:])]
         shifts = blocker_shifts(walked, read_small_signal(folder / SMALL))
         # printed beside the reference state's loss under the blocker

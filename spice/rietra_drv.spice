@@ -19,10 +19,11 @@ xnb m b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * GS high a falling d reaches y only once dly has fallen. With GS low y is d, two gates later.
 xi d db vdd vss rietra_inv
 xb db dr vdd vss rietra_inv
-* the switch gates' own rppd and a thin-oxide gate load, so that the interval tracks the switches' RC
+* two of the switch gates' own 20 kohm rppd, so that the interval tracks their resistor over the corners
 xra dr rm vss rppd w=0.5u l=38u
 xrb rm dly vss rppd w=0.5u l=38u
-* 1 pF with the 40 kohm: some 28 ns to the NAND's threshold at typ, beyond the slowest switch's settling
+* Thin-oxide gate of 80 um2, about 1 pF, as the switches' gates are: with the 40 kohm the interval is 30 ns at
+* typ and 32 ns at slow, twice the 16 ns that the slowest switch takes to settle there.
 xmc vss dly vss vss sg13_lv_nmos w=10u l=8u ng=1
 xna gs dly na vdd vss rietra_nand2
 xny db na y vdd vss rietra_nand2

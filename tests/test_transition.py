@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rietra import transition as transition_module
 from rietra.settle import MeasurementError
+from rietra.transient import WaveformError
 from rietra.transition import CARRIER_HZ, transition
 
 REPO = Path(__file__).resolve().parent.parent
@@ -81,18 +84,9 @@ def write_record(folder, names=("v(ctl)", "v(src)", "v(rfo)")):
     return path
 
 
-def run_post(folder):
-    env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", SIGNOFF_DIR=str(folder))
-    env.pop("PYTHONPATH", None)
-    return subprocess.run([sys.executable, "-m", "rietra.transition"], cwd=REPO, env=env, capture_output=True,
-                          text=True, timeout=120)
-
-
-def test_post_prints_figures(tmp_path):
+def test_figures_of_the_datasheet_record(tmp_path):
     write_record(tmp_path)
-    done = run_post(tmp_path)
-    assert done.returncode == 0, done.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in transition_module.figures(tmp_path))}
     assert figures["step_db"] == pytest.approx(AFTER_DB - BEFORE_DB, abs=0.004)
     assert figures["excursion_signed_db"] == pytest.approx(-3.7, abs=0.01)
     assert figures["excursion_db"] == pytest.approx(3.7, abs=0.01)
@@ -108,9 +102,182 @@ def cut_record(folder):
     (cut_record, "file cut"),
     (lambda folder: write_record(folder, ("v(ctl)", "v(rfi)", "v(rfo)")), "no column v(src)"),
 ], ids=["missing", "cut", "wrong column"])
-def test_post_bad_record_fails(tmp_path, prepare, message):
+def test_bad_datasheet_record_fails(tmp_path, prepare, message):
     prepare(tmp_path)
-    done = run_post(tmp_path)
+    with pytest.raises(WaveformError, match=re.escape(message)):
+        transition_module.figures(tmp_path)
+
+
+# Glitch-safe changes: the arriving bits in at the edge, the leaving ones out one interval later
+
+INTERVAL_S = 30e-9
+SUPPLY_V = 1.2
+
+
+def two_stage_loss(time, before_db, plateau_db, after_db, interval_s=INTERVAL_S):
+    """Loss that goes from before_db to plateau_db at EDGE_S and on to after_db interval_s later, each stage
+    approached as exp(-t / tau)."""
+    first = np.clip(time - EDGE_S, 0, None)
+    second = np.clip(time - EDGE_S - interval_s, 0, None)
+    loss = before_db + (plateau_db - before_db) * (1 - np.exp(-first / TAU_S))
+    return loss + (after_db - plateau_db) * (1 - np.exp(-second / TAU_S)) * (time > EDGE_S + interval_s)
+
+
+def step(time, at_s, start_v, stop_v, edge_s=100e-12):
+    return start_v + (stop_v - start_v) * np.clip((time - at_s) / edge_s, 0, 1)
+
+
+def pins_and_lines(time, before, after, interval_s=INTERVAL_S, bit_delays=None):
+    """D pins, series and shunt lines of every bit: D moves at EDGE_S, an arriving bit's lines at once and a
+    leaving bit's lines interval_s later, or after its own delay from bit_delays."""
+    bit_delays = bit_delays or {}
+    pins, series, shunt = [], [], []
+    for bit in range(5):
+        old, new = before >> bit & 1, after >> bit & 1
+        pins.append(step(time, EDGE_S, old * SUPPLY_V, new * SUPPLY_V))
+        moves = EDGE_S + (bit_delays.get(bit, interval_s) if old and not new else 0.3e-9)
+        series.append(step(time, moves, (1 - old) * SUPPLY_V, (1 - new) * SUPPLY_V))
+        shunt.append(step(time, moves, old * SUPPLY_V, new * SUPPLY_V))
+    return pins, series, shunt
+
+
+def write_change(folder, before, after, loss, name=None, interval_s=INTERVAL_S):
+    time = simulator_time(stop_s=140e-9)
+    control = np.clip((time - EDGE_S + 50e-12) / 100e-12, 0, 1) * SUPPLY_V
+    carrier = np.sin(2 * np.pi * CARRIER_HZ * time)
+    pins, series, shunt = pins_and_lines(time, before, after, interval_s)
+    columns = [control, SOURCE_V * carrier, SOURCE_V / 2 * 10 ** (-loss(time) / 20) * carrier, *pins, *series, *shunt]
+    names = ["v(ctl)", "v(src)", "v(rfo)", *transition_module.PINS, *transition_module.SERIES_LINES, *transition_module.SHUNT_LINES]
+    rows = "".join(" " + " ".join(f"{value:.10e}" for value in row) + " \n" for row in zip(time, *columns))
+    path = folder / (name or transition_module.record_name(before, after))
+    path.write_text(" time " + " ".join(names) + "\n" + rows)
+    return path
+
+
+# nominal 0.5 dB steps on 3.5 dB of reference loss
+def loss_db(code):
+    return 3.5 + 0.5 * code
+
+
+def glitch_safe_loss(before, after, interval_s=INTERVAL_S):
+    return lambda time: two_stage_loss(time, loss_db(before), loss_db(before | after), loss_db(after), interval_s)
+
+
+def test_crossing_in_either_direction_and_none_on_a_flat_line():
+    time = simulator_time()
+    assert transition_module.crossing(time, step(time, 40e-9, 0, 1.2), 0, rising=True) == pytest.approx(40.05e-9, abs=1e-12)
+    assert transition_module.crossing(time, step(time, 40e-9, 1.2, 0), 0, rising=False) == pytest.approx(40.05e-9, abs=1e-12)
+    assert transition_module.crossing(time, step(time, 40e-9, 1.2, 0), 0, rising=True) is None
+    assert transition_module.crossing(time, step(time, 40e-9, 0, 1.2), 50e-9, rising=True) is None
+    assert transition_module.crossing(time, np.full_like(time, 1.2) + 1e-6 * np.sin(time * 1e10), 0, rising=True) is None
+
+
+@pytest.mark.parametrize("delays, shortest", [({0: 30e-9, 1: 25e-9}, 25e-9), ({0: 25e-9, 1: 30e-9}, 25e-9)],
+                         ids=["bit 1 first", "bit 0 first"])
+def test_interval_is_the_shortest_over_the_leaving_bits(delays, shortest):
+    time = simulator_time()
+    gap, moves = transition_module.interval(time, *pins_and_lines(time, 3, 4, bit_delays=delays), 3, 4)
+    assert gap == pytest.approx(shortest, abs=2e-12)
+    assert moves == pytest.approx(EDGE_S + shortest + 50e-12, abs=2e-12)
+
+
+def test_interval_of_a_direct_change():
+    time = simulator_time()
+    gap, _ = transition_module.interval(time, *pins_and_lines(time, 8, 16, interval_s=0.3e-9), 8, 16)
+    assert gap == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_interval_without_a_leaving_bit_or_moving_line_fails():
+    time = simulator_time()
+    with pytest.raises(MeasurementError, match="no bit leaves"):
+        transition_module.interval(time, *pins_and_lines(time, 0, 31), 0, 31)
+    pins, series, shunt = pins_and_lines(time, 8, 16)
+    series[3], shunt[3] = series[3][0] + 0 * time, shunt[3][0] + 0 * time
+    with pytest.raises(MeasurementError, match="lines of bit 3 do not move"):
+        transition_module.interval(time, pins, series, shunt, 8, 16)
+    with pytest.raises(MeasurementError, match="D3 does not fall"):
+        transition_module.interval(time, *pins_and_lines(time, 0, 16), 8, 16)
+
+
+def test_fall_overshoot_and_arrival_of_a_glitch_safe_change(tmp_path):
+    write_change(tmp_path, 8, 16, glitch_safe_loss(8, 16))
+    values = transition_module.change_figures(tmp_path, 8, 16, glitch_safe=True)
+    assert values["fall_db"] == pytest.approx(0.0, abs=0.01)
+    # up to code 24 first, 4 dB above code 16
+    assert values["overshoot_db"] == pytest.approx(4.0, abs=0.01)
+    assert values["interval_ns"] == pytest.approx(30.0, abs=0.01)
+    # within 0.1 dB of the plateau after tau ln(8 dB / 0.1 dB), to a period
+    assert values["arrival_ns"] == pytest.approx(TAU_S * np.log(8 / 0.1) * 1e9, abs=0.5)
+    assert values["margin_ns"] == pytest.approx(30.05 - values["arrival_ns"], abs=0.01)
+    # from the plateau, 4 dB above the final state
+    assert values["settle_ns"] == pytest.approx(30 + TAU_S * np.log(4 / 0.1) * 1e9, abs=0.5)
+
+
+def test_leaving_bits_first_read_as_a_fall(tmp_path):
+    # the leaving bit out at the edge and the arriving one 30 ns later, as with the delay on the wrong edge
+    write_change(tmp_path, 8, 16, lambda time: two_stage_loss(time, loss_db(8), loss_db(0), loss_db(16)))
+    values = transition_module.change_figures(tmp_path, 8, 16, glitch_safe=False)
+    assert values["fall_db"] == pytest.approx(4.0, abs=0.01)
+    assert values["overshoot_db"] == pytest.approx(0.0, abs=0.01)
+    assert "margin_ns" not in values
+
+
+def test_arrival_still_moving_leaves_no_margin(tmp_path):
+    write_change(tmp_path, 8, 16, glitch_safe_loss(8, 16, interval_s=5e-9), interval_s=5e-9)
+    values = transition_module.change_figures(tmp_path, 8, 16, glitch_safe=True)
+    # no more than the guard before the lines move, and a period
+    assert values["margin_ns"] < transition_module.GUARD_S * 1e9 + 0.5
+
+
+def write_bench(folder, interval_s=INTERVAL_S):
+    for before, after in transition_module.CHANGES:
+        write_change(folder, before, after, glitch_safe_loss(before, after, interval_s), interval_s=interval_s)
+
+
+def run_bench_post(folder, *arguments):
+    env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", SIGNOFF_DIR=str(folder))
+    env.pop("PYTHONPATH", None)
+    return subprocess.run([sys.executable, "-m", "rietra.transition", *arguments], cwd=REPO, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_bench_post_prints_every_change_and_the_worst(tmp_path):
+    write_bench(tmp_path)
+    done = run_bench_post(tmp_path, "gs")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert figures["c15_c16_overshoot_db"] == pytest.approx(7.5, abs=0.01)
+    assert figures["c31_c00_step_db"] == pytest.approx(-15.5, abs=0.01)
+    assert figures["overshoot_db"] == pytest.approx(7.5, abs=0.01)
+    assert figures["fall_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["interval_ns"] == pytest.approx(30.0, abs=0.01)
+    # 31 to 0 has the largest step to settle from, 15.5 dB
+    assert figures["settle_ns"] == pytest.approx(30 + TAU_S * np.log(15.5 / 0.1) * 1e9, abs=0.5)
+    assert "c31_c00_margin_ns" not in figures and 20 < figures["margin_ns"] < 30
+    assert figures["excursion_signed_db"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_bench_post_of_the_direct_mode_prints_no_margin(tmp_path):
+    write_bench(tmp_path)
+    done = run_bench_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "margin_ns" not in done.stdout and "fall_db = " in done.stdout
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda folder: (folder / "transition_31_0.txt").unlink(), "transition_31_0.txt: file not found"),
+    (lambda folder: write_change(folder, 7, 8, glitch_safe_loss(7, 8), name="transition_15_16.txt"),
+     "D3 does not fall from code 15 to code 16"),
+], ids=["record missing", "record of another change"])
+def test_bench_post_with_a_bad_record_fails(tmp_path, change, message):
+    write_bench(tmp_path)
+    change(tmp_path)
+    done = run_bench_post(tmp_path, "gs")
     assert done.returncode != 0
-    assert message in done.stderr
-    assert "excursion_db" not in done.stdout
+    assert re.search(message, done.stderr), done.stderr
+    assert "fall_db" not in done.stdout
+
+
+def test_bench_post_refuses_an_unknown_mode(tmp_path):
+    done = run_bench_post(tmp_path, "fast")
+    assert done.returncode == 2 and "usage" in done.stderr

@@ -28,48 +28,48 @@ def write_sweep(path, s21_centre):
     return path
 
 
-def uneven_time(seed=3):
+def uneven_time(seed=3, stop_s=STOP_S):
     """Time points as a transient run takes them: steps of 5 to 20 ps."""
-    steps = np.random.default_rng(seed).uniform(5e-12, 20e-12, int(STOP_S / 9e-12))
+    steps = np.random.default_rng(seed).uniform(5e-12, 20e-12, int(stop_s / 9e-12))
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < STOP_S], STOP_S)
+    return np.append(time[time < stop_s], stop_s)
 
 
 def peaks(reference_v, planted):
     return np.array([reference_v * 10 ** (-(0.5 * code + planted.get(code, 0.0)) / 20) for code in walk.WALK])
 
 
-def synthetic_output(time, carrier=None, blocker=None, drift_slot=None, drift_db=0.0):
+def synthetic_output(time, carrier=None, blocker=None, drift_slot=None, drift_db=0.0, mode=walk.DIRECT):
     """Both tones per slot at their own peaks and phases, with third-order products, harmonics, a DC ramp,
     a larger swing before the window that must not count, and optionally a carrier drifting across one window."""
     carrier = peaks(CARRIER_V, CARRIER_DB) if carrier is None else carrier
     blocker = peaks(BLOCKER_V, BLOCKER_DB) if blocker is None else blocker
     voltage = np.zeros_like(time)
     for slot in range(len(walk.WALK)):
-        change = walk.LEAD_S + slot * walk.SLOT_S
-        inside = (time >= (change if slot else 0.0)) & (time < change + walk.SLOT_S)
+        change = walk.LEAD_S + slot * mode.slot_s
+        inside = (time >= (change if slot else 0.0)) & (time < change + mode.slot_s)
         t = time[inside]
         since = t - change
         c, b = carrier[slot], blocker[slot]
         if slot == drift_slot:
-            c = c * 10 ** (drift_db / 20 * (since - walk.SETTLE_S) / walk.WINDOW_S)
+            c = c * 10 ** (drift_db / 20 * (since - mode.settle_s) / walk.WINDOW_S)
         voltage[inside] = (c * np.sin(2 * np.pi * walk.CARRIER_HZ * t + 0.7 * slot)
                            + b * np.sin(2 * np.pi * walk.BLOCKER_HZ * t - 1.1 * slot)
                            + 0.01 * b * np.sin(2 * np.pi * LOW_PRODUCT_HZ * t + 0.3)
                            + 0.002 * b * np.sin(2 * np.pi * HIGH_PRODUCT_HZ * t)
                            + 0.05 * c * np.sin(2 * np.pi * 3 * walk.CARRIER_HZ * t)
                            + 0.02 * b * np.sin(2 * np.pi * 2 * walk.BLOCKER_HZ * t)
-                           + 2e-3 + 1e-3 * since / walk.SLOT_S)
-        early = since < 0.8 * walk.SETTLE_S
+                           + 2e-3 + 1e-3 * since / mode.slot_s)
+        early = since < 0.8 * mode.settle_s
         voltage[np.flatnonzero(inside)[early]] *= 1.5
     voltage[-1] = voltage[-2]
     return voltage
 
 
-def synthetic_pins(time, supply=1.2, codes=walk.WALK, delay_s=80e-12, edge_s=100e-12):
+def synthetic_pins(time, supply=1.2, codes=walk.WALK, delay_s=80e-12, edge_s=100e-12, mode=walk.DIRECT):
     """D pins (bit 0 first): code 0 at the operating point, the reset code, then each code delay_s after its latch,
     with straight edges."""
-    starts = [walk.RESET_S[0], *walk.latches(codes)]
+    starts = [walk.RESET_S[0], *walk.latches(codes, slot_s=mode.slot_s)]
     levels = np.zeros((walk.BITS, time.size))
     for bit in range(walk.BITS):
         for start, code in zip(starts, [walk.RESET_CODE, *codes]):
@@ -480,7 +480,7 @@ def test_deck_puts_both_tones_on_the_input(monkeypatch):
     assert blocker.split()[1:3] == ["blocker", "0"] and "sin(0 2 2.4e+09)" in blocker
 
 
-def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None, small=SMALL_S21):
+def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None, small=SMALL_S21, argv=("walk",)):
     """main() with iverilog left out and ngspice replaced by a writer of the trim codes and the given waveform."""
     for name, value in (("DIR", tmp_path), ("VDD", "1.2"), ("TEMP", "25"), ("HEADER", "header.spice"),
                         ("NETLIST", "cells.spice")):
@@ -491,6 +491,7 @@ def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None, smal
         monkeypatch.setenv("SIGNOFF_SEED", seed)
 
     def simulate(deck, log, folder, minutes=8):
+        (folder / "session.sp").write_text(deck)
         (folder / "trim.txt").write_text("t4 = 4\nt8 = 3\n")
         if small is not None:
             for code, s21 in zip(walk.WALK, small):
@@ -501,7 +502,7 @@ def run_main(monkeypatch, tmp_path, capsys, waveform, pins=None, seed=None, smal
     monkeypatch.setattr(session, "run", simulate)
     monkeypatch.setattr(walk, "compile_logic", lambda folder: (folder / walk.LOGIC).write_text(""))
     try:
-        walk.main(["walk"])
+        walk.main(list(argv))
         code = 0
     except SystemExit as stop:
         code = stop.code
@@ -634,3 +635,62 @@ def test_main_without_small_signal_sweeps_fails(monkeypatch, tmp_path, capsys, r
     assert code != 0
     assert "ngspice wrote no sweep" in err
     assert "shift_db" not in out
+
+
+# Glitch-safe mode: GS high, and every window opens after the interval and the settling
+
+def test_glitch_safe_windows_open_after_the_interval():
+    mode = walk.GLITCH_SAFE
+    assert mode.glitch_safe and not walk.DIRECT.glitch_safe
+    assert mode.settle_s == pytest.approx(70e-9)
+    assert mode.slot_s == pytest.approx(171e-9)
+    assert mode.stop_s == pytest.approx(60e-9 + 8 * 171e-9)
+    assert walk.DIRECT.slot_s == pytest.approx(walk.SLOT_S) and walk.DIRECT.stop_s == pytest.approx(STOP_S)
+    for slot, (start, stop) in enumerate(walk.windows(slot_s=mode.slot_s, settle_s=mode.settle_s)):
+        latch = walk.LEAD_S + slot * mode.slot_s
+        assert start == pytest.approx(latch + 70e-9)
+        assert stop == pytest.approx(start + 100e-9)
+        assert stop < latch + mode.slot_s
+    assert walk.latches(slot_s=mode.slot_s)[1] == pytest.approx(walk.LEAD_S + mode.slot_s)
+
+
+def test_glitch_safe_deck_holds_gs_high_and_runs_longer(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    mode = walk.GLITCH_SAFE
+    lines = walk.deck(1.08, 105.0, mode).splitlines()
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(mode.stop_s)
+    gs_high = "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vdd vdd 0 rietra"
+    assert gs_high in lines
+    circuit = walk.walk_circuit(1.08, mode).splitlines()
+    assert gs_high in circuit
+    le = next(line for line in circuit if line.startswith("vcontrol_le "))
+    assert le == f"vcontrol_le le 0 {walk.control_pwl(walk.control_events(slot_s=mode.slot_s)['le'], 1.08)}"
+    assert le != next(line for line in walk.walk_circuit(1.08).splitlines() if line.startswith("vcontrol_le "))
+
+
+def test_main_in_glitch_safe_mode(monkeypatch, tmp_path, capsys):
+    mode = walk.GLITCH_SAFE
+    time = uneven_time(stop_s=mode.stop_s)
+    record = (time, synthetic_output(time, mode=mode))
+    code, out, err = run_main(monkeypatch, tmp_path, capsys, record, synthetic_pins(time, mode=mode),
+                              argv=("walk", "gs"))
+    assert code == 0, err
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["error_db"]) == pytest.approx(0.3, abs=2e-3)
+    assert float(figures["il_ref_db"]) == pytest.approx(-10 - walk.output_dbm(CARRIER_V), abs=2e-3)
+    assert " vdd vdd 0 rietra" in (tmp_path / walk.CIRCUIT).read_text()
+
+
+def test_main_reads_a_direct_record_as_glitch_safe_and_fails(monkeypatch, tmp_path, capsys, record):
+    code, out, err = run_main(monkeypatch, tmp_path, capsys, record, argv=("walk", "gs"))
+    assert code != 0
+    assert "covers" in err
+    assert "error_db" not in out
+
+
+def test_main_with_an_unknown_mode_fails(monkeypatch, tmp_path, capsys, record):
+    code, out, err = run_main(monkeypatch, tmp_path, capsys, record, argv=("walk", "glitch"))
+    assert code != 0
+    assert "usage" in err
