@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import fftconvolve
 
 from .settle import BEFORE_S, CARRIER_HZ, FINAL_S, TOLERANCE_DB, MeasurementError, rising_edge, settling
 from .transient import WaveformError, read_wrdata, resample, run_post
@@ -56,11 +57,33 @@ def envelope(time, values, frequency_hz: float, start: float, stop: float,
     return instants[:sums.size] + step * (points_per_period - 1) / 2, np.abs(sums) * 2 / points_per_period
 
 
+def carrier_envelope(time, values, frequency_hz: float, start: float, stop: float,
+                     points_per_period: int = POINTS_PER_PERIOD, periods: int = 2) -> tuple[np.ndarray, np.ndarray]:
+    """Peak amplitude at the carrier under a Hann window of two periods that slides by a sample, at the window
+    centres. The window is exact on a steady carrier, rejects a level exactly and a slow baseband change
+    strongly, and never reads beyond the amplitudes under it."""
+    step = 1 / (frequency_hz * points_per_period)
+    length = periods * points_per_period
+    count = int(math.floor((stop - start) / step))
+    if start + count * step > stop:
+        count -= 1
+    if count < length:
+        raise WaveformError(f"{start:.4g} to {stop:.4g} s holds no {periods} whole periods of {frequency_hz:g} Hz")
+    instants = start + step * np.arange(count)
+    samples = resample(time, values, start, start + count * step, count)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+    sums = fftconvolve(samples * np.exp(-2j * np.pi * frequency_hz * instants), window[::-1], mode="valid")
+    return instants[:sums.size] + step * (length - 1) / 2, 2 * np.abs(sums) / window.sum()
+
+
 def attenuation(time, source, output, frequency_hz: float, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
     """Loss from the source's available power to the load, in dB: the state's insertion loss, |S21| in dB,
-    because source and load are both 50 ohm."""
-    centres, open_circuit = envelope(time, source, frequency_hz, start, stop)
-    _, load = envelope(time, output, frequency_hz, start, stop)
+    because source and load are both 50 ohm.
+
+    The control lines' edges couple a kick of about a millivolt into the path, which a plain one-period DFT reads
+    as up to 0.12 dB of attenuation at the fast corner, so the carrier is taken under a Hann window instead."""
+    centres, open_circuit = carrier_envelope(time, source, frequency_hz, start, stop)
+    _, load = carrier_envelope(time, output, frequency_hz, start, stop)
     if np.any(load <= 0) or np.any(open_circuit <= 0):
         raise MeasurementError("no carrier at the source or at the load")
     return centres, 20 * np.log10(open_circuit / 2 / load)

@@ -281,3 +281,35 @@ def test_bench_post_with_a_bad_record_fails(tmp_path, change, message):
 def test_bench_post_refuses_an_unknown_mode(tmp_path):
     done = run_bench_post(tmp_path, "fast")
     assert done.returncode == 2 and "usage" in done.stderr
+
+
+def test_carrier_envelope_reads_the_carrier_beside_a_kick():
+    time = simulator_time()
+    carrier = 0.03 * np.sin(2 * np.pi * CARRIER_HZ * time + 0.4)
+    # 1 mV in 0.2 ns, decaying in 2 ns, as the control lines' edges couple into the path
+    since = np.clip(time - EDGE_S, 0, None)
+    kick = 1e-3 * (1 - np.exp(-since / 0.2e-9)) * np.exp(-since / 2e-9)
+    centres, amplitude = transition_module.carrier_envelope(time, carrier + kick, CARRIER_HZ, 10e-9, 60e-9)
+    plain = transition_module.envelope(time, carrier + kick, CARRIER_HZ, 10e-9, 60e-9)[1]
+    # half what a plain one-period DFT reads
+    assert np.max(np.abs(20 * np.log10(amplitude / 0.03))) < 0.035
+    assert np.max(np.abs(20 * np.log10(plain / 0.03))) > 0.065
+    assert centres[0] == pytest.approx(10e-9 + 1 / CARRIER_HZ * 99 / 100, abs=1e-15)
+    twice = transition_module.carrier_envelope(time, 2 * carrier + 0.01, CARRIER_HZ, 10e-9, 60e-9)[1]
+    assert twice == pytest.approx(0.06, rel=1e-4)
+
+
+def test_carrier_envelope_stays_between_the_amplitudes_under_it():
+    time = simulator_time()
+    amplitude = np.where(time < 30e-9, 0.03, 0.015)
+    centres, read = transition_module.carrier_envelope(time, amplitude * np.sin(2 * np.pi * CARRIER_HZ * time),
+                                                       CARRIER_HZ, 10e-9, 60e-9)
+    assert read.max() < 0.03 * (1 + 1e-3) and read.min() > 0.015 * (1 - 1e-3)
+    assert read[np.argmin(np.abs(centres - 30e-9))] == pytest.approx(0.0225, rel=0.05)
+
+
+def test_carrier_envelope_of_a_short_record_fails():
+    time = simulator_time()
+    with pytest.raises(WaveformError, match="no 2 whole periods"):
+        transition_module.carrier_envelope(time, np.sin(2 * np.pi * CARRIER_HZ * time), CARRIER_HZ, 10e-9,
+                                           10e-9 + 1.5 / CARRIER_HZ)
