@@ -154,10 +154,11 @@ def interval(time, pins, series, shunt, before: int, after: int) -> tuple[float,
 def arrival(change: Transition, moves_s: float, tolerance_db: float = TOLERANCE_DB,
             guard_s: float = GUARD_S) -> float:
     """Time from the edge until the attenuation stays within tolerance of its level guard_s before the leaving
-    bits' lines move: the arriving bits' settling."""
+    bits' lines move: the arriving bits' settling. Where the lines move sooner than that, the arriving bits
+    can't be told apart from the leaving ones, and the change's own settling stands for theirs."""
     ahead = (change.time_s > change.edge_s) & (change.time_s <= moves_s - guard_s)
     if not ahead.any():
-        raise MeasurementError(f"no whole period between the edge and the lines moving at {moves_s:.4g} s")
+        return change.settle_s
     times, loss = change.time_s[ahead], change.attenuation_db[ahead]
     outside = np.flatnonzero(np.abs(loss - loss[-1]) > tolerance_db)
     return float(times[outside[-1]] - change.edge_s) if outside.size else 0.0

@@ -31,8 +31,8 @@ TONES_HZ = (CARRIER_HZ, BLOCKER_HZ, *PRODUCTS_HZ)
 BEAT_S = 1 / abs(CARRIER_HZ - BLOCKER_HZ)
 WINDOW_S = 5 * BEAT_S
 SETTLE_S = 20e-9
-# In glitch-safe mode a leaving bit goes out one interval after its D falls, 31 to 41 ns over the corners (the
-# transition_gs bench), and then settles as in direct mode.
+# In glitch-safe mode a leaving bit goes out one interval after its D falls, 27 to 33 ns over the corners, and a
+# change settles to 0.1 dB within 39 to 52 ns (transition_gs bench).
 SETTLE_GS_S = 70e-9
 GUARD_S = 1e-9
 SLOT_S = SETTLE_S + WINDOW_S + GUARD_S

@@ -229,6 +229,16 @@ def test_arrival_still_moving_leaves_no_margin(tmp_path):
     assert values["margin_ns"] < transition_module.GUARD_S * 1e9 + 0.5
 
 
+def test_leaving_lines_moving_at_once_leave_a_negative_margin(tmp_path):
+    # the arriving bit in 30 ns after the leaving one is out, which the edge's own lines give no window to read
+    write_change(tmp_path, 8, 16, lambda time: two_stage_loss(time, loss_db(8), loss_db(0), loss_db(16)),
+                 interval_s=0.3e-9)
+    values = transition_module.change_figures(tmp_path, 8, 16, glitch_safe=True)
+    assert values["arrival_ns"] == pytest.approx(values["settle_ns"])
+    assert values["margin_ns"] < -30
+    assert values["fall_db"] == pytest.approx(4.0, abs=0.01)
+
+
 def write_bench(folder, interval_s=INTERVAL_S):
     for before, after in transition_module.CHANGES:
         write_change(folder, before, after, glitch_safe_loss(before, after, interval_s), interval_s=interval_s)
