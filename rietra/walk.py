@@ -94,9 +94,10 @@ class Mode:
 
 
 # The direct walk takes 7 to 8 minutes on the drawn core when eight runs share the machine, so its own limit sits
-# under the bench's 12 minutes, not at the session's default of 8; the glitch-safe walk is 40% longer.
+# under the bench's 12 minutes, not at the session's default of 8. The glitch-safe walk is 40% longer and took
+# 12.5 minutes at typ and slow with four runs sharing the machine, under the bench's 20.
 DIRECT = Mode(False, SETTLE_S, 11)
-GLITCH_SAFE = Mode(True, SETTLE_GS_S, 16)
+GLITCH_SAFE = Mode(True, SETTLE_GS_S, 17)
 MODES = {"": DIRECT, "gs": GLITCH_SAFE}
 
 

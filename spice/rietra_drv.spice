@@ -22,8 +22,8 @@ xb db dr vdd vss rietra_inv
 * two of the switch gates' own 20 kohm rppd, so that the interval tracks their resistor over the corners
 xra dr rm vss rppd w=0.5u l=38u
 xrb rm dly vss rppd w=0.5u l=38u
-* Thin-oxide gate of 80 um2, about 1 pF, as the switches' gates are: with the 40 kohm the interval is 30 ns at
-* typ and 32 ns at slow, twice the 16 ns that the slowest switch takes to settle there.
+* Thin-oxide gate of 80 um2, about 1 pF, as the switches' gates are: with the 40 kohm the interval is 27 to 33 ns
+* over the corners, 32 ns at slow, where the switches settle to 0.1 dB in 16 ns arriving and 19 ns leaving.
 xmc vss dly vss vss sg13_lv_nmos w=10u l=8u ng=1
 xna gs dly na vdd vss rietra_nand2
 xny db na y vdd vss rietra_nand2
