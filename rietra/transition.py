@@ -61,7 +61,7 @@ def carrier_envelope(time, values, frequency_hz: float, start: float, stop: floa
                      points_per_period: int = POINTS_PER_PERIOD, periods: int = 2) -> tuple[np.ndarray, np.ndarray]:
     """Peak amplitude at the carrier under a Hann window of two periods that slides by a sample, at the window
     centres. The window is exact on a steady carrier, rejects a level exactly and a slow baseband change
-    strongly, and never reads beyond the amplitudes under it."""
+    strongly, and never reads above the largest amplitude under it."""
     step = 1 / (frequency_hz * points_per_period)
     length = periods * points_per_period
     count = int(math.floor((stop - start) / step))

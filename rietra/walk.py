@@ -467,9 +467,9 @@ def figures(phasors, beats, codes: Sequence[int] = WALK) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> None:
-    if len(argv) > 2 or (argv[1:] or [""])[0] not in MODES:
+    mode = MODES.get(" ".join(argv[1:]))
+    if mode is None:
         session.fail("usage: python3 -m rietra.walk [gs]")
-    mode = MODES[(argv[1:] or [""])[0]]
     folder = session.run_folder()
     try:
         # The trim and the walk are two circuits, and each could draw a mismatch sample of its own.
