@@ -151,11 +151,25 @@ def corner_file(name: str, corner: dict, run: Path, revision: str) -> str:
         "xdcin rfi rfa vss rietra_model_dcblk",
         "xcore rfa rfb d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 vss rietra_model_core",
         "xdcout rfo rfb vss rietra_model_dcblk",
+        "* the top tracks' estimated loads, as spice/rietra.spice carries them",
+        *track_loads(),
         "* keeps VDD a node of the model, which draws no supply current",
         "rvdd vdd vss 1e12",
         "* GS sets only the timing of a code change, which the static model does not carry",
         "rgs gs vss 1e12",
         ".ends rietra_model", ""])
+
+
+def track_loads(path: Path = session.ROOT / "spice" / "rietra.spice") -> list[str]:
+    """The macro top's estimated loads (cparasitic lines of spice/rietra.spice) as plain capacitors."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if re.search(r"\scparasitic(\s|$)", line):
+            match = re.fullmatch(r"x(\S+) (\S+) (\S+) cparasitic c=(\S+)", line.strip())
+            if not match:
+                raise ModelError(f"{path}: an estimated load not read: {line.strip()!r}")
+            lines.append(f"c{match[1]} {match[2]} {match[3]} {match[4]}")
+    return lines
 
 
 def main(argv: list[str]) -> None:

@@ -255,3 +255,13 @@ def test_a_schematic_core_gives_each_stage_its_instance():
     cuts = model.attribute(model.SCHEMATIC.read_text())
     assert [cut.lines[0].split()[0] for cut in cuts.cuts.values()] == [stage.name for stage in model.CHAIN]
     assert cuts.dropped == ["xbla", "xblb"] and cuts.moved_f == 0
+
+
+def test_track_loads_follow_the_macro_top(tmp_path):
+    from rietra import modelgen
+    top = tmp_path / "rietra.spice"
+    top.write_text(".subckt rietra rfi rfo vss\nxwa rfa vss cparasitic c=18.4f\nxwb rfb vss cparasitic c=8.6f\n.ends\n")
+    assert modelgen.track_loads(top) == ["cwa rfa vss 18.4f", "cwb rfb vss 8.6f"]
+    top.write_text("xwa rfa vss cparasitic 18.4f\n")
+    with pytest.raises(modelgen.ModelError, match="not read"):
+        modelgen.track_loads(top)
