@@ -491,27 +491,36 @@ def plot_blocker(blocker: dict[float, tuple[float, float]], source: Source, rows
     return save(canvas, plots, "blocker")
 
 
-def plot_transition(change: transition.Transition, source: Source, plots: Path) -> Path:
+# the datasheet's transition benches: direct mode and glitch-safe mode
+TRANSITION_MODES = {"transition": ("GS low, direct", "black"), "transition_gs": ("GS high, glitch-safe", "tab:blue")}
+
+
+def plot_transition(changes: dict[str, transition.Transition], source: Source, plots: Path) -> Path:
     canvas, (axis,) = figure(source)
-    time_ns = (change.time_s - change.edge_s) * 1e9
-    axis.plot(time_ns, change.attenuation_db, color="black", label="code 8 to code 16, typ")
-    at = int(np.argmin(np.abs(change.time_s - change.excursion_s)))
-    axis.plot(time_ns[at], change.attenuation_db[at], marker="o", markersize=4, markerfacecolor="none",
-              color="tab:red", linestyle="none", label="largest excursion beyond the two states")
+    levels = []
+    notes = []
+    for bench, change in changes.items():
+        words, colour = TRANSITION_MODES[bench]
+        time_ns = (change.time_s - change.edge_s) * 1e9
+        axis.plot(time_ns, change.attenuation_db, color=colour, label=words)
+        at = int(np.argmin(np.abs(change.time_s - change.excursion_s)))
+        axis.plot(time_ns[at], change.attenuation_db[at], marker="o", markersize=4, markerfacecolor="none",
+                  color=colour, linestyle="none")
+        levels += [change.before_db, change.after_db, change.attenuation_db.min(), change.attenuation_db.max()]
+        notes.append(f"{words}: {change.fall_db:.2f} dB below code 8, {change.overshoot_db:.2f} dB above code 16, "
+                     f"within 0.1 dB after {change.settle_s * 1e9:.1f} ns")
+    change = next(iter(changes.values()))
     for level, words in ((change.before_db, "code 8 (4 dB)"), (change.after_db, "code 16 (8 dB)")):
         axis.axhline(level, color="0.5", linestyle=":", linewidth=0.9)
-        axis.text(29.5, level, words, fontsize=6.5, ha="right", va="bottom", color="0.3")
-    span = abs(change.after_db - change.before_db)
-    low = min(change.before_db, change.after_db, change.attenuation_db.min())
-    high = max(change.before_db, change.after_db, change.attenuation_db.max())
-    axis.set_xlim(-3, 30)
-    axis.set_ylim(low - 0.15 * span, high + 0.15 * span)
+        axis.text(69, level, words, fontsize=6.5, ha="right", va="bottom", color="0.3")
+    span = max(levels) - min(levels)
+    axis.set_xlim(-3, 70)
+    axis.set_ylim(min(levels) - 0.1 * span, max(levels) + 0.2 * span)
     axis.set_xlabel("time after the control edge, ns")
     axis.set_ylabel("insertion loss, dB")
-    axis.set_title("Code 8 to code 16 (D3 falls as D4 rises) at 2.45 GHz, -10 dBm carrier")
-    axis.text(0.98, 0.3, f"largest excursion {change.excursion_db:+.2f} dB, at "
-              f"{(change.excursion_s - change.edge_s) * 1e9:.1f} ns\nwithin 0.1 dB of the final value after "
-              f"{change.settle_s * 1e9:.1f} ns", transform=axis.transAxes, ha="right", va="top", fontsize=6.5)
+    axis.set_title("Code 8 to code 16 (D3 falls as D4 rises) at 2.45 GHz, -10 dBm carrier, typ; circles mark "
+                   "the largest excursion")
+    axis.text(0.98, 0.97, "\n".join(notes), transform=axis.transAxes, ha="right", va="top", fontsize=6.5)
     axis.legend(loc="center right")
     return save(canvas, plots, "transition")
 
@@ -567,24 +576,30 @@ def compression_plots(runs: Path, signoff: Path, view: str, plots: Path) -> list
 
 
 def transition_plots(runs: Path, signoff: Path, view: str, plots: Path) -> list[Path]:
-    run = bench_run(runs, "transition", signoff)
-    deck_figures(run / "run.log")
-    post = record.read_figures(run / "post.log")
-    wanted(post, ("excursion_signed_db", "settle_ns"), run / "post.log")
-    columns = read_wrdata(run / transition.WAVEFORM, ("v(ctl)", "v(src)", "v(rfo)"))
-    change = transition.transition(columns["time"], columns["v(ctl)"], columns["v(src)"], columns["v(rfo)"])
-    if not agree(change.excursion_db, post["excursion_signed_db"], 1e-4):
-        raise DatasheetError(f"{run}: the waveform gives an excursion of {change.excursion_db:+.4f} dB, but the "
-                             f"run printed {post['excursion_signed_db']:+.4f} dB; the file is not the run's")
-    source = Source(runs / "transition", date_of([run / "run.log", run / "post.log"]), view)
-    return [plot_transition(change, source, plots)]
+    """Code 8 to 16 in both modes, each checked against the excursion that its run's post printed."""
+    changes, logs = {}, []
+    for bench in TRANSITION_MODES:
+        run = bench_run(runs, bench, signoff)
+        deck_figures(run / "run.log")
+        post = record.read_figures(run / "post.log")
+        wanted(post, ("excursion_signed_db", "settle_ns"), run / "post.log")
+        columns = read_wrdata(run / transition.WAVEFORM, ("v(ctl)", "v(src)", "v(rfo)"))
+        change = transition.transition(columns["time"], columns["v(ctl)"], columns["v(src)"], columns["v(rfo)"])
+        if not agree(change.excursion_db, post["excursion_signed_db"], 1e-4):
+            raise DatasheetError(f"{run}: the waveform gives an excursion of {change.excursion_db:+.4f} dB, but "
+                                 f"the run printed {post['excursion_signed_db']:+.4f} dB; the file is not the run's")
+        changes[bench] = change
+        logs += [run / "run.log", run / "post.log"]
+    source = Source(runs, date_of(logs), view)
+    return [plot_transition(changes, source, plots)]
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])
     parser.add_argument("--signoff", type=Path, required=True, help="a signoff run folder of the macro")
     parser.add_argument("--runs", type=Path, required=True,
-                        help="folder of the model_records, compression and transition runs, each in its own folder")
+                        help="folder of the model_records, compression, transition and transition_gs runs, each in its own "
+                        "folder")
     parser.add_argument("--plots", type=Path, required=True, help="folder for the PNG plots")
     parser.add_argument("--table", type=Path, help="document whose states block takes the table; else stdout")
     args = parser.parse_args(argv)

@@ -177,15 +177,16 @@ def runs_folder(root):
     run.mkdir(parents=True)
     run.joinpath("run.log").write_text("".join(f"gain_{tag}_db = {value}\n" for tag, value in GAINS.items())
                                        + "Stack = 0 bytes.\n")
-    run = runs / "transition" / "spec" / "transition" / "typ"
-    run.mkdir(parents=True)
-    time = simulator_time()
-    carrier = np.sin(2 * np.pi * CARRIER_HZ * time)
-    write_wrdata(run / "transition.txt", time, {"v(ctl)": control(time), "v(src)": 0.4 * carrier,
-                                                "v(rfo)": stepped_carrier(time, step_db=4.0, overshoot=-0.5)})
-    run.joinpath("run.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
-    run.joinpath("post.log").write_text("\n".join(transition.figures(run)) + "\n")
-    for bench in ("model_records", "compression", "transition"):
+    for bench, overshoot in (("transition", -0.5), ("transition_gs", 0.5)):
+        run = runs / bench / "spec" / bench / "typ"
+        run.mkdir(parents=True)
+        time = simulator_time()
+        carrier = np.sin(2 * np.pi * CARRIER_HZ * time)
+        write_wrdata(run / "transition.txt", time, {"v(ctl)": control(time), "v(src)": 0.4 * carrier,
+                                                    "v(rfo)": stepped_carrier(time, step_db=4.0, overshoot=overshoot)})
+        run.joinpath("run.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
+        run.joinpath("post.log").write_text("\n".join(transition.figures(run)) + "\n")
+    for bench in ("model_records", "compression", "transition", "transition_gs"):
         (runs / bench / "spec" / bench / "typ" / "cells.spice").write_text(CELLS.format(bench=bench))
     return runs
 
@@ -279,10 +280,13 @@ TRANSITION = "transition/spec/transition/typ"
     ("runs", lambda f: plant(f / TRANSITION / "post.log", "excursion_signed_db", "-1.2"),
      {"transition"}, "not the run's"),
     ("runs", lambda f: shutil.rmtree(f / "transition"), {"transition"}, "not found"),
+    ("runs", lambda f: plant(f / "transition_gs/spec/transition_gs/typ/post.log", "excursion_signed_db", "+1.2"),
+     {"transition"}, "not the run's"),
     ("runs", lambda f: replace(f / TRANSITION / "cells.spice", "r1 a b 10", "r1 a b 11"), {"transition"},
      "rietra_core differ"),
 ], ids=["sweep missing", "sweep cut", "sweep not the run's", "run not accepted", "settle cut", "settle failed",
-        "model failed", "compression failed", "transition not the run's", "transition missing", "circuit changed"])
+        "model failed", "compression failed", "transition not the run's", "transition missing",
+        "glitch-safe transition not the run's", "circuit changed"])
 def test_bad_input_leaves_its_plot_undrawn(inputs, capsys, folder, change, missing, message):
     signoff, runs, plots = inputs
     change(signoff if folder == "signoff" else runs)
