@@ -12,7 +12,7 @@ MISMATCH_SAMPLES := 50
 # every bench of the macro simulates the drawn core as our own extraction
 DRAWN := build/gds/rietra_core.gds build/own/rietra_core.spice
 
-.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records touchstone supply clean
+.PHONY: all table test signoff pending trim-sweep crossings mismatch metal model model-records touchstone supply glitch-schematic clean
 
 include layout/layout.mk
 include layout/drv.mk
@@ -116,6 +116,12 @@ supply: $(BIN)/python $(DRAWN)
 	rm -rf build/supply
 	-$(SIM) $(CROSSINGS) idd --corner $(SUPPLY_CORNERS) --samples 0 -j 2 --out build/supply
 	$(RECORD) --command "make supply" supply --config $(CROSSINGS) --runs build/supply --corners $(SUPPLY_CORNERS)
+
+# The glitch-safe rows at typ with every block as its schematic, for the planted fault
+# tests/faults/gs_rising_delay.patch: its slip moves an inverter, which the drivers' drawing script refuses to
+# draw, so the fault is run where the slip would be made, on the schematic.
+glitch-schematic: $(BIN)/python
+	$(SIM) $(CONFIG) transition_gs --corner typ --schematic --samples 0 -j 1 --out build/glitch_schematic
 
 # Touchstone files of all 32 states, trimmed, at every corner, 0.1 to 6 GHz, in build/touchstone (not committed)
 TOUCHSTONE_CORNERS := typ,slow,fast,slow_cold,crossed
