@@ -14,9 +14,12 @@ between the pins' DC blocks and the first and last section. The core's shunt cap
 and the sections' inner nodes once drawn, then forms a low-pass tee with them whose image impedance is close to
 50 ohm in the band. Without them the drawn core's return loss was 8 dB.
 
-The attenuation code drives the sections through rietra_drv, one inverter pair per bit. The first inverter
-drives the series (bypass) line, high in the reference state, and the second drives the shunt line, high with
-the bit in. The trim codes of A4 and A8 go through two inverters per line, so a high pin puts its leg in.
+The attenuation code drives the sections through rietra_drv, one inverter pair per bit behind a glitch-safe
+delay. The first inverter drives the series (bypass) line, high in the reference state, and the second drives
+the shunt line, high with the bit in. With the GS pin low the delay passes D two gates later, and the macro
+switches as it always did; with GS high a bit's falling D is held back by an RC, so that arriving bits are in
+before leaving bits go (Glitch-safe mode). The trim codes of A4 and A8 go through two inverters per line, so a
+high pin puts its leg in.
 
 ## Switch cell
 
@@ -340,8 +343,8 @@ its states did not settle as sized. The walk's error meets the plan's 0.40 dB bu
 stretch row blocker_shift prints it.
 
 The first cut's walk showed about +0.7 dB toward less attenuation for a few nanoseconds on the 4 to 8 dB change,
-because A4 leaves before A8 arrives. The transition bench shows it on the present netlist (datasheet); no row
-limits it, and glitch-free ordering of the drivers is left for a later mode.
+because A4 leaves before A8 arrives. The direct mode still does this; the glitch-safe mode removes it (Glitch-safe
+mode).
 
 ## Model
 

@@ -376,3 +376,38 @@ Side faults met in the study:
 | the generated model at ngspice's default 27 C read 0.004 dB off, its metal following the simulator's temperature | the typ model file in a plain deck | every temperature-dependent element held at its corner's temperature |
 | a 0 ohm shunt resistor in the DC block's tee, which ngspice replaced by 1e-12 with a warning | the generated file | elements under 1 mohm or 1 pH are left out |
 
+
+## The whole macro drawn, and the glitch-safe mode
+
+### Drivers and DC blocks drawn
+
+| fault | found by | fix |
+|---|---|---|
+| two Metal4 via stacks on the drivers' VSS rail were each placed clear of the Metal3 lines but only 0.14 um from each other, and DRC failed on M3.b | signoff run signoff/rietra_drv.toml | the script keeps the stacks 0.3 um apart as well |
+| `val={0.9*vdd}` in a measure inside `.control` is refused ("RHS invalid"): vdd is a parameter, not a vector, there | the first drv_edge deck | `let hi = 0.9*v(vdd)[0]` and `val=$&hi` |
+| the slowest gate-line edge was expected at slow; it is at crossed (1214 ps against 644 ps), where the ss drivers meet the bcs resistors' lower gate resistance | drv_edge at the five corners | the row's limit set from all five corners |
+| the drivers' centred Metal4 VDD rail reached 0.2 um below the block's bottom edge, so the input pins were not on its outline | the pin-edge test of the drawn drivers | the rail runs from y = 0 |
+| the DC block's four squares in a row gave 0.35 ohm along the plate and 0.049 dB of series loss, against 0.05 dB planned | signoff's rc extraction and dcblk_loss | two by two: 0.039 dB at typ, and the row's max at 0.06 dB |
+| `.meas ac ... vdb()` under signoff stopped with "can't parse 'vd'" | the first dcblk_loss deck | `ac` in `.control`, then `let` and `print` |
+| `pya.DBox(shape.dbbox())` rounded the box to whole um | the DC block's landings | `.dup()` |
+| a DBox built with bottom 0 and a negative top flips, and the macro's wide VDD Metal3 ran up into the core and shorted tl80 to tl82 to VDD | make klvs-macro | the box is built from its real y |
+| the kit's deck compares flat, so the blocks' own labels became extra macro pins ('RFI,a', 'b,rfa') and its missing-ports check failed although the circuits matched | make klvs-macro | the blocks' labels are taken out of the macro's copy |
+| `copy_tree` made static copies of the kit's PCells, whose annotation texts filled the macro's picture | doc/macro.png | each GDS is read with cell renaming, which keeps the PCell references |
+| the drivers could not match in the kit's deck, because the CDL copies kept sg13_lv_pmos as a subcircuit call | make klvs-macro | the copy's sed turns sg13_lv_pmos into a device, as it did sg13_lv_nmos |
+| with the estimated loads of the top tracks in spice/rietra.spice, signoff's lvs of the macro answered "the schematic holds ideal elements" and hid the isolbox message | signoff run signoff/rietra_macro.toml | the macro's schematic copy drops the estimated loads, as the kit-deck copies do; its own extraction carries the tracks as drawn |
+| signoff's pex and lef checks refused the macro's pins: the layout names D[0], the schematic d0 | signoff run signoff/rietra_macro.toml | the macro's configuration reads a copy of spice/rietra.spice made by make with the layout's pin names |
+| core_match, in the core's configuration, still simulated the DC blocks' schematics with no bottom plate once their estimate was gone: 16.74 dB at slow against 15.53 dB with the drawn blocks | reading signoff/rietra_core.toml | the core's configuration lists the drawn drivers and DC blocks, and the deck includes no schematic of its own |
+
+### The glitch-safe mode
+
+| fault | found by | fix |
+|---|---|---|
+| the first cut of the delay hung the 1 pF capacitor on the inverted D, which a 1 um NMOS pulled down: a rising D, which must pass at once, came late in both modes, and the direct mode no longer behaved as before (8 to 16 at typ settled in 12.45 ns against 10.82 ns) | the transition bench at typ, scratch runs | y = D OR (GS AND D through the RC), from two NAND2: a rising D passes two gates later in either mode, and the direct mode's 8 to 16 reads as before |
+| the one-period carrier window read the control lines' kick into the RF path (about 1 mV, 0.24 ns after the edge) as 0.12 dB of fall at fast, over the 0.1 dB row | transition_gs at fast | the carrier is read under a two-period Hann window, which rejects the baseband kick (0.069 dB at fast); every fall left in glitch-safe mode is that kick, not an intermediate state |
+| the arriving bits' settling was read against the level at the instant the leaving lines crossed half way, which holds their own start: 0.3 ns of margin at slow | transition_gs at slow | the level 1 ns earlier (16.3 ns of margin) |
+| a 50% crossing on a gate line that does not change found noise crossings | the post's tests | a crossing needs the line to change |
+| the first fault run read "not measured" where it should read "missed": with the delay on the wrong edge, no window lies before the lines move | the planted fault at typ | the change's own settling stands in, giving a negative margin |
+| `(head f; diff) > f` empties f before head reads it, and diff's exit status 1 stops an `&&` chain | writing the fault's patch | written to a new file |
+| a bit held less than about 3 RC (some 120 ns) left with a shorter interval, and one held under about 30 ns would leave at once, because the delay's node also rose through the 40 kohm: 8 to 16 with code 8 held 40 ns had an interval of 15.9 ns against 29.9 ns, and 5.2 ns of margin over the arriving bit at typ | reading the delay; transition_gs at typ with the held change added, before the fix | a PMOS from VDD to the node, gated by the inverted D, charges it within nanoseconds when D rises |
+| the idd bench's code 31, read 150 ns after the edge, gave 1.85 uA at typ: the delays' capacitors still charged through their 40 kohm | idd at typ | each state held 600 ns and read over its last 100 ns (0.20 uA) |
+| the gate leakage of the five 80 um2 gate capacitors holding D high is some 0.14 uA at typ, the larger part of code 31's static current | idd at typ in both modes | kept; it is within the 1 uA row |
