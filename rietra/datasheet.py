@@ -304,7 +304,8 @@ def rows_table(folder: Path, rows: dict[str, dict], view: str) -> str:
     by_row: dict[str, dict[str, list[float]]] = {}
     views: dict[str, set[str]] = {}
     # signoff calls a row schematic when any cell is; view is the core's own, from record.view
-    core = "extracted core" if view.startswith("extracted") else "schematic"
+    core = ("extracted macro" if "rietra_drv and rietra_dcblk" in view and "schematics" not in view
+            else "extracted core" if view.startswith("extracted") else "schematic")
     for value in values:
         corner = value["where"].split(" sample ")[0]
         if corner not in CORNERS:

@@ -333,8 +333,8 @@ def test_every_row_at_every_corner_with_samples_and_views(tmp_path):
     assert "| accuracy_mismatch | at most 0.5 | dB | 0.12 to 0.31 |" in table
     assert "| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL and flow |" in table
     assert "| model_s21 |" in table and table.rstrip().endswith("not measured |")
-    drawn = datasheet.rows_table(tmp_path, ROWS, "extracted layout of rietra_core (drivers and DC blocks as schematics)")
-    assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  | 0.25 | extracted core |" in drawn
+    drawn = datasheet.rows_table(tmp_path, ROWS, "extracted layout of rietra_core, rietra_drv and rietra_dcblk")
+    assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  | 0.25 | extracted macro |" in drawn
 
 
 @pytest.mark.parametrize("line", ["accuracy,typ,high,dB,schematic", "accuracy,nowhere,0.1,dB,schematic"])
