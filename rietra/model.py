@@ -546,7 +546,9 @@ def compare_deck(model: str, osdi: Path, supply: float, temperature: float) -> s
              f"xcore rfa rfb {core}", *ports("rfa", "rfb", 1),
              "xmodel ma mb d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 rietra_model_core", *ports("ma", "mb", 3),
              "xdcblk da db 0 rietra_dcblk", *ports("da", "db", 5),
-             ".control", f"option temp={temperature:g}",
+             # An operating point at 25 C first: at ss, -40 C the isolboxes' diodes converge from it and not from
+             # nothing, as the accuracy bench's do from its trim point.
+             ".control", "option temp=25", "op", f"option temp={temperature:g}",
              *session.alter_pins(supply, t4=TRIM_CODE, t8=TRIM_CODE)]
     sweep = f"sp lin {session.BAND.points} {session.BAND.start_hz:g} {session.BAND.stop_hz:g}"
     for code in CODES:
