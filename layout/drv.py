@@ -4,6 +4,7 @@ Run as: klayout -zz -r layout/drv.py -rd out=build/gds/rietra_drv.gds
 
 One row of slices stands side by side: a bit slice for each bit (its glitch-safe delay and its two gate-line
 inverters) and a trim slice for each trim line (two inverters), in the order of rietra_core's gate-line inputs.
+The delay's precharge PMOS shares the VDD column and the gate contact of the second inverter's PMOS, on its left.
 From the bottom edge up every slice has the VDD rail with its N-well tie, the PMOS row, a gap that carries the
 gate contacts and the Metal2 tracks, the NMOS row, and the VSS rail with its substrate tie; a bit slice has its
 MOS gate capacitor over that. Each gate's PMOS stands under its NMOS on one poly line; a NAND2's two devices of
@@ -98,8 +99,9 @@ def read_drv(path):
              "nand": {"p": np_[0][3], "n": nn[0][3]}}
     if len({s["l"] for g in sized.values() for s in g.values()}) != 1:
         raise Drawing("every gate device at one length, so that the poly lines of a gate stand in line")
+    length = sized["inv"]["p"]["l"]
 
-    # the glitch-safe delay: two inverters, two rppd in series, the MOS capacitor, two NAND2
+    # the glitch-safe delay: two inverters, two rppd in series, the MOS capacitor, the precharge PMOS, two NAND2
     ports, _, parts = netlist["rietra_gsd"]
     d, y, gs = ports[:3]
     by = {}
@@ -113,14 +115,23 @@ def read_drv(path):
         rb = next(p for p in by["rppd"] if p is not ra and rm in p[1][:2])
         dly = rb[1][1] if rb[1][0] == rm else rb[1][0]
         cap = next(p for p in by["sg13_lv_nmos"] if p[1][1] == dly)
+        pre = next(p for p in by["sg13_lv_pmos"] if dly in (p[1][0], p[1][2]))
         g3 = next(p for p in by["rietra_nand2"] if gs in p[1][:2] and dly in p[1][:2])
         g4 = next(p for p in by["rietra_nand2"] if p[1][2] == y)
     except (KeyError, StopIteration):
-        raise Drawing("rietra_gsd is no longer two inverters, two rppd in series, a MOS capacitor and two NAND2")
+        raise Drawing("rietra_gsd is no longer two inverters, two rppd in series, a MOS capacitor, a precharge "
+                      "PMOS and two NAND2")
     if sorted(g4[1][:2]) != sorted([g1[1][1], g3[1][2]]) or set(cap[1][0::2]) != {"vss"} or \
-            ra[1][2] != "vss" or rb[1][2] != "vss" or len(parts) != 7:
+            ra[1][2] != "vss" or rb[1][2] != "vss" or len(parts) != 8:
         raise Drawing("rietra_gsd's gates are not wired as d, db, dr, RC, dly, NAND2 with gs, NAND2 with db")
-    gsd = {"res": [ra[2], rb[2]], "cap": cap[2],
+    # the precharge: VDD to dly, gate on db, body on VDD, one finger at the gates' length
+    if pre[1][1] != g1[1][1] or pre[1][3] != "vdd" or sorted(pre[1][0::2]) != sorted([dly, "vdd"]):
+        raise Drawing("rietra_gsd's precharge PMOS is not VDD to dly with its gate on db")
+    if int(pre[2].get("ng", 1)) != 1:
+        raise Drawing("rietra_gsd's precharge PMOS is drawn as one finger")
+    if abs(pre[2]["l"] - length) > 1e-12 or abs(pre[2]["w"] - sized["inv"]["p"]["w"]) > 1e-12:
+        raise Drawing("rietra_gsd's precharge PMOS shares the second inverter's diffusion, at its PMOS size")
+    gsd = {"res": [ra[2], rb[2]], "cap": cap[2], "pre": pre[2],
            # NAND2 inputs: which of the slice's nets enters a and which b
            "g3": dict(zip("ab", [{gs: "gs", dly: "dly"}[n] for n in g3[1][:2]])),
            "g4": dict(zip("ab", [{g1[1][1]: "db", g3[1][2]: "na"}[n] for n in g4[1][:2]]))}
@@ -258,6 +269,24 @@ class Driver:
             self.rect(METAL[1], cols[2] - half, jog - half, cols[2] + half, self.n_bot + 0.01)
         return cols, polys
 
+    def precharge(self, g2x, c2, db_x):
+        """The precharge PMOS as a mirror of the second inverter's PMOS, on the VDD column that they share: its
+        drain (dly) at c0 runs up into the gap, and its gate line up to the inverter's gate contact. Returns the
+        columns' x and the gate line."""
+        p = self.device("p", self.drv["gsd"]["pre"])
+        step = p["cols"][1] - p["cols"][0]
+        x0 = g2x - step
+        if x0 - (db_x + p["active"].width() - p["cols"][1]) < 0.21:
+            raise Drawing("the precharge PMOS comes within 0.21 um of the first inverter's Activ (Act.b)")
+        self.draw.place(self.top, p["cell"], x0 - p["active"].left, P_BOT - p["active"].bottom)
+        cols = [x0 + c for c in p["cols"]]
+        if abs(cols[1] - c2[0]) > 1e-6:
+            raise Drawing("the precharge PMOS misses the second inverter's VDD column")
+        poly = (x0 + p["poly"][0], x0 + p["poly"][1])
+        self.rect(GATPOLY, poly[0], self.p_top, poly[1], self.p_top + CONTACT)
+        self.rect(METAL[1], cols[0] - 0.08, self.p_top - 0.01, cols[0] + 0.08, self.level("d"))
+        return cols, poly
+
     def gate_contact(self, x, poly, level):
         """A contact on the gate line at column x beside it, and a Metal1 stub up to a Via1 at the level."""
         y = self.p_top + CONTACT
@@ -269,12 +298,14 @@ class Driver:
     # slices
 
     def bit(self, x, s, k):
-        """A bit slice at x: inv (d to db), inv (db to dr), NAND2 (gs, dly to na), NAND2 (db, na to the
-        delayed bit), and the two gate-line inverters; the resistors stand over dr's and dly's columns."""
+        """A bit slice at x: inv (d to db) and inv (db to dr) with the precharge PMOS (db, VDD to dly) on the
+        second one's left, NAND2 (gs, dly to na), NAND2 (db, na to the delayed bit), and the two gate-line
+        inverters; the resistors stand over dr's and dly's columns."""
         g1x = x + FIRST
         g2x = g1x + INV_SITE
         c1, p1 = self.gate("inv", g1x)
         c2, p2 = self.gate("inv", g2x)
+        cp, pp = self.precharge(g2x, c2, c1[1])
         # the third gate's c0 (dly) stands RES_PITCH right of the second's c1 (dr)
         nand = self.device("p", self.drv["gates"]["nand"]["p"])
         g3x = c2[1] + RES_PITCH - nand["cols"][0]
@@ -285,7 +316,7 @@ class Driver:
         lv = self.level
         # gate contacts: an inverter's and a NAND2's b at c0, a NAND2's a at c2
         self.gate_contact(c1[0], p1[0], "c")                # d
-        self.gate_contact(c2[0], p2[0], "b")                # db
+        self.gate_contact(c2[0], (pp[0], p2[0][1]), "b")    # db, into the precharge too
         # each NAND2 input's track level and where it enters
         levels = {"gs": "a", "db": "b", "dly": "c", "na": "d"}
         at = {}
@@ -305,6 +336,9 @@ class Driver:
         self.via1(c2[1], lv("c"))                           # dr, up to its resistor
         self.via2(c2[1], lv("c"), lone=True)
         self.via2(dly_x, lv("c"), lone=True)                # dly, down from its resistor
+        self.via1(cp[0], lv("d"))
+        self.track(lv("d"), cp[0], dly_x)                   # dly from the precharge, over dr's column
+        self.via2(dly_x, lv("d"))
         self.via1(c3[1], lv("d"))
         self.track(lv("d"), c3[1], na_end)                  # na
         self.via1(c4[1], lv("c"))

@@ -15,6 +15,10 @@ xnb m b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends rietra_nand2
 
 .subckt rietra_gsd d y gs vdd vss
+* Precharge of dly while d is high, so that every falling d starts the RC from VDD however briefly the bit was
+* in. The block's small PMOS charges the 1 pF to 90% in 3 ns (4.4 ns at slow), and db turns it off one gate
+* before dr falls, so that it never fights the RC.
+xpc dly db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Glitch-safe delay: y = d OR (gs AND dly), where dly is d through an RC. A rising d reaches y at once; with
 * GS high a falling d reaches y only once dly has fallen. With GS low y is d, two gates later.
 xi d db vdd vss rietra_inv

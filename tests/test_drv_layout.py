@@ -40,6 +40,35 @@ def test_sizes_come_from_the_netlist():
     assert read["gsd"]["g4"] == {"a": "db", "b": "na"}
 
 
+def test_precharge_comes_from_the_netlist():
+    read = drv.read_drv(str(ROOT / "spice" / "rietra_drv.spice"))
+    netlist = cells.read_netlist(str(ROOT / "spice" / "rietra_drv.spice"))
+    pre = next(p for p in netlist["rietra_gsd"][2] if p[2] == "sg13_lv_pmos")
+    assert pre[1] == ["dly", "db", "vdd", "vdd"]
+    assert (read["gsd"]["pre"]["w"], read["gsd"]["pre"]["l"]) == pytest.approx((2e-6, 0.13e-6))
+
+
+@pytest.mark.parametrize("old, new", [
+    # no precharge
+    ("xpc dly db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1\n", ""),
+    # gate on dr: it would fight the RC while dly falls
+    ("xpc dly db vdd", "xpc dly dr vdd"),
+    # onto rm in place of dly
+    ("xpc dly db vdd", "xpc rm db vdd"),
+    # wider than the second inverter's PMOS, whose diffusion it shares
+    ("xpc dly db vdd vdd sg13_lv_pmos w=2u", "xpc dly db vdd vdd sg13_lv_pmos w=4u"),
+    # two fingers
+    ("xpc dly db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1", "xpc dly db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2"),
+])
+def test_a_changed_precharge_is_refused(tmp_path, old, new):
+    path = copy_spice(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(drv.Drawing):
+        drv.read_drv(str(path))
+
+
 def test_changed_sizes_are_followed(tmp_path):
     path = copy_spice(tmp_path)
     text = path.read_text().replace("xmc vss dly vss vss sg13_lv_nmos w=10u l=8u",
