@@ -270,9 +270,9 @@ class Driver:
         return cols, polys
 
     def precharge(self, g2x, c2, db_x):
-        """The precharge PMOS as a mirror of the second inverter's PMOS, on the VDD column that they share: its
-        drain (dly) at c0 runs up into the gap, and its gate line up to the inverter's gate contact. Returns the
-        columns' x and the gate line."""
+        """The precharge PMOS on the second inverter's left, sharing its PMOS's VDD column: its drain (dly) at c0
+        runs up into the gap, and its gate line up to the inverter's gate contact. Returns the columns' x and the
+        gate line."""
         p = self.device("p", self.drv["gsd"]["pre"])
         step = p["cols"][1] - p["cols"][0]
         x0 = g2x - step
