@@ -16,6 +16,10 @@ from .transient import WaveformError, read_wrdata, resample, run_post
 # 8 to 16 keeps the bench's first record name, which the datasheet plots.
 WAVEFORM = "transition.txt"
 CHANGES = ((7, 8), (15, 16), (8, 16), (31, 0))
+# Glitch-safe mode only: 8 to 16 with code 8 in for this many ns after code 0, so that bit 3 leaves soon after it
+# came; the record is read from HELD_FROM_S ahead of the last edge.
+HELD_NS = 40
+HELD_FROM_S = 15e-9
 BITS = 5
 PINS = tuple(f"v(d{bit})" for bit in range(BITS))
 SERIES_LINES = tuple(f"v(xdut.gs{bit})" for bit in range(BITS))
@@ -110,7 +114,9 @@ def transition(time, control, source, output, carrier_hz: float = CARRIER_HZ) ->
                       max(float(below.max()), 0.0), max(float(above.max()), 0.0))
 
 
-def record_name(before: int, after: int) -> str:
+def record_name(before: int, after: int, held_ns: int = 0) -> str:
+    if held_ns:
+        return f"transition_{before}_{after}_held{held_ns}.txt"
     return WAVEFORM if (before, after) == (8, 16) else f"transition_{before}_{after}.txt"
 
 
@@ -175,11 +181,17 @@ def figures(folder: Path) -> list[str]:
             f"settle_ns = {result.settle_s * 1e9:.2f}"]
 
 
-def change_figures(folder: Path, before: int, after: int, glitch_safe: bool) -> dict[str, float]:
+def change_figures(folder: Path, before: int, after: int, glitch_safe: bool, held_ns: int = 0) -> dict[str, float]:
     """Figures of one recorded change, with the interval and, in glitch-safe mode where bits both arrive and
-    leave, the arriving bits' settling before the leaving ones move."""
-    columns = read_wrdata(folder / record_name(before, after),
+    leave, the arriving bits' settling before the leaving ones move. A change whose first code was held only
+    held_ns is read from HELD_FROM_S ahead of its edge, after the change into that code."""
+    columns = read_wrdata(folder / record_name(before, after, held_ns),
                           ("v(ctl)", "v(src)", "v(rfo)", *PINS, *SERIES_LINES, *SHUNT_LINES))
+    if held_ns:
+        if held_ns * 1e-9 <= HELD_FROM_S:
+            raise MeasurementError(f"a code held {held_ns} ns leaves no {HELD_FROM_S * 1e9:g} ns ahead of the edge")
+        keep = columns["time"] >= rising_edge(columns["time"], columns["v(ctl)"]) - HELD_FROM_S
+        columns = {name: values[keep] for name, values in columns.items()}
     time = columns["time"]
     change = transition(time, columns["v(ctl)"], columns["v(src)"], columns["v(rfo)"])
     gap, moves = interval(time, [columns[name] for name in PINS], [columns[name] for name in SERIES_LINES],
@@ -194,12 +206,13 @@ def change_figures(folder: Path, before: int, after: int, glitch_safe: bool) -> 
 
 
 def bench_figures(folder: Path, glitch_safe: bool) -> list[str]:
-    """Every change's figures, then the worst of the four: the largest fall below the lower state, the longest
+    """Every change's figures, then the worst of them: the largest fall below the lower state, the longest
     settling, the largest overshoot, the shortest interval and, in glitch-safe mode, the least margin of the
-    interval over the arriving bits' settling."""
-    changes = {(before, after): change_figures(folder, before, after, glitch_safe) for before, after in CHANGES}
-    lines = [f"c{before:02d}_c{after:02d}_{name} = {value:.4f}"
-             for (before, after), values in changes.items() for name, value in values.items()]
+    interval over the arriving bits' settling. Glitch-safe mode adds 8 to 16 after code 8 was held HELD_NS."""
+    runs = [(before, after, 0) for before, after in CHANGES] + ([(8, 16, HELD_NS)] if glitch_safe else [])
+    changes = {run: change_figures(folder, *run[:2], glitch_safe, run[2]) for run in runs}
+    lines = [f"c{before:02d}_c{after:02d}{f'_held{held}' if held else ''}_{name} = {value:.4f}"
+             for (before, after, held), values in changes.items() for name, value in values.items()]
     every = list(changes.values())
     lines += [f"fall_db = {max(values['fall_db'] for values in every):.4f}",
               f"settle_ns = {max(values['settle_ns'] for values in every):.2f}",
@@ -208,7 +221,7 @@ def bench_figures(folder: Path, glitch_safe: bool) -> list[str]:
     if glitch_safe:
         lines.append(f"margin_ns = {min(values['margin_ns'] for values in every if 'margin_ns' in values):.3f}")
     # the datasheet checks its 8 to 16 plot against this figure of the run
-    lines.append(f"excursion_signed_db = {changes[8, 16]['excursion_signed_db']:+.4f}")
+    lines.append(f"excursion_signed_db = {changes[8, 16, 0]['excursion_signed_db']:+.4f}")
     return lines
 
 

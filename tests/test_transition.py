@@ -141,11 +141,17 @@ def pins_and_lines(time, before, after, interval_s=INTERVAL_S, bit_delays=None):
     return pins, series, shunt
 
 
-def write_change(folder, before, after, loss, name=None, interval_s=INTERVAL_S):
+def write_change(folder, before, after, loss, name=None, interval_s=INTERVAL_S, code_0_until_s=None):
     time = simulator_time(stop_s=140e-9)
     control = np.clip((time - EDGE_S + 50e-12) / 100e-12, 0, 1) * SUPPLY_V
     carrier = np.sin(2 * np.pi * CARRIER_HZ * time)
     pins, series, shunt = pins_and_lines(time, before, after, interval_s)
+    if code_0_until_s is not None:
+        # every pin low and every bit out up to then, as when the first code came only shortly before the edge
+        early = time < code_0_until_s
+        pins = [np.where(early, 0.0, pin) for pin in pins]
+        series = [np.where(early, SUPPLY_V, line) for line in series]
+        shunt = [np.where(early, 0.0, line) for line in shunt]
     columns = [control, SOURCE_V * carrier, SOURCE_V / 2 * 10 ** (-loss(time) / 20) * carrier, *pins, *series, *shunt]
     names = ["v(ctl)", "v(src)", "v(rfo)", *transition_module.PINS, *transition_module.SERIES_LINES, *transition_module.SHUNT_LINES]
     rows = "".join(" " + " ".join(f"{value:.10e}" for value in row) + " \n" for row in zip(time, *columns))
@@ -242,6 +248,18 @@ def test_leaving_lines_moving_at_once_leave_a_negative_margin(tmp_path):
 def write_bench(folder, interval_s=INTERVAL_S):
     for before, after in transition_module.CHANGES:
         write_change(folder, before, after, glitch_safe_loss(before, after, interval_s), interval_s=interval_s)
+    write_change(folder, 8, 16, glitch_safe_loss(8, 16, interval_s), interval_s=interval_s, code_0_until_s=3e-9,
+                 name=transition_module.record_name(8, 16, transition_module.HELD_NS))
+
+
+def test_held_change_is_read_from_after_its_first_code(tmp_path):
+    write_change(tmp_path, 8, 16, glitch_safe_loss(8, 16), code_0_until_s=3e-9, name="transition_8_16_held40.txt")
+    values = transition_module.change_figures(tmp_path, 8, 16, glitch_safe=True, held_ns=40)
+    assert values["interval_ns"] == pytest.approx(30.0, abs=0.01)
+    # read whole, bit 3 starts and ends low and does not fall
+    (tmp_path / "transition.txt").write_text((tmp_path / "transition_8_16_held40.txt").read_text())
+    with pytest.raises(MeasurementError, match="D3 does not fall"):
+        transition_module.change_figures(tmp_path, 8, 16, glitch_safe=True)
 
 
 def run_bench_post(folder, *arguments):
@@ -264,6 +282,7 @@ def test_bench_post_prints_every_change_and_the_worst(tmp_path):
     # 31 to 0 has the largest step to settle from, 15.5 dB
     assert figures["settle_ns"] == pytest.approx(30 + TAU_S * np.log(15.5 / 0.1) * 1e9, abs=0.5)
     assert "c31_c00_margin_ns" not in figures and 20 < figures["margin_ns"] < 30
+    assert figures["c08_c16_held40_interval_ns"] == pytest.approx(30.0, abs=0.01)
     assert figures["excursion_signed_db"] == pytest.approx(4.0, abs=0.01)
 
 
