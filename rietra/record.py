@@ -186,6 +186,21 @@ def extracted_core() -> tuple[str, ...] | None:
     return subcircuits(path).get("rietra_core") if path.is_file() else None
 
 
+def unnamed(lines) -> tuple[str, ...]:
+    """A subcircuit's lines without their elements' names, in order: Magic's extraction may name the same
+    elements differently from one run to the next."""
+    return tuple(sorted(line.split(None, 1)[-1] for line in lines))
+
+
+def extracted_blocks() -> dict[str, tuple[str, ...] | None]:
+    """The drivers' and DC block's present extractions by signoff (make layout writes them)."""
+    blocks = {}
+    for name in ("rietra_drv", "rietra_dcblk"):
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        blocks[name] = subcircuits(path).get(name) if path.is_file() else None
+    return blocks
+
+
 def same_circuit(*folders: Path) -> None:
     """Every run in the folders simulated the same subcircuits as spice/ holds now, so no edit fell between them."""
     netlists = sorted(netlist for folder in folders for netlist in (folder / "spec").glob("*/*/cells.spice"))
@@ -197,16 +212,19 @@ def same_circuit(*folders: Path) -> None:
     for log in (log for folder in folders for name in RUN_LOGS for log in (folder / "spec").glob(f"*/*/{name}")):
         if not (log.parent / "cells.spice").is_file():
             raise RecordError(f"{log.parent}: a run without its netlist")
-    sources, extracted = spice_subcircuits(), extracted_core()
+    sources = spice_subcircuits()
+    drawn = {name: unnamed(lines) if lines else None
+             for name, lines in {"rietra_core": extracted_core(), **extracted_blocks()}.items()}
     seen = {}
     for netlist in netlists:
         for name, lines in subcircuits(netlist).items():
+            lines = unnamed(lines)
             first = seen.setdefault(name, (netlist, lines))
             if first[1] != lines:
                 raise RecordError(f"{name} differs between {first[0]} and {netlist}: the circuit changed between "
                                   "the runs, so run them again")
-            if name in sources and sources[name] != lines and not (name == "rietra_core" and lines == extracted):
-                raise RecordError(f"{name} of {netlist} differs from spice/ and from the extracted core: the "
+            if name in sources and unnamed(sources[name]) != lines and lines != drawn.get(name):
+                raise RecordError(f"{name} of {netlist} differs from spice/ and from its present extraction: the "
                                   "circuit changed after the runs, so run them again")
 
 

@@ -121,13 +121,18 @@ def record_name(before: int, after: int, held_ns: int = 0) -> str:
 
 
 def crossing(time, values, after_s: float, rising: bool) -> float | None:
-    """First 50% crossing of a waveform in the given direction after after_s, between its first and last
-    levels; None if there is none, or if the waveform ends where it starts."""
+    """First crossing in the given direction after after_s of the level half way between the waveform's value at
+    after_s and its last; None if there is none, or if the waveform ends within half its swing of where it stood
+    at after_s."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    if abs(values[-1] - values[0]) < 0.5 * (values.max() - values.min()) or values[-1] == values[0]:
+    later = time >= after_s
+    if not later.any():
         return None
-    middle = (values[0] + values[-1]) / 2
+    start, end = values[later][0], values[-1]
+    if abs(end - start) < 0.5 * (values.max() - values.min()) or end == start:
+        return None
+    middle = (start + end) / 2
     above = values >= middle
     edges = ~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]
     found = np.flatnonzero(edges & (time[1:] > after_s))
@@ -135,6 +140,15 @@ def crossing(time, values, after_s: float, rising: bool) -> float | None:
         return None
     i = found[0]
     return float(time[i] + (middle - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i]))
+
+
+def out_at(time, series, shunt, at_s: float) -> bool:
+    """Whether a bit's lines stand out (series line high, shunt line low, past half their swing) at at_s and stay
+    so to the record's end."""
+    after = np.asarray(time) >= at_s
+    series, shunt = np.asarray(series)[after], np.asarray(shunt)[after]
+    swing = max(series.max(), shunt.max())
+    return bool(swing > 0 and np.all(series > swing / 2) and np.all(shunt < swing / 2))
 
 
 def interval(time, pins, series, shunt, before: int, after: int) -> tuple[float, float]:
@@ -151,6 +165,9 @@ def interval(time, pins, series, shunt, before: int, after: int) -> tuple[float,
             raise MeasurementError(f"D{bit} does not fall from code {before} to code {after}")
         moves = [found for found in (crossing(time, series[bit], fall, rising=True),
                                      crossing(time, shunt[bit], fall, rising=False)) if found is not None]
+        if not moves and out_at(time, series[bit], shunt[bit], fall):
+            # the bit had not come in when its D fell (a code held too briefly for a rising delay): no interval
+            moves = [fall]
         if not moves:
             raise MeasurementError(f"the gate lines of bit {bit} do not move from code {before} to code {after}")
         shortest, first = min(shortest, min(moves) - fall), min(first, min(moves))

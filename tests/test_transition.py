@@ -342,3 +342,16 @@ def test_carrier_envelope_of_a_short_record_fails():
     with pytest.raises(WaveformError, match="no 2 whole periods"):
         transition_module.carrier_envelope(time, np.sin(2 * np.pi * CARRIER_HZ * time), CARRIER_HZ, 10e-9,
                                            10e-9 + 1.5 / CARRIER_HZ)
+
+
+def test_a_bit_that_never_came_in_leaves_no_interval(tmp_path):
+    # bit 3's lines stand out from the start: its D rose and fell before its delayed rise reached them
+    time = simulator_time()
+    pins, series, shunt = pins_and_lines(time, 8, 16)
+    series[3], shunt[3] = np.full_like(time, SUPPLY_V), np.zeros_like(time)
+    gap, moves = transition_module.interval(time, pins, series, shunt, 8, 16)
+    assert gap == pytest.approx(0.0) and moves == pytest.approx(EDGE_S + 50e-12, abs=2e-12)
+    # a line stuck in, or stuck half way, is still no reading
+    series[3] = np.zeros_like(time)
+    with pytest.raises(MeasurementError, match="lines of bit 3 do not move"):
+        transition_module.interval(time, pins, series, shunt, 8, 16)

@@ -447,6 +447,51 @@ deck unset, so make exits 0 after writing "LVS not supported on this platform" i
 platform's KLayout deck it stops with "No layout loaded". SCLK and LE carry clocks but no input delays of their
 own.
 
+## Glitch-safe mode
+
+A code change in which bits leave while others arrive passes, in the direct mode, through the state with only
+the bits that stay: from code 8 to code 16 the attenuation falls some 2.4 dB below the 4 dB state for a few
+nanoseconds, and from 15 to 16 about 4 dB below, a gain spike that the receiver behind the macro sees. The die has no clock and SCLK may be idle in parallel mode, so
+the logic cannot time a second step. The glitch-safe mode orders the change in the drivers instead: each bit's
+rising D passes at once, and its falling D is held back by an RC, so the arriving bits are in before the leaving
+bits go and the attenuation passes above both end states, never below them.
+
+```
+ D --[inv]--db--[inv]--dr--[rppd 20k]--[rppd 20k]--+-- dly          xpc: PMOS, VDD to dly, gate on db
+          |                                         |                xmc: 80 um2 thin-oxide gate, ~1 pF
+          |                                       [xmc]
+          |                        GS --+           |
+          |                             [NAND2]-----+
+          |                               | na
+          +---------------------------[NAND2]--- y = D OR (GS AND dly) --> series and shunt line inverters
+```
+
+With GS low the first NAND2's output is high and y is D two gates later, so the direct mode switches as it
+always did. With GS high a rising D reaches y through the second NAND2 at once, and xpc charges dly to VDD in
+3 ns (4.4 ns at slow), however briefly the bit stays in. A falling D turns xpc off and lets dly fall through the
+two rppd into xmc; y falls once dly crosses the NAND2's threshold, 27 to 33 ns later over the corners. The RC is
+the switches' own: the same rppd as their gate resistors and a thin-oxide gate like theirs, so the interval
+follows the switches over process and temperature. It must exceed the arriving bits' settling, which is at most
+16 ns at slow, and the whole change must still settle within the specification's 200 ns.
+
+The transition benches run 7 to 8, 15 to 16, 8 to 16 and 31 to 0 in both modes (benches/transition.sp with GS
+low, benches/transition_gs.sp with GS high), each D from a kit buffer, and the glitch-safe bench adds 8 to 16
+with code 8 held only 40 ns. The post (rietra/transition.py) reads the carrier's attenuation under a two-period
+Hann window and prints, for every change, the largest fall below the lower end state, the overshoot above the
+higher one, the settling to 0.1 dB, the interval from a leaving bit's D to its gate lines and, in glitch-safe
+mode, the margin of that interval over the arriving bits' settling. Project rows hold the glitch-safe mode to a
+fall of at most 0.1 dB (glitch), settling within 200 ns (glitch_settle) and a positive margin (glitch_interval)
+at every corner; the direct mode's fall is printed (glitch_direct). Every fall left in glitch-safe mode is the
+kick of the control lines' edges into the path, some 0.24 ns after the edge, not an intermediate state. The
+walk runs in glitch-safe mode as well (walk_gs), its windows opening 70 ns after each latch, within the 0.40 dB
+error budget (function_budget_gs). The drivers' own configuration holds the interval after a bit held only 10 ns
+to at least 95% of the interval after a long one (gs_short_bit, drv_edge bench).
+
+The planted fault tests/faults/gs_rising_delay.patch moves the second inverter behind the output gate, a slip
+that delays a rising D and passes a falling one at once; the glitch row must miss with it. The drivers' drawing
+script refuses the slipped topology, so the fault runs the glitch-safe bench on the schematics
+(`make glitch-schematic`).
+
 ## Drawn core
 
 layout/core.py draws rietra_core with KLayout from the kit's device cells (`make layout`), and layout/cells.py
@@ -509,6 +554,48 @@ fingers to the isolbox's outline, which took each bypass terminal from 0.36 and 
 what is left at each terminal is set by Via1 on the 0.21 um finger strips and by the device's width. The replica
 chains' via stacks are the larger part of the arms' metal and have the same floor. The core's return loss at
 the five corners is in the README.
+
+## The macro drawn
+
+The macro's top cell, rietra, is drawn by layout/top.py from the drawn core, the drivers and two DC blocks, each
+drawn by its own short script from the kit's device cells, and `make layout` builds all of them. doc/macro.png
+shows it.
+
+```
+             RFO (top edge)
+               |
+        [rietra_dcblk, upside down]
+  +---LA---------- rietra_core ----------LB---+
+        [rietra_dcblk]        [rietra_drv]  channel of Metal4 tracks to the core's gate-line pins
+               |               | | | |
+     RFI (bottom edge)   D[4:0] T4[2:0] T8[2:0] GS VDD VSS (bottom edge, Metal3)
+```
+
+| block | script | size | drawn as | its own sign-off |
+|---|---|---|---|---|
+| rietra_drv | layout/drv.py | 79.51 x 36.98 um | one row of five bit slices (the glitch-safe delay and two gate-line inverters) and six trim slices, in the core's gate-line order; inputs at the bottom edge, gate lines at the top, VDD and VSS on Metal4 rails | signoff/rietra_drv.toml: DRC, lvs, extraction, gate_line_edge and gs_short_bit |
+| rietra_dcblk | layout/dcblk.py | 113.9 x 116.2 um | four 50 um cap_cmim squares two by two over one Metal5 plate, TopMetal1 landings at both ends, a substrate tie on VSS | signoff/rietra_dcblk.toml: DRC, lvs, rc extraction, series_loss |
+| rietra | layout/top.py | 1779.48 x 563.63 um | the core as drawn; the input DC block below its left gap and the output one upside down above its right gap, each joined to the core's port by a 10 um TopMetal2 track; the drivers below the core's gate-line pins | signoff/rietra_macro.toml: DRC, LEF, our own extraction, return_loss; lvs by `make klvs-macro` |
+
+The DC block's one plate has less edge than four squares apart (the design review's R4.8), and signoff's rc
+extraction carries its bottom plate (91.5 fF to VSS) and the plates' resistance (about 0.1 ohm); its schematic
+lost the estimated 71 fF load. Its series loss between 50 ohm ports is 0.036 to 0.043 dB at the five corners
+(dcblk_loss). The drivers' slowest gate-line edge into A8's bypass stack, the largest gate load, is 1214 ps at
+crossed (gate_line_edge, limit 2000 ps), against some 10 ns of the switches' own gate RC, so the switches and not
+the drivers set the switching time. The macro's benches simulate the drivers and DC blocks as signoff extracts
+them, the core as our own extraction, joined by spice/rietra.spice. The two top-level tracks from the DC blocks to
+the core's ports (0.271 ohm and 18.4 fF, 0.162 ohm and 8.6 fF, layout/top.py's count with the kit's typical
+TopMetal2 values) stand in spice/rietra.spice as estimated loads; their resistance can't, because the schematic
+is compared with the layout, and costs 0.04 dB of reference loss at typ and 0.05 dB at crossed (sparams in a
+scratch copy with the resistance added).
+
+layout/top.py also writes the macro's LEF abstract (lef/rietra.lef: its size, every pin on its metal, the rest
+of its metal as obstructions) and a blackbox Verilog stub (rtl/rietra.v) with the same pins, D, T4 and T8 as
+buses, so that a digital top can place it; signoff/rietra_macro.toml checks that the committed files are the
+built ones. layout/extract_macro.py writes our own extraction of the assembled macro: the core's own extraction,
+signoff's extractions of the drivers and DC blocks and the two tracks as drawn, which signoff's pex accepts
+(4680 fF of wiring, 81.5% of Magic's flat extraction). signoff's lvs stops on the isolbox in the macro as in the
+core; the kit's KLayout deck matches the assembled macro (`make klvs-macro`), and CI stops when it does not.
 
 <!-- begin crossings: generated by python3 -m rietra.record crossings -->
 ## Crossings outside CI
@@ -639,3 +726,24 @@ Figures are the reference insertion loss, worst over 2.4 to 2.5 GHz, after the s
 | high-end sheet resistances, typical vias | 3.301 | 4.103 |
 | high-end sheet and via resistances | 3.493 | 4.327 |
 <!-- end metal -->
+
+<!-- begin supply: generated by python3 -m rietra.record supply -->
+## Static supply current
+
+This section is generated by rietra.record from `make supply`, run 2026-12-25 15:09 UTC, on the extracted layout of
+rietra_core, rietra_drv and rietra_dcblk of commit e952dfb. Edit the generator, not the text: the next run rewrites
+it.
+
+The idd bench holds each state 600 ns and reads the supply current over the last 100 ns, with the RF ports
+terminated and the control pins driven to the rails. Currents are in uA.
+
+| corner | code 0, GS low | code 31, GS low | code 0, GS high | code 31, GS high |
+|---|---:|---:|---:|---:|
+| tt, 1.2 V, 25 C | 0.064 | 0.203 | 0.065 | 0.203 |
+| ss, 1.08 V, 105 C, passives wcs | 0.023 | 0.055 | 0.024 | 0.057 |
+| ff, 1.32 V, -40 C, passives bcs | 0.284 | 0.763 | 0.284 | 0.763 |
+| ss, 1.08 V, -40 C, passives wcs | 0.005 | 0.017 | 0.006 | 0.017 |
+| ss, 1.08 V, 105 C, passives bcs | 0.023 | 0.055 | 0.024 | 0.057 |
+| ff, 1.08 V, 105 C, passives bcs | 0.632 | 1.012 | 0.656 | 1.067 |
+| ff, 1.32 V, 105 C, passives bcs | 1.202 | 2.586 | 1.231 | 2.652 |
+<!-- end supply -->
