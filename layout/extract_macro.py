@@ -21,6 +21,8 @@ import json
 import os
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 BLOCKS = ("rietra_core", "rietra_drv", "rietra_dcblk")
 
 
@@ -105,6 +107,24 @@ def join(ports, parts, tracks):
     return lines
 
 
+def check_loads(path, tracks, tolerance_f=0.1e-15):
+    """The schematic top's estimated loads (cparasitic) must be the tracks as counted, net by net."""
+    loads = {}
+    for line in logical_lines(path):
+        words = line.split()
+        if len(words) >= 5 and words[3] == "cparasitic" and words[4].startswith("c="):
+            value = words[4][2:]
+            scale = {"f": 1e-15, "p": 1e-12}.get(value[-1], 1.0)
+            loads[words[1]] = float(value.rstrip("fp")) * scale
+    counted = {track["net"]: track["farads"] for track in tracks}
+    if set(loads) != set(counted):
+        raise CannotRun(f"{path} estimates loads on {sorted(loads)}, the drawing has tracks on {sorted(counted)}")
+    for net, farads in counted.items():
+        if abs(loads[net] - farads) > tolerance_f:
+            raise CannotRun(f"{path} estimates {loads[net] * 1e15:.2f} fF on {net}, where the drawing counts "
+                            f"{farads * 1e15:.2f} fF: update its estimated load")
+
+
 def main(argv):
     if len(argv) != 7:
         print(__doc__.split("Run as:")[1].strip(), file=sys.stderr)
@@ -116,6 +136,8 @@ def main(argv):
             raise CannotRun(f"{tracks_file} is missing: layout/top.py writes it (make macro)")
         with open(tracks_file) as handle:
             tracks = json.load(handle)
+        # the macro's rows simulate spice/rietra.spice, whose loads must follow the drawing
+        check_loads(os.path.join(ROOT, "spice", "rietra.spice"), tracks)
         blocks = [block_text(path, name) for path, name in zip((core, drv, dcblk), BLOCKS)]
         top = join(ports, parts, tracks)
     except CannotRun as error:

@@ -144,14 +144,14 @@ def test_macro_extraction_refuses_a_track_off_its_block():
         extract_macro.join(["rfi", "vss"], parts, tracks)
 
 
-def test_schematic_loads_are_the_counted_tracks():
-    counted = ROOT / "build" / "own" / "rietra.tracks.json"
-    if not counted.exists():
-        pytest.skip("the macro is not drawn (make layout)")
-    import json
-    tracks = {track["net"]: track["farads"] for track in json.loads(counted.read_text())}
-    _, _, parts = cells.read_netlist(str(ROOT / "spice" / "rietra.spice"))["rietra"]
-    loads = {nets[0]: cells.parse_value(params["c"]) for _, nets, model, params in parts if model == "cparasitic"}
-    assert set(loads) == set(tracks)
-    for net, farad in tracks.items():
-        assert loads[net] == pytest.approx(farad, abs=0.1e-15)
+def test_schematic_loads_must_be_the_counted_tracks(tmp_path):
+    import extract_macro
+    top = tmp_path / "rietra.spice"
+    top.write_text(".subckt rietra rfi rfo vss\nxwa rfa vss cparasitic c=18.4f\nxwb rfb vss cparasitic c=8.6f\n.ends\n")
+    tracks = [{"name": "track_rfa", "net": "rfa", "farads": 18.36e-15},
+              {"name": "track_rfb", "net": "rfb", "farads": 8.63e-15}]
+    extract_macro.check_loads(str(top), tracks)
+    with pytest.raises(extract_macro.CannotRun, match="estimates 8.60 fF on rfb"):
+        extract_macro.check_loads(str(top), [tracks[0], {**tracks[1], "farads": 12e-15}])
+    with pytest.raises(extract_macro.CannotRun, match="tracks on"):
+        extract_macro.check_loads(str(top), tracks[:1])
