@@ -22,5 +22,5 @@ datasheet: $(BIN)/python $(DRAWN)
 # table of the control pins
 datasheet-pins: $(BIN)/python $(DRAWN)
 	rm -rf $(DATASHEET_RUNS)/pins
-	$(SIM) $(CONFIG) pins --corner typ,slow,fast,slow_cold,crossed --samples 0 -j 2 --out $(DATASHEET_RUNS)/pins
+	$(SIM) $(CONFIG) pins --corner typ,slow,fast,slow_cold,crossed --samples 0 -j 1 --out $(DATASHEET_RUNS)/pins
 	grep -h '_ff = \|_v = ' $(DATASHEET_RUNS)/pins/spec/pins/*/run.log
