@@ -93,11 +93,11 @@ class Mode:
         return LEAD_S + len(WALK) * self.slot_s
 
 
-# The direct walk takes 7 to 8 minutes on the drawn core when eight runs share the machine, so its own limit sits
-# under the bench's 12 minutes, not at the session's default of 8. The glitch-safe walk is 40% longer and took
-# 12.5 minutes at typ and slow with four runs sharing the machine, under the bench's 20.
-DIRECT = Mode(False, SETTLE_S, 11)
-GLITCH_SAFE = Mode(True, SETTLE_GS_S, 17)
+# With the drivers drawn and extracted, and every bench of CI sharing the machine, the direct walk ran past 11
+# minutes and the glitch-safe one took 15 to 16.5 (CI run of 25 December 2026, commit 513a9c5). Each session's
+# own limit sits 4 minutes under its bench's (24 and 30 minutes).
+DIRECT = Mode(False, SETTLE_S, 20)
+GLITCH_SAFE = Mode(True, SETTLE_GS_S, 26)
 MODES = {"": DIRECT, "gs": GLITCH_SAFE}
 
 
