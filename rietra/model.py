@@ -546,9 +546,11 @@ def compare_deck(model: str, osdi: Path, supply: float, temperature: float) -> s
              f"xcore rfa rfb {core}", *ports("rfa", "rfb", 1),
              "xmodel ma mb d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 rietra_model_core", *ports("ma", "mb", 3),
              "xdcblk da db 0 rietra_dcblk", *ports("da", "db", 5),
-             # An operating point at 25 C first: at ss, -40 C the isolboxes' diodes converge from it and not from
-             # nothing, as the accuracy bench's do from its trim point.
-             ".control", "option temp=25", "op", f"option temp={temperature:g}",
+             # A 1 Tohm shunt on every node, so that the operating points converge at slow_cold. With GS low and
+             # a bit out, both NMOS of the glitch-safe delay's first NAND are off, and at ss, -40 C only their
+             # leakage sets the node between them: without the shunt the drivers' gmin stepping fails in some
+             # states beside the core's isolboxes. The shunt moves S21 by less than 1e-6 dB.
+             ".control", f"option rshunt={SHUNT_OHM:g}", f"option temp={temperature:g}",
              *session.alter_pins(supply, t4=TRIM_CODE, t8=TRIM_CODE)]
     sweep = f"sp lin {session.BAND.points} {session.BAND.start_hz:g} {session.BAND.stop_hz:g}"
     for code in CODES:
@@ -568,6 +570,7 @@ def compare_deck(model: str, osdi: Path, supply: float, temperature: float) -> s
 
 # A4 alone, A8 alone and both, the states that the trim pins move
 TRIMMED_CODES = (8, 16, 24)
+SHUNT_OHM = 1e12
 
 # S of the core (ports 1, 2) and of the model (ports 3, 4), each as S11, S21, S12, S22; and of the DC block
 COMPARED = ("s_1_1", "s_2_1", "s_1_2", "s_2_2", "s_3_3", "s_4_3", "s_3_4", "s_4_4")

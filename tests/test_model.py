@@ -265,3 +265,15 @@ def test_track_loads_follow_the_macro_top(tmp_path):
     top.write_text("xwa rfa vss cparasitic 18.4f\n")
     with pytest.raises(modelgen.ModelError, match="not read"):
         modelgen.track_loads(top)
+
+
+def test_the_compare_session_shunts_every_node_before_its_first_analysis(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    lines = model.compare_deck("", tmp_path / "rietra.osdi", 1.08, -40).splitlines()
+    analyses = [k for k, line in enumerate(lines) if line.split()[:1] in (["op"], ["sp"], ["tran"])]
+    assert lines.index(f"option rshunt={model.SHUNT_OHM:g}") < analyses[0]
+    assert model.SHUNT_OHM >= 1e12
+    # the core's gate lines still come from the drivers, as in the macro
+    assert any(line.startswith("xdrv ") for line in lines)
+    assert len([line for line in lines if line.startswith("wrdata states/c")]) == 32 + 7 * 3
