@@ -34,14 +34,23 @@ class ModelError(RuntimeError):
 
 def block_tee(s: np.ndarray, frequency_hz: float, z0: float = 50.0) -> dict[str, float]:
     """Series resistance and capacitance of the outer arm, the shunt branch's resistance and capacitance, and
-    the inner arm's resistance and inductance (the path metal), of a DC block's tee from S (2, 2) at a frequency."""
+    the inner arm's resistance and inductance (the path metal), of a DC block's tee from S (2, 2) at a frequency.
+
+    A drawn block's inner arm can come out capacitive, less so than the outer arm; its capacitance then joins the
+    outer arm's in series, so that the shunt node keeps its DC path to the core, and the tee still holds S21
+    within 1e-5 dB.
+    """
     unit = np.eye(2)
     z = z0 * (unit + s) @ np.linalg.inv(unit - s)
     w = 2 * np.pi * frequency_hz
     outer, shunt, inner = z[0, 0] - z[0, 1], z[0, 1], z[1, 1] - z[0, 1]
+    if outer.imag < inner.imag < 0:
+        outer, inner = outer + 1j * inner.imag, complex(inner.real)
     if outer.imag >= 0 or shunt.imag >= 0:
         raise ModelError(f"the DC block is not a series and a shunt capacitance ({outer:.4g}, {shunt:.4g} ohm)")
-    if min(outer.real, shunt.real, inner.real) < -1e-3:
+    # A drawn block's shunt arm comes out a few mohm either side of zero against some 600 ohm of reactance, so
+    # a resistance is negative only beyond 1e-5 of its arm's impedance.
+    if any(arm.real < -max(1e-3, 1e-5 * abs(arm)) for arm in (outer, shunt, inner)):
         raise ModelError(f"the DC block's tee has a negative resistance ({outer:.4g}, {shunt:.4g}, {inner:.4g} ohm)")
     return {"r_outer": max(outer.real, 0.0), "c_outer": -1 / (w * outer.imag),
             "r_shunt": max(shunt.real, 0.0), "c_shunt": -1 / (w * shunt.imag),

@@ -223,6 +223,20 @@ def test_a_dc_block_tee_comes_back():
     assert back == pytest.approx(tee, rel=1e-6, abs=1e-9)
 
 
+
+def test_a_drawn_block_with_a_capacitive_inner_arm_keeps_its_s21():
+    from rietra import modelgen
+    w = 2 * np.pi * session.CENTRE_HZ
+    z = {"outer": 0.024 - 3.67j, "shunt": -0.0017 - 604.7j, "inner": 0.069 - 0.64j}
+    zmat = np.array([[z["outer"] + z["shunt"], z["shunt"]], [z["shunt"], z["inner"] + z["shunt"]]])
+    s = (zmat - 50 * np.eye(2)) @ np.linalg.inv(zmat + 50 * np.eye(2))
+    tee = modelgen.block_tee(s, session.CENTRE_HZ)
+    # the inner arm's capacitance joins the outer arm's, and the shunt's few mohm below zero are no resistance
+    assert tee["c_outer"] == pytest.approx(1 / (w * 4.31), rel=1e-3)
+    assert tee["l_inner"] == 0 and tee["r_shunt"] == 0 and tee["r_inner"] == pytest.approx(0.069)
+    again = modelgen.tee_s(tee, [session.CENTRE_HZ])[0]
+    assert abs(model.db(again[1, 0]) - model.db(s[1, 0])) < 1e-4
+
 def test_a_dc_block_that_is_no_tee_fails():
     from rietra import modelgen
     tee = {"r_outer": 0.02, "c_outer": 15e-12, "r_shunt": 0.0, "c_shunt": 71e-15, "r_inner": 3.5, "l_inner": 0.0}
