@@ -252,7 +252,7 @@ def test_the_committed_model_loads_and_its_trim_pins_act(tmp_path):
     lines = ["* the committed model at typical", ".control", f"pre_osdi {osdi}", ".endc", f".include {netlist}",
              "vh h 0 1.2", "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
              "vd4 d4 0 dc 0", "vt0 t0 0 dc 0", "vt1 t1 0 dc 0", "vt2 t2 0 dc 1.2",
-             "xatt rfi rfo 0 0 0 0 d4 0 0 h t0 t1 t2 h 0 rietra_model", ".control"]
+             "xatt rfi rfo 0 0 0 0 d4 0 0 h t0 t1 t2 0 h 0 rietra_model", ".control"]
     for name, d4, trim in (("ref", 0, 4), ("a8", 1.2, 4), ("a8t7", 1.2, 7)):
         lines += [f"alter vd4 dc={d4}", *(f"alter vt{bit} dc={1.2 * ((trim >> bit) & 1)}" for bit in range(3)),
                   "sp lin 1 2.45g 2.45g", f"wrdata {name}.txt s_2_1"]
