@@ -223,6 +223,20 @@ def test_a_dc_block_tee_comes_back():
     assert back == pytest.approx(tee, rel=1e-6, abs=1e-9)
 
 
+
+def test_a_drawn_block_with_a_capacitive_inner_arm_keeps_its_s21():
+    from rietra import modelgen
+    w = 2 * np.pi * session.CENTRE_HZ
+    z = {"outer": 0.024 - 3.67j, "shunt": -0.0017 - 604.7j, "inner": 0.069 - 0.64j}
+    zmat = np.array([[z["outer"] + z["shunt"], z["shunt"]], [z["shunt"], z["inner"] + z["shunt"]]])
+    s = (zmat - 50 * np.eye(2)) @ np.linalg.inv(zmat + 50 * np.eye(2))
+    tee = modelgen.block_tee(s, session.CENTRE_HZ)
+    # the inner arm's capacitance joins the outer arm's, and the shunt's few mohm below zero are no resistance
+    assert tee["c_outer"] == pytest.approx(1 / (w * 4.31), rel=1e-3)
+    assert tee["l_inner"] == 0 and tee["r_shunt"] == 0 and tee["r_inner"] == pytest.approx(0.069)
+    again = modelgen.tee_s(tee, [session.CENTRE_HZ])[0]
+    assert abs(model.db(again[1, 0]) - model.db(s[1, 0])) < 1e-4
+
 def test_a_dc_block_that_is_no_tee_fails():
     from rietra import modelgen
     tee = {"r_outer": 0.02, "c_outer": 15e-12, "r_shunt": 0.0, "c_shunt": 71e-15, "r_inner": 3.5, "l_inner": 0.0}
@@ -238,7 +252,7 @@ def test_the_committed_model_loads_and_its_trim_pins_act(tmp_path):
     lines = ["* the committed model at typical", ".control", f"pre_osdi {osdi}", ".endc", f".include {netlist}",
              "vh h 0 1.2", "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
              "vd4 d4 0 dc 0", "vt0 t0 0 dc 0", "vt1 t1 0 dc 0", "vt2 t2 0 dc 1.2",
-             "xatt rfi rfo 0 0 0 0 d4 0 0 h t0 t1 t2 h 0 rietra_model", ".control"]
+             "xatt rfi rfo 0 0 0 0 d4 0 0 h t0 t1 t2 0 h 0 rietra_model", ".control"]
     for name, d4, trim in (("ref", 0, 4), ("a8", 1.2, 4), ("a8t7", 1.2, 7)):
         lines += [f"alter vd4 dc={d4}", *(f"alter vt{bit} dc={1.2 * ((trim >> bit) & 1)}" for bit in range(3)),
                   "sp lin 1 2.45g 2.45g", f"wrdata {name}.txt s_2_1"]
@@ -265,3 +279,15 @@ def test_track_loads_follow_the_macro_top(tmp_path):
     top.write_text("xwa rfa vss cparasitic 18.4f\n")
     with pytest.raises(modelgen.ModelError, match="not read"):
         modelgen.track_loads(top)
+
+
+def test_the_compare_session_shunts_every_node_before_its_first_analysis(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    lines = model.compare_deck("", tmp_path / "rietra.osdi", 1.08, -40).splitlines()
+    analyses = [k for k, line in enumerate(lines) if line.split()[:1] in (["op"], ["sp"], ["tran"])]
+    assert lines.index(f"option rshunt={model.SHUNT_OHM:g}") < analyses[0]
+    assert model.SHUNT_OHM >= 1e12
+    # the core's gate lines still come from the drivers, as in the macro
+    assert any(line.startswith("xdrv ") for line in lines)
+    assert len([line for line in lines if line.startswith("wrdata states/c")]) == 32 + 7 * 3
