@@ -411,3 +411,17 @@ Side faults met in the study:
 | a bit held less than about 3 RC (some 120 ns) left with a shorter interval, and one held under about 30 ns would leave at once, because the delay's node also rose through the 40 kohm: 8 to 16 with code 8 held 40 ns had an interval of 15.9 ns against 29.9 ns, and 5.2 ns of margin over the arriving bit at typ | reading the delay; transition_gs at typ with the held change added, before the fix | a PMOS from VDD to the node, gated by the inverted D, charges it within nanoseconds when D rises |
 | the idd bench's code 31, read 150 ns after the edge, gave 1.85 uA at typ: the delays' capacitors still charged through their 40 kohm | idd at typ | each state held 600 ns and read over its last 100 ns (0.20 uA) |
 | the gate leakage of the five 80 um2 gate capacitors holding D high is some 0.14 uA at typ, the larger part of code 31's static current | idd at typ in both modes | kept; it is within the 1 uA row |
+| the precharge, drawn on a site of its own, grew each bit slice by 1.6 um and the drivers from 79.5 to 87.5 um wide | make layout | it shares the second inverter's VDD column and db gate contact, and dly runs over dr's column on a new track: the block's size is unchanged |
+| the rising-delay fault, planted into the drivers with the precharge, left the precharge on db, so the faulted bit never came in at all rather than coming in late | reading the patched netlist; a scratch run at typ | the patch moves the precharge's gate with the slipped inverter |
+| with the rising-delay fault the post stopped with "the gate lines of bit 3 do not move" on the held change, where bit 3 came in late and left at once inside the record: a row of the fault then read "not measured", not "missed" | make glitch-schematic on the patched copy | a leaving bit's lines are read from where they stood when its D fell, and a bit that never came in has no interval |
+
+### Records and views
+
+| fault | found by | fix |
+|---|---|---|
+| the model bench's operating points did not converge at slow_cold once the drivers carried the glitch-safe delay ("timestep too small" on an isolbox diode), and make model stopped there. The cause is in the drivers: with GS low and the bit out, both NMOS of the delay's first NAND2 are off, and only leakage sets the node between them at ss, -40 C | make model; single-cell scratch decks | an operating point at 25 C first let three states through and was taken out again; the compare session shunts every node with 1 Tohm (`option rshunt`), which converges every state and moves model_s21 at typ by 1e-7 dB |
+| modelgen refused the drawn DC block: its fitted shunt arm came out at -1.7 mohm against 605 ohm of reactance, and its inner arm capacitive, which the old form would have dropped (0.37 deg) | make model | a negative resistance is judged against its arm's impedance, and a capacitive inner arm joins the outer arm's capacitance (within 6e-6 dB and 0.003 deg of the block) |
+| the pins bench's DC sweeps for the thresholds stalled at the ss corners on the isolboxes' diodes | make datasheet-pins | thresholds from a 200 ns ramp in the transient, whose operating point converges |
+| the static-current record refused the DC block's extraction: Magic named the same two plate resistors the other way round from one run to the next | make supply | the records compare subcircuits without their elements' names, and accept the drawn blocks' present extractions |
+| the skipped test of the top tracks' estimated loads never ran in CI, which runs make test before make layout | reading the test run's skips | the macro's own extraction stops when the loads no longer match the drawn tracks, and a unit test holds that check |
+
