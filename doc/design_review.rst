@@ -355,18 +355,26 @@ finding below is covered by the named run or test, or by the later step named.
      - A glitch-safe mode timed by the logic has no timebase: the die has no clock, SCLK may be idle, and no bench
        changes a bit out.
      - high
-     - Each bit's driver delays a falling D by an RC that tracks the switches' gates, behind a mode pin.
-     - not built yet: the step that draws the whole macro adds the mode, its transition bench in both modes and
-       its rows
+     - Each bit's driver delays a falling D by an RC of the switches' own rppd and a thin-oxide gate, behind
+       the pin GS (doc/design.md, Glitch-safe mode); a PMOS precharge keeps the whole interval after a bit held
+       only briefly.
+     - the transition benches in both modes at the five corners (transition, transition_gs: 7 to 8, 15 to 16,
+       8 to 16, 31 to 0, and 8 to 16 after code 8 held 40 ns) with the project rows glitch, glitch_settle and
+       glitch_interval; walk_gs with function_budget_gs; gs_short_bit in signoff/rietra_drv.toml; the planted
+       fault gs_rising_delay. Figures in the CI run of 25 December 2026 at commit 0c23ff1: fall at most 0.066 dB in glitch-safe mode against 3.89 to 4.33 dB in direct mode, settling
+       39.8 to 52.5 ns, interval 26.9 to 32.9 ns with 12.7 ns or more over the arriving bits, and 27.0 ns or more
+       after a bit held 40 ns
    * - R4.5
      - Drawing the DC blocks would take the path metal, which existed only as a resistor in rietra_dcblk, out of
        every loss figure.
      - high
      - Our extraction of the core writes the path's metal where it is drawn, as resistors at each section's
        ends, each bypass terminal, the series arms and the inductors' leads; rietra_dcblk lost its resistor.
-     - sparams il_ref_db at the five corners; tests/test_layout.py (the pieces and their nodes). Drawing
-       rietra_dcblk itself is the next step. The move changed the reference loss at typ from 3.525 to
-       3.245 dB, not within 0.02 dB, because the metal now sits where it is drawn (doc/failures.md)
+     - sparams il_ref_db at the five corners; tests/test_layout.py (the pieces and their nodes). The move changed
+       the reference loss at typ from 3.525 to 3.245 dB, not within 0.02 dB, because the metal now sits where it
+       is drawn (doc/failures.md). rietra_dcblk is now drawn and carries only its own plates' resistance in
+       signoff's rc extraction (about 0.1 ohm); signoff's lvs matches it (signoff/rietra_dcblk.toml), and
+       ``make klvs`` and ``make klvs-macro`` match the core and the assembled macro in CI
    * - R4.6
      - The loss targets first written (3.6 dB worst, 2 ohm of path) were out of reach, and crossed would read
        about 4.68 dB with high-end metal.
@@ -386,8 +394,13 @@ finding below is covered by the named run or test, or by the later step named.
      - Four separate MIM squares in each DC block have 22 fF more bottom-plate edge than the estimate, outside
        the inductors' tee.
      - low
-     - One Metal5 plate under the four squares, and the inductors re-centred on the extracted blocks.
-     - not built yet: the step that draws rietra_dcblk
+     - One Metal5 plate under the four squares, and the inductors re-centred on the extracted blocks if return
+       loss falls below 15 dB.
+     - rietra_dcblk drawn with one plate (91.5 fF of bottom plate in signoff's extraction, against 71 fF
+       estimated), its own configuration with the row series_loss; core_match and sparams return loss with the
+       drawn blocks at the five corners. Return loss stayed at or above 15 dB at every corner (worst 15.27 dB, input, at slow, sparams in the CI run of 25 December 2026 at
+       commit 0c23ff1), so LA
+       and LB were not re-centred
 
 Planted faults
 --------------
@@ -423,3 +436,9 @@ make, and each must fail the row named.
      - The output register of rietra_ctrl captures on the falling edge of LE.
      - logic_bench
      - 361 failures against 0
+   * - gs_rising_delay
+     - rietra_gsd's second inverter placed behind the output gate, so the glitch-safe delay falls on the rising
+       edge of D: leaving bits go before arriving ones.
+     - glitch, through ``make glitch-schematic`` (the drivers' drawing script refuses the slipped topology, so
+       the fault runs on the schematics)
+     - 7.20 dB against 0.1, and glitch_interval -39.6 ns against 0 (CI run of 25 December 2026, commit 513a9c5)
