@@ -14,19 +14,23 @@ from .trim import (MID_SCALE, SECTIONS, TRIM_STATES, TRIM_SUPPLY, TRIM_TEMPERATU
 from .touchstone import TouchstoneError
 
 
-def deck(supply: float, temperature: float) -> str:
-    lines = [session.macro_header("rietra sparams"),
+def trimmed_session(title: str) -> list[str]:
+    """The macro between two 50 ohm ports, the trim sweeps at the corner's process, 25 C and 1.2 V, and the
+    choice of codes, which leaves trim_point.cmd and trim_corner.cmd in the run folder."""
+    lines = [session.macro_header(title),
              "vdd vdd 0 dc 1.2",
              session.static_pins(),
              "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50",
              "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
              "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra",
              ".control"]
-
-    # trim point: corner process at 25 C and 1.2 V
     for name, code, t4, t8 in TRIM_STATES:
         lines += session.state_alter("trim", name, code, TRIM_TEMPERATURE, TRIM_SUPPLY, t4, t8)
-    lines += ["shell python3 -m rietra.sparams trim", "source trim_point.cmd"]
+    return lines + ["shell python3 -m rietra.sparams trim"]
+
+
+def deck(supply: float, temperature: float) -> str:
+    lines = trimmed_session("rietra sparams") + ["source trim_point.cmd"]
 
     # every state at the trim point with the chosen codes, for the trim residue
     for code in CODES:

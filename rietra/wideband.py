@@ -6,10 +6,9 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from . import session
+from . import session, sparams
 from .measure import CODES
 from .touchstone import Grid, TouchstoneError, read_s2p
-from .trim import TRIM_STATES, TRIM_SUPPLY, TRIM_TEMPERATURE
 
 # 10 MHz steps
 WIDE = Grid(0.1e9, 6.0e9, 591)
@@ -17,17 +16,8 @@ FOLDER = "wide"
 
 
 def deck(supply: float, temperature: float) -> str:
-    lines = [session.macro_header("rietra touchstone"),
-             "vdd vdd 0 dc 1.2",
-             session.static_pins(),
-             "vp1 rfi 0 dc 0 ac 1 portnum 1 z0 50",
-             "vp2 rfo 0 dc 0 ac 1 portnum 2 z0 50",
-             "xdut rfi rfo d0 d1 d2 d3 d4 t40 t41 t42 t80 t81 t82 0 vdd 0 rietra",
-             ".control"]
     # production trim at the corner's process, 25 C and 1.2 V, by the accuracy bench's own step
-    for name, code, t4, t8 in TRIM_STATES:
-        lines += session.state_alter("trim", name, code, TRIM_TEMPERATURE, TRIM_SUPPLY, t4, t8)
-    lines += ["shell python3 -m rietra.sparams trim", f"alter vdd dc={supply:g}", "source trim_corner.cmd"]
+    lines = sparams.trimmed_session("rietra touchstone") + [f"alter vdd dc={supply:g}", "source trim_corner.cmd"]
     for code in CODES:
         lines += session.state_alter(FOLDER, f"c{code:02d}", code, temperature, supply, grid=WIDE)
     lines += [".endc", ".end", ""]
