@@ -26,8 +26,8 @@ define dftamp(x, tt, f, i0, i1) 2*sqrt(mean(x[i0,i1]*cos(2*pi*f*tt[i0,i1]))^2 + 
 
 * Gain is from the source's open-circuit voltage to the load, so it reads the
 * insertion loss plus 6.02 dB. It is taken over the last 8 periods of a 48 ns
-* run, as in the p1db bench, because the floating gates and wells pump down
-* with a time constant near 15 ns at high level.
+* run, as in the p1db bench. At high level the floating gates and wells are
+* still pumping then, so the curve's compression is less than the steady one.
 
 * small signal
 alterparam pin_dbm = -20

@@ -25,9 +25,10 @@ save v(src) v(rfo)
 define dftamp(x, tt, f, i0, i1) 2*sqrt(mean(x[i0,i1]*cos(2*pi*f*tt[i0,i1]))^2 + mean(x[i0,i1]*sin(2*pi*f*tt[i0,i1]))^2)
 
 * Gain is taken over the last 8 periods of a 48 ns run. At high level the
-* floating gates and wells pump down with a time constant near 15 ns, and a
-* 12 ns run reads half the compression. The grid step is a 50th of a period,
-* so the window holds whole periods.
+* floating gates and wells are still pumping then: held 150 ns, +15 dBm
+* compresses further for about 100 ns, so the compression printed at the top
+* of the bracket is less than the steady one. The grid step is a 50th of a
+* period, so the window holds whole periods.
 
 * small signal
 alterparam pin_dbm = -20

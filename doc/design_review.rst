@@ -401,6 +401,12 @@ finding below is covered by the named run or test, or by the later step named.
        drawn blocks at the five corners. Return loss stayed at or above 15 dB at every corner (worst 15.27 dB, input, at slow, sparams in the CI run of 25 December 2026 at
        commit 0c23ff1), so LA
        and LB were not re-centred
+   * - R4.9
+     - The datasheet read p1db's 48 ns compression as steady, left VSS's return unstated, and labelled extracted
+       rows "RTL and flow".
+     - low
+     - The documents state the window and the return; the generator names each row's view.
+     - held-tone scratch runs of the p1db deck; test_each_row_names_the_view_of_its_own_bench
 
 Planted faults
 --------------

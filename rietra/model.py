@@ -35,8 +35,8 @@ PARAMETERS = ("loss{}_db", "phase{}_deg", "s11{}_db", "s11{}_deg", "s22{}_db", "
 
 # Compression: the transistor core at the macro's pins, reference state (code 0) and every section attenuating
 # (code 31), at a small level and at the levels of the rows. Above about +16 dBm the kit's isolbox diodes stop
-# ngspice. The floating gates and wells pump down over tens of nanoseconds, so the gain is read over the last
-# 8 periods of 48 ns, as the p1db bench reads it.
+# ngspice. The gain is read over the last 8 periods of 48 ns, as the p1db bench reads it; the floating gates
+# and wells are still pumping then, so the fit is to less than the transistors' steady compression.
 SMALL_DBM = -10.0
 FIT_DBM = 15.0
 CHECK_DBM = 10.0

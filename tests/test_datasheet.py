@@ -312,10 +312,13 @@ def test_missing_document_leaves_the_table_and_its_plots_undrawn(inputs, capsys)
 
 # table of every row
 
-ROWS = {"accuracy": {"name": "accuracy", "max": 0.5, "unit": "dB"},
-        "accuracy_mismatch": {"name": "accuracy_mismatch", "max": 0.5, "unit": "dB"},
-        "logic_bench": {"name": "logic_bench", "max": 0},
-        "model_s21": {"name": "model_s21", "max": 0.3, "unit": "dB"}}
+ROWS = {"accuracy": {"name": "accuracy", "figure": "sparams.error_db", "max": 0.5, "unit": "dB"},
+        "accuracy_mismatch": {"name": "accuracy_mismatch", "figure": "sparams.error_db", "max": 0.5, "unit": "dB"},
+        "settle": {"name": "settle", "figure": "settle.settle_ns", "max": 200, "unit": "ns"},
+        "logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+        "logic_setup": {"name": "logic_setup", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns"},
+        "model_s21": {"name": "model_s21", "figure": "model.s21_error_db", "max": 0.3, "unit": "dB"}}
+DRAWN = "extracted layout of rietra_core, rietra_drv and rietra_dcblk"
 
 
 def write_values(folder, lines):
@@ -333,8 +336,31 @@ def test_every_row_at_every_corner_with_samples_and_views(tmp_path):
     assert "| accuracy_mismatch | at most 0.5 | dB | 0.12 to 0.31 |" in table
     assert "| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL and flow |" in table
     assert "| model_s21 |" in table and table.rstrip().endswith("not measured |")
-    drawn = datasheet.rows_table(tmp_path, ROWS, "extracted layout of rietra_core, rietra_drv and rietra_dcblk")
+    drawn = datasheet.rows_table(tmp_path, ROWS, DRAWN)
     assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  | 0.25 | extracted macro |" in drawn
+
+
+def test_each_row_names_the_view_of_its_own_bench(tmp_path):
+    """signoff marks a row configured when every cell is the configuration's own and schematic when a kit buffer
+    is in the bench, on the drawn blocks alike; only the logic's rows come from RTL and the flow."""
+    write_values(tmp_path, ["accuracy,typ,0.13,dB,configured", "settle,typ,12.4,ns,schematic",
+                            "logic_bench,typ,0,,configured", "logic_setup,typ,1.98,ns,configured",
+                            "model_s21,typ,0.014,dB,configured"])
+    table = datasheet.rows_table(tmp_path, ROWS, DRAWN)
+    assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  |  | extracted macro |" in table
+    assert "| settle | at most 200 | ns | 12.4 |  |  |  |  | extracted macro |" in table
+    assert "| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL and flow |" in table
+    assert "| logic_setup | at least 0 | ns | 1.98 |  |  |  |  | RTL and flow |" in table
+    assert "| model_s21 | at most 0.3 | dB | 0.014 |  |  |  |  | Verilog-A model against the extracted macro |" in table
+    schematic = datasheet.rows_table(tmp_path, ROWS, "schematic")
+    assert "| accuracy | at most 0.5 | dB | 0.13 |  |  |  |  | schematic |" in schematic
+    assert "| model_s21 | at most 0.3 | dB | 0.014 |  |  |  |  | Verilog-A model against the schematic |" in schematic
+
+
+def test_a_row_without_a_figure_has_no_view(tmp_path):
+    write_values(tmp_path, ["accuracy,typ,0.13,dB,configured"])
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet.rows_table(tmp_path, {"accuracy": {"name": "accuracy", "max": 0.5}}, DRAWN)
 
 
 @pytest.mark.parametrize("line", ["accuracy,typ,high,dB,schematic", "accuracy,nowhere,0.1,dB,schematic"])

@@ -59,7 +59,7 @@ blank. Rows marked (project) are the project's own, not the specification's.
 | input return loss, all states, dB | at least 10 | 16.51 | 15.27 | 17.04 | 16.06 | 15.55 | met |
 | output return loss, all states, dB | at least 10 | 17.22 | 15.95 | 17.70 | 16.89 | 16.24 | met |
 | phase against the reference state, deg | at most 8 | 1.71 | 1.05 | 2.42 | 0.41 | 3.84 | met |
-| input P1dB, reference state, dBm | at least 0 (stretch 4) | above 15 | above 15 | above 15 | above 15 | above 15 | met |
+| input P1dB, reference state, dBm (extracted macro, lower bound; see below) | at least 0 (stretch 4) | above 15 | above 15 | above 15 | above 15 | above 15 | met |
 | two-tone IIP3, dBm | stretch, at least 10 | 37.7 |  |  |  |  | met |
 | settling to 0.1 dB, code 0 to 31, GS low, ns | at most 200 | 12.45 | 16.53 | 9.59 | 16.53 | 14.90 | met |
 | static supply current, both modes, uA | at most 1 | 0.203 |  |  |  |  | met |
@@ -121,10 +121,16 @@ and the row is printed without gating. The walk's error, static error included, 
 at every corner in both modes.
 
 The p1db bench brackets the level between -10 and +15 dBm and prints +15 dBm when the top of the bracket has not
-reached 1 dB compression, so the figure is a lower bound. At +15 dBm the reference state compresses by 0.47 dB at
-typ, 0.80 dB at slow, 0.31 dB at fast, 0.64 dB at slow_cold and 0.82 dB at crossed (compression_top_db of the p1db
-bench, same run). Above about +16 dBm the kit's isolbox diodes stop ngspice with 'timestep too small', so the true
-compression point is not measured. The trim codes that the runs chose are T4 = 4, T8 = 5 at typ, 3 and 4 at slow
+reached 1 dB compression, so the figure is a lower bound. It reads the gain over the 8 periods that end 48 ns after
+the tone starts, while the off shunt stacks' floating gates and isolated wells are still pumping, so its
+compression at +15 dBm is less than the steady compression: 0.47 dB at typ, 0.80 dB at slow, 0.31 dB at fast,
+0.64 dB at slow_cold and 0.82 dB at crossed (compression_top_db of the p1db bench, same run). Scratch runs of the
+same deck on the extracted macro with +15 dBm held 150 ns (26 December 2026, commit 155f5be) read 0.52, 0.95,
+0.33, 0.80 and 0.90 dB over the 8 periods that end at 150 ns; the compression grows for about 100 ns, and at
+slow_cold it is still rising at 150 ns. P1dB above +15 dBm is a figure of the extracted macro: on the schematic,
+held the same way, slow and crossed compress by 1.06 and 1.02 dB at +15 dBm (same scratch runs). Above about
++16 dBm the kit's isolbox diodes stop ngspice with 'timestep too small', so the true compression point is not
+measured. The trim codes that the runs chose are T4 = 4, T8 = 5 at typ, 3 and 4 at slow
 and slow_cold, 5 and 4 at fast and 6 and 4 at crossed. signoff/pending lists every open item with its reason.
 
 The records in doc/design.md outside CI (crossings, mismatch, high-end metal, model records) were run at commit
@@ -139,7 +145,7 @@ The static-current record (`make supply`) and the model files (`make model`) wer
 | D[4:0] | input | attenuation code, D0 = 0.5 dB to D4 = 8 dB, high = bit in, code 0 is the reference state |
 | T4[2:0], T8[2:0] | input | trim codes of the 4 and 8 dB bits, static, high = leg in, code 4 is typical |
 | GS | input | high = glitch-safe code changes (leaving bits go some 30 ns after the arriving ones are in), low = direct |
-| VDD, VSS | supply | 1.08 to 1.32 V, and ground |
+| VDD, VSS | supply | 1.08 to 1.32 V, and ground; VSS joins the ground of both RF ports with no shared inductance (datasheet, Operating conditions) |
 
 ## Use
 

@@ -34,7 +34,7 @@ the steps by up to 0.21 dB at the five corners, toward less attenuation; the ste
 | D[4:0] | input | attenuation code, D0 = 0.5 dB to D4 = 8 dB, high puts the bit in; code 0 is the reference state |
 | T4[2:0], T8[2:0] | input | trim codes of the 4 and 8 dB bits, static, high puts a leg in; code 4 is typical |
 | GS | input | mode of the code changes: high is glitch-safe (a leaving bit goes some 30 ns after the arriving ones are in), low is direct (all bits at once) |
-| VDD, VSS | supply | 1.08 to 1.32 V, and ground |
+| VDD, VSS | supply | 1.08 to 1.32 V, and ground, joined to the ground of both RF ports (Operating conditions) |
 
 rietra_ctrl, synthesised from rtl/rietra_ctrl.sv, drives D[4:0]:
 
@@ -107,6 +107,12 @@ precharge of each bit's delay keeps the interval within 0.3% of its full length 
 | RF input level | up to +15 dBm in the benches; above about +16 dBm the kit's models of the isolated wells stop the simulator, so higher levels are not characterised |
 | blocker | +10 dBm at 2.40 GHz with the wanted carrier at -10 dBm, in the walk at every corner |
 | trim codes | found once at 25 C and 1.2 V from S21 of the 4 and 8 dB states at all eight codes, then held |
+| ground return | VSS joined to the ground reference of both RF ports with no shared inductance |
+
+Every figure assumes that VSS is joined to the ground reference of both RF ports with no shared inductance. The
+shunt arms all return through VSS, so inductance in that return adds step error that the trim cannot remove. VSS
+is a Metal3 pin at the bottom edge of the macro, some 560 um from RFO at the top edge, so the join needs care:
+take the ports' ground and VSS to the same low-inductance ground plane, next to the macro.
 
 ## Control pins
 
@@ -122,7 +128,7 @@ both. Figures from the pins bench at the five corners on the extracted drivers (
 | logic levels | CMOS: low below 0.3 VDD, high above 0.7 VDD, driven to the rails; a level between them draws crowbar current in the first gate |
 | D floating | not allowed: the bit's state is undefined and its first gate may draw crowbar current; drive every pin, or tie it |
 | at power-up | the macro holds no state: its switches follow D, T4, T8 and GS as VDD rises. With rietra_ctrl, RST_N low sets D to 31 (15.5 dB), the safe state for the receiver; the trim pins should come up at code 4 (mid scale) until the trim is loaded |
-| largest RF input | +15 dBm available power at either port, the highest level characterised (p1db bench, compression 0.47 dB at typ and 0.82 dB at crossed in the CI run of commit 0c23ff1); above about +16 dBm the kit's isolbox models stop the simulator, so higher levels are not characterised. No bench compares the devices' terminal voltages with the kit's limits |
+| largest RF input | +15 dBm available power at either port, the highest level characterised; above about +16 dBm the kit's isolbox models stop the simulator, so higher levels are not characterised. At +15 dBm the p1db bench gives 0.47 dB of compression at typ and 0.82 dB at crossed (CI run of commit 0c23ff1), read 48 ns after the tone starts, before the gates and wells have finished pumping; held 150 ns on the extracted macro it is 0.52 dB at typ and 0.95 dB at slow, the worst corner (scratch runs, 26 December 2026), and on the schematic slow and crossed compress by more than 1 dB. No bench compares the devices' terminal voltages with the kit's limits |
 
 ## Static supply current
 
@@ -225,13 +231,19 @@ name.
 <!-- end rows -->
 
 p1db is printed as +15 dBm when the top of its bracket has not reached 1 dB of compression, so it is a lower bound.
+The bench reads the gain 48 ns after the tone starts, before the off shunt stacks' gates and wells have finished
+pumping, so the steady compression at +15 dBm is larger than the bench's. Held 150 ns on the extracted macro it is
+0.52, 0.95, 0.33, 0.80 and 0.90 dB at typ, slow, fast, slow_cold and crossed, still below 1 dB, so "above
++15 dBm" holds for the extracted macro; on the schematic, held the same way, slow and crossed compress by 1.06
+and 1.02 dB (scratch runs of the p1db deck, 26 December 2026, commit 155f5be).
 model_s21 and model_phase compare the Verilog-A model with the drawn core. The logic rows come from the RTL bench,
 the Icarus reset test and the routed flow, which have no process corner of their own. tee_error, model_phase,
 insertion_loss_margin, function_budget, blocker_shift and the glitch and function_budget_gs rows are rows of the
 project, not of the specification; blocker_shift is a stretch row, printed and missed at four corners
 (doc/failures.md), and glitch_direct a stretch row with no limit that prints the direct mode's fall. The view
-column says "extracted macro" where every block of the macro is drawn and extracted; the benches' kit buffers are
-the kit's netlists.
+column says "extracted macro" where every block of the macro is drawn and extracted (the benches' kit buffers are
+the kit's netlists), "Verilog-A model against the extracted macro" for the two rows of the model bench, and "RTL
+and flow" for the logic's rows.
 
 Each drawn block has its own configuration, judged on its own layout, in the same CI run (commit 0c23ff1):
 
@@ -312,7 +324,7 @@ Each plot says on it which run made it and on which view. `make datasheet` makes
 | ![error](plots/error.png) | error of every state at the five corners, after trim and at mid-scale trim codes |
 | ![phase](plots/phase.png) | phase of every state against the reference state at 2.45 GHz |
 | ![return loss](plots/return_loss.png) | input and output return loss of every state |
-| ![compression](plots/compression.png) | gain of the reference state against input level, typ |
+| ![compression](plots/compression.png) | gain of the reference state against input level, typ, each level read 48 ns after the tone starts, before the gates and wells have finished pumping |
 | ![blocker](plots/blocker.png) | step error against blocker level, all 32 codes, on the Verilog-A model |
 | ![settling](plots/settle.png) | settling from code 0 to code 31 at the five corners |
 | ![transition](plots/transition.png) | the change from code 8 to code 16 (4 to 8 dB) in both modes, typ |
@@ -349,6 +361,8 @@ does not carry. Its S21 and phase agree with the drawn core within the figures
 of model_s21 and model_phase above in all 32 states over 2.4 to 2.5 GHz, at the core's pins and between the DC
 blocks; a scratch run at typ found it within 0.15 dB and 1 degree from about 0.9 to 3.6 GHz. Its reference state
 compresses by 0.076 dB at +10 dBm and 0.495 dB at +15 dBm at typ, against the transistors' 0.063 and
-0.490 dB (`make model-records`). Its third-order products are too large (IIP3 26.2 dBm against the transistors' 37.7 dBm), because a memoryless law
+0.490 dB (`make model-records`). The transistors' figures are read 48 ns after the tone starts, as in the p1db
+bench, before the gates and wells have finished pumping, and the model is fitted to them: at +15 dBm both are
+below the transistors' steady compression. Its third-order products are too large (IIP3 26.2 dBm against the transistors' 37.7 dBm), because a memoryless law
 fitted to compression cannot follow the wells' and gates' slow pumping; do not read IIP3 from it. Each file
 defines the inductor model too, so a deck loads one corner at a time.

@@ -371,7 +371,9 @@ Compression comes from the transistor macro: the bench runs it at -10, +10 and +
 at 2.45 GHz, as the p1db bench does), takes each section's share from the change of the carrier across it and
 its level from the peak it sees there, fits the exponent from the ratio of the two levels, and scales the
 sections with two runs of the model onto the transistors' total at +15 dBm. The transistors compress about as
-the fourth power of the voltage, not as a cubic.
+the fourth power of the voltage, not as a cubic. At 48 ns the gates and wells are still pumping: with +15 dBm
+held 150 ns the extracted macro compresses further for about 100 ns (README, Results), so the model is fitted to
+less than the steady compression.
 
 The bench compares the model with the core in all 32 states and at every trim code of the 4 and 8 dB states, both
 alone and between the macro's DC blocks (rietra_dcblk's own S-parameters, cascaded), and prints the worse of the
