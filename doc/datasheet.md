@@ -190,7 +190,9 @@ The two generated tables below (every row, and the error of every state), and th
 settling plots, come from the CI run of 26 December 2026 (.ci/run in a fresh clone at /tmp/ci/main, commit
 156770a, signoff 1.6c). Against the README's CI run of commit 0c23ff1, on the same circuit, every row is equal
 but the five walk rows (function_tt, function, function_budget, function_budget_gs and blocker_shift), which
-differ by at most 0.001 dB; we have not looked for the cause. The table of the drawn blocks' configurations comes
+differ by at most 0.001 dB. They moved by as much again between the CI runs of commits 156770a and 1de558e,
+whose circuits and benches are the same, so the walk bench does not repeat to the last 0.001 dB; we have not found
+the cause. The table of the drawn blocks' configurations comes
 from the CI run of commit 0c23ff1, and the compression, transition and model plots from `make datasheet` runs at
 typ on the circuit of that commit.
 
